@@ -1,0 +1,55 @@
+# olepad build
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
+RTL := rtl/channel_cosim.sv rtl/channel_control.sv
+CONFIGS := $(wildcard signoff/*.toml)
+PYTHON ?= python3
+
+.PHONY: all netlist rtl sim test pytest signoff pending clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+rtl: build/rtl/channel_cosim.so
+
+build/xschem/%.spice: xschem/%.sch | $(HOME)/.xschem
+	@mkdir -p build/xschem
+	$(XSCHEM) -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+$(HOME)/.xschem:
+	mkdir -p $@
+
+# vlnggen names its library after the first .v file, so rename the default
+build/rtl/channel_cosim.so: $(RTL)
+	@rm -rf build/rtl && mkdir -p build/rtl
+	cd build/rtl && ngspice vlnggen -- --top-module channel_cosim $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -f build/rtl/.so || { cat build/rtl/vlnggen.log; exit 1; }
+	mv build/rtl/.so $@
+
+sim: all
+	$(PYTHON) scripts/channel_sim.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: all pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+"""Channel decks for command benches."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from olepad import stimulus
+from olepad.waveform import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+SAVED = ["v(xch.out)", "v(hit)", "v(valid)", "v(busy)", "v(clk)", "v(xch.rst)"] + [
+    f"v(code{bit})" for bit in range(8)]
+
+
+def kit_cells():
+    """The kit's standard-cell netlist."""
+    return Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+
+
+def channel_top(folder):
+    """A copy of the channel top with $ROOT resolved, since only deck benches get it replaced."""
+    text = (ROOT / "cells" / "channel.spice").read_text().replace("$ROOT", str(ROOT))
+    path = Path(folder) / "channel.spice"
+    path.write_text(text)
+    return path
+
+
+def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain=(), trim=16,
+         initial_gain=3):
+    """A channel transient deck.
+
+    refs holds vthr, vped, vrefh and vcm. rst_n, enable, ext and gain are lists of
+    (time, level) changes; every level starts low but gain, which starts at initial_gain.
+    """
+    header, netlist = stimulus.signoff_paths()
+    vdd = stimulus.supply("vdd")
+    vddd = stimulus.supply("vddd")
+    lines = [f"olepad channel, {title}",
+             f".include {header}",
+             f".include {netlist}"]
+    if "sky130_fd_sc_hd__buf_2 " not in netlist.read_text():
+        lines.append(f".include {kit_cells()}")
+    lines += [f".include {channel_top(folder)}", ""]
+
+    # supplies and bias reference
+    lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}", "iiref vdda iref 1u", ""]
+
+    # bench references through 1 kOhm
+    for name in ("vthr", "vped", "vrefh", "vcm"):
+        lines += [f"v{name} {name}_source 0 {refs[name]:.6g}", f"r{name} {name}_source {name} 1k"]
+    lines.append("")
+
+    # pad model and charge
+    lines += ["cpad pad 0 1p", "ileak pad 0 80f"]
+    if charge:
+        lines.append(f"icharge pad 0 pwl({stimulus.charge_pwl(charge)})")
+    lines.append("")
+
+    # clock and control inputs through 100 Ohm
+    high_edge = stimulus.FIRST_EDGE
+    lines += [f"vclk clk_source 0 pulse(0 {vddd} {high_edge:.6g} 1n 1n 99n 200n)",
+              "rclk clk_source clk 100"]
+    for name, changes in (("rst_n", rst_n), ("enable", enable), ("ext_trigger", ext)):
+        lines += [f"v{name} {name}_source 0 pwl({stimulus.level_pwl(0, changes, vddd)})",
+                  f"r{name} {name}_source {name} 100"]
+    for bit, level in enumerate(stimulus.bits(trim, 5)):
+        lines.append(f"vtrim{bit} trim{bit} 0 {level * vddd}")
+    for bit, level in enumerate(stimulus.bits(initial_gain, 3)):
+        changes = [(moment, stimulus.bits(code, 3)[bit]) for moment, code in gain]
+        lines.append(f"vgain{bit} gain{bit} 0 pwl({stimulus.level_pwl(level, changes, vddd)})")
+    lines.append("")
+
+    lines += ["xch vdda 0 vddd 0 pad iref vthr vped vrefh vcm clk rst_n enable ext_trigger",
+              "+ trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0",
+              "+ hit valid busy code7 code6 code5 code4 code3 code2 code1 code0 channel", ""]
+
+    lines += [f".tran 1n {stop:.6g} 0 2n",
+              ".control",
+              "save " + " ".join(SAVED),
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata waves.txt " + " ".join(SAVED),
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(folder, name, text):
+    """Run one deck in folder and return its waveforms."""
+    folder = Path(folder)
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "deck.sp").write_text(text)
+    print(f"running {name}", flush=True)
+    with open(run / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log,
+                                stderr=subprocess.STDOUT)
+    errors = [line for line in (run / "run.log").read_text().splitlines()
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line]
+    if result.returncode != 0 or errors:
+        raise SystemExit(f"{name}: ngspice failed, see {run / 'run.log'}")
+    return read_wrdata(run / "waves.txt")

@@ -93,13 +93,13 @@ C {lab_pin.sym} -20 500 0 0 {name=l50 lab=t0}
 C {lab_pin.sym} 20 530 0 1 {name=l51 lab=vssa}
 C {lab_pin.sym} 20 500 0 1 {name=l52 lab=vssa}
 T {bit inverter} 60 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=MSP0 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=MSP0 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 470 0 1 {name=l53 lab=n0}
 C {lab_pin.sym} 380 500 0 0 {name=l54 lab=tb0}
 C {lab_pin.sym} 420 530 0 1 {name=l55 lab=tp}
 C {lab_pin.sym} 420 500 0 1 {name=l56 lab=vdda}
 T {steers to tp when set} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 500 0 0 {name=MSN0 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 500 0 0 {name=MSN0 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l57 lab=n0}
 C {lab_pin.sym} 780 500 0 0 {name=l58 lab=t0}
 C {lab_pin.sym} 820 530 0 1 {name=l59 lab=tn}
@@ -117,13 +117,13 @@ C {lab_pin.sym} 1580 500 0 0 {name=l66 lab=t1}
 C {lab_pin.sym} 1620 530 0 1 {name=l67 lab=vssa}
 C {lab_pin.sym} 1620 500 0 1 {name=l68 lab=vssa}
 T {bit inverter} 1660 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 500 0 0 {name=MSP1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 500 0 0 {name=MSP1 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 470 0 1 {name=l69 lab=n1}
 C {lab_pin.sym} 1980 500 0 0 {name=l70 lab=tb1}
 C {lab_pin.sym} 2020 530 0 1 {name=l71 lab=tp}
 C {lab_pin.sym} 2020 500 0 1 {name=l72 lab=vdda}
 T {steers to tp when set} 2060 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=MSN1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=MSN1 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l73 lab=n1}
 C {lab_pin.sym} -20 750 0 0 {name=l74 lab=t1}
 C {lab_pin.sym} 20 780 0 1 {name=l75 lab=tn}
@@ -141,13 +141,13 @@ C {lab_pin.sym} 780 750 0 0 {name=l82 lab=t2}
 C {lab_pin.sym} 820 780 0 1 {name=l83 lab=vssa}
 C {lab_pin.sym} 820 750 0 1 {name=l84 lab=vssa}
 T {bit inverter} 860 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 750 0 0 {name=MSP2 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 750 0 0 {name=MSP2 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 720 0 1 {name=l85 lab=n2}
 C {lab_pin.sym} 1180 750 0 0 {name=l86 lab=tb2}
 C {lab_pin.sym} 1220 780 0 1 {name=l87 lab=tp}
 C {lab_pin.sym} 1220 750 0 1 {name=l88 lab=vdda}
 T {steers to tp when set} 1260 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 750 0 0 {name=MSN2 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 750 0 0 {name=MSN2 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 720 0 1 {name=l89 lab=n2}
 C {lab_pin.sym} 1580 750 0 0 {name=l90 lab=t2}
 C {lab_pin.sym} 1620 780 0 1 {name=l91 lab=tn}
@@ -165,13 +165,13 @@ C {lab_pin.sym} -20 1000 0 0 {name=l98 lab=t3}
 C {lab_pin.sym} 20 1030 0 1 {name=l99 lab=vssa}
 C {lab_pin.sym} 20 1000 0 1 {name=l100 lab=vssa}
 T {bit inverter} 60 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MSP3 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MSP3 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 970 0 1 {name=l101 lab=n3}
 C {lab_pin.sym} 380 1000 0 0 {name=l102 lab=tb3}
 C {lab_pin.sym} 420 1030 0 1 {name=l103 lab=tp}
 C {lab_pin.sym} 420 1000 0 1 {name=l104 lab=vdda}
 T {steers to tp when set} 460 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MSN3 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MSN3 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l105 lab=n3}
 C {lab_pin.sym} 780 1000 0 0 {name=l106 lab=t3}
 C {lab_pin.sym} 820 1030 0 1 {name=l107 lab=tn}
@@ -189,13 +189,13 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l114 lab=t4}
 C {lab_pin.sym} 1620 1030 0 1 {name=l115 lab=vssa}
 C {lab_pin.sym} 1620 1000 0 1 {name=l116 lab=vssa}
 T {bit inverter} 1660 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MSP4 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MSP4 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 1 {name=l117 lab=n4}
 C {lab_pin.sym} 1980 1000 0 0 {name=l118 lab=tb4}
 C {lab_pin.sym} 2020 1030 0 1 {name=l119 lab=tp}
 C {lab_pin.sym} 2020 1000 0 1 {name=l120 lab=vdda}
 T {steers to tp when set} 2060 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=MSN4 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=MSN4 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 1 {name=l121 lab=n4}
 C {lab_pin.sym} -20 1250 0 0 {name=l122 lab=t4}
 C {lab_pin.sym} 20 1280 0 1 {name=l123 lab=tn}

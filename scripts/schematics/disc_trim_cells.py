@@ -1,6 +1,16 @@
-import sys
-sys.path.insert(0, "/work/main/build/disc")
-from gen_sch import build
+from pathlib import Path
+
+from disc_trim import build
+
+ROOT = Path(__file__).resolve().parents[2]
+
+def enable_bias(off_note):
+    return [
+        ("p", "MEP", "enb", "en", "vdda", "vdda", 0.42, 0.15, "enable inverter"),
+        ("n", "MEN", "enb", "en", "vssa", "vssa", 0.42, 0.15, "enable inverter"),
+        ("n", "MBS", "pb", "en", "ib", "vssa", 1, 0.15, "bias switch, NMOS for headroom"),
+        ("p", "MBU", "pb", "en", "vdda", "vdda", 0.42, 0.15, off_note),
+    ]
 
 P = dict(pair_w=4, pair_l=1, bias_w=4, bias_l=2, load_w=2, load_l=1, mir_w=2, mir_l=1,
          unit_w=1, unit_l=8, dio_w=5)
@@ -8,11 +18,7 @@ P = dict(pair_w=4, pair_l=1, bias_w=4, bias_l=2, load_w=2, load_l=1, mir_w=2, mi
 def disc(p=P):
     ports = [("iopin", "vdda"), ("iopin", "vssa"), ("iopin", "ib"), ("ipin", "en"), ("ipin", "arm"),
              ("ipin", "inp"), ("ipin", "vthr"), ("iopin", "tp"), ("iopin", "tn"), ("opin", "hit")]
-    dev = [
-        ("p", "MEP", "enb", "en", "vdda", "vdda", 0.42, 0.15, "enable inverter"),
-        ("n", "MEN", "enb", "en", "vssa", "vssa", 0.42, 0.15, "enable inverter"),
-        ("n", "MBS", "pb", "en", "ib", "vssa", 1, 0.15, "bias switch, NMOS for headroom"),
-        ("p", "MBU", "pb", "en", "vdda", "vdda", 0.42, 0.15, "turns mirrors off"),
+    dev = enable_bias("turns mirrors off") + [
         ("pl", "MB", "pb", "pb", "vdda", "vdda", p["bias_w"], p["bias_l"], "bias diode, 1 uA"),
         ("pl", "MT[2:0]", "tail", "pb", "vdda", "vdda", p["bias_w"], p["bias_l"], "tail 3 uA, three units"),
         ("pl", "MIP", "tp", "inp", "tail", "tail", p["pair_w"], p["pair_l"], "input pair, sets trim step"),
@@ -39,11 +45,7 @@ def disc(p=P):
 def trim_dac(p=P):
     ports = [("iopin", "vdda"), ("iopin", "vssa"), ("iopin", "ib"), ("ipin", "en")] + \
             [("ipin", f"t{i}") for i in range(5)] + [("iopin", "tp"), ("iopin", "tn")]
-    dev = [
-        ("p", "MEP", "enb", "en", "vdda", "vdda", 0.42, 0.15, "enable inverter"),
-        ("n", "MEN", "enb", "en", "vssa", "vssa", 0.42, 0.15, "enable inverter"),
-        ("n", "MBS", "pb", "en", "ib", "vssa", 1, 0.15, "bias switch, NMOS for headroom"),
-        ("p", "MBU", "pb", "en", "vdda", "vdda", 0.42, 0.15, "turns units off"),
+    dev = enable_bias("turns units off") + [
         ("pl", "MD[3:0]", "pb", "pb", "vdda", "vdda", p["dio_w"], p["unit_l"], "diode, 20 units wide"),
     ]
     for bit in range(5):
@@ -59,5 +61,5 @@ def trim_dac(p=P):
     return build(ports, dev, [])
 
 if __name__ == "__main__":
-    open("/work/main/xschem/disc.sch", "w").write(disc())
-    open("/work/main/xschem/trim_dac.sch", "w").write(trim_dac())
+    (ROOT / "xschem" / "disc.sch").write_text(disc())
+    (ROOT / "xschem" / "trim_dac.sch").write_text(trim_dac())

@@ -1,28 +1,29 @@
 """Gain calibration at test."""
 
 CLIPPED = (0, 255)
+TARGET_LSB = 40.0
 
 
 class CalibrationError(ValueError):
     pass
 
 
-def choose_gain(readings, pedestal, target_lsb=40.0):
+def choose_gain(readings, target_lsb=TARGET_LSB):
     """Pick the gain code whose pedestal-subtracted reading lies nearest the target.
 
-    readings maps gain code to the raw ADC code of the calibration charge.
-    A clipped reading (0 or 255) is never chosen, and a tie goes to the lower gain code.
+    readings maps gain code to (pedestal code, calibration code). A reading with
+    either code clipped (0 or 255) is never chosen, and a tie goes to the lower gain code.
     """
     if not readings:
         raise CalibrationError("no calibration readings")
-    if pedestal in CLIPPED:
-        raise CalibrationError(f"pedestal code {pedestal} is clipped")
 
-    usable = {gain: code for gain, code in readings.items() if code not in CLIPPED}
+    usable = {gain: codes for gain, codes in readings.items()
+              if codes[0] not in CLIPPED and codes[1] not in CLIPPED}
     if not usable:
         raise CalibrationError("every calibration reading is clipped")
 
     def distance(gain):
-        return abs(usable[gain] - pedestal - target_lsb), gain
+        pedestal, code = usable[gain]
+        return abs(code - pedestal - target_lsb), gain
 
     return min(usable, key=distance)

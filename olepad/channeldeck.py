@@ -1,6 +1,5 @@
 """Channel decks for command benches."""
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -8,15 +7,9 @@ from olepad import stimulus
 from olepad.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-SAVED = ["v(xch.out)", "v(hit)", "v(valid)", "v(busy)", "v(clk)", "v(xch.rst)"] + [
-    f"v(code{bit})" for bit in range(8)]
-
-
-def kit_cells():
-    """The kit's standard-cell netlist."""
-    return Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+SAVED = ["v(xch.out)", "v(hit)", "v(valid)", "v(busy)", "v(clk)", "v(xch.rst)", "v(xch.soft)",
+         "v(xch.arm)", "v(xch.smpt)"] + [f"v(code{bit})" for bit in range(8)]
 
 
 def channel_top(folder):
@@ -39,10 +32,8 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
     vddd = stimulus.supply("vddd")
     lines = [f"olepad channel, {title}",
              f".include {header}",
-             f".include {netlist}"]
-    if "sky130_fd_sc_hd__buf_2 " not in netlist.read_text():
-        lines.append(f".include {kit_cells()}")
-    lines += [f".include {channel_top(folder)}", ""]
+             f".include {netlist}",
+             f".include {channel_top(folder)}", ""]
 
     # supplies and bias reference
     lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}", "iiref vdda iref 1u", ""]
@@ -54,8 +45,7 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
 
     # pad model and charge
     lines += ["cpad pad 0 1p", "ileak pad 0 80f"]
-    if charge:
-        lines.append(f"icharge pad 0 pwl({stimulus.charge_pwl(charge)})")
+    lines.append(f"icharge pad 0 pwl({stimulus.charge_pwl(charge)})")
     lines.append("")
 
     # clock and control inputs through 100 Ohm
@@ -76,7 +66,7 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
               "+ trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0",
               "+ hit valid busy code7 code6 code5 code4 code3 code2 code1 code0 channel", ""]
 
-    lines += [f".tran 1n {stop:.6g} 0 2n",
+    lines += [f".tran 1n {stop:.6g} 0 5n",
               ".control",
               "save " + " ".join(SAVED),
               "run",

@@ -7,12 +7,12 @@ module channel_control (
     input  logic       ext_trigger,
     input  logic       hit,
     input  logic       decision,
-    output logic       csa_reset,
+    output logic       wide_gate,
     output logic       csa_soft,
     output logic       dac_track,
     output logic       dac_top,
     output logic [7:0] dac_bits,
-    output logic       comparator_clock,
+    output logic       compare_gate,
     output logic       disc_enable,
     output logic       disc_arm,
     output logic [7:0] code,
@@ -20,154 +20,182 @@ module channel_control (
     output logic       busy
 );
 
-    // Periodic reset after 64 idle cycles
-    localparam logic [5:0] LAST_IDLE = 6'd63;
+    // Periodic reset every 64 cycles, disc bias settling time
+    localparam logic [5:0] PERIODIC_DUE = 6'd62;
+    localparam logic [3:0] SETTLE_CYCLES = 4'd8;
 
-    typedef enum logic [1:0] {IDLE, SAMPLE, DECIDE} state_t;
+    typedef enum logic [2:0] {IDLE, SAMPLE, DECIDE, RESET, BLANK} state_t;
 
     state_t     state;
+    state_t     next_state;
     logic [2:0] bit_index;
-    logic [7:0] trial;
-    logic [5:0] idle_count;
-    logic       reset_cycle;
-    logic       periodic;
-    logic       blank;
-    logic       wide_open;
-    logic       decide_toggle;
-    logic       decide_seen;
+    logic [5:0] since_reset;
     logic [1:0] reset_sync;
     logic [1:0] enable_sync;
-    logic [1:0] arm_delay;
+    logic [3:0] settle_count;
+    logic       settle_due;
+    logic       arm_after_reset;
     logic       hit_first;
     logic       hit_second;
+    logic [2:0] ext_sync;
+    logic       pending;
+    logic       periodic_due;
+    logic       unblanked;
+    logic       converting;
+    logic       run;
+    logic       ext_rise;
     logic       start;
-    logic       abort_periodic;
+    logic       reset_wanted;
 
     // Synchronise reset release
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
-    wire run = reset_sync[1];
+    assign run = reset_sync[1];
 
-    // Synchronise enable, arm two cycles later
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            enable_sync <= 2'b00;
-            arm_delay   <= 2'b00;
-        end else begin
-            enable_sync <= {enable_sync[0], enable};
-            arm_delay   <= enable_sync[1] ? {arm_delay[0], 1'b1} : 2'b00;
-        end
-
-    assign disc_enable = enable_sync[1];
-    assign disc_arm    = arm_delay[1];
-
-    // Hit synchroniser, blanked through reset cycles and the cycle after them
+    // Synchronise the disc output and the external trigger
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             hit_first  <= 1'b0;
             hit_second <= 1'b0;
+            ext_sync   <= 3'b000;
         end else begin
-            hit_first  <= hit & disc_arm & ~reset_cycle & ~blank & run;
+            hit_first  <= hit & disc_arm;
             hit_second <= hit_first;
+            ext_sync   <= {ext_sync[1:0], ext_trigger};
         end
 
-    // The cycle in which the second flop holds the hit is the trigger cycle
-    assign start = state == IDLE && (!reset_cycle || periodic) && !blank && run
-                   && (hit_second || ext_trigger);
+    assign ext_rise = ext_sync[1] & ~ext_sync[2];
 
-    // Sequence
+    // Enable the disc, let its bias settle, reset the CSA, then arm
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state       <= IDLE;
-            bit_index   <= 3'd7;
-            trial       <= 8'd0;
-            code        <= 8'd0;
-            valid       <= 1'b0;
-            reset_cycle <= 1'b1;
-            periodic    <= 1'b0;
-            blank       <= 1'b0;
-            idle_count  <= 6'd0;
-        end else if (!run) begin
-            reset_cycle <= 1'b1;
-            periodic    <= 1'b0;
+            enable_sync     <= 2'b00;
+            settle_count    <= 4'd0;
+            settle_due      <= 1'b0;
+            arm_after_reset <= 1'b0;
+            disc_arm        <= 1'b0;
         end else begin
-            valid <= 1'b0;
-            blank <= reset_cycle & ~abort_periodic;
-
-            case (state)
-                IDLE: begin
-                    if (start) begin
-                        state       <= SAMPLE;
-                        reset_cycle <= 1'b0;
-                        periodic    <= 1'b0;
-                        idle_count  <= 6'd0;
-                    end else if (reset_cycle) begin
-                        reset_cycle <= 1'b0;
-                        periodic    <= 1'b0;
-                        idle_count  <= 6'd0;
-                    end else if (!blank) begin
-                        // A captured hit defers the periodic reset
-                        if (idle_count == LAST_IDLE && !hit_first) begin
-                            reset_cycle <= 1'b1;
-                            periodic    <= 1'b1;
-                        end else if (idle_count != LAST_IDLE) begin
-                            idle_count <= idle_count + 6'd1;
-                        end
-                    end
+            enable_sync <= {enable_sync[0], enable};
+            if (!enable_sync[1]) begin
+                settle_count    <= 4'd0;
+                settle_due      <= 1'b0;
+                arm_after_reset <= 1'b0;
+                disc_arm        <= 1'b0;
+            end else if (!disc_arm && !arm_after_reset) begin
+                if (settle_count == SETTLE_CYCLES) begin
+                    settle_due      <= 1'b1;
+                    arm_after_reset <= 1'b1;
+                end else begin
+                    settle_count <= settle_count + 4'd1;
                 end
-
-                SAMPLE: begin
-                    state     <= DECIDE;
-                    bit_index <= 3'd7;
-                    trial     <= 8'b1000_0000;
+            end else begin
+                if (state == RESET) settle_due <= 1'b0;
+                if (arm_after_reset && state == BLANK) begin
+                    arm_after_reset <= 1'b0;
+                    disc_arm        <= 1'b1;
                 end
-
-                DECIDE: begin
-                    trial[bit_index] <= decision;
-                    if (bit_index == 3'd0) begin
-                        state       <= IDLE;
-                        code        <= {trial[7:1], decision};
-                        valid       <= 1'b1;
-                        reset_cycle <= 1'b1;
-                    end else begin
-                        trial[bit_index - 3'd1] <= 1'b1;
-                        bit_index <= bit_index - 3'd1;
-                    end
-                end
-
-                default: state <= IDLE;
-            endcase
+            end
         end
 
-    // A hit captured at the edge that starts a periodic reset cancels it,
-    // because the sequencer could only see that hit one edge later.
-    assign abort_periodic = periodic & hit_first;
+    assign disc_enable = enable_sync[1];
 
-    // Open the wide reset switch at the falling edge of a reset cycle
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) wide_open <= 1'b0;
-        else        wide_open <= reset_cycle & run;
-
-    assign csa_reset = ~run | (reset_cycle & ~wide_open & ~abort_periodic);
-    assign csa_soft  = ~run | (reset_cycle & ~abort_periodic);
-
-    // Clock the comparator in the low half of each decision cycle
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n)                 decide_toggle <= 1'b0;
-        else if (state == DECIDE)   decide_toggle <= ~decide_toggle;
-
+    // Hold an external request until a conversion serves it
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) decide_seen <= 1'b0;
-        else        decide_seen <= decide_toggle;
+        if (!rst_n)        pending <= 1'b0;
+        else if (!run)     pending <= 1'b0;
+        else if (start)    pending <= 1'b0;
+        else if (ext_rise) pending <= 1'b1;
 
-    assign comparator_clock = decide_toggle ^ decide_seen;
+    // A disc level seen in the first idle cycle after a blank is stale charge
+    assign start = run && state == IDLE && !wide_gate
+                   && ((hit_second && !unblanked) || pending || ext_rise);
 
-    // Track between conversions, hold from the end of the sample cycle
-    assign dac_track = state != DECIDE;
-    assign dac_top   = state != DECIDE;
-    assign dac_bits  = state == DECIDE ? trial : 8'd0;
-    assign busy      = state != IDLE || valid || start;
+    // Next state
+    always_comb begin
+        next_state = state;
+        if (!run) begin
+            next_state = RESET;
+        end else begin
+            case (state)
+                IDLE:    if (wide_gate) next_state = RESET;
+                         else if (start) next_state = SAMPLE;
+                SAMPLE:  next_state = DECIDE;
+                DECIDE:  if (bit_index == 3'd0) next_state = RESET;
+                RESET:   next_state = BLANK;
+                BLANK:   next_state = IDLE;
+                default: next_state = IDLE;
+            endcase
+        end
+    end
+
+    // Sequence and successive approximation
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state        <= RESET;
+            bit_index    <= 3'd7;
+            dac_bits     <= 8'd0;
+            code         <= 8'd0;
+            valid        <= 1'b0;
+            since_reset  <= 6'd0;
+            periodic_due <= 1'b0;
+            unblanked    <= 1'b0;
+            converting   <= 1'b0;
+        end else begin
+            state        <= next_state;
+            valid        <= 1'b0;
+            unblanked    <= state == BLANK;
+            periodic_due <= run && next_state == IDLE && state == IDLE
+                            && since_reset >= PERIODIC_DUE;
+            since_reset  <= next_state == RESET ? 6'd0
+                            : since_reset == 6'd63 ? since_reset : since_reset + 6'd1;
+
+            if (next_state == SAMPLE) converting <= 1'b1;
+            else if (state == RESET) converting <= 1'b0;
+
+            if (state == SAMPLE) begin
+                bit_index <= 3'd7;
+                dac_bits  <= 8'b1000_0000;
+            end else if (state == DECIDE) begin
+                if (bit_index == 3'd0) begin
+                    code     <= {dac_bits[7:1], decision};
+                    valid    <= 1'b1;
+                    dac_bits <= 8'd0;
+                end else begin
+                    dac_bits[bit_index]        <= decision;
+                    dac_bits[bit_index - 3'd1] <= 1'b1;
+                    bit_index                  <= bit_index - 3'd1;
+                end
+            end
+        end
+
+    // Decide a reset at the falling edge, from the first flop's newest value
+    assign reset_wanted = (state == DECIDE && bit_index == 3'd0)
+                          || (state == IDLE && (periodic_due || settle_due)
+                              && !hit_first && !pending && !ext_rise)
+                          || (state == IDLE && unblanked && hit_first);
+
+    // The wide step is this gate through a kit clock gate on clk, so that it
+    // closes for the high half of the next cycle without a glitch.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) wide_gate <= 1'b1;
+        else        wide_gate <= !run || reset_wanted;
+
+    // Switch controls, each a flop
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            csa_soft     <= 1'b1;
+            dac_track    <= 1'b1;
+            dac_top      <= 1'b1;
+            compare_gate <= 1'b0;
+        end else begin
+            csa_soft     <= next_state == RESET;
+            dac_track    <= next_state != DECIDE;
+            dac_top      <= next_state != DECIDE;
+            compare_gate <= next_state == DECIDE;
+        end
+
+    assign busy = start || converting;
 
 endmodule

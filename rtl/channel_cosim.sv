@@ -6,23 +6,23 @@ module channel_cosim (
 );
 
     channel_control control (
-        .clk              (inputs[5]),
-        .rst_n            (inputs[4]),
-        .enable           (inputs[3]),
-        .ext_trigger      (inputs[2]),
-        .hit              (inputs[1]),
-        .decision         (inputs[0]),
-        .csa_reset        (outputs[24]),
-        .csa_soft         (outputs[23]),
-        .dac_track        (outputs[22]),
-        .dac_top          (outputs[21]),
-        .dac_bits         (outputs[20:13]),
-        .comparator_clock (outputs[12]),
-        .disc_enable      (outputs[11]),
-        .disc_arm         (outputs[10]),
-        .valid            (outputs[9]),
-        .busy             (outputs[8]),
-        .code             (outputs[7:0])
+        .clk          (inputs[5]),
+        .rst_n        (inputs[4]),
+        .enable       (inputs[3]),
+        .ext_trigger  (inputs[2]),
+        .hit          (inputs[1]),
+        .decision     (inputs[0]),
+        .wide_gate    (outputs[24]),
+        .csa_soft     (outputs[23]),
+        .dac_track    (outputs[22]),
+        .dac_top      (outputs[21]),
+        .dac_bits     (outputs[20:13]),
+        .compare_gate (outputs[12]),
+        .disc_enable  (outputs[11]),
+        .disc_arm     (outputs[10]),
+        .valid        (outputs[9]),
+        .busy         (outputs[8]),
+        .code         (outputs[7:0])
     );
 
 endmodule

@@ -1,0 +1,257 @@
+"""Channel conversions on transistors."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from olepad import calibration, channeldeck, conversion, stimulus
+from olepad.stimulus import rising_edge
+from olepad.waveform import WaveformError, crossing
+
+ELECTRONS = 15000
+CALIBRATION_ELECTRONS = 20000
+FULL_SCALE_ELECTRONS = 118000
+NOMINAL_GAIN = 3
+GAIN_CODES = range(8)
+THRESHOLD_MV = 20.0
+PEDESTAL_BELOW_MV = 40.0
+SPAN = 0.512
+VCM = 0.8
+JOBS = 4
+
+RESET_RELEASE = 0.3e-6
+ENABLE = 0.5e-6
+CHARGE_AFTER_EDGE = 5e-9
+FIRE_BEFORE_EDGE = 30e-9
+EXT_AFTER_EDGE = 10e-9
+
+# Cycles from an ext_trigger edge, or from the edge that follows a charge, to the release
+# of the conversion's reset
+CONVERSION_CYCLES = 13
+# The earliest sample after a release: the request lands in the reset cycle
+EARLIEST_PEDESTAL = 3
+# Cycles from a release to the next charge, past the blanked cycle
+HIT_AFTER_RELEASE = 4
+
+
+class ChannelError(RuntimeError):
+    pass
+
+
+def refs_for(baseline):
+    """Bench references set from the nominal hold baseline."""
+    vped = baseline - PEDESTAL_BELOW_MV * 1e-3
+    return {"vthr": baseline + THRESHOLD_MV * 1e-3, "vped": vped, "vrefh": vped + SPAN, "vcm": VCM}
+
+
+def startup():
+    """rst_n and enable changes of every run."""
+    return {"rst_n": [(RESET_RELEASE, 1)], "enable": [(ENABLE, 1)]}
+
+
+def ext_pulse(edge):
+    """One clock of ext_trigger, starting just after a rising edge."""
+    start = rising_edge(edge) + EXT_AFTER_EDGE
+    return [(start, 1), (start + stimulus.PERIOD, 0)]
+
+
+class Plan:
+    """Charges, requests and the window in which each conversion must strobe."""
+
+    def __init__(self, release):
+        self.release = release
+        self.charge = []
+        self.ext = []
+        self.windows = []
+
+    def pedestal(self, label, cycles):
+        edge = self.release + cycles - 4
+        self.ext += ext_pulse(edge)
+        self._expect(label, edge, edge + CONVERSION_CYCLES)
+
+    def hit(self, label, electrons, moment=None):
+        edge = self.release + HIT_AFTER_RELEASE
+        if moment is None:
+            moment = rising_edge(edge) + CHARGE_AFTER_EDGE
+        self.charge.append((moment, electrons))
+        self._expect(label, edge, edge + CONVERSION_CYCLES + 1, charge=moment)
+
+    def _expect(self, label, edge, release, charge=None):
+        self.windows.append({"label": label, "start": rising_edge(edge) - stimulus.PERIOD,
+                             "stop": rising_edge(release), "charge": charge})
+        self.release = release
+
+    @property
+    def stop(self):
+        return rising_edge(self.release + 2)
+
+
+def read_conversions(waves, plan, vddd):
+    """Code, strobe count and busy length of every planned conversion."""
+    found = conversion.conversions(waves, vddd)
+    results = {}
+    for window in plan.windows:
+        inside = [code for moment, code in found if window["start"] < moment < window["stop"]]
+        if not inside:
+            raise ChannelError(f"no conversion for {window['label']}")
+        entry = {"code": inside[0], "strobes": len(inside)}
+        entry["cycles"] = conversion.busy_cycles(waves, vddd, stimulus.PERIOD, window["start"],
+                                                 window["stop"])
+        if window["charge"] is not None:
+            fired = crossing(waves["time"], waves["v(hit)"], vddd / 2, after=window["charge"])
+            if fired is None or fired > window["stop"]:
+                raise ChannelError(f"the disc never fired for {window['label']}")
+            entry["fire_delay"] = fired - window["charge"]
+            entry["sample_delay"] = sample_time(waves, vddd, fired) - fired
+        results[window["label"]] = entry
+    return results
+
+
+def sample_time(waves, vddd, after):
+    """When the top plate opens after a moment."""
+    moment = crossing(waves["time"], waves["v(xch.smpt)"], vddd / 2, rising=False, after=after)
+    if moment is None:
+        raise ChannelError(f"the top plate never opens after {after:.4g} s")
+    return moment
+
+
+def release_cycles(waves, vddd):
+    """Each release of a reset's soft step, as the index of its clock edge."""
+    time, soft = waves["time"], waves["v(xch.soft)"]
+    found, after = [], time[0]
+    while True:
+        moment = crossing(time, soft, vddd / 2, rising=False, after=after)
+        if moment is None:
+            return found
+        found.append(int(round((moment - stimulus.FIRST_EDGE) / stimulus.PERIOD)))
+        after = moment
+
+
+def recovery_error(quiet, recovered):
+    """Worst code change, in LSB, over matching (pedestal, signal) pairs."""
+    return max(abs(after - before) for before, after in zip(quiet, recovered))
+
+
+class Bench:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.vddd = stimulus.supply("vddd")
+
+    def simulate(self, name, refs, plan, gain, stop=None):
+        text = channeldeck.deck(self.folder, name, refs, stop or plan.stop, charge=plan.charge,
+                                ext=plan.ext, initial_gain=gain, **startup())
+        return channeldeck.simulate(self.folder, name, text)
+
+    def baseline(self):
+        """Hold baseline and release cycle of the start-up reset, with the disc held off."""
+        refs = {"vthr": 1.0, "vped": 0.3, "vrefh": 0.812, "vcm": VCM}
+        plan = Plan(0)
+        waves = self.simulate("baseline", refs, plan, NOMINAL_GAIN, stop=5e-6)
+        releases = release_cycles(waves, self.vddd)
+        armed = crossing(waves["time"], waves["v(xch.arm)"], self.vddd / 2)
+        if armed is None or not releases:
+            raise ChannelError("the disc was never armed after start-up")
+        release = max(cycle for cycle in releases if rising_edge(cycle) < armed)
+        window = (waves["time"] > rising_edge(release + 2)) & (waves["time"] < rising_edge(release + 8))
+        if not window.any():
+            raise ChannelError("the baseline run ends before its hold window")
+        return float(np.mean(waves["v(xch.out)"][window])), release
+
+    def calibrate(self, refs, release):
+        """Pedestal and 20,000 e- codes at every gain code, 15,000 e- at the nominal one."""
+        def one(gain):
+            plan = Plan(release)
+            plan.pedestal("pedestal", EARLIEST_PEDESTAL)
+            plan.hit("calibration", CALIBRATION_ELECTRONS)
+            if gain == NOMINAL_GAIN:
+                plan.hit("signal", ELECTRONS)
+            waves = self.simulate(f"gain{gain}", refs, plan, gain)
+            return gain, read_conversions(waves, plan, self.vddd)
+
+        with ThreadPoolExecutor(JOBS) as pool:
+            return dict(pool.map(one, GAIN_CODES))
+
+    def measure(self, refs, release, gain, fire_delay):
+        """Quiet conversions at both clock phases, the pedestal spread and the recovery."""
+        quiet = Plan(release)
+        quiet.pedestal("pedestal", EARLIEST_PEDESTAL)
+        quiet.hit("after_edge", ELECTRONS)
+        late = rising_edge(quiet.release + HIT_AFTER_RELEASE + 1) - fire_delay - FIRE_BEFORE_EDGE
+        quiet.hit("before_edge", ELECTRONS, moment=late)
+
+        spread = Plan(release)
+        for cycles in (EARLIEST_PEDESTAL, 8, 40):
+            spread.pedestal(f"pedestal_{cycles}", cycles)
+
+        recovery = Plan(release)
+        recovery.hit("full_scale", FULL_SCALE_ELECTRONS)
+        recovery.pedestal("pedestal", EARLIEST_PEDESTAL)
+        recovery.hit("signal", ELECTRONS)
+
+        plans = {"quiet": quiet, "spread": spread, "recovery": recovery}
+
+        def one(name):
+            waves = self.simulate(name, refs, plans[name], gain)
+            return name, (read_conversions(waves, plans[name], self.vddd), waves)
+
+        with ThreadPoolExecutor(JOBS) as pool:
+            return dict(pool.map(one, plans))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    bench = Bench(folder)
+
+    # Find the nominal hold baseline and set the references
+    baseline, release = bench.baseline()
+    refs = refs_for(baseline)
+    print(f"baseline_v = {baseline:.5f}")
+    print(f"hold baseline {baseline:.4f} V, start-up reset released at edge {release}",
+          file=sys.stderr)
+
+    # Calibrate the gain at test
+    readings = bench.calibrate(refs, release)
+    codes = {gain: (result["pedestal"]["code"], result["calibration"]["code"])
+             for gain, result in readings.items()}
+    for gain, (pedestal, code) in codes.items():
+        print(f"calibration_gain{gain}_lsb = {code - pedestal}")
+    gain = calibration.choose_gain(codes)
+    nominal = readings[NOMINAL_GAIN]
+    print(f"gain_code = {gain}")
+    print(f"uncalibrated_code_15k = {nominal['signal']['code'] - nominal['pedestal']['code']}")
+
+    # Convert at the chosen gain
+    fire_delay = readings[gain]["calibration"]["fire_delay"]
+    runs = bench.measure(refs, release, gain, fire_delay)
+    quiet = runs["quiet"][0]
+    pedestal = quiet["pedestal"]["code"]
+    print(f"pedestal_code = {pedestal}")
+    for phase in ("after_edge", "before_edge"):
+        entry = quiet[phase]
+        print(f"code_15k = {entry['code'] - pedestal}")
+        print(f"code_15k_{phase} = {entry['code'] - pedestal}")
+        print(f"hits_15k = {entry['strobes']}")
+        print(f"cycles = {entry['cycles']:.3f}")
+        print(f"sample_delay_{phase}_ns = {entry['sample_delay'] * 1e9:.1f}")
+
+    spread = runs["spread"][0]
+    pedestals = [spread[f"pedestal_{cycles}"]["code"] for cycles in (EARLIEST_PEDESTAL, 8, 40)]
+    print(f"pedestal_codes = {' '.join(map(str, pedestals))}", file=sys.stderr)
+    print(f"baseline_spread_lsb = {max(pedestals) - min(pedestals)}")
+
+    recovery = runs["recovery"][0]
+    print(f"full_scale_code = {recovery['full_scale']['code']}")
+    error = recovery_error((pedestal, quiet["after_edge"]["code"]),
+                           (recovery["pedestal"]["code"], recovery["signal"]["code"]))
+    print(f"recovery_lsb = {error}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ChannelError, WaveformError, calibration.CalibrationError) as error:
+        print(f"channel: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -33,7 +33,8 @@ build/rtl/channel_cosim.so: $(RTL)
 	mv build/rtl/.so $@
 
 sim: all
-	$(PYTHON) scripts/channel_sim.py
+	signoff sim signoff/olepad.toml channel --corner tt --samples 0
+	$(PYTHON) -m olepad.plot build/signoff/olepad.sim.channel/spec/channel/tt/quiet/waves.txt doc/channel_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

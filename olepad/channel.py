@@ -20,7 +20,7 @@ THRESHOLD_MV = 20.0
 PEDESTAL_BELOW_MV = 40.0
 SPAN = 0.512
 VCM = 0.8
-JOBS = 4
+JOBS = int(os.environ.get("OLEPAD_JOBS", "4"))
 
 RESET_RELEASE = 0.3e-6
 ENABLE = 0.5e-6
@@ -90,32 +90,50 @@ class Plan:
 
 
 def read_conversions(waves, plan, vddd):
-    """Code, strobe count and busy length of every planned conversion."""
+    """Code, strobe count and busy length of every planned conversion.
+
+    A conversion that never strobes is kept with no code, so that the figures that
+    depend on it are left out and their rows fail, while the others are still read.
+    """
     found = conversion.conversions(waves, vddd)
     results = {}
     for window in plan.windows:
         inside = [code for moment, code in found if window["start"] < moment < window["stop"]]
+        entry = {"code": inside[0] if inside else None, "strobes": len(inside)}
+        results[window["label"]] = entry
         if not inside:
-            raise ChannelError(f"no conversion for {window['label']}")
-        entry = {"code": inside[0], "strobes": len(inside)}
+            print(f"no conversion for {window['label']}", file=sys.stderr)
+            continue
         entry["cycles"] = conversion.busy_cycles(waves, vddd, stimulus.PERIOD, window["start"],
                                                  window["stop"])
         if window["charge"] is not None:
             fired = crossing(waves["time"], waves["v(hit)"], vddd / 2, after=window["charge"])
             if fired is None or fired > window["stop"]:
-                raise ChannelError(f"the disc never fired for {window['label']}")
+                raise ChannelError(f"{window['label']} converted, but the disc never fired")
             entry["fire_delay"] = fired - window["charge"]
-            entry["sample_delay"] = sample_time(waves, vddd, fired) - fired
-        results[window["label"]] = entry
+            opened = sample_time(waves, vddd, fired)
+            entry["sample_delay"] = None if opened is None else opened - fired
     return results
 
 
+def difference(entry, reference):
+    """Pedestal-subtracted code, or None where either conversion is missing."""
+    if entry["code"] is None or reference["code"] is None:
+        return None
+    return entry["code"] - reference["code"]
+
+
+def report(name, value, form="{}"):
+    """Print a figure, or say on stderr that it was not measured."""
+    if value is None:
+        print(f"{name} not measured", file=sys.stderr)
+    else:
+        print(f"{name} = {form.format(value)}")
+
+
 def sample_time(waves, vddd, after):
-    """When the top plate opens after a moment."""
-    moment = crossing(waves["time"], waves["v(xch.smpt)"], vddd / 2, rising=False, after=after)
-    if moment is None:
-        raise ChannelError(f"the top plate never opens after {after:.4g} s")
-    return moment
+    """When the top plate opens after a moment, or None."""
+    return crossing(waves["time"], waves["v(xch.smpt)"], vddd / 2, rising=False, after=after)
 
 
 def release_cycles(waves, vddd):
@@ -131,7 +149,9 @@ def release_cycles(waves, vddd):
 
 
 def recovery_error(quiet, recovered):
-    """Worst code change, in LSB, over matching (pedestal, signal) pairs."""
+    """Worst code change, in LSB, over matching (pedestal, signal) pairs; None if one is missing."""
+    if None in quiet or None in recovered:
+        return None
     return max(abs(after - before) for before, after in zip(quiet, recovered))
 
 
@@ -214,39 +234,40 @@ def main():
 
     # Calibrate the gain at test
     readings = bench.calibrate(refs, release)
-    codes = {gain: (result["pedestal"]["code"], result["calibration"]["code"])
-             for gain, result in readings.items()}
-    for gain, (pedestal, code) in codes.items():
-        print(f"calibration_gain{gain}_lsb = {code - pedestal}")
+    codes = {}
+    for gain, result in readings.items():
+        reading = difference(result["calibration"], result["pedestal"])
+        report(f"calibration_gain{gain}_lsb", reading)
+        if reading is not None:
+            codes[gain] = (result["pedestal"]["code"], result["calibration"]["code"])
     gain = calibration.choose_gain(codes)
     nominal = readings[NOMINAL_GAIN]
     print(f"gain_code = {gain}")
-    print(f"uncalibrated_code_15k = {nominal['signal']['code'] - nominal['pedestal']['code']}")
+    report("uncalibrated_code_15k", difference(nominal["signal"], nominal["pedestal"]))
 
     # Convert at the chosen gain
     fire_delay = readings[gain]["calibration"]["fire_delay"]
     runs = bench.measure(refs, release, gain, fire_delay)
     quiet = runs["quiet"][0]
-    pedestal = quiet["pedestal"]["code"]
-    print(f"pedestal_code = {pedestal}")
+    report("pedestal_code", quiet["pedestal"]["code"])
     for phase in ("after_edge", "before_edge"):
         entry = quiet[phase]
-        print(f"code_15k = {entry['code'] - pedestal}")
-        print(f"code_15k_{phase} = {entry['code'] - pedestal}")
+        code = difference(entry, quiet["pedestal"])
+        report("code_15k", code)
+        report(f"code_15k_{phase}", code)
         print(f"hits_15k = {entry['strobes']}")
-        print(f"cycles = {entry['cycles']:.3f}")
-        print(f"sample_delay_{phase}_ns = {entry['sample_delay'] * 1e9:.1f}")
+        report("cycles", entry.get("cycles"), "{:.3f}")
+        report(f"sample_delay_{phase}_ns", entry.get("sample_delay"), "{:.4g}")
 
     spread = runs["spread"][0]
     pedestals = [spread[f"pedestal_{cycles}"]["code"] for cycles in (EARLIEST_PEDESTAL, 8, 40)]
-    print(f"pedestal_codes = {' '.join(map(str, pedestals))}", file=sys.stderr)
-    print(f"baseline_spread_lsb = {max(pedestals) - min(pedestals)}")
+    print(f"pedestal codes {pedestals}", file=sys.stderr)
+    report("baseline_spread_lsb", None if None in pedestals else max(pedestals) - min(pedestals))
 
     recovery = runs["recovery"][0]
-    print(f"full_scale_code = {recovery['full_scale']['code']}")
-    error = recovery_error((pedestal, quiet["after_edge"]["code"]),
-                           (recovery["pedestal"]["code"], recovery["signal"]["code"]))
-    print(f"recovery_lsb = {error}")
+    report("full_scale_code", recovery["full_scale"]["code"])
+    report("recovery_lsb", recovery_error((quiet["pedestal"]["code"], quiet["after_edge"]["code"]),
+                                          (recovery["pedestal"]["code"], recovery["signal"]["code"])))
 
 
 if __name__ == "__main__":

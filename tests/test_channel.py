@@ -1,0 +1,88 @@
+"""Tests of the channel bench's readers and choosers."""
+
+import numpy as np
+import pytest
+
+from olepad import calibration, conversion
+from olepad.channel import recovery_error, refs_for
+from olepad.waveform import WaveformError, read_wrdata
+
+VDDD = 1.8
+
+
+def strobe_waves(codes, period=200e-9):
+    """Valid strobes of one period each, holding a code, a period apart."""
+    time = np.arange(0, (2 * len(codes) + 2) * period, 1e-9)
+    waves = {"time": time, "v(valid)": np.zeros_like(time)}
+    for bit in range(8):
+        waves[f"v(code{bit})"] = np.zeros_like(time)
+    for index, code in enumerate(codes):
+        window = (time >= (2 * index + 1) * period) & (time < (2 * index + 2) * period)
+        waves["v(valid)"][window] = VDDD
+        for bit in range(8):
+            if code >> bit & 1:
+                waves[f"v(code{bit})"][time >= (2 * index + 1) * period - 20e-9] = VDDD
+                waves[f"v(code{bit})"][time >= (2 * index + 2) * period + 20e-9] = 0
+    return waves
+
+
+def test_conversions_read_codes_in_order():
+    print("reading three strobes")
+    found = conversion.conversions(strobe_waves([31, 200, 1]), VDDD)
+    assert [code for _, code in found] == [31, 200, 1]
+    assert found[0][0] == pytest.approx(200e-9, abs=2e-9)
+
+
+def test_busy_cycles_of_known_length():
+    time = np.arange(0, 4e-6, 1e-9)
+    busy = np.where((time >= 0.5e-6) & (time < 0.5e-6 + 11 * 200e-9), VDDD, 0.0)
+    assert conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 200e-9, 0) == \
+        pytest.approx(11, abs=0.01)
+
+
+def test_unfinished_strobe_fails():
+    waves = strobe_waves([5])
+    waves["v(valid)"][-300:] = VDDD
+    with pytest.raises(WaveformError):
+        conversion.conversions(waves, VDDD)
+
+
+def test_truncated_and_garbled_waveforms_fail():
+    for name in ("truncated_waves.txt", "garbled_waves.txt", "missing_waves.txt"):
+        print(f"reading {name}")
+        with pytest.raises(WaveformError):
+            read_wrdata(f"tests/cases/{name}")
+
+
+def test_gain_nearest_target():
+    readings = {0: (30, 80), 1: (30, 71), 2: (30, 66), 3: (31, 62)}
+    assert calibration.choose_gain(readings) == 1
+
+
+def test_clipped_readings_never_chosen_in_either_order():
+    high_first = {0: (30, 255), 1: (30, 75)}
+    high_last = {0: (30, 75), 1: (30, 255)}
+    assert calibration.choose_gain(high_first) == 1
+    assert calibration.choose_gain(high_last) == 0
+    assert calibration.choose_gain({0: (0, 40), 1: (30, 60)}) == 1
+
+
+def test_all_clipped_fails():
+    with pytest.raises(calibration.CalibrationError):
+        calibration.choose_gain({gain: (30, 255) for gain in range(8)})
+    with pytest.raises(calibration.CalibrationError):
+        calibration.choose_gain({})
+
+
+def test_recovery_takes_the_worse_pair_in_either_order():
+    assert recovery_error((30, 60), (31, 57)) == 3
+    assert recovery_error((30, 60), (27, 61)) == 3
+    assert recovery_error((30, 60), (30, 60)) == 0
+    assert recovery_error((30, 60), (None, 60)) is None
+
+
+def test_references_follow_the_baseline():
+    refs = refs_for(0.45)
+    assert refs["vthr"] == pytest.approx(0.470)
+    assert refs["vped"] == pytest.approx(0.410)
+    assert refs["vrefh"] - refs["vped"] == pytest.approx(0.512)

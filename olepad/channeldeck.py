@@ -21,11 +21,13 @@ def channel_top(folder):
 
 
 def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain=(), trim=16,
-         initial_gain=3):
+         initial_gain=3, ramp=0.0, saved=(), options=()):
     """A channel transient deck.
 
     refs holds vthr, vped, vrefh and vcm. rst_n, enable, ext and gain are lists of
     (time, level) changes; every level starts low but gain, which starts at initial_gain.
+    With a ramp time, both supplies rise from zero over it. saved adds vectors to the
+    waveform file, and options adds .option lines.
     """
     header, netlist = stimulus.signoff_paths()
     vdd = stimulus.supply("vdd")
@@ -36,7 +38,11 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
              f".include {channel_top(folder)}", ""]
 
     # supplies and bias reference
-    lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}", "iiref vdda iref 1u", ""]
+    if ramp > 0:
+        lines += [f"vdda vdda 0 pwl(0 0 {ramp:.6g} {vdd})", f"vddd vddd 0 pwl(0 0 {ramp:.6g} {vddd})"]
+    else:
+        lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}"]
+    lines += ["iiref vdda iref 1u", ""]
 
     # bench references through 1 kOhm
     for name in ("vthr", "vped", "vrefh", "vcm"):
@@ -66,13 +72,15 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
               "+ trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0",
               "+ hit valid busy code7 code6 code5 code4 code3 code2 code1 code0 channel", ""]
 
+    vectors = SAVED + [name for name in saved if name not in SAVED]
+    lines += [f".option {option}" for option in options]
     lines += [f".tran 1n {stop:.6g} 0 5n",
               ".control",
-              "save " + " ".join(SAVED),
+              "save " + " ".join(vectors),
               "run",
               "set wr_singlescale",
               "set wr_vecnames",
-              "wrdata waves.txt " + " ".join(SAVED),
+              "wrdata waves.txt " + " ".join(vectors),
               ".endc",
               ".end", ""]
     return "\n".join(lines)

@@ -330,7 +330,7 @@ def main():
     current = waves["i(vmeter)"][(waves["time"] > idle) & (waves["time"] < idle + 0.4 * PERIOD)]
     if current.size == 0:
         raise WaveformError("no comparator current after the last conversion")
-    print(f"comparator_idle_na = {-current.mean() * 1e9:.4g}")
+    print(f"comparator_idle_na = {current.mean() * 1e9:.4g}")
 
 
 if __name__ == "__main__":

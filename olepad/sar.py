@@ -196,7 +196,7 @@ def wrong_decisions(inputs, taken):
     return wrong
 
 
-def code_of(value, row):
+def code_of(row):
     """The code that a SAR register would hold after these decisions."""
     code = 0
     for bit, decision in zip(range(BITS - 1, -1, -1), row):
@@ -303,7 +303,7 @@ def main():
     taken = decisions(waves, samples, vddd)
     wrong = wrong_decisions(inputs, taken)
     for value, row in zip(inputs, taken):
-        print(f"code_{label(value)} = {code_of(value, row)}")
+        print(f"code_{label(value)} = {code_of(row)}")
     for value, trial, decision in wrong:
         print(f"wrong decision: input {value} LSB, trial {trial}, took {decision}", file=sys.stderr)
     print(f"wrong_decisions = {len(wrong)}")

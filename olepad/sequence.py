@@ -12,6 +12,7 @@ from olepad.stimulus import rising_edge
 from olepad.waveform import WaveformError, crossing
 
 BEFORE_DECIDING_EDGE = 50e-9
+EARLY_CYCLES = 3
 INTO_SOFT_STEP = (5e-9, 50e-9)
 # Cycles to watch after the periodic reset is due, and after a soft-step hit
 PERIODIC_WATCH = 70
@@ -26,15 +27,16 @@ class SequenceError(ValueError):
 def deciding_edge(time, wide, vddd, after):
     """Index of the rising edge that decided the first wide reset step after a moment.
 
-    The wide switch closes at the falling edge that follows its deciding edge.
+    The decision is latched at the falling edge that follows its rising edge, and the wide
+    switch then closes for the high half of the next cycle.
     """
     closed = crossing(time, wide, vddd / 2, rising=True, after=after)
     if closed is None:
         raise SequenceError(f"no reset after {after:.4g} s")
-    index = int((closed - stimulus.FIRST_EDGE) // stimulus.PERIOD)
-    if not 0.4 < (closed - rising_edge(index)) / stimulus.PERIOD < 0.7:
-        raise SequenceError(f"the wide step at {closed:.4g} s does not start at a falling edge")
-    return index
+    index = int(round((closed - stimulus.FIRST_EDGE) / stimulus.PERIOD))
+    if abs(closed - rising_edge(index)) > 0.15 * stimulus.PERIOD:
+        raise SequenceError(f"the wide step at {closed:.4g} s does not start at a rising edge")
+    return index - 1
 
 
 def soft_step(time, wide, vddd, after):
@@ -85,10 +87,14 @@ def main():
           f"soft step from {soft_start * 1e6:.4f} us, periodic reset decided at edge {edge}",
           file=sys.stderr)
 
-    # Place the second hits
-    cases = {"before_reset": (rising_edge(edge) - BEFORE_DECIDING_EDGE - quiet["fire_delay"],
-                              rising_edge(edge) - stimulus.PERIOD,
-                              rising_edge(edge + AFTER_WATCH))}
+    # Place the second hits, and one a few cycles earlier that converts after as long a hold
+    def fired_before(index):
+        return rising_edge(index) - BEFORE_DECIDING_EDGE - quiet["fire_delay"]
+
+    cases = {"before_reset": (fired_before(edge), rising_edge(edge) - stimulus.PERIOD,
+                              rising_edge(edge + AFTER_WATCH)),
+             "early": (fired_before(edge - EARLY_CYCLES), rising_edge(edge - EARLY_CYCLES) - stimulus.PERIOD,
+                       rising_edge(edge - EARLY_CYCLES + AFTER_WATCH))}
     for delay in INTO_SOFT_STEP:
         cases[f"soft_{delay * 1e9:.0f}ns"] = (soft_start + delay, soft_start,
                                              soft_start + AFTER_WATCH * stimulus.PERIOD)
@@ -103,12 +109,19 @@ def main():
 
     # Count the conversions and print their codes
     print(f"quiet_code = {quiet['code']}")
-    codes = found["before_reset"]
+    early, codes = found["early"], found["before_reset"]
+    print(f"early codes: {' '.join(str(code) for code in early) or 'none'}", file=sys.stderr)
     print(f"hits_before_reset = {len(codes)}")
-    print(f"before_reset_codes = {' '.join(str(code) for code in codes) or 'none'}", file=sys.stderr)
+    print(f"before reset codes: {' '.join(str(code) for code in codes) or 'none'}", file=sys.stderr)
     if codes:
         print(f"before_reset_code = {codes[0]}")
-        print(f"before_reset_error_lsb = {max(abs(code - quiet['code']) for code in codes)}")
+    if len(early) == 1:
+        print(f"early_code = {early[0]}")
+        if codes:
+            print(f"before_reset_error_lsb = {max(abs(code - early[0]) for code in codes)}")
+    else:
+        print(f"the hit {EARLY_CYCLES} cycles before the reset gave {len(early)} conversions, "
+              "so the code of the one before the reset is not judged", file=sys.stderr)
     total = 0
     for delay in INTO_SOFT_STEP:
         name = f"soft_{delay * 1e9:.0f}ns"

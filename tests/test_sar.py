@@ -32,7 +32,7 @@ def test_exact_decisions_are_right_and_one_flip_is_found():
     inputs = [101.25, 100.75, 127.75]
     taken = [exact_decisions(value) for value in inputs]
     assert sar.wrong_decisions(inputs, taken) == []
-    assert [sar.code_of(value, row) for value, row in zip(inputs, taken)] == [101, 100, 127]
+    assert [sar.code_of(row) for row in taken] == [101, 100, 127]
 
     # flip the quarter-LSB decision of each input, in both directions
     taken[0][-1] = 0

@@ -67,14 +67,15 @@ def wide_waves(closes):
 
 
 def test_deciding_edge_and_soft_step_known_answer():
-    time, wide = wide_waves([rising_edge(40) + PERIOD / 2 + 1e-9])
+    print("a wide step in the high half of cycle 41")
+    time, wide = wide_waves([rising_edge(41) + 1e-9])
     assert sequence.deciding_edge(time, wide, VDD, rising_edge(30)) == 40
-    assert sequence.soft_step(time, wide, VDD, rising_edge(30)) == pytest.approx(rising_edge(41) + 1e-9,
-                                                                                 abs=2e-9)
+    assert sequence.soft_step(time, wide, VDD, rising_edge(30)) == pytest.approx(
+        rising_edge(41) + PERIOD / 2 + 1e-9, abs=2e-9)
 
 
-def test_reset_at_a_rising_edge_or_missing_fails():
-    time, wide = wide_waves([rising_edge(40) + 5e-9])
+def test_reset_at_a_falling_edge_or_missing_fails():
+    time, wide = wide_waves([rising_edge(40) + PERIOD / 2])
     with pytest.raises(sequence.SequenceError):
         sequence.deciding_edge(time, wide, VDD, rising_edge(30))
     with pytest.raises(sequence.SequenceError):

@@ -61,30 +61,30 @@ C {lab_pin.sym} 2080 -450 0 0 {name=l148 lab=clkdb}
 C {lab_pin.sym} 2120 -420 0 1 {name=l149 lab=vssa}
 C {lab_pin.sym} 2120 -450 0 1 {name=l150 lab=vssa}
 T {drives the seven clocked gates} 2160 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MSN1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MSN1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l17 lab=hp}
 C {lab_pin.sym} -20 -300 0 0 {name=l18 lab=clkb}
 C {lab_pin.sym} 20 -270 0 1 {name=l19 lab=inp}
 C {lab_pin.sym} 20 -300 0 1 {name=l20 lab=vssa}
-T {tracks in 100 ns, small injection} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MSP1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low threshold, minimum size for little injection} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MSP1 W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l21 lab=inp}
 C {lab_pin.sym} 280 -300 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 320 -270 0 1 {name=l23 lab=hp}
 C {lab_pin.sym} 320 -300 0 1 {name=l24 lab=vdda}
-T {tracks in 100 ns, small injection} 360 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MSN2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {low threshold, minimum size for little injection} 360 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MSN2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l25 lab=hn}
 C {lab_pin.sym} 580 -300 0 0 {name=l26 lab=clkb}
 C {lab_pin.sym} 620 -270 0 1 {name=l27 lab=inn}
 C {lab_pin.sym} 620 -300 0 1 {name=l28 lab=vssa}
-T {tracks in 100 ns, small injection} 660 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MSP2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low threshold, minimum size for little injection} 660 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=MSP2 W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l151 lab=inn}
 C {lab_pin.sym} 880 -300 0 0 {name=l152 lab=clk}
 C {lab_pin.sym} 920 -270 0 1 {name=l153 lab=hn}
 C {lab_pin.sym} 920 -300 0 1 {name=l154 lab=vdda}
-T {tracks in 100 ns, small injection} 960 -320 0 0 0.2 0.2 {}
+T {low threshold, minimum size for little injection} 960 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=CHP[47:0] W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 -330 0 1 {name=l155 lab=hp}
 C {lab_pin.sym} 1200 -270 0 1 {name=l156 lab=vssa}

@@ -118,43 +118,43 @@ C {lab_pin.sym} 580 -100 0 0 {name=l79 lab=d7,d6,d5,d4,d3,d2,d1,d0}
 C {lab_pin.sym} 620 -70 0 1 {name=l80 lab=vssa}
 C {lab_pin.sym} 620 -100 0 1 {name=l81 lab=vssa}
 T {minimum pull-down} 660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MIN[7:0] W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MIN[7:0] W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l82 lab=bot[7:0]}
 C {lab_pin.sym} -20 100 0 0 {name=l83 lab=trk}
 C {lab_pin.sym} 20 130 0 1 {name=l84 lab=vin}
 C {lab_pin.sym} 20 100 0 1 {name=l85 lab=vssa}
-T {tracks vin to 0.8 V} 60 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MIP[7:0] W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low threshold, no dead zone at 1.62 V} 60 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MIP[7:0] W=4 L=0.35 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l86 lab=vin}
 C {lab_pin.sym} -20 200 0 0 {name=l87 lab=trkb}
 C {lab_pin.sym} 20 230 0 1 {name=l88 lab=bot[7:0]}
 C {lab_pin.sym} 20 200 0 1 {name=l89 lab=vdda}
-T {tracks vin above 0.6 V} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MRN[7:0] W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {low threshold, no dead zone at 1.62 V} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MRN[7:0] W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l90 lab=bot[7:0]}
 C {lab_pin.sym} 280 100 0 0 {name=l91 lab=enh[7:0]}
 C {lab_pin.sym} 320 130 0 1 {name=l92 lab=vrefh}
 C {lab_pin.sym} 320 100 0 1 {name=l93 lab=vssa}
-T {helps low vrefh at 1.98 V} 360 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MRP[7:0] W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low threshold, no dead zone at 1.62 V} 360 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MRP[7:0] W=4 L=0.35 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l94 lab=vrefh}
 C {lab_pin.sym} 280 200 0 0 {name=l95 lab=enhb[7:0]}
 C {lab_pin.sym} 320 230 0 1 {name=l96 lab=bot[7:0]}
 C {lab_pin.sym} 320 200 0 1 {name=l97 lab=vdda}
-T {passes vrefh up to 1.13 V} 360 180 0 0 0.2 0.2 {}
+T {low threshold, no dead zone at 1.62 V} 360 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MPN[7:0] W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l98 lab=bot[7:0]}
 C {lab_pin.sym} 580 100 0 0 {name=l99 lab=enl[7:0]}
 C {lab_pin.sym} 620 130 0 1 {name=l100 lab=vped}
 C {lab_pin.sym} 620 100 0 1 {name=l101 lab=vssa}
 T {vped at most 0.62 V} 660 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MIND W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MIND W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l102 lab=botd}
 C {lab_pin.sym} 880 100 0 0 {name=l103 lab=trk}
 C {lab_pin.sym} 920 130 0 1 {name=l104 lab=vin}
 C {lab_pin.sym} 920 100 0 1 {name=l105 lab=vssa}
 T {same as a bit switch} 960 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MIPD W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MIPD W=4 L=0.35 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l106 lab=vin}
 C {lab_pin.sym} 880 200 0 0 {name=l107 lab=trkb}
 C {lab_pin.sym} 920 230 0 1 {name=l108 lab=botd}
@@ -166,18 +166,30 @@ C {lab_pin.sym} 880 300 0 0 {name=l111 lab=trkb}
 C {lab_pin.sym} 920 330 0 1 {name=l112 lab=vped}
 C {lab_pin.sym} 920 300 0 1 {name=l113 lab=vssa}
 T {same as a bit switch} 960 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MCN W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MCN W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l114 lab=top}
 C {lab_pin.sym} 1180 100 0 0 {name=l115 lab=smpt}
 C {lab_pin.sym} 1220 130 0 1 {name=l116 lab=vcm}
 C {lab_pin.sym} 1220 100 0 1 {name=l117 lab=vssa}
-T {small for low injection} 1260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MCP W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low threshold, resets the top in 190 ns at 1.62 V} 1260 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MCP W=0.84 L=0.35 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l118 lab=vcm}
 C {lab_pin.sym} 1180 200 0 0 {name=l119 lab=smptb}
 C {lab_pin.sym} 1220 230 0 1 {name=l120 lab=top}
 C {lab_pin.sym} 1220 200 0 1 {name=l121 lab=vdda}
-T {cancels the nfet charge} 1260 180 0 0 0.2 0.2 {}
+T {low threshold, resets the top in 190 ns at 1.62 V} 1260 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MCND W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l144 lab=top}
+C {lab_pin.sym} 1180 300 0 0 {name=l145 lab=smptb}
+C {lab_pin.sym} 1220 330 0 1 {name=l146 lab=top}
+C {lab_pin.sym} 1220 300 0 1 {name=l147 lab=vssa}
+T {half of MCN, takes back its injected charge} 1260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MCPD W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l148 lab=top}
+C {lab_pin.sym} 1180 400 0 0 {name=l149 lab=smpt}
+C {lab_pin.sym} 1220 430 0 1 {name=l150 lab=top}
+C {lab_pin.sym} 1220 400 0 1 {name=l151 lab=vdda}
+T {half of MCP, takes back its injected charge} 1260 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=C7[127:0] W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 420 0 1 {name=l122 lab=top}
 C {lab_pin.sym} 0 480 0 1 {name=l123 lab=bot[7]}

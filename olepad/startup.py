@@ -18,6 +18,9 @@ LATER_CHANGE = 5
 # Cycles watched after the last input change, past the arm that follows the settling reset
 WATCH_CYCLES = 18
 SAVED = ["v(xch.hit_raw)"]
+# Design step of the threshold trim, which places vthr for each trim code
+TRIM_LSB = 2.8e-3
+TRIM_CENTRE = 15.5
 
 
 class StartupError(ValueError):
@@ -41,6 +44,17 @@ def plans():
             found.append((f"reset_trim{trim}_release{phase}", trim, [(release, 1)],
                           [(rising_edge(FIRST_CHANGE), 1)], release + WATCH_CYCLES * stimulus.PERIOD))
     return found
+
+
+def refs_for_trim(baseline, trim):
+    """References with vthr moved by the trim code's design offset.
+
+    Code 0 lowers the trip point by 15.5 steps, so the threshold is kept about 20 mV
+    above the baseline at both ends of the trim range.
+    """
+    refs = refs_for(baseline)
+    refs["vthr"] += (TRIM_CENTRE - trim) * TRIM_LSB
+    return refs
 
 
 def excursions(time, signal, threshold):
@@ -69,12 +83,11 @@ def main():
 
     # Set the references from the hold baseline
     baseline, _ = Bench(folder).baseline()
-    refs = refs_for(baseline)
     print(f"hold baseline {baseline:.4f} V", file=sys.stderr)
 
     def one(plan):
         name, trim, rst_n, enable, stop = plan
-        text = channeldeck.deck(folder, name, refs, stop, rst_n=rst_n, enable=enable, trim=trim,
+        text = channeldeck.deck(folder, name, refs_for_trim(baseline, trim), stop, rst_n=rst_n, enable=enable, trim=trim,
                                 ramp=RAMP, saved=SAVED)
         waves = channeldeck.simulate(folder, name, text)
         return name, count(waves, vdd, vddd), stop

@@ -61,6 +61,13 @@ def test_startup_plans_cover_every_phase_and_trim():
     assert np.diff(moments) == pytest.approx([PERIOD / startup.PHASES] * (startup.PHASES - 1))
 
 
+def test_trim_ends_move_vthr_both_ways():
+    low, high = startup.refs_for_trim(0.5, 0), startup.refs_for_trim(0.5, 31)
+    assert low["vthr"] == pytest.approx(0.52 + 15.5 * 2.8e-3)
+    assert high["vthr"] == pytest.approx(0.52 - 15.5 * 2.8e-3)
+    assert low["vped"] == high["vped"] == pytest.approx(0.46)
+
+
 def wide_waves(closes):
     time = np.arange(0, 20e-6, 1e-9)
     return time, pulse(time, closes, PERIOD / 2)

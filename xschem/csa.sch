@@ -15,16 +15,16 @@ C {ipin.sym} -600 -120 0 0 {name=p7 lab=g0}
 C {ipin.sym} -600 -80 0 0 {name=p8 lab=g1}
 C {ipin.sym} -600 -40 0 0 {name=p9 lab=g2}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPR W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {reference diode, 1 uA from ib} 40 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 430 0 1 {name=l1 lab=ib}
+T {reference diode, 1 uA from the bias cell} 40 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 370 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 400 0 1 {name=l2 lab=ib}
-C {lab_pin.sym} 20 370 0 1 {name=l3 lab=vdda}
+C {lab_pin.sym} 20 430 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 20 400 0 1 {name=l4 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPS[17:0] W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {unit sources, input plus fold} 440 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 430 0 1 {name=l5 lab=fold}
+T {top units, input 14 uA plus fold 4 uA} 440 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 370 0 1 {name=l5 lab=vdda}
 C {lab_pin.sym} 380 400 0 1 {name=l6 lab=ib}
-C {lab_pin.sym} 420 370 0 1 {name=l7 lab=vdda}
+C {lab_pin.sym} 420 430 0 1 {name=l7 lab=fold}
 C {lab_pin.sym} 420 400 0 1 {name=l8 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MI[9:0] W=10 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {input device, weak inversion for gm} 840 330 0 0 0.2 0.2 {}
@@ -32,235 +32,337 @@ C {lab_pin.sym} 820 370 0 1 {name=l9 lab=fold}
 C {lab_pin.sym} 780 400 0 1 {name=l10 lab=in}
 C {lab_pin.sym} 820 430 0 1 {name=l11 lab=vssa}
 C {lab_pin.sym} 820 400 0 1 {name=l12 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MPC W=8 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {fold cascode, low Vov} 1240 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 430 0 1 {name=l13 lab=out}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MPC[3:0] W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {fold cascode units, low Vt for headroom} 1240 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 370 0 1 {name=l13 lab=fold}
 C {lab_pin.sym} 1180 400 0 1 {name=l14 lab=vcp}
-C {lab_pin.sym} 1220 370 0 1 {name=l15 lab=fold}
+C {lab_pin.sym} 1220 430 0 1 {name=l15 lab=out}
 C {lab_pin.sym} 1220 400 0 1 {name=l16 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MNC W=4 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {sink cascode, low Vov} 1640 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 370 0 1 {name=l17 lab=out}
-C {lab_pin.sym} 1580 400 0 1 {name=l18 lab=vcn}
-C {lab_pin.sym} 1620 430 0 1 {name=l19 lab=sink}
-C {lab_pin.sym} 1620 400 0 1 {name=l20 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MNS[3:0] W=4 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {unit sinks, sets fold current} 2040 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 370 0 1 {name=l21 lab=sink}
-C {lab_pin.sym} 1980 400 0 1 {name=l22 lab=vbn}
-C {lab_pin.sym} 2020 430 0 1 {name=l23 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=MPC2[7:0] W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {boost cascode units keep the fold density} 1640 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 370 0 1 {name=l17 lab=fold}
+C {lab_pin.sym} 1580 400 0 1 {name=l18 lab=vcp}
+C {lab_pin.sym} 1620 430 0 1 {name=l19 lab=boostc}
+C {lab_pin.sym} 1620 400 0 1 {name=l20 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MPCS W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost cascode switch} 2040 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 370 0 1 {name=l21 lab=boostc}
+C {lab_pin.sym} 1980 400 0 1 {name=l22 lab=rst}
+C {lab_pin.sym} 2020 430 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 2020 400 0 1 {name=l24 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=MPA W=2.0 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {half unit, 0.5 uA} 2440 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 430 0 1 {name=l25 lab=vbn}
-C {lab_pin.sym} 2380 400 0 1 {name=l26 lab=ib}
-C {lab_pin.sym} 2420 370 0 1 {name=l27 lab=vdda}
-C {lab_pin.sym} 2420 400 0 1 {name=l28 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MNB W=2.0 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {half sink unit, diode} 2840 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 370 0 1 {name=l29 lab=vbn}
-C {lab_pin.sym} 2780 400 0 1 {name=l30 lab=vbn}
-C {lab_pin.sym} 2820 430 0 1 {name=l31 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MNC[3:0] W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink cascode units, low Vov} 2440 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 370 0 1 {name=l25 lab=out}
+C {lab_pin.sym} 2380 400 0 1 {name=l26 lab=vcn}
+C {lab_pin.sym} 2420 430 0 1 {name=l27 lab=sink}
+C {lab_pin.sym} 2420 400 0 1 {name=l28 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MNC2[7:0] W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost cascode units keep the sink density} 2840 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 370 0 1 {name=l29 lab=boostd}
+C {lab_pin.sym} 2780 400 0 1 {name=l30 lab=vcn}
+C {lab_pin.sym} 2820 430 0 1 {name=l31 lab=sink}
 C {lab_pin.sym} 2820 400 0 1 {name=l32 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPB W=2.0 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {half unit, 0.5 uA} 40 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 830 0 1 {name=l33 lab=vcn}
-C {lab_pin.sym} -20 800 0 1 {name=l34 lab=ib}
-C {lab_pin.sym} 20 770 0 1 {name=l35 lab=vdda}
-C {lab_pin.sym} 20 800 0 1 {name=l36 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNCB W=0.42 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {narrow diode sets sink headroom} 440 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 770 0 1 {name=l37 lab=vcn}
-C {lab_pin.sym} 380 800 0 1 {name=l38 lab=vcn}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNCS W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost cascode switch} 40 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 770 0 1 {name=l33 lab=out}
+C {lab_pin.sym} -20 800 0 1 {name=l34 lab=rst}
+C {lab_pin.sym} 20 830 0 1 {name=l35 lab=boostd}
+C {lab_pin.sym} 20 800 0 1 {name=l36 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNS[3:0] W=12 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink units, 1 uA each} 440 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 770 0 1 {name=l37 lab=sink}
+C {lab_pin.sym} 380 800 0 1 {name=l38 lab=vbn}
 C {lab_pin.sym} 420 830 0 1 {name=l39 lab=vssa}
 C {lab_pin.sym} 420 800 0 1 {name=l40 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MNP W=2.0 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {half sink unit, 0.5 uA} 840 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 770 0 1 {name=l41 lab=vcp}
-C {lab_pin.sym} 780 800 0 1 {name=l42 lab=vbn}
-C {lab_pin.sym} 820 830 0 1 {name=l43 lab=vssa}
-C {lab_pin.sym} 820 800 0 1 {name=l44 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MPCB W=0.5 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {narrow diode sets source headroom} 1240 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 830 0 1 {name=l45 lab=vcp}
-C {lab_pin.sym} 1180 800 0 1 {name=l46 lab=vcp}
-C {lab_pin.sym} 1220 770 0 1 {name=l47 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPX[7:0] W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {boost, top units copied} 840 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 770 0 1 {name=l41 lab=vdda}
+C {lab_pin.sym} 780 800 0 1 {name=l42 lab=ib}
+C {lab_pin.sym} 820 830 0 1 {name=l43 lab=boostp}
+C {lab_pin.sym} 820 800 0 1 {name=l44 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MPXS W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {boost switch, 2 mV drop at 8 uA} 1240 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 770 0 1 {name=l45 lab=boostp}
+C {lab_pin.sym} 1180 800 0 1 {name=l46 lab=rst_b}
+C {lab_pin.sym} 1220 830 0 1 {name=l47 lab=fold}
 C {lab_pin.sym} 1220 800 0 1 {name=l48 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MPW W=2.0 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {half unit, 0.5 uA} 1640 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 830 0 1 {name=l49 lab=vgw}
-C {lab_pin.sym} 1580 800 0 1 {name=l50 lab=ib}
-C {lab_pin.sym} 1620 770 0 1 {name=l51 lab=vdda}
-C {lab_pin.sym} 1620 800 0 1 {name=l52 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MWD W=10 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {weak inversion, 95x weak path W/L} 2040 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 770 0 1 {name=l53 lab=vgw}
-C {lab_pin.sym} 1980 800 0 1 {name=l54 lab=vgw}
-C {lab_pin.sym} 2020 830 0 1 {name=l55 lab=vrep}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MNX[7:0] W=12 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost, sink units copied} 1640 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 770 0 1 {name=l49 lab=boostn}
+C {lab_pin.sym} 1580 800 0 1 {name=l50 lab=vbn}
+C {lab_pin.sym} 1620 830 0 1 {name=l51 lab=vssa}
+C {lab_pin.sym} 1620 800 0 1 {name=l52 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MNXS W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost switch, 1 mV drop at 8 uA} 2040 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 770 0 1 {name=l53 lab=sink}
+C {lab_pin.sym} 1980 800 0 1 {name=l54 lab=rst}
+C {lab_pin.sym} 2020 830 0 1 {name=l55 lab=boostn}
 C {lab_pin.sym} 2020 800 0 1 {name=l56 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 800 0 0 {name=MWR W=3.6 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input replica at equal density} 2440 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 770 0 1 {name=l57 lab=vrep}
-C {lab_pin.sym} 2380 800 0 1 {name=l58 lab=vrep}
-C {lab_pin.sym} 2420 830 0 1 {name=l59 lab=vssa}
-C {lab_pin.sym} 2420 800 0 1 {name=l60 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MW W=0.42 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {weak path, about 5 MOhm} 2840 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 770 0 1 {name=l61 lab=out}
-C {lab_pin.sym} 2780 800 0 1 {name=l62 lab=gw}
-C {lab_pin.sym} 2820 830 0 1 {name=l63 lab=in}
-C {lab_pin.sym} 2820 800 0 1 {name=l64 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MWN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum pass device} 40 1130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=vgw}
-C {lab_pin.sym} -20 1200 0 1 {name=l66 lab=soft}
-C {lab_pin.sym} 20 1230 0 1 {name=l67 lab=gw}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MPA W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one top unit sets the sink unit} 2440 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 770 0 1 {name=l57 lab=vdda}
+C {lab_pin.sym} 2380 800 0 1 {name=l58 lab=ib}
+C {lab_pin.sym} 2420 830 0 1 {name=l59 lab=pa}
+C {lab_pin.sym} 2420 800 0 1 {name=l60 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 800 0 0 {name=MPAC W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {one cascode unit, MPA sees the fold} 2840 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 770 0 1 {name=l61 lab=pa}
+C {lab_pin.sym} 2780 800 0 1 {name=l62 lab=vcp}
+C {lab_pin.sym} 2820 830 0 1 {name=l63 lab=vbn}
+C {lab_pin.sym} 2820 800 0 1 {name=l64 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNBC W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one cascode unit, MNB sees the sink} 40 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=vbn}
+C {lab_pin.sym} -20 1200 0 1 {name=l66 lab=vcn}
+C {lab_pin.sym} 20 1230 0 1 {name=l67 lab=nb}
 C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MWP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum pass device} 440 1130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1230 0 1 {name=l69 lab=gw}
-C {lab_pin.sym} 380 1200 0 1 {name=l70 lab=soft_b}
-C {lab_pin.sym} 420 1170 0 1 {name=l71 lab=vgw}
-C {lab_pin.sym} 420 1200 0 1 {name=l72 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MWO W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {holds weak path off} 840 1130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 1170 0 1 {name=l73 lab=gw}
-C {lab_pin.sym} 780 1200 0 1 {name=l74 lab=soft_b}
-C {lab_pin.sym} 820 1230 0 1 {name=l75 lab=vssa}
-C {lab_pin.sym} 820 1200 0 1 {name=l76 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MR W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {wide switch, pole above loop crossover} 1240 1130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1170 0 1 {name=l77 lab=out}
-C {lab_pin.sym} 1180 1200 0 1 {name=l78 lab=rst}
-C {lab_pin.sym} 1220 1230 0 1 {name=l79 lab=in}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MNB W=12 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink unit diode} 440 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1170 0 1 {name=l69 lab=nb}
+C {lab_pin.sym} 380 1200 0 1 {name=l70 lab=vbn}
+C {lab_pin.sym} 420 1230 0 1 {name=l71 lab=vssa}
+C {lab_pin.sym} 420 1200 0 1 {name=l72 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPB W=2 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {half top unit} 840 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1170 0 1 {name=l73 lab=vdda}
+C {lab_pin.sym} 780 1200 0 1 {name=l74 lab=ib}
+C {lab_pin.sym} 820 1230 0 1 {name=l75 lab=vcn}
+C {lab_pin.sym} 820 1200 0 1 {name=l76 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNCB W=0.42 L=6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {narrow diode sets sink headroom} 1240 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1170 0 1 {name=l77 lab=vcn}
+C {lab_pin.sym} 1180 1200 0 1 {name=l78 lab=vcn}
+C {lab_pin.sym} 1220 1230 0 1 {name=l79 lab=vssa}
 C {lab_pin.sym} 1220 1200 0 1 {name=l80 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MIN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum inverter} 1640 1130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1170 0 1 {name=l81 lab=soft_b}
-C {lab_pin.sym} 1580 1200 0 1 {name=l82 lab=soft}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MNP W=2 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half sink unit} 1640 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1170 0 1 {name=l81 lab=vcp}
+C {lab_pin.sym} 1580 1200 0 1 {name=l82 lab=vbn}
 C {lab_pin.sym} 1620 1230 0 1 {name=l83 lab=vssa}
 C {lab_pin.sym} 1620 1200 0 1 {name=l84 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MIP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum inverter} 2040 1130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 1230 0 1 {name=l85 lab=soft_b}
-C {lab_pin.sym} 1980 1200 0 1 {name=l86 lab=soft}
-C {lab_pin.sym} 2020 1170 0 1 {name=l87 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=MPCB W=0.42 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {narrow diode sets fold headroom} 2040 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1170 0 1 {name=l85 lab=vdda}
+C {lab_pin.sym} 1980 1200 0 1 {name=l86 lab=vcp}
+C {lab_pin.sym} 2020 1230 0 1 {name=l87 lab=vcp}
 C {lab_pin.sym} 2020 1200 0 1 {name=l88 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=CF model=cap_mim_m3_1 W=3.97 L=3.97 MF=1 spiceprefix=X}
-T {34 fF, bottom plate on out} 2420 1130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2400 1170 0 1 {name=l89 lab=in}
-C {lab_pin.sym} 2400 1230 0 1 {name=l90 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1200 0 0 {name=CB0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-T {1 unit of 2.65 fF} 2820 1130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2800 1170 0 1 {name=l91 lab=in}
-C {lab_pin.sym} 2800 1230 0 1 {name=l92 lab=x0}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MGN0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch on output side} 40 1530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1570 0 1 {name=l93 lab=out}
-C {lab_pin.sym} -20 1600 0 1 {name=l94 lab=g0}
-C {lab_pin.sym} 20 1630 0 1 {name=l95 lab=x0}
-C {lab_pin.sym} 20 1600 0 1 {name=l96 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=MGP0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {passes the upper swing} 440 1530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1630 0 1 {name=l97 lab=x0}
-C {lab_pin.sym} 380 1600 0 1 {name=l98 lab=g0_b}
-C {lab_pin.sym} 420 1570 0 1 {name=l99 lab=out}
-C {lab_pin.sym} 420 1600 0 1 {name=l100 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MGO0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {grounds an unused unit} 840 1530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 1570 0 1 {name=l101 lab=x0}
-C {lab_pin.sym} 780 1600 0 1 {name=l102 lab=g0_b}
-C {lab_pin.sym} 820 1630 0 1 {name=l103 lab=vssa}
-C {lab_pin.sym} 820 1600 0 1 {name=l104 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MGIN0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum inverter} 1240 1530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1570 0 1 {name=l105 lab=g0_b}
-C {lab_pin.sym} 1180 1600 0 1 {name=l106 lab=g0}
-C {lab_pin.sym} 1220 1630 0 1 {name=l107 lab=vssa}
-C {lab_pin.sym} 1220 1600 0 1 {name=l108 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=MGIP0 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum inverter} 1640 1530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1630 0 1 {name=l109 lab=g0_b}
-C {lab_pin.sym} 1580 1600 0 1 {name=l110 lab=g0}
-C {lab_pin.sym} 1620 1570 0 1 {name=l111 lab=vdda}
-C {lab_pin.sym} 1620 1600 0 1 {name=l112 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1600 0 0 {name=CB1[1:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-T {2 unit of 2.65 fF} 2020 1530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 1570 0 1 {name=l113 lab=in}
-C {lab_pin.sym} 2000 1630 0 1 {name=l114 lab=x1}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1600 0 0 {name=MGN1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch on output side} 2440 1530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 1570 0 1 {name=l115 lab=out}
-C {lab_pin.sym} 2380 1600 0 1 {name=l116 lab=g1}
-C {lab_pin.sym} 2420 1630 0 1 {name=l117 lab=x1}
-C {lab_pin.sym} 2420 1600 0 1 {name=l118 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1600 0 0 {name=MGP1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {passes the upper swing} 2840 1530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 1630 0 1 {name=l119 lab=x1}
-C {lab_pin.sym} 2780 1600 0 1 {name=l120 lab=g1_b}
-C {lab_pin.sym} 2820 1570 0 1 {name=l121 lab=out}
-C {lab_pin.sym} 2820 1600 0 1 {name=l122 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MGO1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {grounds an unused unit} 40 1930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1970 0 1 {name=l123 lab=x1}
-C {lab_pin.sym} -20 2000 0 1 {name=l124 lab=g1_b}
-C {lab_pin.sym} 20 2030 0 1 {name=l125 lab=vssa}
-C {lab_pin.sym} 20 2000 0 1 {name=l126 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2000 0 0 {name=MGIN1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MPW W=2 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {half top unit} 2440 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1170 0 1 {name=l89 lab=vdda}
+C {lab_pin.sym} 2380 1200 0 1 {name=l90 lab=ib}
+C {lab_pin.sym} 2420 1230 0 1 {name=l91 lab=vgw}
+C {lab_pin.sym} 2420 1200 0 1 {name=l92 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MWD W=10 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak inversion, 95x weak path W/L} 2840 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 1170 0 1 {name=l93 lab=vgw}
+C {lab_pin.sym} 2780 1200 0 1 {name=l94 lab=vgw}
+C {lab_pin.sym} 2820 1230 0 1 {name=l95 lab=vrep}
+C {lab_pin.sym} 2820 1200 0 1 {name=l96 lab=vssa}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MWR W=3.6 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input replica at equal density} 40 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1570 0 1 {name=l97 lab=vrep}
+C {lab_pin.sym} -20 1600 0 1 {name=l98 lab=vrep}
+C {lab_pin.sym} 20 1630 0 1 {name=l99 lab=vssa}
+C {lab_pin.sym} 20 1600 0 1 {name=l100 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MW W=0.42 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak path, about 5 MOhm} 440 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1570 0 1 {name=l101 lab=out}
+C {lab_pin.sym} 380 1600 0 1 {name=l102 lab=gw}
+C {lab_pin.sym} 420 1630 0 1 {name=l103 lab=in}
+C {lab_pin.sym} 420 1600 0 1 {name=l104 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MWN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum pass device} 840 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1570 0 1 {name=l105 lab=vgw}
+C {lab_pin.sym} 780 1600 0 1 {name=l106 lab=soft}
+C {lab_pin.sym} 820 1630 0 1 {name=l107 lab=gw}
+C {lab_pin.sym} 820 1600 0 1 {name=l108 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MWP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum pass device} 1240 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1570 0 1 {name=l109 lab=vgw}
+C {lab_pin.sym} 1180 1600 0 1 {name=l110 lab=soft_b}
+C {lab_pin.sym} 1220 1630 0 1 {name=l111 lab=gw}
+C {lab_pin.sym} 1220 1600 0 1 {name=l112 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MWO W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds weak path off} 1640 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1570 0 1 {name=l113 lab=gw}
+C {lab_pin.sym} 1580 1600 0 1 {name=l114 lab=soft_b}
+C {lab_pin.sym} 1620 1630 0 1 {name=l115 lab=vssa}
+C {lab_pin.sym} 1620 1600 0 1 {name=l116 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=MR W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {wide switch, pole above loop crossover} 2040 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1570 0 1 {name=l117 lab=out}
+C {lab_pin.sym} 1980 1600 0 1 {name=l118 lab=rst}
+C {lab_pin.sym} 2020 1630 0 1 {name=l119 lab=in}
+C {lab_pin.sym} 2020 1600 0 1 {name=l120 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1600 0 0 {name=MIN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 2440 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1570 0 1 {name=l121 lab=soft_b}
+C {lab_pin.sym} 2380 1600 0 1 {name=l122 lab=soft}
+C {lab_pin.sym} 2420 1630 0 1 {name=l123 lab=vssa}
+C {lab_pin.sym} 2420 1600 0 1 {name=l124 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1600 0 0 {name=MIP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 2840 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 1570 0 1 {name=l125 lab=vdda}
+C {lab_pin.sym} 2780 1600 0 1 {name=l126 lab=soft}
+C {lab_pin.sym} 2820 1630 0 1 {name=l127 lab=soft_b}
+C {lab_pin.sym} 2820 1600 0 1 {name=l128 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MRIN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 40 1930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1970 0 1 {name=l129 lab=rst_b}
+C {lab_pin.sym} -20 2000 0 1 {name=l130 lab=rst}
+C {lab_pin.sym} 20 2030 0 1 {name=l131 lab=vssa}
+C {lab_pin.sym} 20 2000 0 1 {name=l132 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=MRIP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {minimum inverter} 440 1930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1970 0 1 {name=l127 lab=g1_b}
-C {lab_pin.sym} 380 2000 0 1 {name=l128 lab=g1}
-C {lab_pin.sym} 420 2030 0 1 {name=l129 lab=vssa}
-C {lab_pin.sym} 420 2000 0 1 {name=l130 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MGIP1 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum inverter} 840 1930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2030 0 1 {name=l131 lab=g1_b}
-C {lab_pin.sym} 780 2000 0 1 {name=l132 lab=g1}
-C {lab_pin.sym} 820 1970 0 1 {name=l133 lab=vdda}
-C {lab_pin.sym} 820 2000 0 1 {name=l134 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2000 0 0 {name=CB2[3:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-T {4 unit of 2.65 fF} 1220 1930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 1970 0 1 {name=l135 lab=in}
-C {lab_pin.sym} 1200 2030 0 1 {name=l136 lab=x2}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2000 0 0 {name=MGN2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch on output side} 1640 1930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1970 0 1 {name=l137 lab=out}
-C {lab_pin.sym} 1580 2000 0 1 {name=l138 lab=g2}
-C {lab_pin.sym} 1620 2030 0 1 {name=l139 lab=x2}
-C {lab_pin.sym} 1620 2000 0 1 {name=l140 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2000 0 0 {name=MGP2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {passes the upper swing} 2040 1930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 2030 0 1 {name=l141 lab=x2}
-C {lab_pin.sym} 1980 2000 0 1 {name=l142 lab=g2_b}
-C {lab_pin.sym} 2020 1970 0 1 {name=l143 lab=out}
-C {lab_pin.sym} 2020 2000 0 1 {name=l144 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2000 0 0 {name=MGO2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {grounds an unused unit} 2440 1930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 1970 0 1 {name=l145 lab=x2}
-C {lab_pin.sym} 2380 2000 0 1 {name=l146 lab=g2_b}
-C {lab_pin.sym} 2420 2030 0 1 {name=l147 lab=vssa}
-C {lab_pin.sym} 2420 2000 0 1 {name=l148 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2000 0 0 {name=MGIN2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum inverter} 2840 1930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 1970 0 1 {name=l149 lab=g2_b}
-C {lab_pin.sym} 2780 2000 0 1 {name=l150 lab=g2}
-C {lab_pin.sym} 2820 2030 0 1 {name=l151 lab=vssa}
-C {lab_pin.sym} 2820 2000 0 1 {name=l152 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MGIP2 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum inverter} 40 2330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2430 0 1 {name=l153 lab=g2_b}
-C {lab_pin.sym} -20 2400 0 1 {name=l154 lab=g2}
-C {lab_pin.sym} 20 2370 0 1 {name=l155 lab=vdda}
-C {lab_pin.sym} 20 2400 0 1 {name=l156 lab=vdda}
-C {capa.sym} 400 2400 0 0 {name=Cwin m=1 value=10f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 420 2330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 2370 0 1 {name=l157 lab=in}
-C {lab_pin.sym} 400 2430 0 1 {name=l158 lab=vssa}
-C {capa.sym} 800 2400 0 0 {name=Cwout m=1 value=10f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 820 2330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 2370 0 1 {name=l159 lab=out}
-C {lab_pin.sym} 800 2430 0 1 {name=l160 lab=vssa}
-C {capa.sym} 1200 2400 0 0 {name=Cwfold m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 1220 2330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 2370 0 1 {name=l161 lab=fold}
-C {lab_pin.sym} 1200 2430 0 1 {name=l162 lab=vssa}
+C {lab_pin.sym} 420 1970 0 1 {name=l133 lab=vdda}
+C {lab_pin.sym} 380 2000 0 1 {name=l134 lab=rst}
+C {lab_pin.sym} 420 2030 0 1 {name=l135 lab=rst_b}
+C {lab_pin.sym} 420 2000 0 1 {name=l136 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MCIB W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {decap, about 1 pF on the top gates} 840 1930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1970 0 1 {name=l137 lab=vdda}
+C {lab_pin.sym} 780 2000 0 1 {name=l138 lab=ib}
+C {lab_pin.sym} 820 2030 0 1 {name=l139 lab=vdda}
+C {lab_pin.sym} 820 2000 0 1 {name=l140 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=MCBN W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {decap, about 1 pF on the sink gates} 1240 1930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1970 0 1 {name=l141 lab=vssa}
+C {lab_pin.sym} 1180 2000 0 1 {name=l142 lab=vbn}
+C {lab_pin.sym} 1220 2030 0 1 {name=l143 lab=vssa}
+C {lab_pin.sym} 1220 2000 0 1 {name=l144 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2000 0 0 {name=MCCP W=5 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {decap on the fold cascode gate} 1640 1930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1970 0 1 {name=l145 lab=vdda}
+C {lab_pin.sym} 1580 2000 0 1 {name=l146 lab=vcp}
+C {lab_pin.sym} 1620 2030 0 1 {name=l147 lab=vdda}
+C {lab_pin.sym} 1620 2000 0 1 {name=l148 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2000 0 0 {name=MCCN W=5 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {decap on the sink cascode gate} 2040 1930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1970 0 1 {name=l149 lab=vssa}
+C {lab_pin.sym} 1980 2000 0 1 {name=l150 lab=vcn}
+C {lab_pin.sym} 2020 2030 0 1 {name=l151 lab=vssa}
+C {lab_pin.sym} 2020 2000 0 1 {name=l152 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2000 0 0 {name=MCGW W=5 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {decap, supplies the weak gate charge} 2440 1930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1970 0 1 {name=l153 lab=vssa}
+C {lab_pin.sym} 2380 2000 0 1 {name=l154 lab=vgw}
+C {lab_pin.sym} 2420 2030 0 1 {name=l155 lab=vssa}
+C {lab_pin.sym} 2420 2000 0 1 {name=l156 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 2000 0 0 {name=CF model=cap_mim_m3_1 W=3.97 L=3.97 MF=1 spiceprefix=X}
+T {34 fF, bottom plate on out} 2820 1930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2800 1970 0 1 {name=l157 lab=in}
+C {lab_pin.sym} 2800 2030 0 1 {name=l158 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CB0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+T {1 unit of 2.65 fF} 20 2330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2370 0 1 {name=l159 lab=in}
+C {lab_pin.sym} 0 2430 0 1 {name=l160 lab=x0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MGN0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch on output side} 440 2330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2370 0 1 {name=l161 lab=out}
+C {lab_pin.sym} 380 2400 0 1 {name=l162 lab=g0}
+C {lab_pin.sym} 420 2430 0 1 {name=l163 lab=x0}
+C {lab_pin.sym} 420 2400 0 1 {name=l164 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MGP0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {passes the upper swing} 840 2330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2370 0 1 {name=l165 lab=out}
+C {lab_pin.sym} 780 2400 0 1 {name=l166 lab=g0_b}
+C {lab_pin.sym} 820 2430 0 1 {name=l167 lab=x0}
+C {lab_pin.sym} 820 2400 0 1 {name=l168 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MGO0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {grounds an unused unit} 1240 2330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2370 0 1 {name=l169 lab=x0}
+C {lab_pin.sym} 1180 2400 0 1 {name=l170 lab=g0_b}
+C {lab_pin.sym} 1220 2430 0 1 {name=l171 lab=vssa}
+C {lab_pin.sym} 1220 2400 0 1 {name=l172 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2400 0 0 {name=MGIN0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 1640 2330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 2370 0 1 {name=l173 lab=g0_b}
+C {lab_pin.sym} 1580 2400 0 1 {name=l174 lab=g0}
+C {lab_pin.sym} 1620 2430 0 1 {name=l175 lab=vssa}
+C {lab_pin.sym} 1620 2400 0 1 {name=l176 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=MGIP0 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 2040 2330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 2370 0 1 {name=l177 lab=vdda}
+C {lab_pin.sym} 1980 2400 0 1 {name=l178 lab=g0}
+C {lab_pin.sym} 2020 2430 0 1 {name=l179 lab=g0_b}
+C {lab_pin.sym} 2020 2400 0 1 {name=l180 lab=vdda}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2400 0 0 {name=CB1[1:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+T {2 unit of 2.65 fF} 2420 2330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 2370 0 1 {name=l181 lab=in}
+C {lab_pin.sym} 2400 2430 0 1 {name=l182 lab=x1}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2400 0 0 {name=MGN1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch on output side} 2840 2330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 2370 0 1 {name=l183 lab=out}
+C {lab_pin.sym} 2780 2400 0 1 {name=l184 lab=g1}
+C {lab_pin.sym} 2820 2430 0 1 {name=l185 lab=x1}
+C {lab_pin.sym} 2820 2400 0 1 {name=l186 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MGP1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {passes the upper swing} 40 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2770 0 1 {name=l187 lab=out}
+C {lab_pin.sym} -20 2800 0 1 {name=l188 lab=g1_b}
+C {lab_pin.sym} 20 2830 0 1 {name=l189 lab=x1}
+C {lab_pin.sym} 20 2800 0 1 {name=l190 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2800 0 0 {name=MGO1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {grounds an unused unit} 440 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2770 0 1 {name=l191 lab=x1}
+C {lab_pin.sym} 380 2800 0 1 {name=l192 lab=g1_b}
+C {lab_pin.sym} 420 2830 0 1 {name=l193 lab=vssa}
+C {lab_pin.sym} 420 2800 0 1 {name=l194 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2800 0 0 {name=MGIN1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 840 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2770 0 1 {name=l195 lab=g1_b}
+C {lab_pin.sym} 780 2800 0 1 {name=l196 lab=g1}
+C {lab_pin.sym} 820 2830 0 1 {name=l197 lab=vssa}
+C {lab_pin.sym} 820 2800 0 1 {name=l198 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2800 0 0 {name=MGIP1 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 1240 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2770 0 1 {name=l199 lab=vdda}
+C {lab_pin.sym} 1180 2800 0 1 {name=l200 lab=g1}
+C {lab_pin.sym} 1220 2830 0 1 {name=l201 lab=g1_b}
+C {lab_pin.sym} 1220 2800 0 1 {name=l202 lab=vdda}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2800 0 0 {name=CB2[3:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+T {4 unit of 2.65 fF} 1620 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 2770 0 1 {name=l203 lab=in}
+C {lab_pin.sym} 1600 2830 0 1 {name=l204 lab=x2}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2800 0 0 {name=MGN2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch on output side} 2040 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 2770 0 1 {name=l205 lab=out}
+C {lab_pin.sym} 1980 2800 0 1 {name=l206 lab=g2}
+C {lab_pin.sym} 2020 2830 0 1 {name=l207 lab=x2}
+C {lab_pin.sym} 2020 2800 0 1 {name=l208 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2800 0 0 {name=MGP2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {passes the upper swing} 2440 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 2770 0 1 {name=l209 lab=out}
+C {lab_pin.sym} 2380 2800 0 1 {name=l210 lab=g2_b}
+C {lab_pin.sym} 2420 2830 0 1 {name=l211 lab=x2}
+C {lab_pin.sym} 2420 2800 0 1 {name=l212 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2800 0 0 {name=MGO2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {grounds an unused unit} 2840 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 2770 0 1 {name=l213 lab=x2}
+C {lab_pin.sym} 2780 2800 0 1 {name=l214 lab=g2_b}
+C {lab_pin.sym} 2820 2830 0 1 {name=l215 lab=vssa}
+C {lab_pin.sym} 2820 2800 0 1 {name=l216 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=MGIN2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 40 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3170 0 1 {name=l217 lab=g2_b}
+C {lab_pin.sym} -20 3200 0 1 {name=l218 lab=g2}
+C {lab_pin.sym} 20 3230 0 1 {name=l219 lab=vssa}
+C {lab_pin.sym} 20 3200 0 1 {name=l220 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3200 0 0 {name=MGIP2 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 440 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 3170 0 1 {name=l221 lab=vdda}
+C {lab_pin.sym} 380 3200 0 1 {name=l222 lab=g2}
+C {lab_pin.sym} 420 3230 0 1 {name=l223 lab=g2_b}
+C {lab_pin.sym} 420 3200 0 1 {name=l224 lab=vdda}
+C {capa.sym} 800 3200 0 0 {name=Cwin m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 820 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 3170 0 1 {name=l225 lab=in}
+C {lab_pin.sym} 800 3230 0 1 {name=l226 lab=vssa}
+C {capa.sym} 1200 3200 0 0 {name=Cwout m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 1220 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 3170 0 1 {name=l227 lab=out}
+C {lab_pin.sym} 1200 3230 0 1 {name=l228 lab=vssa}
+C {capa.sym} 1600 3200 0 0 {name=Cwfold m=1 value=5f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 1620 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 3170 0 1 {name=l229 lab=fold}
+C {lab_pin.sym} 1600 3230 0 1 {name=l230 lab=vssa}

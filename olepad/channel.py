@@ -80,8 +80,11 @@ class Plan:
         self._expect(label, edge, edge + CONVERSION_CYCLES + 1, charge=moment)
 
     def _expect(self, label, edge, release, charge=None):
-        self.windows.append({"label": label, "start": rising_edge(edge) - stimulus.PERIOD,
-                             "stop": rising_edge(release), "charge": charge})
+        start = rising_edge(edge) - stimulus.PERIOD
+        if self.windows:
+            start = max(start, self.windows[-1]["stop"])
+        self.windows.append({"label": label, "start": start, "stop": rising_edge(release),
+                             "charge": charge})
         self.release = release
 
     @property
@@ -257,7 +260,7 @@ def main():
         report(f"code_15k_{phase}", code)
         print(f"hits_15k = {entry['strobes']}")
         report("cycles", entry.get("cycles"), "{:.3f}")
-        report(f"sample_delay_{phase}_ns", entry.get("sample_delay"), "{:.4g}")
+        report(f"sample_delay_{phase}_ns", entry.get("sample_delay") and entry["sample_delay"] * 1e9, "{:.1f}")
 
     spread = runs["spread"][0]
     pedestals = [spread[f"pedestal_{cycles}"]["code"] for cycles in (EARLIEST_PEDESTAL, 8, 40)]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from olepad import calibration, conversion
-from olepad.channel import recovery_error, refs_for
+from olepad.channel import Plan, recovery_error, refs_for
 from olepad.waveform import WaveformError, read_wrdata
 
 VDDD = 1.8
@@ -86,3 +86,15 @@ def test_references_follow_the_baseline():
     assert refs["vthr"] == pytest.approx(0.470)
     assert refs["vped"] == pytest.approx(0.410)
     assert refs["vrefh"] - refs["vped"] == pytest.approx(0.512)
+
+
+def test_plan_windows_follow_each_other():
+    plan = Plan(14)
+    plan.hit("full_scale", 118000)
+    plan.pedestal("pedestal", 3)
+    plan.hit("signal", 15000)
+    windows = plan.windows
+    for earlier, later in zip(windows, windows[1:]):
+        assert later["start"] >= earlier["stop"]
+    assert windows[0]["charge"] == pytest.approx(100e-9 + 18 * 200e-9 + 5e-9)
+    assert len(plan.ext) == 2

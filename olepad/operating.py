@@ -77,3 +77,14 @@ def read_log(path):
     if not path.is_file():
         raise OperatingError(f"{path}: no such log")
     return read_show(path.read_text())
+
+
+def current_change(parameters, gate, drain, units=1):
+    """Small-signal drain current change of `units` equal devices, from gate and drain moves.
+
+    gate and drain are the moves of vgs and vds in the device's own sign, in volts.
+    """
+    try:
+        return units * (parameters["gm"] * gate + parameters["gds"] * drain)
+    except KeyError as missing:
+        raise OperatingError(f"no {missing.args[0]} in the operating point") from None

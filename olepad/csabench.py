@@ -1,0 +1,140 @@
+"""CSA bench decks."""
+
+import re
+import subprocess
+from pathlib import Path
+
+from olepad import stimulus
+
+GAIN_CODE = 7
+STEPPING = re.compile(r"gmin stepping|source stepping", re.IGNORECASE)
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def probe_cell(netlist_text):
+    """A copy of the csa subcircuit, csa_probe, whose input devices take their gate from a new port.
+
+    The loop is broken between `in` and the input gates, where the bench places its probe.
+    """
+    match = re.search(r"^\.subckt\s+csa\s+(.*?)$(.*?)^\.ends", netlist_text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise BenchError("no csa subcircuit in the netlist")
+    ports, body = match.group(1).split(), match.group(2)
+    if "in" not in ports:
+        raise BenchError("the csa subcircuit has no port in")
+    lines = []
+    moved = 0
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xXmM" and "nfet_01v8_lvt" in fields[5] \
+                and fields[2] == "in":
+            fields[2] = "probe_gate"
+            line = " ".join(fields)
+            moved += 1
+        lines.append(line)
+    if moved == 0:
+        raise BenchError("no input device has its gate on in")
+    return "\n".join([f".subckt csa_probe {' '.join(ports)} probe_gate", *lines, ".ends csa_probe",
+                      ""]), moved
+
+
+def supplies(vdd, vddd):
+    return [f"vdda vdda 0 {vdd}", "vssa vssa 0 0", "iiref vdda iref 1u", ""]
+
+
+def run_from_start(folder, name, netlist, control):
+    """Run a deck from nodesets that an earlier operating point of the same netlist gave.
+
+    Newton does not converge from a zero start through the nested bias loops. The first
+    operating point may therefore step gmin, and the deck itself must then converge from
+    its result without stepping, which a solution that leans on gmin would not.
+    """
+    _, log_text = run(folder, f"{name}_start", "\n".join(
+        netlist + [".control", "op", "print all", ".endc", ".end", ""]), stepping=True)
+    voltages = [(node, value) for node, value in
+                re.findall(r"^([\w.\[\]]+)\s*=\s*(\S+)", log_text, re.MULTILINE)
+                if not node.endswith(("_source", "#branch"))]
+    if len(voltages) < 10:
+        raise BenchError(f"{name}: the start point printed too few node voltages")
+    nodeset = ".nodeset " + " ".join(f"v({node})={float(value):.6g}" for node, value in voltages)
+    return run(folder, name, "\n".join(netlist + [nodeset, ""] + control))
+
+
+def loads(vdd, baseline_guess=0.45):
+    """Pad model, disc, trim DAC and SAR DAC around the CSA, the DAC tracking `out`."""
+    vped = baseline_guess - 0.04
+    lines = [
+        "* pad model, bench only",
+        "cpad in vssa 1p",
+        "ileak in vssa 80f",
+        "",
+        "xdisc vdda vssa ib_disc en arm out vthr tp tn hit disc",
+        "xtrim vdda vssa ib_trim en t0 t1 t2 t3 t4 tp tn trim_dac",
+        "xdac vdda vssa out top vcm vrefh vped trk smpt d7 d6 d5 d4 d3 d2 d1 d0 sar_dac",
+        "",
+        "* references through 1 kOhm",
+    ]
+    for name, value in (("vcm", 0.8), ("vped", vped), ("vrefh", vped + 0.512),
+                        ("vthr", baseline_guess + 0.02)):
+        lines += [f"v{name} {name}_source 0 {value:.4g}", f"r{name} {name}_source {name} 1k"]
+    lines += ["", "* static controls through 1 kOhm"]
+    static = {"trk": 1, "smpt": 1, "arm": 0, "t4": 1, "t3": 0, "t2": 0, "t1": 0, "t0": 0}
+    static.update({f"d{bit}": 0 for bit in range(8)})
+    for name, level in static.items():
+        lines += [f"v{name} {name}_source 0 {level * vdd:.4g}", f"r{name} {name}_source {name} 1k"]
+    return lines + [""]
+
+
+def gain_code(vdd, code=GAIN_CODE):
+    lines = []
+    for bit, level in enumerate(stimulus.bits(code, 3)):
+        lines += [f"vg{bit} g{bit}_source 0 {level * vdd:.4g}", f"rg{bit} g{bit}_source g{bit} 1k"]
+    return lines + [""]
+
+
+def control(name, vdd, points):
+    """A control through 1 kOhm, from (time, level) pairs with 1 ns edges."""
+    return [f"v{name} {name}_source 0 pwl({stimulus.level_pwl(points[0], points[1:], vdd)})",
+            f"r{name} {name}_source {name} 1k"]
+
+
+def run(folder, name, text, stepping=False):
+    """Run a deck in its own folder and return its log.
+
+    An operating point from gmin or source stepping fails unless stepping is allowed,
+    and one from a transient always fails.
+    """
+    run_folder = Path(folder) / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / "deck.sp").write_text(text)
+    print(f"running {name}", flush=True)
+    with open(run_folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    log_text = (run_folder / "run.log").read_text()
+    errors = [line for line in log_text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed, see {run_folder / 'run.log'}")
+    if TRANSIENT_OP.search(log_text):
+        raise BenchError(f"{name}: ngspice fell back to a transient operating point, "
+                         f"see {run_folder / 'run.log'}")
+    if not stepping and STEPPING.search(log_text):
+        raise BenchError(f"{name}: ngspice stepped gmin or sources, see {run_folder / 'run.log'}")
+    return run_folder, log_text
+
+
+def printed(log_text, name):
+    """A value that the deck printed as `name = value`."""
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log_text, re.MULTILINE | re.IGNORECASE)
+    if not values:
+        raise BenchError(f"{name} was not printed")
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise BenchError(f"{name} = {values[-1]} is not a number") from None

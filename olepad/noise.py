@@ -1,0 +1,203 @@
+"""CSA noise, an estimate from .noise in hold and in both reset steps."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from olepad import csabench, stimulus
+from olepad.csabench import BenchError
+from olepad.enc import (ELECTRON, NoiseError, decay_tau, integrate, ktc_electrons,
+                        reset_charge)
+from olepad.operating import OperatingError, find, read_show
+from olepad.waveform import WaveformError, read_wrdata
+
+GAIN_CODE = 3
+RELEASE = 1.0e-6
+TAU_CHARGE = (1.5e-6, 2000)
+SOFT_END = 2.5e-6
+GAIN_CHARGE = (3.5e-6, 10000)
+SETTLED = 0.9e-6
+STOP = 4.5e-6
+SOFT_STEP = 100e-9
+HOLD_BAND = (1e3, 1e9)
+RESET_BAND = (1e3, 1e10)
+PAD = 1e-12
+INPUT_WIRE = 10e-15
+INPUT_UNITS = 10
+IN_TOLERANCE = 5e-3
+OUT_TOLERANCE = 50e-3
+POLY = ("res_high_po", "res_xhigh_po", "res_generic_po")
+
+STATES = {"wide": (1, 1), "weak": (0, 1), "hold": (0, 0)}
+
+
+def circuit(paths, vdd, vddd, title):
+    lines = [title] + [f".include {path}" for path in paths] + [""]
+    lines += csabench.supplies(vdd, vddd)
+    lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias",
+              "xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 csa", ""]
+    lines += csabench.loads(vdd)
+    lines += csabench.gain_code(vdd, GAIN_CODE)
+    return lines
+
+
+def transient_deck(paths, vdd, vddd):
+    lines = circuit(paths, vdd, vddd, "olepad CSA charge gain and soft step time constant")
+    lines += ["* start in reset, hold the soft step long enough to see its decay"]
+    lines += csabench.control("rst", vddd, [1, (RELEASE, 0)])
+    lines += csabench.control("soft", vddd, [1, (SOFT_END, 0)])
+    lines += csabench.control("en", vddd, [1])
+    lines += ["", "* known charges through the pad model",
+              f"icharge in 0 pwl({stimulus.charge_pwl([TAU_CHARGE, GAIN_CHARGE])})", "",
+              f".tran 0.5n {STOP:.6g} 0 1n",
+              ".control", "save v(in) v(out)", "run",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata charge.txt v(in) v(out)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def state_deck(paths, vdd, vddd, state, output, band, extra=()):
+    rst, soft = STATES[state]
+    lines = circuit(paths, vdd, vddd, f"olepad CSA noise, {state}")
+    lines += [f"vrst rst_source 0 {rst * vddd}", "rrst rst_source rst 1k",
+              f"vsoft soft_source 0 {soft * vddd}", "rsoft soft_source soft 1k",
+              f"ven en_source 0 {vddd}", "rven en_source en 1k", ""]
+    if state == "hold":
+        lines += ["* bias aid, bench only: a noiseless DC path from out to in",
+                  "laid out in 1e9", ""]
+    lines += ["* noise input, bench only", "inoise 0 in dc 0 ac 1", ""]
+    lines += list(extra)
+    control = [".control",
+              "op",
+              "print v(in) v(out)",
+              "show m : vds vdsat id gm vgs vth cgg",
+              "show c : capacitance",
+              f"noise {output} inoise dec 40 {band[0]:.6g} {band[1]:.6g} 1",
+              "setplot noise1",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata spectrum.txt onoise_spectrum",
+              "setplot noise2",
+              "print all",
+              ".endc", ".end", ""]
+    return lines, control
+
+
+def capacitors(log_text, prefix):
+    """Values of the capacitors whose ngspice name starts with prefix, summed."""
+    devices = read_show(log_text)
+    values = [parameters["capacitance"] for name, parameters in devices.items()
+              if name.startswith(prefix) and "capacitance" in parameters]
+    if not values:
+        raise OperatingError(f"no capacitor {prefix}* in the operating point")
+    return sum(values)
+
+
+def poly_resistors(netlist_text, log_text):
+    """Number of the kit's poly resistors, after checking that each one makes noise."""
+    names = []
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xXrR" and any(kind in line for kind in POLY):
+            names.append(fields[0].lower())
+    contributions = {line.split("=")[0].strip().lower(): line.split("=")[1]
+                     for line in log_text.splitlines() if line.strip().lower().startswith("onoise_")
+                     and "=" in line}
+    for name in names:
+        matches = [float(value) for key, value in contributions.items() if name in key]
+        if not matches or max(matches) <= 0:
+            raise NoiseError(f"poly resistor {name} makes no noise in .noise")
+    return len(names)
+
+
+def spectrum(path):
+    data = read_wrdata(path)
+    if "onoise_spectrum" not in data:
+        raise WaveformError(f"{path}: no onoise_spectrum")
+    return data["frequency"], data["onoise_spectrum"]
+
+
+def main():
+    paths = stimulus.signoff_paths()
+    vdd, vddd = stimulus.supply("vdd"), stimulus.supply("vddd")
+    temperature = stimulus.supply("temp")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    netlist_text = paths[1].read_text()
+    figures = {"gain_code": GAIN_CODE}
+
+    # Charge gain, hold baseline and soft step time constant
+    run_folder, _ = csabench.run(folder, "charge", transient_deck(list(paths), vdd, vddd),
+                                 stepping=True)
+    data = read_wrdata(run_folder / "charge.txt")
+    time, vout = data["time"], data["v(out)"]
+    if time[-1] < STOP * 0.999:
+        raise WaveformError(f"charge run ends at {time[-1]:.3g} s")
+    before = np.interp(GAIN_CHARGE[0] - 20e-9, time, vout)
+    after = np.interp(GAIN_CHARGE[0] + SETTLED, time, vout)
+    gain = (after - before) / GAIN_CHARGE[1]
+    if gain <= 0:
+        raise BenchError(f"charge gain {gain * 1e6:.3g} uV/e is not positive")
+    soft = time < SOFT_END - 5e-9
+    tau = decay_tau(time[soft], vout[soft], TAU_CHARGE[0],
+                    np.interp(TAU_CHARGE[0] - 20e-9, time, vout))
+    figures.update({"gain_uv_per_e": gain * 1e6, "baseline_v": before, "tau_soft_ns": tau * 1e9})
+
+    # Hold noise at out, with the bias aid
+    run_folder, log = csabench.run_from_start(
+        folder, "hold", *state_deck(list(paths), vdd, vddd, "hold", "v(out)", HOLD_BAND))
+    hold = {"vin": csabench.printed(log, "v(in)"), "vout": csabench.printed(log, "v(out)")}
+    devices = read_show(log)
+    input_capacitance = (PAD + INPUT_WIRE + INPUT_UNITS * find(devices, "xcsa.xmi[0]")["cgg"])
+    feedback = capacitors(log, "c.xcsa.xcf.")
+    bank = {bit: capacitors(log, f"c.xcsa.xcb{bit}") for bit in range(3)}
+    for bit, value in bank.items():
+        if (GAIN_CODE >> bit) & 1:
+            feedback += value
+        else:
+            input_capacitance += value
+    hold_rms = integrate(*spectrum(run_folder / "spectrum.txt"), *HOLD_BAND)
+    figures["hold_noise_uv"] = hold_rms * 1e6
+    figures["enc_hold_e"] = hold_rms / gain
+    figures["poly_resistors"] = poly_resistors(netlist_text, log)
+
+    # Charge on the input node in each reset step
+    weight = ["* input node charge in fC, bench only",
+              f"equant qin 0 in 0 {(input_capacitance + feedback) * 1e15:.6g}",
+              f"echarge q qin out 0 {-feedback * 1e15:.6g}", ""]
+    charges = {}
+    for state in ("wide", "weak"):
+        run_folder, log = csabench.run_from_start(
+            folder, state, *state_deck(list(paths), vdd, vddd, state, "v(q)", RESET_BAND, weight))
+        charges[state] = integrate(*spectrum(run_folder / "spectrum.txt"), *RESET_BAND) \
+            * 1e-15 / ELECTRON
+        figures[f"q_{state}_e"] = charges[state]
+        figures[f"vin_{state}_v"] = csabench.printed(log, "v(in)")
+    reset = reset_charge(charges["weak"], charges["wide"], SOFT_STEP, tau)
+    figures["enc_reset_e"] = reset
+    figures["enc_e"] = float(np.sqrt(reset ** 2 + figures["enc_hold_e"] ** 2))
+    figures["ktc_e"] = ktc_electrons(input_capacitance + feedback, temperature)
+    figures["cin_ff"] = input_capacitance * 1e15
+    figures["cf_ff"] = feedback * 1e15
+    figures["vin_hold_v"] = hold["vin"]
+    figures["vout_hold_v"] = hold["vout"]
+
+    print("ENC is an estimate from .noise in hold and in both reset steps")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # Check the hold bias aid against the reset point and the baseline
+    in_error = abs(hold["vin"] - figures["vin_wide_v"])
+    out_error = abs(hold["vout"] - figures["baseline_v"])
+    if in_error > IN_TOLERANCE or out_error > OUT_TOLERANCE:
+        raise BenchError(f"hold operating point is off: v(in) {in_error * 1e3:.2f} mV from the reset "
+                         f"point, v(out) {out_error * 1e3:.1f} mV from the hold baseline")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, NoiseError, OperatingError, WaveformError, KeyError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -15,11 +15,11 @@ from olepad.waveform import WaveformError, read_wrdata
 
 GAIN_CODE = 3
 RELEASE = 1.0e-6
-TAU_CHARGE = (1.5e-6, 2000)
-SOFT_END = 2.5e-6
-GAIN_CHARGE = (3.5e-6, 10000)
+TAU_CHARGE = (3.0e-6, 5000)
+SOFT_END = 4.5e-6
+GAIN_CHARGE = (5.0e-6, 10000)
 SETTLED = 0.9e-6
-STOP = 4.5e-6
+STOP = 6.0e-6
 SOFT_STEP = 100e-9
 HOLD_BAND = (1e3, 1e9)
 RESET_BAND = (1e3, 1e10)

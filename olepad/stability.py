@@ -35,7 +35,7 @@ BOOST = {"boost_top": "xcsa.xmpx[0]", "boost_sink": "xcsa.xmnx[0]", "boost_refer
          "boost_sink_reference": "xcsa.xmnbx"}
 
 STATES = {"wide": (1, 1), "soft": (0, 1), "hold": (0, 0)}
-SAVED = ["v(in)", "v(out)", "v(ib_csa)", "v(xcsa.fold)", "v(xcsa.vbn)", "v(xcsa.sink)"]
+SAVED = ["v(in)", "v(out)", "v(ib_csa)", "v(xcsa.vbn)"]
 
 
 def header(title, paths):
@@ -103,8 +103,8 @@ def state_deck(paths, probe_path, vdd, vddd, state):
 def release_figures(path, top, sink):
     """Hold baseline and the drifts after the soft step, from the release run.
 
-    The input device's current is the top units' current less the sink units', each moved
-    by its own gate and drain voltages, so the hold loop's own settling does not count.
+    The input device's current is the top units' current less the sink units'. Only their
+    gate voltages count, because their drains follow the hold loop's own settling.
     """
     data = read_wrdata(path)
     time = data["time"]
@@ -112,8 +112,8 @@ def release_figures(path, top, sink):
         raise WaveformError(f"{path}: ends at {time[-1]:.3g} s, before {STOP:.3g} s")
     window = time >= SOFT_END + EDGE_SETTLE
     moves = {name: data[name][window] - data[name][-1] for name in SAVED}
-    current = (current_change(top, -moves["v(ib_csa)"], -moves["v(xcsa.fold)"], TOP_UNITS)
-               - current_change(sink, moves["v(xcsa.vbn)"], moves["v(xcsa.sink)"], SINK_UNITS))
+    current = (current_change(top, -moves["v(ib_csa)"], 0, TOP_UNITS)
+               - current_change(sink, moves["v(xcsa.vbn)"], 0, SINK_UNITS))
     late = time[window] >= SOFT_END + SETTLE
     vin, vout = moves["v(in)"][late], moves["v(out)"][late]
     return {"vin_reset_tran_v": np.interp(RELEASE - 5e-9, time, data["v(in)"]),

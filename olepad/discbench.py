@@ -1,0 +1,166 @@
+"""Discriminator block decks and a piped ngspice session."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+from olepad import stimulus
+from olepad.channeldeck import kit_cells
+from olepad.waveform import read_wrdata
+
+WIDE_END = 100e-9
+SOFT_END = 200e-9
+ARM_TIME = 400e-9
+RAMP_START = 1.5e-6
+RAMP_HEADROOM = 0.06
+RAMP_SPAN = 0.14
+RAMP_RATE = 10e3
+FAST_RATE = 100e3
+MAX_STEP = 10e-9
+GAIN_CODE = 3
+SAVED = ["v(out)", "v(vthr)", "v(hit)"]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def deck(title, charge=()):
+    """Bias cell, CSA with the pad model and its DAC load, disc and trim DAC.
+
+    The CSA starts in its wide reset step and releases at SOFT_END. From tstart, vthr
+    falls from vbase + head to vbase + knee at `fast`, then at `rate` to vbase + head - span.
+    """
+    header, netlist = stimulus.signoff_paths()
+    vdd = stimulus.supply("vdd")
+    vddd = stimulus.supply("vddd")
+    lines = [f"olepad disc bench, {title}",
+             f".include {header}",
+             f".include {netlist}", ""]
+    if "sky130_fd_sc_hd" not in netlist.read_text() + header.read_text():
+        lines += [f".include {kit_cells()}", ""]
+
+    # ramp and code parameters
+    lines += [f".param vbase=0.45 head={RAMP_HEADROOM:g} span={RAMP_SPAN:g} rate={RAMP_RATE:g}",
+              f".param knee={RAMP_HEADROOM - 1e-3:g} fast={FAST_RATE:g} tstart={RAMP_START:g}",
+              ".param b0=0 b1=0 b2=0 b3=0 b4=1", ""]
+
+    # supplies and bias reference
+    lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}", "iiref vdda iref 1u",
+              "xbias vdda 0 iref ib_csa ib_disc ib_trim bias", ""]
+
+    # pad model and charge
+    lines += ["cpad pad 0 1p", "ileak pad 0 80f"]
+    if charge:
+        lines.append(f"icharge pad 0 pwl({stimulus.charge_pwl(charge)})")
+    lines.append("")
+
+    # reset and enable controls through kit buffers, as in the channel
+    wide = stimulus.level_pwl(1, [(WIDE_END, 0)], vddd)
+    soft = stimulus.level_pwl(1, [(SOFT_END, 0)], vddd)
+    arm = stimulus.level_pwl(0, [(ARM_TIME, 1)], vddd)
+    for name, points, cell in (("rst", wide, "buf_4"), ("soft", soft, "buf_2"),
+                               ("arm", arm, "buf_2")):
+        lines += [f"v{name} {name}_source 0 pwl({points})",
+                  f"r{name} {name}_source {name}_in 100",
+                  f"xd_{name} {name}_in 0 0 vddd vddd {name} sky130_fd_sc_hd__{cell}"]
+    lines += [f"ven en_source 0 {vddd}", "ren en_source en_in 100",
+              "xd_en en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2"]
+    for bit in range(3):
+        level = (GAIN_CODE >> bit) & 1
+        lines += [f"vgain{bit} gain{bit}_source 0 {level * vddd}", f"rgain{bit} gain{bit}_source gain{bit} 1k"]
+    for bit in range(5):
+        lines += [f"vtrim{bit} trim{bit}_source 0 {{b{bit}*{vddd}}}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    lines.append("")
+
+    # threshold ramp through 1 kOhm, fast down to the knee, then at the measuring rate
+    knee_time = "{tstart+(head-knee)/fast}"
+    end_time = "{tstart+(head-knee)/fast+(knee-head+span)/rate}"
+    lines += [f"vthr vthr_source 0 pwl(0 {{vbase+head}} {{tstart}} {{vbase+head}} {knee_time} {{vbase+knee}}",
+              f"+ {end_time} {{vbase+head-span}})",
+              "rthr vthr_source vthr 1k", ""]
+
+    # CSA, its SAR DAC load in tracking, the disc and trim DAC
+    lines += ["xcsa vdda 0 ib_csa pad out rst soft gain0 gain1 gain2 csa",
+              "xdac vdda 0 out top vcm vrefh vped vddd vddd 0 0 0 0 0 0 0 0 sar_dac",
+              "vvcm vcm_source 0 0.8", "rvcm vcm_source vcm 1k",
+              "vvrefh vrefh_source 0 0.9", "rvrefh vrefh_source vrefh 1k",
+              "vvped vped_source 0 0.4", "rvped vped_source vped 1k",
+              "xdisc vdda 0 ib_disc en arm out vthr tp tn hit_raw disc",
+              "xtrim vdda 0 ib_trim en trim0 trim1 trim2 trim3 trim4 tp tn trim_dac",
+              "cw_out out 0 8f", "cw_hit hit_raw 0 2f",
+              "xb_hit hit_raw 0 0 vddd vddd hit sky130_fd_sc_hd__buf_2",
+              "* bench only: input of the logic's bridge",
+              "chit hit 0 1f", ""]
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+class Session:
+    """One ngspice process fed command by command, so that a search keeps its mismatch sample."""
+
+    def __init__(self, folder, text, name="deck.sp"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\n")
+        (self.folder / name).write_text(text)
+        self.log = open(self.folder / "ngspice.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", name], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, bufsize=1)
+        self.command("set wr_singlescale", "set wr_vecnames", "save " + " ".join(SAVED))
+
+    def command(self, *commands):
+        marker = "@@end"
+        self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SpiceError(f"ngspice stopped, see {self.folder / 'ngspice.log'}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line.rstrip())
+        bad = [line for line in lines if line.lower().lstrip().startswith(("error", "fatal"))
+               or "timestep too small" in line.lower() or "interrupted due to error" in line.lower()]
+        if bad:
+            raise SpiceError(f"{bad[0]} (see {self.folder / 'ngspice.log'})")
+        return lines
+
+    def transient(self, stop, file, params=None, until=None, step=MAX_STEP):
+        """Set parameters, rerun from the operating point and return the saved waveforms.
+
+        With `until` (a condition such as "v(hit) > 0.9") the run ends where it first holds.
+        """
+        commands = [f"alterparam {name}={value:.9g}" for name, value in (params or {}).items()]
+        commands.append("reset")
+        if until:
+            commands.append(f"stop when {until}")
+        commands += [f"tran 1n {stop:.6g} 0 {step:g}", f"wrdata {file} " + " ".join(SAVED),
+                     "delete all", "destroy all"]
+        self.command(*commands)
+        return read_wrdata(self.folder / file)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+
+def code_params(code):
+    """Trim bit parameters of a code, offset binary."""
+    return {f"b{bit}": level for bit, level in enumerate(stimulus.bits(code, 5))}
+
+
+def ramp_stop(rate=RAMP_RATE, head=RAMP_HEADROOM, knee=None, span=RAMP_SPAN):
+    """End time of a ramp."""
+    knee = head - 1e-3 if knee is None else knee
+    return RAMP_START + (head - knee) / FAST_RATE + (knee - head + span) / rate
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)

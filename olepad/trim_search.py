@@ -1,0 +1,157 @@
+"""Threshold trim search for one mismatch sample."""
+
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from olepad import discbench, stimulus
+from olepad.discbench import RAMP_HEADROOM, RAMP_START, SpiceError, note
+from olepad.trip import CODES, TARGET_MV, TripError, ramp_trip
+from olepad.waveform import WaveformError
+
+MID_CODE = 16
+LSB_GUESS = 2.9e-3
+KNEE_MARGIN = 10e-3
+MAX_RAMPS = 6
+TARGET = TARGET_MV * 1e-3
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+def mismatch_switch(header):
+    """The sample's MC_MM_SWITCH value from the sign-off header."""
+    found = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\d)", Path(header).read_text(), re.M)
+    if not found:
+        raise SearchError(f"{header}: no MC_MM_SWITCH parameter")
+    return int(found.group(1))
+
+
+def next_code(trips, lsb):
+    """Next code to ramp, or None once the target is bracketed by adjacent codes.
+
+    trips maps each ramped code to its threshold. Until the target is bracketed the
+    code comes from the nearest threshold and the step; after that, by halving.
+    """
+    below = [code for code, value in trips.items() if value <= TARGET]
+    above = [code for code, value in trips.items() if value > TARGET]
+    low = max(below) if below else None
+    high = min(above) if above else None
+    if low == CODES - 1 or high == 0:
+        return None
+
+    if low is not None and high is not None:
+        guess = (low + high) // 2
+    else:
+        nearest = min(trips, key=lambda code: abs(trips[code] - TARGET))
+        guess = nearest + round((TARGET - trips[nearest]) / lsb)
+        guess = min(max(guess, 0 if low is None else low + 1), CODES - 1 if high is None else high - 1)
+    return None if guess in trips else guess
+
+
+def local_lsb(trips):
+    """Mean step between the two ramped codes that lie furthest apart."""
+    codes = sorted(trips)
+    if len(codes) < 2:
+        raise SearchError("the step needs two ramped codes")
+    lsb = (trips[codes[-1]] - trips[codes[0]]) / (codes[-1] - codes[0])
+    if lsb <= 0:
+        raise SearchError(f"thresholds do not rise with the code ({lsb * 1e3:.3f} mV a code)")
+    return lsb
+
+
+def best_code(trips):
+    return min(trips, key=lambda code: (abs(trips[code] - TARGET), code))
+
+
+class Search:
+    def __init__(self, session, vddd, vnominal):
+        self.session = session
+        self.vddd = vddd
+        self.vnominal = vnominal
+        self.vthr_set = vnominal + TARGET
+        self.trips = {}
+        self.ramps = 0
+        self.baseline = None
+
+    def ramp(self, code, expected=None):
+        """Threshold of one code; the ramp runs fast down to KNEE_MARGIN above the expected flip."""
+        knee = RAMP_HEADROOM - 1e-3
+        if expected is not None:
+            knee = min(knee, TARGET - expected + KNEE_MARGIN)
+        for attempt in range(2):
+            self.ramps += 1
+            if self.ramps > MAX_RAMPS:
+                raise SearchError(f"no trim code after {MAX_RAMPS} ramps")
+            params = dict(discbench.code_params(code), vbase=self.vnominal, knee=knee)
+            waves = self.session.transient(discbench.ramp_stop(knee=knee), f"ramp_{self.ramps}.txt",
+                                           params, until=f"v(hit) > {self.vddd / 2:g}")
+            scale = next(iter(waves.values()))
+            threshold = ramp_trip(scale, waves["v(out)"], waves["v(vthr)"], waves["v(hit)"],
+                                  self.vddd, vthr_set=self.vthr_set)
+            if self.baseline is None:
+                self.baseline = float(waves["v(out)"][0])
+
+            # Repeat at the full rate when the flip came on the fast part
+            if self.vthr_set - threshold <= self.vnominal + knee:
+                note(f"ramp {self.ramps}: code {code} {threshold * 1e3:.3f} mV")
+                self.trips[code] = threshold
+                return threshold
+            note(f"ramp {self.ramps}: code {code} flipped above the knee, repeating")
+            knee = RAMP_HEADROOM - 1e-3
+        raise SearchError(f"code {code} flipped above the knee twice")
+
+    def run(self):
+        self.ramp(MID_CODE)
+        lsb = LSB_GUESS
+        code = next_code(self.trips, lsb)
+        while code is not None:
+            expected = self.trips[MID_CODE] + (code - MID_CODE) * lsb
+            self.ramp(code, expected)
+            lsb = local_lsb(self.trips)
+            code = next_code(self.trips, lsb)
+        return best_code(self.trips), lsb
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, _ = stimulus.signoff_paths()
+    vddd = stimulus.supply("vddd")
+    switch = mismatch_switch(header)
+    started = time.process_time()
+    session = discbench.Session(folder, discbench.deck("threshold trim search"))
+    try:
+        # Find the nominal hold baseline with mismatch off
+        waves = session.transient(RAMP_START, "nominal.txt",
+                                  dict(discbench.code_params(MID_CODE), MC_MM_SWITCH=0))
+        vnominal = float(waves["v(out)"][-1])
+        note(f"nominal hold baseline {vnominal:.4f} V, mismatch switch {switch}")
+
+        # Trim the sample
+        session.command(f"alterparam MC_MM_SWITCH={switch}")
+        search = Search(session, vddd, vnominal)
+        code, lsb = search.run()
+    finally:
+        session.close()
+
+    residual = abs(search.trips[code] - TARGET) / lsb
+    untrimmed = search.trips[MID_CODE] - TARGET
+    cpu = time.process_time() - started + os.times().children_user + os.times().children_system
+    print(f"residual_lsb = {residual:.4f}")
+    print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
+    print(f"code = {code}")
+    print(f"lsb_mv = {lsb * 1e3:.4f}")
+    print(f"baseline_shift_mv = {(search.baseline - vnominal) * 1e3:.4f}")
+    print(f"ramps = {search.ramps}")
+    print(f"cpu_s = {cpu:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TripError, WaveformError, SpiceError, SearchError) as error:
+        print(f"trim_search: {error}", file=sys.stderr)
+        sys.exit(1)

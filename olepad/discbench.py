@@ -2,20 +2,25 @@
 
 import subprocess
 import sys
+import time
 from pathlib import Path
+
+import numpy as np
 
 from olepad import stimulus
 from olepad.channeldeck import kit_cells
+from olepad.trip import TARGET_MV, ramp_trip
 from olepad.waveform import read_wrdata
 
 WIDE_END = 100e-9
 SOFT_END = 200e-9
 ARM_TIME = 400e-9
-RAMP_START = 1.5e-6
+RAMP_START = 1.0e-6
 RAMP_HEADROOM = 0.06
 RAMP_SPAN = 0.14
-RAMP_RATE = 10e3
+RAMP_RATE = 5e3
 FAST_RATE = 100e3
+KNEE_MARGIN = 8e-3
 MAX_STEP = 10e-9
 GAIN_CODE = 3
 SAVED = ["v(out)", "v(vthr)", "v(hit)"]
@@ -25,11 +30,13 @@ class SpiceError(RuntimeError):
     pass
 
 
-def deck(title, charge=()):
+def deck(title, charge=(), step=None, lumped_dac=False):
     """Bias cell, CSA with the pad model and its DAC load, disc and trim DAC.
 
     The CSA starts in its wide reset step and releases at SOFT_END. From tstart, vthr
     falls from vbase + head to vbase + knee at `fast`, then at `rate` to vbase + head - span.
+    With step = (time, low, high), a bench source steps the disc input in place of the CSA.
+    With lumped_dac, one MIM capacitor of the SAR DAC's total stands for its tracking load.
     """
     header, netlist = stimulus.signoff_paths()
     vdd = stimulus.supply("vdd")
@@ -80,13 +87,26 @@ def deck(title, charge=()):
               f"+ {end_time} {{vbase+head-span}})",
               "rthr vthr_source vthr 1k", ""]
 
-    # CSA, its SAR DAC load in tracking, the disc and trim DAC
-    lines += ["xcsa vdda 0 ib_csa pad out rst soft gain0 gain1 gain2 csa",
-              "xdac vdda 0 out top vcm vrefh vped vddd vddd 0 0 0 0 0 0 0 0 sar_dac",
-              "vvcm vcm_source 0 0.8", "rvcm vcm_source vcm 1k",
-              "vvrefh vrefh_source 0 0.9", "rvrefh vrefh_source vrefh 1k",
-              "vvped vped_source 0 0.4", "rvped vped_source vped 1k",
-              "xdisc vdda 0 ib_disc en arm out vthr tp tn hit_raw disc",
+    # CSA and its SAR DAC load in tracking, or a bench step
+    if step is None:
+        lines += ["xcsa vdda 0 ib_csa pad out rst soft gain0 gain1 gain2 csa",
+                  "vvcm vcm_source 0 0.8", "rvcm vcm_source vcm 1k"]
+        if lumped_dac:
+            lines += ["* bench only: the SAR DAC's 256 units in tracking, lumped to save time",
+                      "xdac out vcm sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4 MF=1"]
+        else:
+            lines += ["xdac vdda 0 out top vcm vrefh vped vddd vddd 0 0 0 0 0 0 0 0 sar_dac",
+                      "vvrefh vrefh_source 0 0.9", "rvrefh vrefh_source vrefh 1k",
+                      "vvped vped_source 0 0.4", "rvped vped_source vped 1k"]
+    else:
+        moment, low, high = step
+        lines += ["* bench only: step source in place of the CSA",
+                  f"vstep step_source 0 pwl(0 {low:.6g} {moment:.6g} {low:.6g} "
+                  f"{moment + stimulus.EDGE:.6g} {high:.6g})",
+                  "rstep step_source out 1k"]
+
+    # disc, trim DAC and the hit buffer
+    lines += ["xdisc vdda 0 ib_disc en arm out vthr tp tn hit_raw disc",
               "xtrim vdda 0 ib_trim en trim0 trim1 trim2 trim3 trim4 tp tn trim_dac",
               "cw_out out 0 8f", "cw_hit hit_raw 0 2f",
               "xb_hit hit_raw 0 0 vddd vddd hit sky130_fd_sc_hd__buf_2",
@@ -134,13 +154,15 @@ class Session:
 
         With `until` (a condition such as "v(hit) > 0.9") the run ends where it first holds.
         """
-        commands = [f"alterparam {name}={value:.9g}" for name, value in (params or {}).items()]
+        commands = [f"alterparam {name.lower()}={value:.9g}" for name, value in (params or {}).items()]
         commands.append("reset")
         if until:
             commands.append(f"stop when {until}")
         commands += [f"tran 1n {stop:.6g} 0 {step:g}", f"wrdata {file} " + " ".join(SAVED),
                      "delete all", "destroy all"]
+        started = time.monotonic()
         self.command(*commands)
+        note(f"{file}: {time.monotonic() - started:.1f} s")
         return read_wrdata(self.folder / file)
 
     def close(self):
@@ -149,6 +171,30 @@ class Session:
             self.process.stdin.flush()
             self.process.wait(timeout=60)
         self.log.close()
+
+
+def ramp_threshold(session, code, vbase, vddd, vthr_set=None, expected=None, rate=RAMP_RATE,
+                   file="ramp.txt"):
+    """Threshold of one code and the disc input at the ramp start, in V, and the runs taken.
+
+    vthr falls from vbase + RAMP_HEADROOM. With an expected threshold, it falls fast to
+    KNEE_MARGIN above the expected flip; a flip above that knee is ramped again in full.
+    """
+    vthr_set = vbase + TARGET_MV * 1e-3 if vthr_set is None else vthr_set
+    full = RAMP_HEADROOM - 1e-3
+    knee = full if expected is None else min(full, vthr_set - expected - vbase + KNEE_MARGIN)
+    for runs in (1, 2):
+        params = dict(code_params(code), vbase=vbase, knee=knee, rate=rate)
+        waves = session.transient(ramp_stop(rate, knee=knee), file, params,
+                                  until=f"v(hit) > {vddd / 2:g}")
+        scale = next(iter(waves.values()))
+        threshold = ramp_trip(scale, waves["v(out)"], waves["v(vthr)"], waves["v(hit)"], vddd,
+                              vthr_set=vthr_set)
+        if waves["v(vthr)"][-1] <= vbase + knee or knee == full:
+            return threshold, float(np.interp(RAMP_START, scale, waves["v(out)"])), runs
+        note(f"code {code} flipped above the knee, ramping in full")
+        knee = full
+    raise AssertionError("unreachable")
 
 
 def code_params(code):

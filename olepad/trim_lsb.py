@@ -6,8 +6,8 @@ import time
 from pathlib import Path
 
 from olepad import discbench, stimulus
-from olepad.discbench import RAMP_RATE, RAMP_START, SpiceError, note
-from olepad.trip import CODES, TARGET_MV, TripError, ramp_trip, rate_check, trim_table
+from olepad.discbench import RAMP_RATE, RAMP_START, SpiceError, note, ramp_threshold
+from olepad.trip import CODES, TripError, rate_check, trim_table
 from olepad.waveform import WaveformError
 
 RATE_CHECK_CODE = 16
@@ -17,16 +17,6 @@ def hold_baseline(session, params=None):
     """CSA output at the ramp start, with the ramp held off."""
     waves = session.transient(RAMP_START, "baseline.txt", params)
     return float(waves["v(out)"][-1])
-
-
-def trip(session, code, vbase, vddd, rate=RAMP_RATE, file=None):
-    """Threshold above the baseline, in V, of one code from one vthr ramp."""
-    params = dict(discbench.code_params(code), vbase=vbase, rate=rate)
-    waves = session.transient(discbench.ramp_stop(rate), file or f"trip_{code:02d}.txt", params,
-                              until=f"v(hit) > {vddd / 2:g}")
-    scale = next(iter(waves.values()))
-    return ramp_trip(scale, waves["v(out)"], waves["v(vthr)"], waves["v(hit)"], vddd,
-                     vthr_set=vbase + TARGET_MV * 1e-3)
 
 
 def main():
@@ -39,15 +29,22 @@ def main():
         vbase = hold_baseline(session, discbench.code_params(RATE_CHECK_CODE))
         note(f"hold baseline {vbase:.4f} V")
 
-        # Ramp every code
+        # Ramp every code, each from near the last trip
         trips = []
         for code in range(CODES):
-            trips.append(trip(session, code, vbase, vddd))
-            note(f"code {code}: {trips[-1] * 1e3:.3f} mV")
+            expected = None
+            if code >= 2:
+                expected = 2 * trips[-1] - trips[-2]
+            threshold, _, _ = ramp_threshold(session, code, vbase, vddd, expected=expected,
+                                             file=f"trip_{code:02d}.txt")
+            trips.append(threshold)
+            note(f"code {code}: {threshold * 1e3:.3f} mV")
         table = trim_table(trips)
 
         # Repeat mid code at twice the rate
-        fast = trip(session, RATE_CHECK_CODE, vbase, vddd, 2 * RAMP_RATE, "trip_fast.txt")
+        fast, _, _ = ramp_threshold(session, RATE_CHECK_CODE, vbase, vddd,
+                                    expected=trips[RATE_CHECK_CODE], rate=2 * RAMP_RATE,
+                                    file="trip_fast.txt")
         error = rate_check(trips[RATE_CHECK_CODE], fast, table["lsb"])
     finally:
         session.close()

@@ -7,14 +7,14 @@ import time
 from pathlib import Path
 
 from olepad import discbench, stimulus
-from olepad.discbench import RAMP_HEADROOM, RAMP_START, SpiceError, note
-from olepad.trip import CODES, TARGET_MV, TripError, ramp_trip
+from olepad.discbench import RAMP_RATE, RAMP_START, SpiceError, note, ramp_threshold
+from olepad.trip import CODES, TARGET_MV, TripError
 from olepad.waveform import WaveformError
 
 MID_CODE = 16
 LSB_GUESS = 2.9e-3
-KNEE_MARGIN = 10e-3
-MAX_RAMPS = 6
+COARSE_RATE = 50e3
+MAX_RAMPS = 8
 TARGET = TARGET_MV * 1e-3
 
 
@@ -77,40 +77,27 @@ class Search:
         self.ramps = 0
         self.baseline = None
 
-    def ramp(self, code, expected=None):
-        """Threshold of one code; the ramp runs fast down to KNEE_MARGIN above the expected flip."""
-        knee = RAMP_HEADROOM - 1e-3
-        if expected is not None:
-            knee = min(knee, TARGET - expected + KNEE_MARGIN)
-        for attempt in range(2):
-            self.ramps += 1
-            if self.ramps > MAX_RAMPS:
-                raise SearchError(f"no trim code after {MAX_RAMPS} ramps")
-            params = dict(discbench.code_params(code), vbase=self.vnominal, knee=knee)
-            waves = self.session.transient(discbench.ramp_stop(knee=knee), f"ramp_{self.ramps}.txt",
-                                           params, until=f"v(hit) > {self.vddd / 2:g}")
-            scale = next(iter(waves.values()))
-            threshold = ramp_trip(scale, waves["v(out)"], waves["v(vthr)"], waves["v(hit)"],
-                                  self.vddd, vthr_set=self.vthr_set)
-            if self.baseline is None:
-                self.baseline = float(waves["v(out)"][0])
-
-            # Repeat at the full rate when the flip came on the fast part
-            if self.vthr_set - threshold <= self.vnominal + knee:
-                note(f"ramp {self.ramps}: code {code} {threshold * 1e3:.3f} mV")
-                self.trips[code] = threshold
-                return threshold
-            note(f"ramp {self.ramps}: code {code} flipped above the knee, repeating")
-            knee = RAMP_HEADROOM - 1e-3
-        raise SearchError(f"code {code} flipped above the knee twice")
+    def ramp(self, code, expected, rate=RAMP_RATE):
+        if self.ramps >= MAX_RAMPS:
+            raise SearchError(f"no trim code after {MAX_RAMPS} ramps")
+        threshold, baseline, runs = ramp_threshold(
+            self.session, code, self.vnominal, self.vddd, vthr_set=self.vthr_set,
+            expected=expected, rate=rate, file=f"ramp_{self.ramps + 1}.txt")
+        self.ramps += runs
+        note(f"ramp {self.ramps}: code {code} at {rate * 1e-3:g} mV/us, {threshold * 1e3:.3f} mV")
+        return threshold, baseline
 
     def run(self):
-        self.ramp(MID_CODE)
+        # Locate mid code coarsely, then measure it
+        coarse, _ = self.ramp(MID_CODE, None, COARSE_RATE)
+        self.trips[MID_CODE], self.baseline = self.ramp(MID_CODE, coarse)
+
+        # Step to the code that the step predicts, halving where it misses
         lsb = LSB_GUESS
         code = next_code(self.trips, lsb)
         while code is not None:
             expected = self.trips[MID_CODE] + (code - MID_CODE) * lsb
-            self.ramp(code, expected)
+            self.trips[code], _ = self.ramp(code, expected)
             lsb = local_lsb(self.trips)
             code = next_code(self.trips, lsb)
         return best_code(self.trips), lsb
@@ -122,16 +109,16 @@ def main():
     vddd = stimulus.supply("vddd")
     switch = mismatch_switch(header)
     started = time.process_time()
-    session = discbench.Session(folder, discbench.deck("threshold trim search"))
+    session = discbench.Session(folder, discbench.deck("threshold trim search", lumped_dac=True))
     try:
         # Find the nominal hold baseline with mismatch off
         waves = session.transient(RAMP_START, "nominal.txt",
-                                  dict(discbench.code_params(MID_CODE), MC_MM_SWITCH=0))
+                                  dict(discbench.code_params(MID_CODE), mc_mm_switch=0))
         vnominal = float(waves["v(out)"][-1])
         note(f"nominal hold baseline {vnominal:.4f} V, mismatch switch {switch}")
 
         # Trim the sample
-        session.command(f"alterparam MC_MM_SWITCH={switch}")
+        session.command(f"alterparam mc_mm_switch={switch}")
         search = Search(session, vddd, vnominal)
         code, lsb = search.run()
     finally:

@@ -16,7 +16,9 @@ class TripError(ValueError):
 def ramp_trip(time, inp, vthr, hit, vddd, vthr_set=None, target=TARGET_MV * 1e-3):
     """Threshold vthr_set - vthr_flip, in V, from one falling vthr ramp.
 
-    Without vthr_set, it is the disc input where the ramp starts plus `target`.
+    The baseline is the disc input where the ramp starts. Without vthr_set, vthr_set is
+    the baseline plus `target`. A drift of the input during the ramp is added back, so
+    that the threshold is the one at the baseline.
     """
     time, inp, vthr, hit = (np.asarray(array, dtype=float) for array in (time, inp, vthr, hit))
     if not (time.size == inp.size == vthr.size == hit.size) or time.size < 3:
@@ -37,9 +39,10 @@ def ramp_trip(time, inp, vthr, hit, vddd, vthr_set=None, target=TARGET_MV * 1e-3
     if flip_time is None:
         raise TripError(f"hit never rises: the trip lies below the ramp end ({vthr[-1]:.4f} V)")
     vthr_flip = np.interp(flip_time, time, vthr)
+    drift = np.interp(flip_time, time, inp) - inp[start]
     if vthr_set is None:
         vthr_set = inp[start] + target
-    return vthr_set - vthr_flip
+    return vthr_set - vthr_flip + drift
 
 
 def trim_table(trips):

@@ -47,22 +47,22 @@ def deck(title, charge=(), step=None, lumped_dac=False):
     if "sky130_fd_sc_hd" not in netlist.read_text() + header.read_text():
         lines += [f".include {kit_cells()}", ""]
 
-    # ramp and code parameters
+    # Set the ramp and code parameters
     lines += [f".param vbase=0.45 head={RAMP_HEADROOM:g} span={RAMP_SPAN:g} rate={RAMP_RATE:g}",
               f".param knee={RAMP_HEADROOM - 1e-3:g} fast={FAST_RATE:g} tstart={RAMP_START:g}",
               ".param b0=0 b1=0 b2=0 b3=0 b4=1", ""]
 
-    # supplies and bias reference
+    # Feed the supplies and the bias reference
     lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}", "iiref vdda iref 1u",
               "xbias vdda 0 iref ib_csa ib_disc ib_trim bias", ""]
 
-    # pad model and charge
+    # Add the pad model and its charge
     lines += ["cpad pad 0 1p", "ileak pad 0 80f"]
     if charge:
         lines.append(f"icharge pad 0 pwl({stimulus.charge_pwl(charge)})")
     lines.append("")
 
-    # reset and enable controls through kit buffers, as in the channel
+    # Drive reset, arm and enable through kit buffers, as in the channel
     wide = stimulus.level_pwl(1, [(WIDE_END, 0)], vddd)
     soft = stimulus.level_pwl(1, [(SOFT_END, 0)], vddd)
     arm = stimulus.level_pwl(0, [(ARM_TIME, 1)], vddd)
@@ -80,14 +80,14 @@ def deck(title, charge=(), step=None, lumped_dac=False):
         lines += [f"vtrim{bit} trim{bit}_source 0 {{b{bit}*{vddd}}}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
     lines.append("")
 
-    # threshold ramp through 1 kOhm, fast down to the knee, then at the measuring rate
+    # Ramp the threshold through 1 kOhm, fast down to the knee, then at the measuring rate
     knee_time = "{tstart+(head-knee)/fast}"
     end_time = "{tstart+(head-knee)/fast+(knee-head+span)/rate}"
     lines += [f"vthr vthr_source 0 pwl(0 {{vbase+head}} {{tstart}} {{vbase+head}} {knee_time} {{vbase+knee}}",
               f"+ {end_time} {{vbase+head-span}})",
               "rthr vthr_source vthr 1k", ""]
 
-    # CSA and its SAR DAC load in tracking, or a bench step
+    # Load the CSA with its SAR DAC in tracking, or step the input from the bench
     if step is None:
         lines += ["xcsa vdda 0 ib_csa pad out rst soft gain0 gain1 gain2 csa",
                   "vvcm vcm_source 0 0.8", "rvcm vcm_source vcm 1k"]
@@ -105,7 +105,7 @@ def deck(title, charge=(), step=None, lumped_dac=False):
                   f"{moment + stimulus.EDGE:.6g} {high:.6g})",
                   "rstep step_source out 1k"]
 
-    # disc, trim DAC and the hit buffer
+    # Add the disc, the trim DAC and the hit buffer
     lines += ["xdisc vdda 0 ib_disc en arm out vthr tp tn hit_raw disc",
               "xtrim vdda 0 ib_trim en trim0 trim1 trim2 trim3 trim4 tp tn trim_dac",
               "cw_out out 0 8f", "cw_hit hit_raw 0 2f",
@@ -119,7 +119,7 @@ def deck(title, charge=(), step=None, lumped_dac=False):
 class Session:
     """One ngspice process fed command by command, so that a search keeps its mismatch sample."""
 
-    def __init__(self, folder, text, name="deck.sp"):
+    def __init__(self, folder, text, name="deck.sp", saved=SAVED):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -128,7 +128,8 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", name], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
-        self.command("set wr_singlescale", "set wr_vecnames", "save " + " ".join(SAVED))
+        self.saved = list(saved)
+        self.command("set wr_singlescale", "set wr_vecnames", "save " + " ".join(self.saved))
 
     def command(self, *commands):
         marker = "@@end"
@@ -158,7 +159,7 @@ class Session:
         commands.append("reset")
         if until:
             commands.append(f"stop when {until}")
-        commands += [f"tran 1n {stop:.6g} 0 {step:g}", f"wrdata {file} " + " ".join(SAVED),
+        commands += [f"tran 1n {stop:.6g} 0 {step:g}", f"wrdata {file} " + " ".join(self.saved),
                      "delete all", "destroy all"]
         started = time.monotonic()
         self.command(*commands)

@@ -17,6 +17,7 @@ CHARGE_TIME = RAMP_START + 0.2e-6
 SETTLE = 1.0e-6
 CODE = 16
 OVERDRIVE = TARGET_MV * 1e-3
+SAVED = discbench.SAVED + ["v(tp)", "v(tn)"]
 
 
 class LatencyError(ValueError):
@@ -70,6 +71,14 @@ def settling_tau(time, signal, start, stop):
     return tau
 
 
+def stage_swing(time, nodes, start, stop):
+    """Largest excursion of the first-stage nodes between start and stop."""
+    window = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
+    if np.count_nonzero(window) < 2:
+        raise LatencyError("no samples in the swing window")
+    return max(float(np.ptp(np.asarray(node)[window])) for node in nodes)
+
+
 def waves_columns(waves):
     scale = next(iter(waves.values()))
     return scale, waves["v(out)"], waves["v(vthr)"], waves["v(hit)"]
@@ -83,7 +92,7 @@ def main():
 
     # Charge through the CSA
     session = discbench.Session(folder / "csa", discbench.deck(
-        "latency through the CSA", charge=[(CHARGE_TIME, CHARGE)]))
+        "latency through the CSA", charge=[(CHARGE_TIME, CHARGE)]), saved=SAVED)
     try:
         baseline = float(session.transient(RAMP_START, "baseline.txt", held)["v(out)"][-1])
         note(f"hold baseline {baseline:.4f} V")
@@ -92,6 +101,7 @@ def main():
         session.close()
     time, out, vthr, hit = waves_columns(waves)
     through_csa = latency(time, out, vthr, hit, vddd, after=CHARGE_TIME)
+    swing = stage_swing(time, [waves["v(tp)"], waves["v(tn)"]], CHARGE_TIME, stop)
     tau = settling_tau(time, out, CHARGE_TIME + stimulus.PULSE_WIDTH, stop)
     overdrive = out[-1] - vthr[-1]
     note(f"latency {through_csa * 1e9:.2f} ns, CSA tau {tau * 1e9:.1f} ns")
@@ -110,6 +120,7 @@ def main():
     print(f"csa_tau_ns = {tau * 1e9:.2f}")
     print(f"disc_step_latency_ns = {disc_only * 1e9:.3f}")
     print(f"final_overdrive_mv = {overdrive * 1e3:.3f}")
+    print(f"stage_one_swing_mv = {swing * 1e3:.2f}")
     print(f"baseline_v = {baseline:.5f}")
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from olepad.latency import LatencyError, latency, settling_tau
+from olepad.latency import LatencyError, latency, settling_tau, stage_swing
 
 VDDD = 1.8
 
@@ -65,3 +65,13 @@ def test_settling_tau_fails_on_flat_or_short_input():
         settling_tau(time, np.full_like(inp, 0.45), 1e-6, 2e-6)
     with pytest.raises(LatencyError):
         settling_tau(time, inp, 1e-6, 1.005e-6)
+
+
+def test_stage_swing_takes_the_larger_node():
+    time = np.linspace(0, 2e-6, 2001)
+    small = 0.5 + 0.02 * (time > 1e-6)
+    large = 0.6 - 0.07 * (time > 1.2e-6)
+    assert stage_swing(time, [small, large], 0.9e-6, 2e-6) == pytest.approx(0.07)
+    assert stage_swing(time, [large, small], 0.9e-6, 2e-6) == pytest.approx(0.07)
+    with pytest.raises(LatencyError):
+        stage_swing(time, [small], 3e-6, 4e-6)

@@ -20,7 +20,7 @@ RAMP_HEADROOM = 0.06
 RAMP_SPAN = 0.14
 RAMP_RATE = 5e3
 FAST_RATE = 100e3
-KNEE_MARGIN = 8e-3
+KNEE_MARGIN = 6e-3
 MAX_STEP = 10e-9
 GAIN_CODE = 3
 SAVED = ["v(out)", "v(vthr)", "v(hit)"]
@@ -30,11 +30,12 @@ class SpiceError(RuntimeError):
     pass
 
 
-def deck(title, charge=(), step=None, lumped_dac=False):
+def deck(title, charge=0, step=None, lumped_dac=False):
     """Bias cell, CSA with the pad model and its DAC load, disc and trim DAC.
 
     The CSA starts in its wide reset step and releases at SOFT_END. From tstart, vthr
     falls from vbase + head to vbase + knee at `fast`, then at `rate` to vbase + head - span.
+    A charge of `charge` electrons enters the pad at tq, and the CSA's gain code is g0 to g2.
     With step = (time, low, high), a bench source steps the disc input in place of the CSA.
     With lumped_dac, one MIM capacitor of the SAR DAC's total stands for its tracking load.
     """
@@ -50,7 +51,8 @@ def deck(title, charge=(), step=None, lumped_dac=False):
     # Set the ramp and code parameters
     lines += [f".param vbase=0.45 head={RAMP_HEADROOM:g} span={RAMP_SPAN:g} rate={RAMP_RATE:g}",
               f".param knee={RAMP_HEADROOM - 1e-3:g} fast={FAST_RATE:g} tstart={RAMP_START:g}",
-              ".param b0=0 b1=0 b2=0 b3=0 b4=1", ""]
+              ".param b0=0 b1=0 b2=0 b3=0 b4=1", ".param tq=1 " + " ".join(
+                  f"g{bit}={(GAIN_CODE >> bit) & 1}" for bit in range(3)), ""]
 
     # Feed the supplies and the bias reference
     lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}", "iiref vdda iref 1u",
@@ -59,7 +61,10 @@ def deck(title, charge=(), step=None, lumped_dac=False):
     # Add the pad model and its charge
     lines += ["cpad pad 0 1p", "ileak pad 0 80f"]
     if charge:
-        lines.append(f"icharge pad 0 pwl({stimulus.charge_pwl(charge)})")
+        current = charge * stimulus.ELECTRON / stimulus.PULSE_WIDTH
+        edge, width = stimulus.EDGE, stimulus.PULSE_WIDTH
+        lines.append(f"icharge pad 0 pwl(0 0 {{tq}} 0 {{tq+{edge:g}}} {current:.6g} "
+                     f"{{tq+{width:g}}} {current:.6g} {{tq+{width + edge:g}}} 0)")
     lines.append("")
 
     # Drive reset, arm and enable through kit buffers, as in the channel
@@ -74,8 +79,7 @@ def deck(title, charge=(), step=None, lumped_dac=False):
     lines += [f"ven en_source 0 {vddd}", "ren en_source en_in 100",
               "xd_en en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2"]
     for bit in range(3):
-        level = (GAIN_CODE >> bit) & 1
-        lines += [f"vgain{bit} gain{bit}_source 0 {level * vddd}", f"rgain{bit} gain{bit}_source gain{bit} 1k"]
+        lines += [f"vgain{bit} gain{bit}_source 0 {{g{bit}*{vddd}}}", f"rgain{bit} gain{bit}_source gain{bit} 1k"]
     for bit in range(5):
         lines += [f"vtrim{bit} trim{bit}_source 0 {{b{bit}*{vddd}}}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
     lines.append("")
@@ -153,9 +157,11 @@ class Session:
     def transient(self, stop, file, params=None, until=None, step=MAX_STEP):
         """Set parameters, rerun from the operating point and return the saved waveforms.
 
-        With `until` (a condition such as "v(hit) > 0.9") the run ends where it first holds.
+        Parameters left out return to their defaults. With `until` (a condition such as
+        "v(hit) > 0.9") the run ends where it first holds.
         """
-        commands = [f"alterparam {name.lower()}={value:.9g}" for name, value in (params or {}).items()]
+        values = dict(defaults(), **(params or {}))
+        commands = [f"alterparam {name.lower()}={value:.9g}" for name, value in values.items()]
         commands.append("reset")
         if until:
             commands.append(f"stop when {until}")
@@ -175,7 +181,7 @@ class Session:
 
 
 def ramp_threshold(session, code, vbase, vddd, vthr_set=None, expected=None, rate=RAMP_RATE,
-                   file="ramp.txt"):
+                   file="ramp.txt", gain=GAIN_CODE):
     """Threshold of one code and the disc input at the ramp start, in V, and the runs taken.
 
     vthr falls from vbase + RAMP_HEADROOM. With an expected threshold, it falls fast to
@@ -185,7 +191,7 @@ def ramp_threshold(session, code, vbase, vddd, vthr_set=None, expected=None, rat
     full = RAMP_HEADROOM - 1e-3
     knee = full if expected is None else min(full, vthr_set - expected - vbase + KNEE_MARGIN)
     for runs in (1, 2):
-        params = dict(code_params(code), vbase=vbase, knee=knee, rate=rate)
+        params = dict(code_params(code, gain), vbase=vbase, knee=knee, rate=rate)
         waves = session.transient(ramp_stop(rate, knee=knee), file, params,
                                   until=f"v(hit) > {vddd / 2:g}")
         scale = next(iter(waves.values()))
@@ -198,9 +204,17 @@ def ramp_threshold(session, code, vbase, vddd, vthr_set=None, expected=None, rat
     raise AssertionError("unreachable")
 
 
-def code_params(code):
-    """Trim bit parameters of a code, offset binary."""
-    return {f"b{bit}": level for bit, level in enumerate(stimulus.bits(code, 5))}
+def defaults():
+    """Deck parameters at rest: no ramp, no charge, mid trim code."""
+    return dict(code_params(16), vbase=0.45, head=RAMP_HEADROOM, span=RAMP_SPAN, rate=RAMP_RATE,
+                knee=RAMP_HEADROOM - 1e-3, fast=FAST_RATE, tstart=RAMP_START, tq=1.0)
+
+
+def code_params(code, gain=GAIN_CODE):
+    """Trim bit parameters of a code, offset binary, and the CSA's gain bits."""
+    params = {f"b{bit}": level for bit, level in enumerate(stimulus.bits(code, 5))}
+    params.update({f"g{bit}": level for bit, level in enumerate(stimulus.bits(gain, 3))})
+    return params
 
 
 def ramp_stop(rate=RAMP_RATE, head=RAMP_HEADROOM, knee=None, span=RAMP_SPAN):

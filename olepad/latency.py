@@ -9,13 +9,15 @@ from scipy.optimize import curve_fit
 
 from olepad import discbench, stimulus
 from olepad.discbench import RAMP_START, SpiceError, note
-from olepad.trip import TARGET_MV
+from olepad.trim_search import SearchError, Search
+from olepad.trip import TARGET_MV, TripError
 from olepad.waveform import WaveformError, crossing
 
 CHARGE = 10_000
 CHARGE_TIME = RAMP_START + 0.2e-6
 SETTLE = 1.0e-6
-CODE = 16
+MID_CODE = 16
+GAIN_CODES = 8
 OVERDRIVE = TARGET_MV * 1e-3
 SAVED = discbench.SAVED + ["v(tp)", "v(tn)"]
 
@@ -84,19 +86,64 @@ def waves_columns(waves):
     return scale, waves["v(out)"], waves["v(vthr)"], waves["v(hit)"]
 
 
+class Channel:
+    """The nominal channel at one gain code, driven through one ngspice session."""
+
+    def __init__(self, session, vddd):
+        self.session = session
+        self.vddd = vddd
+        self.runs = 0
+
+    def baseline(self, gain, code=MID_CODE):
+        self.runs += 1
+        params = dict(discbench.code_params(code, gain), tq=1.0, tstart=1.0)
+        return float(self.session.transient(RAMP_START, f"baseline_{self.runs}.txt", params)["v(out)"][-1])
+
+    def charge(self, gain, code=MID_CODE):
+        """Hold baseline and the waveforms of the charge, vthr held 20 mV over the baseline."""
+        baseline = self.baseline(gain, code)
+        self.runs += 1
+        params = dict(discbench.code_params(code, gain), vbase=baseline, head=OVERDRIVE,
+                      tq=CHARGE_TIME, tstart=1.0)
+        return baseline, self.session.transient(CHARGE_TIME + SETTLE, f"charge_{self.runs}.txt", params)
+
+    def calibrate(self):
+        """Gain code whose step for CHARGE electrons lies nearest twice the overdrive.
+
+        The step falls as the code rises, so a search by halves finds both codes
+        around the target.
+        """
+        steps = {}
+        low, high = 0, GAIN_CODES - 1
+        while low <= high:
+            gain = (low + high) // 2
+            baseline, waves = self.charge(gain)
+            steps[gain] = float(waves["v(out)"][-1]) - baseline
+            note(f"gain code {gain}: {steps[gain] * 1e3:.2f} mV")
+            if steps[gain] > 2 * OVERDRIVE:
+                low = gain + 1
+            else:
+                high = gain - 1
+        return min(steps, key=lambda gain: (abs(steps[gain] - 2 * OVERDRIVE), gain))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddd = stimulus.supply("vddd")
-    held = dict(discbench.code_params(CODE), head=OVERDRIVE, tstart=1.0)
     stop = CHARGE_TIME + SETTLE
 
-    # Charge through the CSA
     session = discbench.Session(folder / "csa", discbench.deck(
-        "latency through the CSA", charge=[(CHARGE_TIME, CHARGE)]), saved=SAVED)
+        "latency through the CSA", charge=CHARGE), saved=SAVED)
     try:
-        baseline = float(session.transient(RAMP_START, "baseline.txt", held)["v(out)"][-1])
-        note(f"hold baseline {baseline:.4f} V")
-        waves = session.transient(stop, "charge.txt", dict(held, vbase=baseline))
+        # Calibrate the gain and trim the nominal channel, as at test
+        channel = Channel(session, vddd)
+        gain = channel.calibrate()
+        search = Search(session, vddd, channel.baseline(gain), gain)
+        code, _ = search.run()
+        note(f"gain code {gain}, trim code {code}")
+
+        # Time the charge through the CSA
+        baseline, waves = channel.charge(gain, code)
     finally:
         session.close()
     time, out, vthr, hit = waves_columns(waves)
@@ -106,12 +153,13 @@ def main():
     overdrive = out[-1] - vthr[-1]
     note(f"latency {through_csa * 1e9:.2f} ns, CSA tau {tau * 1e9:.1f} ns")
 
-    # Disc alone, stepped from 20 mV under to 20 mV over vthr
+    # Step the disc alone from 20 mV under to 20 mV over vthr
     moment = RAMP_START
     session = discbench.Session(folder / "step", discbench.deck(
         "disc latency for a step", step=(moment, baseline, baseline + 2 * OVERDRIVE)))
     try:
-        waves = session.transient(moment + SETTLE / 2, "step.txt", dict(held, vbase=baseline))
+        params = dict(discbench.code_params(code, gain), vbase=baseline, head=OVERDRIVE, tstart=1.0)
+        waves = session.transient(moment + SETTLE / 2, "step.txt", params)
     finally:
         session.close()
     disc_only = latency(*waves_columns(waves), vddd, after=moment)
@@ -121,12 +169,14 @@ def main():
     print(f"disc_step_latency_ns = {disc_only * 1e9:.3f}")
     print(f"final_overdrive_mv = {overdrive * 1e3:.3f}")
     print(f"stage_one_swing_mv = {swing * 1e3:.2f}")
+    print(f"gain_code = {gain}")
+    print(f"trim_code = {code}")
     print(f"baseline_v = {baseline:.5f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LatencyError, WaveformError, SpiceError) as error:
+    except (LatencyError, WaveformError, SpiceError, SearchError, TripError) as error:
         print(f"latency: {error}", file=sys.stderr)
         sys.exit(1)

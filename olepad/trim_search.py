@@ -68,8 +68,9 @@ def best_code(trips):
 
 
 class Search:
-    def __init__(self, session, vddd, vnominal):
+    def __init__(self, session, vddd, vnominal, gain=discbench.GAIN_CODE):
         self.session = session
+        self.gain = gain
         self.vddd = vddd
         self.vnominal = vnominal
         self.vthr_set = vnominal + TARGET
@@ -82,7 +83,7 @@ class Search:
             raise SearchError(f"no trim code after {MAX_RAMPS} ramps")
         threshold, baseline, runs = ramp_threshold(
             self.session, code, self.vnominal, self.vddd, vthr_set=self.vthr_set,
-            expected=expected, rate=rate, file=f"ramp_{self.ramps + 1}.txt")
+            expected=expected, rate=rate, file=f"ramp_{self.ramps + 1}.txt", gain=self.gain)
         self.ramps += runs
         note(f"ramp {self.ramps}: code {code} at {rate * 1e-3:g} mV/us, {threshold * 1e3:.3f} mV")
         return threshold, baseline

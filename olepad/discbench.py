@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 from olepad import stimulus
-from olepad.channeldeck import kit_cells
 from olepad.trip import TARGET_MV, ramp_trip
 from olepad.waveform import read_wrdata
 
@@ -45,8 +44,6 @@ def deck(title, charge=0, step=None, lumped_dac=False):
     lines = [f"olepad disc bench, {title}",
              f".include {header}",
              f".include {netlist}", ""]
-    if "sky130_fd_sc_hd" not in netlist.read_text() + header.read_text():
-        lines += [f".include {kit_cells()}", ""]
 
     # Set the ramp and code parameters
     lines += [f".param vbase=0.45 head={RAMP_HEADROOM:g} span={RAMP_SPAN:g} rate={RAMP_RATE:g}",

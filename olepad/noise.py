@@ -43,14 +43,14 @@ def circuit(paths, vdd, vddd, title):
     return lines
 
 
-def transient_deck(paths, vdd, vddd):
+def transient_deck(paths, vdd, vddd, charges):
     lines = circuit(paths, vdd, vddd, "olepad CSA charge gain and soft step time constant")
     lines += ["* start in reset, hold the soft step long enough to see its decay"]
     lines += csabench.control("rst", vddd, [1, (RELEASE, 0)])
     lines += csabench.control("soft", vddd, [1, (SOFT_END, 0)])
     lines += csabench.control("en", vddd, [1])
     lines += ["", "* known charges through the pad model",
-              f"icharge in 0 pwl({stimulus.charge_pwl([TAU_CHARGE, GAIN_CHARGE])})", "",
+              f"icharge in 0 pwl({stimulus.charge_pwl(charges)})", "",
               f".tran 0.5n {STOP:.6g} 0 1n",
               ".control", "save v(in) v(out)", "run",
               "set wr_singlescale", "set wr_vecnames",
@@ -127,22 +127,27 @@ def main():
     netlist_text = paths[1].read_text()
     figures = {"gain_code": GAIN_CODE}
 
-    # Charge gain, hold baseline and soft step time constant
-    run_folder, _ = csabench.run(folder, "charge", transient_deck(list(paths), vdd, vddd),
-                                 stepping=True)
-    data = read_wrdata(run_folder / "charge.txt")
-    time, vout = data["time"], data["v(out)"]
-    if time[-1] < STOP * 0.999:
-        raise WaveformError(f"charge run ends at {time[-1]:.3g} s")
-    before = np.interp(GAIN_CHARGE[0] - 20e-9, time, vout)
-    after = np.interp(GAIN_CHARGE[0] + SETTLED, time, vout)
+    # Charge gain and soft step time constant, against a run without charge
+    outputs = {}
+    for name, charges in (("charge", [TAU_CHARGE, GAIN_CHARGE]), ("quiet", [])):
+        run_folder, _ = csabench.run(folder, name, transient_deck(list(paths), vdd, vddd, charges),
+                                     stepping=True)
+        data = read_wrdata(run_folder / "charge.txt")
+        if data["time"][-1] < STOP * 0.999:
+            raise WaveformError(f"{name} run ends at {data['time'][-1]:.3g} s")
+        outputs[name] = data
+    time = outputs["charge"]["time"]
+    quiet = np.interp(time, outputs["quiet"]["time"], outputs["quiet"]["v(out)"])
+    signal = outputs["charge"]["v(out)"] - quiet
+    before = np.interp(GAIN_CHARGE[0] - 20e-9, time, signal)
+    after = np.interp(GAIN_CHARGE[0] + SETTLED, time, signal)
     gain = (after - before) / GAIN_CHARGE[1]
     if gain <= 0:
         raise BenchError(f"charge gain {gain * 1e6:.3g} uV/e is not positive")
     soft = time < SOFT_END - 5e-9
-    tau = decay_tau(time[soft], vout[soft], TAU_CHARGE[0],
-                    np.interp(TAU_CHARGE[0] - 20e-9, time, vout))
-    figures.update({"gain_uv_per_e": gain * 1e6, "baseline_v": before, "tau_soft_ns": tau * 1e9})
+    tau = decay_tau(time[soft], signal[soft], TAU_CHARGE[0], 0.0)
+    baseline = np.interp(GAIN_CHARGE[0] - 20e-9, time, quiet)
+    figures.update({"gain_uv_per_e": gain * 1e6, "baseline_v": baseline, "tau_soft_ns": tau * 1e9})
 
     # Hold noise at out, with the bias aid
     run_folder, log = csabench.run_from_start(
@@ -177,7 +182,7 @@ def main():
     reset = reset_charge(charges["weak"], charges["wide"], SOFT_STEP, tau)
     figures["enc_reset_e"] = reset
     figures["enc_e"] = float(np.sqrt(reset ** 2 + figures["enc_hold_e"] ** 2))
-    figures["ktc_e"] = ktc_electrons(input_capacitance + feedback, temperature)
+    figures["ktc_e"] = ktc_electrons(input_capacitance, temperature)
     figures["cin_ff"] = input_capacitance * 1e15
     figures["cf_ff"] = feedback * 1e15
     figures["vin_hold_v"] = hold["vin"]

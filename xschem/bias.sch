@@ -16,19 +16,19 @@ C {lab_pin.sym} 20 370 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 400 0 1 {name=l2 lab=iref}
 C {lab_pin.sym} 20 430 0 1 {name=l3 lab=ref}
 C {lab_pin.sym} 20 400 0 1 {name=l4 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MD W=4 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {long channel for output resistance} 440 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MD W=8 L=16 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {large for low 1/f noise} 440 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 370 0 1 {name=l5 lab=ref}
 C {lab_pin.sym} 380 400 0 1 {name=l6 lab=ref}
 C {lab_pin.sym} 420 430 0 1 {name=l7 lab=vssa}
 C {lab_pin.sym} 420 400 0 1 {name=l8 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MOCSA W=4 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MOCSA W=8 L=16 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {own unit copy for the CSA} 840 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 370 0 1 {name=l9 lab=ib_csa}
 C {lab_pin.sym} 780 400 0 1 {name=l10 lab=ref}
 C {lab_pin.sym} 820 430 0 1 {name=l11 lab=vssa}
 C {lab_pin.sym} 820 400 0 1 {name=l12 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MOAUX W=4 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MOAUX W=8 L=16 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {unit copy for the disc and trim branch} 1240 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 370 0 1 {name=l13 lab=aux}
 C {lab_pin.sym} 1180 400 0 1 {name=l14 lab=ref}

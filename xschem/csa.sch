@@ -14,13 +14,13 @@ C {ipin.sym} -600 -160 0 0 {name=p6 lab=soft}
 C {ipin.sym} -600 -120 0 0 {name=p7 lab=g0}
 C {ipin.sym} -600 -80 0 0 {name=p8 lab=g1}
 C {ipin.sym} -600 -40 0 0 {name=p9 lab=g2}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPR W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPR W=8 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {reference diode, 1 uA from the bias cell} 40 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 400 0 1 {name=l2 lab=ib}
 C {lab_pin.sym} 20 430 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 20 400 0 1 {name=l4 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPS[17:0] W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPS[17:0] W=8 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {top units, input 14 uA plus fold 4 uA} 440 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 370 0 1 {name=l5 lab=vdda}
 C {lab_pin.sym} 380 400 0 1 {name=l6 lab=ibf}
@@ -44,8 +44,8 @@ C {lab_pin.sym} 1620 370 0 1 {name=l17 lab=fold}
 C {lab_pin.sym} 1580 400 0 1 {name=l18 lab=vcpx}
 C {lab_pin.sym} 1620 430 0 1 {name=l19 lab=boostc}
 C {lab_pin.sym} 1620 400 0 1 {name=l20 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MPCS W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {boost cascode switch} 2040 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MPCS W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost cascode switch, small for low injection} 2040 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 370 0 1 {name=l21 lab=boostc}
 C {lab_pin.sym} 1980 400 0 1 {name=l22 lab=rst}
 C {lab_pin.sym} 2020 430 0 1 {name=l23 lab=out}
@@ -62,8 +62,8 @@ C {lab_pin.sym} 2820 370 0 1 {name=l29 lab=boostd}
 C {lab_pin.sym} 2780 400 0 1 {name=l30 lab=vcnx}
 C {lab_pin.sym} 2820 430 0 1 {name=l31 lab=sink}
 C {lab_pin.sym} 2820 400 0 1 {name=l32 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNCS W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {boost cascode switch} 40 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNCS W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost cascode switch, small for low injection} 40 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 770 0 1 {name=l33 lab=out}
 C {lab_pin.sym} -20 800 0 1 {name=l34 lab=rst}
 C {lab_pin.sym} 20 830 0 1 {name=l35 lab=boostd}
@@ -74,31 +74,31 @@ C {lab_pin.sym} 420 770 0 1 {name=l37 lab=sink}
 C {lab_pin.sym} 380 800 0 1 {name=l38 lab=vbnf}
 C {lab_pin.sym} 420 830 0 1 {name=l39 lab=vssa}
 C {lab_pin.sym} 420 800 0 1 {name=l40 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPX[7:0] W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {boost, top units on their own gate} 840 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPX[7:0] W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {boost units, small gate for a small switching kick} 840 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 770 0 1 {name=l41 lab=vdda}
-C {lab_pin.sym} 780 800 0 1 {name=l42 lab=ibxf}
+C {lab_pin.sym} 780 800 0 1 {name=l42 lab=ibx}
 C {lab_pin.sym} 820 830 0 1 {name=l43 lab=boostp}
 C {lab_pin.sym} 820 800 0 1 {name=l44 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MPXS W=20 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {boost switch, long for low leakage when off} 1240 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MPXS W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {boost switch, small gate kicks the fold less} 1240 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 770 0 1 {name=l45 lab=boostp}
 C {lab_pin.sym} 1180 800 0 1 {name=l46 lab=rst_b}
 C {lab_pin.sym} 1220 830 0 1 {name=l47 lab=fold}
 C {lab_pin.sym} 1220 800 0 1 {name=l48 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MNX[7:0] W=12 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {boost, sink units on their own gate} 1640 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MNX[7:0] W=4 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost units, small gate for a small switching kick} 1640 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 770 0 1 {name=l49 lab=boostn}
-C {lab_pin.sym} 1580 800 0 1 {name=l50 lab=vbnxf}
+C {lab_pin.sym} 1580 800 0 1 {name=l50 lab=vbnx}
 C {lab_pin.sym} 1620 830 0 1 {name=l51 lab=vssa}
 C {lab_pin.sym} 1620 800 0 1 {name=l52 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MNXS W=8 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {boost switch, long for low leakage when off} 2040 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MNXS W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost switch, small gate kicks the sink less} 2040 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 770 0 1 {name=l53 lab=sink}
 C {lab_pin.sym} 1980 800 0 1 {name=l54 lab=rst}
 C {lab_pin.sym} 2020 830 0 1 {name=l55 lab=boostn}
 C {lab_pin.sym} 2020 800 0 1 {name=l56 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MPA W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MPA W=8 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {one top unit sets the sink unit} 2440 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 770 0 1 {name=l57 lab=vdda}
 C {lab_pin.sym} 2380 800 0 1 {name=l58 lab=ibf}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 420 1170 0 1 {name=l69 lab=nb}
 C {lab_pin.sym} 380 1200 0 1 {name=l70 lab=vbn}
 C {lab_pin.sym} 420 1230 0 1 {name=l71 lab=vssa}
 C {lab_pin.sym} 420 1200 0 1 {name=l72 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPB W=2 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPB W=4 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {half top unit} 840 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1170 0 1 {name=l73 lab=vdda}
 C {lab_pin.sym} 780 1200 0 1 {name=l74 lab=ibf}
@@ -134,8 +134,8 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l77 lab=vcn}
 C {lab_pin.sym} 1180 1200 0 1 {name=l78 lab=vcn}
 C {lab_pin.sym} 1220 1230 0 1 {name=l79 lab=vssa}
 C {lab_pin.sym} 1220 1200 0 1 {name=l80 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MNP W=2 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {sets 0.2 uA in MPCB} 1640 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MNP W=4 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sets 0.2 uA in MPCB, large for low 1/f} 1640 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1170 0 1 {name=l81 lab=vcp}
 C {lab_pin.sym} 1580 1200 0 1 {name=l82 lab=vbnf}
 C {lab_pin.sym} 1620 1230 0 1 {name=l83 lab=vssa}
@@ -152,19 +152,19 @@ C {lab_pin.sym} 2420 1170 0 1 {name=l89 lab=ibx}
 C {lab_pin.sym} 2380 1200 0 1 {name=l90 lab=vbnf}
 C {lab_pin.sym} 2420 1230 0 1 {name=l91 lab=vssa}
 C {lab_pin.sym} 2420 1200 0 1 {name=l92 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MPXD W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {boost diode, its kicks stay off ib} 2840 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MPXD W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {boost diode, one boost unit} 2840 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 1170 0 1 {name=l93 lab=vdda}
 C {lab_pin.sym} 2780 1200 0 1 {name=l94 lab=ibx}
 C {lab_pin.sym} 2820 1230 0 1 {name=l95 lab=ibx}
 C {lab_pin.sym} 2820 1200 0 1 {name=l96 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPAX W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPAX W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {one boost unit sets the boost sink} 40 1530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1570 0 1 {name=l97 lab=vdda}
-C {lab_pin.sym} -20 1600 0 1 {name=l98 lab=ibxf}
+C {lab_pin.sym} -20 1600 0 1 {name=l98 lab=ibx}
 C {lab_pin.sym} 20 1630 0 1 {name=l99 lab=pax}
 C {lab_pin.sym} 20 1600 0 1 {name=l100 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=MPAXS W=2.5 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=MPAXS W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {eighth of MPXS, MPAX sees its drop} 440 1530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1570 0 1 {name=l101 lab=pax}
 C {lab_pin.sym} 380 1600 0 1 {name=l102 lab=vssa}
@@ -182,19 +182,19 @@ C {lab_pin.sym} 1220 1570 0 1 {name=l109 lab=vbnx}
 C {lab_pin.sym} 1180 1600 0 1 {name=l110 lab=vcnx}
 C {lab_pin.sym} 1220 1630 0 1 {name=l111 lab=nbxs}
 C {lab_pin.sym} 1220 1600 0 1 {name=l112 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MNBXS W=1 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MNBXS W=0.42 L=0.25 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {eighth of MNXS, MNBX sees its drop} 1640 1530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1570 0 1 {name=l113 lab=nbxs}
 C {lab_pin.sym} 1580 1600 0 1 {name=l114 lab=vdda}
 C {lab_pin.sym} 1620 1630 0 1 {name=l115 lab=nbx}
 C {lab_pin.sym} 1620 1600 0 1 {name=l116 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=MNBX W=12 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {boost sink diode, its kicks stay off vbn} 2040 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=MNBX W=4 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one boost sink unit as diode} 2040 1530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1570 0 1 {name=l117 lab=nbx}
 C {lab_pin.sym} 1980 1600 0 1 {name=l118 lab=vbnx}
 C {lab_pin.sym} 2020 1630 0 1 {name=l119 lab=vssa}
 C {lab_pin.sym} 2020 1600 0 1 {name=l120 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=MPBX W=2 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=MPBX W=4 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {half top unit} 2440 1530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 1570 0 1 {name=l121 lab=vdda}
 C {lab_pin.sym} 2380 1600 0 1 {name=l122 lab=ibf}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 2820 1570 0 1 {name=l125 lab=vcnx}
 C {lab_pin.sym} 2780 1600 0 1 {name=l126 lab=vcnx}
 C {lab_pin.sym} 2820 1630 0 1 {name=l127 lab=vssa}
 C {lab_pin.sym} 2820 1600 0 1 {name=l128 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MNPX W=2 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MNPX W=4 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {same as MNP} 40 1930 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1970 0 1 {name=l129 lab=vcpx}
 C {lab_pin.sym} -20 2000 0 1 {name=l130 lab=vbnf}
@@ -218,14 +218,14 @@ C {lab_pin.sym} 420 1970 0 1 {name=l133 lab=vdda}
 C {lab_pin.sym} 380 2000 0 1 {name=l134 lab=vcpx}
 C {lab_pin.sym} 420 2030 0 1 {name=l135 lab=vcpx}
 C {lab_pin.sym} 420 2000 0 1 {name=l136 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MPW W=2 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MPW W=4 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {half top unit} 840 1930 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1970 0 1 {name=l137 lab=vdda}
 C {lab_pin.sym} 780 2000 0 1 {name=l138 lab=ibf}
 C {lab_pin.sym} 820 2030 0 1 {name=l139 lab=vgw}
 C {lab_pin.sym} 820 2000 0 1 {name=l140 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=MWD[3:0] W=10 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {weak inversion, 380x weak path W/L} 1240 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=MWD[81:0] W=0.42 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {82 weak path units, 3.2 MOhm when cold} 1240 1930 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1970 0 1 {name=l141 lab=vgw}
 C {lab_pin.sym} 1180 2000 0 1 {name=l142 lab=vgw}
 C {lab_pin.sym} 1220 2030 0 1 {name=l143 lab=vrep}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 1580 2000 0 1 {name=l146 lab=vrep}
 C {lab_pin.sym} 1620 2030 0 1 {name=l147 lab=vssa}
 C {lab_pin.sym} 1620 2000 0 1 {name=l148 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2000 0 0 {name=MW W=0.42 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {weak path, about 5 MOhm, small channel charge} 2040 1930 0 0 0.2 0.2 {}
+T {weak path, one unit of MWD} 2040 1930 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1970 0 1 {name=l149 lab=out}
 C {lab_pin.sym} 1980 2000 0 1 {name=l150 lab=gw}
 C {lab_pin.sym} 2020 2030 0 1 {name=l151 lab=in}
@@ -266,8 +266,8 @@ C {lab_pin.sym} 420 2370 0 1 {name=l165 lab=out}
 C {lab_pin.sym} 380 2400 0 1 {name=l166 lab=rst}
 C {lab_pin.sym} 420 2430 0 1 {name=l167 lab=in}
 C {lab_pin.sym} 420 2400 0 1 {name=l168 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MRD W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {half dummy takes back the wide switch charge} 840 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MRD W=0.7 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {dummy takes back the wide switch charge} 840 2330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2370 0 1 {name=l169 lab=in}
 C {lab_pin.sym} 780 2400 0 1 {name=l170 lab=rst_b}
 C {lab_pin.sym} 820 2430 0 1 {name=l171 lab=in}
@@ -296,195 +296,185 @@ C {lab_pin.sym} 2420 2370 0 1 {name=l185 lab=vdda}
 C {lab_pin.sym} 2380 2400 0 1 {name=l186 lab=rst}
 C {lab_pin.sym} 2420 2430 0 1 {name=l187 lab=rst_b}
 C {lab_pin.sym} 2420 2400 0 1 {name=l188 lab=vdda}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 2400 0 0 {name=RIB L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {570 kOhm, filters the reference noise with the top gates} 2820 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 2400 0 0 {name=RIB L=300 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {1.7 MOhm, filters the reference noise with the top gates} 2820 2330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2800 2370 0 1 {name=l189 lab=ib}
 C {lab_pin.sym} 2800 2430 0 1 {name=l190 lab=ibf}
 C {lab_pin.sym} 2780 2400 0 1 {name=l191 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 2800 0 0 {name=RIBX L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {570 kOhm, filters the boost reference noise} 20 2730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 2770 0 1 {name=l192 lab=ibx}
-C {lab_pin.sym} 0 2830 0 1 {name=l193 lab=ibxf}
-C {lab_pin.sym} -20 2800 0 1 {name=l194 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 2800 0 0 {name=RBNX L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {570 kOhm, filters the boost sink reference noise} 420 2730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 2770 0 1 {name=l195 lab=vbnx}
-C {lab_pin.sym} 400 2830 0 1 {name=l196 lab=vbnxf}
-C {lab_pin.sym} 380 2800 0 1 {name=l197 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2800 0 0 {name=MCIBX W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {decap, takes the boost switching charge} 840 2730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2770 0 1 {name=l198 lab=vdda}
-C {lab_pin.sym} 780 2800 0 1 {name=l199 lab=ibxf}
-C {lab_pin.sym} 820 2830 0 1 {name=l200 lab=vdda}
-C {lab_pin.sym} 820 2800 0 1 {name=l201 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2800 0 0 {name=MCBNX W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {decap, takes the boost switching charge} 1240 2730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2770 0 1 {name=l202 lab=vssa}
-C {lab_pin.sym} 1180 2800 0 1 {name=l203 lab=vbnxf}
-C {lab_pin.sym} 1220 2830 0 1 {name=l204 lab=vssa}
-C {lab_pin.sym} 1220 2800 0 1 {name=l205 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2800 0 0 {name=MCCPX W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {decap on the boost cascode gate} 1640 2730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 2770 0 1 {name=l206 lab=vdda}
-C {lab_pin.sym} 1580 2800 0 1 {name=l207 lab=vcpx}
-C {lab_pin.sym} 1620 2830 0 1 {name=l208 lab=vdda}
-C {lab_pin.sym} 1620 2800 0 1 {name=l209 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2800 0 0 {name=MCCNX W=5 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {decap on the boost cascode gate} 2040 2730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 2770 0 1 {name=l210 lab=vssa}
-C {lab_pin.sym} 1980 2800 0 1 {name=l211 lab=vcnx}
-C {lab_pin.sym} 2020 2830 0 1 {name=l212 lab=vssa}
-C {lab_pin.sym} 2020 2800 0 1 {name=l213 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 2800 0 0 {name=MCIB W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {decap, about 1 pF on the top gates} 2440 2730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 2770 0 1 {name=l214 lab=vdda}
-C {lab_pin.sym} 2380 2800 0 1 {name=l215 lab=ibf}
-C {lab_pin.sym} 2420 2830 0 1 {name=l216 lab=vdda}
-C {lab_pin.sym} 2420 2800 0 1 {name=l217 lab=vdda}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 2800 0 0 {name=RBN L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {570 kOhm, filters the sink reference noise} 2820 2730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2800 2770 0 1 {name=l218 lab=vbn}
-C {lab_pin.sym} 2800 2830 0 1 {name=l219 lab=vbnf}
-C {lab_pin.sym} 2780 2800 0 1 {name=l220 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=MCBN W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {decap, about 1 pF on the sink gates} 40 3130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 3170 0 1 {name=l221 lab=vssa}
-C {lab_pin.sym} -20 3200 0 1 {name=l222 lab=vbnf}
-C {lab_pin.sym} 20 3230 0 1 {name=l223 lab=vssa}
-C {lab_pin.sym} 20 3200 0 1 {name=l224 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3200 0 0 {name=MCCP W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {decap, about 1 pF on the fold cascode gate} 440 3130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 3170 0 1 {name=l225 lab=vdda}
-C {lab_pin.sym} 380 3200 0 1 {name=l226 lab=vcp}
-C {lab_pin.sym} 420 3230 0 1 {name=l227 lab=vdda}
-C {lab_pin.sym} 420 3200 0 1 {name=l228 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3200 0 0 {name=MCCN W=5 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {decap on the sink cascode gate} 840 3130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 3170 0 1 {name=l229 lab=vssa}
-C {lab_pin.sym} 780 3200 0 1 {name=l230 lab=vcn}
-C {lab_pin.sym} 820 3230 0 1 {name=l231 lab=vssa}
-C {lab_pin.sym} 820 3200 0 1 {name=l232 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3200 0 0 {name=MCGW W=5 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {decap, supplies the weak gate charge} 1240 3130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 3170 0 1 {name=l233 lab=vssa}
-C {lab_pin.sym} 1180 3200 0 1 {name=l234 lab=vgw}
-C {lab_pin.sym} 1220 3230 0 1 {name=l235 lab=vssa}
-C {lab_pin.sym} 1220 3200 0 1 {name=l236 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3200 0 0 {name=CF model=cap_mim_m3_1 W=3.97 L=3.97 MF=1 spiceprefix=X}
-T {34 fF, bottom plate on out} 1620 3130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 3170 0 1 {name=l237 lab=in}
-C {lab_pin.sym} 1600 3230 0 1 {name=l238 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3200 0 0 {name=CB0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-T {1 unit of 2.65 fF} 2020 3130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 3170 0 1 {name=l239 lab=in}
-C {lab_pin.sym} 2000 3230 0 1 {name=l240 lab=x0}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 3200 0 0 {name=MGN0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch on output side} 2440 3130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 3170 0 1 {name=l241 lab=out}
-C {lab_pin.sym} 2380 3200 0 1 {name=l242 lab=g0}
-C {lab_pin.sym} 2420 3230 0 1 {name=l243 lab=x0}
-C {lab_pin.sym} 2420 3200 0 1 {name=l244 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 3200 0 0 {name=MGP0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {passes the upper swing} 2840 3130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 3170 0 1 {name=l245 lab=out}
-C {lab_pin.sym} 2780 3200 0 1 {name=l246 lab=g0_b}
-C {lab_pin.sym} 2820 3230 0 1 {name=l247 lab=x0}
-C {lab_pin.sym} 2820 3200 0 1 {name=l248 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=MGO0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {grounds an unused unit} 40 3530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 3570 0 1 {name=l249 lab=x0}
-C {lab_pin.sym} -20 3600 0 1 {name=l250 lab=g0_b}
-C {lab_pin.sym} 20 3630 0 1 {name=l251 lab=vssa}
-C {lab_pin.sym} 20 3600 0 1 {name=l252 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 400 3600 0 0 {name=MGIN0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum inverter} 440 3530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 3570 0 1 {name=l253 lab=g0_b}
-C {lab_pin.sym} 380 3600 0 1 {name=l254 lab=g0}
-C {lab_pin.sym} 420 3630 0 1 {name=l255 lab=vssa}
-C {lab_pin.sym} 420 3600 0 1 {name=l256 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 800 3600 0 0 {name=MGIP0 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum inverter} 840 3530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 3570 0 1 {name=l257 lab=vdda}
-C {lab_pin.sym} 780 3600 0 1 {name=l258 lab=g0}
-C {lab_pin.sym} 820 3630 0 1 {name=l259 lab=g0_b}
-C {lab_pin.sym} 820 3600 0 1 {name=l260 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3600 0 0 {name=CB1[1:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-T {2 unit of 2.65 fF} 1220 3530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 3570 0 1 {name=l261 lab=in}
-C {lab_pin.sym} 1200 3630 0 1 {name=l262 lab=x1}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3600 0 0 {name=MGN1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch on output side} 1640 3530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 3570 0 1 {name=l263 lab=out}
-C {lab_pin.sym} 1580 3600 0 1 {name=l264 lab=g1}
-C {lab_pin.sym} 1620 3630 0 1 {name=l265 lab=x1}
-C {lab_pin.sym} 1620 3600 0 1 {name=l266 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3600 0 0 {name=MGP1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {passes the upper swing} 2040 3530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 3570 0 1 {name=l267 lab=out}
-C {lab_pin.sym} 1980 3600 0 1 {name=l268 lab=g1_b}
-C {lab_pin.sym} 2020 3630 0 1 {name=l269 lab=x1}
-C {lab_pin.sym} 2020 3600 0 1 {name=l270 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 3600 0 0 {name=MGO1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {grounds an unused unit} 2440 3530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 3570 0 1 {name=l271 lab=x1}
-C {lab_pin.sym} 2380 3600 0 1 {name=l272 lab=g1_b}
-C {lab_pin.sym} 2420 3630 0 1 {name=l273 lab=vssa}
-C {lab_pin.sym} 2420 3600 0 1 {name=l274 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 3600 0 0 {name=MGIN1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum inverter} 2840 3530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 3570 0 1 {name=l275 lab=g1_b}
-C {lab_pin.sym} 2780 3600 0 1 {name=l276 lab=g1}
-C {lab_pin.sym} 2820 3630 0 1 {name=l277 lab=vssa}
-C {lab_pin.sym} 2820 3600 0 1 {name=l278 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4000 0 0 {name=MGIP1 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum inverter} 40 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 3970 0 1 {name=l279 lab=vdda}
-C {lab_pin.sym} -20 4000 0 1 {name=l280 lab=g1}
-C {lab_pin.sym} 20 4030 0 1 {name=l281 lab=g1_b}
-C {lab_pin.sym} 20 4000 0 1 {name=l282 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4000 0 0 {name=CB2[3:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-T {4 unit of 2.65 fF} 420 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 3970 0 1 {name=l283 lab=in}
-C {lab_pin.sym} 400 4030 0 1 {name=l284 lab=x2}
-C {sky130_fd_pr/nfet_01v8.sym} 800 4000 0 0 {name=MGN2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch on output side} 840 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 3970 0 1 {name=l285 lab=out}
-C {lab_pin.sym} 780 4000 0 1 {name=l286 lab=g2}
-C {lab_pin.sym} 820 4030 0 1 {name=l287 lab=x2}
-C {lab_pin.sym} 820 4000 0 1 {name=l288 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 4000 0 0 {name=MGP2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {passes the upper swing} 1240 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 3970 0 1 {name=l289 lab=out}
-C {lab_pin.sym} 1180 4000 0 1 {name=l290 lab=g2_b}
-C {lab_pin.sym} 1220 4030 0 1 {name=l291 lab=x2}
-C {lab_pin.sym} 1220 4000 0 1 {name=l292 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 4000 0 0 {name=MGO2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {grounds an unused unit} 1640 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 3970 0 1 {name=l293 lab=x2}
-C {lab_pin.sym} 1580 4000 0 1 {name=l294 lab=g2_b}
-C {lab_pin.sym} 1620 4030 0 1 {name=l295 lab=vssa}
-C {lab_pin.sym} 1620 4000 0 1 {name=l296 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 4000 0 0 {name=MGIN2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum inverter} 2040 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 3970 0 1 {name=l297 lab=g2_b}
-C {lab_pin.sym} 1980 4000 0 1 {name=l298 lab=g2}
-C {lab_pin.sym} 2020 4030 0 1 {name=l299 lab=vssa}
-C {lab_pin.sym} 2020 4000 0 1 {name=l300 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 4000 0 0 {name=MGIP2 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum inverter} 2440 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 3970 0 1 {name=l301 lab=vdda}
-C {lab_pin.sym} 2380 4000 0 1 {name=l302 lab=g2}
-C {lab_pin.sym} 2420 4030 0 1 {name=l303 lab=g2_b}
-C {lab_pin.sym} 2420 4000 0 1 {name=l304 lab=vdda}
-C {capa.sym} 2800 4000 0 0 {name=Cwin m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MCIBX W=8 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {decap, 3 MHz pole on the boost gates} 40 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2770 0 1 {name=l192 lab=vdda}
+C {lab_pin.sym} -20 2800 0 1 {name=l193 lab=ibx}
+C {lab_pin.sym} 20 2830 0 1 {name=l194 lab=vdda}
+C {lab_pin.sym} 20 2800 0 1 {name=l195 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2800 0 0 {name=MCBNX W=8 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {decap, 3 MHz pole on the boost gates} 440 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2770 0 1 {name=l196 lab=vssa}
+C {lab_pin.sym} 380 2800 0 1 {name=l197 lab=vbnx}
+C {lab_pin.sym} 420 2830 0 1 {name=l198 lab=vssa}
+C {lab_pin.sym} 420 2800 0 1 {name=l199 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2800 0 0 {name=MCCPX W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {decap on the boost cascode gate} 840 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2770 0 1 {name=l200 lab=vdda}
+C {lab_pin.sym} 780 2800 0 1 {name=l201 lab=vcpx}
+C {lab_pin.sym} 820 2830 0 1 {name=l202 lab=vdda}
+C {lab_pin.sym} 820 2800 0 1 {name=l203 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2800 0 0 {name=MCCNX W=5 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {decap on the boost cascode gate} 1240 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2770 0 1 {name=l204 lab=vssa}
+C {lab_pin.sym} 1180 2800 0 1 {name=l205 lab=vcnx}
+C {lab_pin.sym} 1220 2830 0 1 {name=l206 lab=vssa}
+C {lab_pin.sym} 1220 2800 0 1 {name=l207 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2800 0 0 {name=MCIB W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {decap, about 1 pF on the top gates} 1640 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 2770 0 1 {name=l208 lab=vdda}
+C {lab_pin.sym} 1580 2800 0 1 {name=l209 lab=ibf}
+C {lab_pin.sym} 1620 2830 0 1 {name=l210 lab=vdda}
+C {lab_pin.sym} 1620 2800 0 1 {name=l211 lab=vdda}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 2800 0 0 {name=RBN L=300 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {1.7 MOhm, filters the sink reference noise} 2020 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 2770 0 1 {name=l212 lab=vbn}
+C {lab_pin.sym} 2000 2830 0 1 {name=l213 lab=vbnf}
+C {lab_pin.sym} 1980 2800 0 1 {name=l214 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2800 0 0 {name=MCBN W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {decap, about 1 pF on the sink gates} 2440 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 2770 0 1 {name=l215 lab=vssa}
+C {lab_pin.sym} 2380 2800 0 1 {name=l216 lab=vbnf}
+C {lab_pin.sym} 2420 2830 0 1 {name=l217 lab=vssa}
+C {lab_pin.sym} 2420 2800 0 1 {name=l218 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2800 0 0 {name=MCCP W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {decap, about 1 pF on the fold cascode gate} 2840 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 2770 0 1 {name=l219 lab=vdda}
+C {lab_pin.sym} 2780 2800 0 1 {name=l220 lab=vcp}
+C {lab_pin.sym} 2820 2830 0 1 {name=l221 lab=vdda}
+C {lab_pin.sym} 2820 2800 0 1 {name=l222 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=MCCN W=5 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {decap on the sink cascode gate} 40 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3170 0 1 {name=l223 lab=vssa}
+C {lab_pin.sym} -20 3200 0 1 {name=l224 lab=vcn}
+C {lab_pin.sym} 20 3230 0 1 {name=l225 lab=vssa}
+C {lab_pin.sym} 20 3200 0 1 {name=l226 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3200 0 0 {name=MCGW W=5 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {decap, supplies the weak gate charge} 440 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 3170 0 1 {name=l227 lab=vssa}
+C {lab_pin.sym} 380 3200 0 1 {name=l228 lab=vgw}
+C {lab_pin.sym} 420 3230 0 1 {name=l229 lab=vssa}
+C {lab_pin.sym} 420 3200 0 1 {name=l230 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3200 0 0 {name=CF model=cap_mim_m3_1 W=3.97 L=3.97 MF=1 spiceprefix=X}
+T {34 fF, bottom plate on out} 820 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 3170 0 1 {name=l231 lab=in}
+C {lab_pin.sym} 800 3230 0 1 {name=l232 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3200 0 0 {name=CB0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+T {1 unit of 2.65 fF} 1220 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 3170 0 1 {name=l233 lab=in}
+C {lab_pin.sym} 1200 3230 0 1 {name=l234 lab=x0}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3200 0 0 {name=MGN0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch on output side} 1640 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 3170 0 1 {name=l235 lab=out}
+C {lab_pin.sym} 1580 3200 0 1 {name=l236 lab=g0}
+C {lab_pin.sym} 1620 3230 0 1 {name=l237 lab=x0}
+C {lab_pin.sym} 1620 3200 0 1 {name=l238 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3200 0 0 {name=MGP0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {passes the upper swing} 2040 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 3170 0 1 {name=l239 lab=out}
+C {lab_pin.sym} 1980 3200 0 1 {name=l240 lab=g0_b}
+C {lab_pin.sym} 2020 3230 0 1 {name=l241 lab=x0}
+C {lab_pin.sym} 2020 3200 0 1 {name=l242 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 3200 0 0 {name=MGO0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {grounds an unused unit} 2440 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 3170 0 1 {name=l243 lab=x0}
+C {lab_pin.sym} 2380 3200 0 1 {name=l244 lab=g0_b}
+C {lab_pin.sym} 2420 3230 0 1 {name=l245 lab=vssa}
+C {lab_pin.sym} 2420 3200 0 1 {name=l246 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 3200 0 0 {name=MGIN0 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 2840 3130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 3170 0 1 {name=l247 lab=g0_b}
+C {lab_pin.sym} 2780 3200 0 1 {name=l248 lab=g0}
+C {lab_pin.sym} 2820 3230 0 1 {name=l249 lab=vssa}
+C {lab_pin.sym} 2820 3200 0 1 {name=l250 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=MGIP0 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 40 3530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3570 0 1 {name=l251 lab=vdda}
+C {lab_pin.sym} -20 3600 0 1 {name=l252 lab=g0}
+C {lab_pin.sym} 20 3630 0 1 {name=l253 lab=g0_b}
+C {lab_pin.sym} 20 3600 0 1 {name=l254 lab=vdda}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3600 0 0 {name=CB1[1:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+T {2 unit of 2.65 fF} 420 3530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 3570 0 1 {name=l255 lab=in}
+C {lab_pin.sym} 400 3630 0 1 {name=l256 lab=x1}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3600 0 0 {name=MGN1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch on output side} 840 3530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 3570 0 1 {name=l257 lab=out}
+C {lab_pin.sym} 780 3600 0 1 {name=l258 lab=g1}
+C {lab_pin.sym} 820 3630 0 1 {name=l259 lab=x1}
+C {lab_pin.sym} 820 3600 0 1 {name=l260 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3600 0 0 {name=MGP1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {passes the upper swing} 1240 3530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3570 0 1 {name=l261 lab=out}
+C {lab_pin.sym} 1180 3600 0 1 {name=l262 lab=g1_b}
+C {lab_pin.sym} 1220 3630 0 1 {name=l263 lab=x1}
+C {lab_pin.sym} 1220 3600 0 1 {name=l264 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3600 0 0 {name=MGO1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {grounds an unused unit} 1640 3530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 3570 0 1 {name=l265 lab=x1}
+C {lab_pin.sym} 1580 3600 0 1 {name=l266 lab=g1_b}
+C {lab_pin.sym} 1620 3630 0 1 {name=l267 lab=vssa}
+C {lab_pin.sym} 1620 3600 0 1 {name=l268 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3600 0 0 {name=MGIN1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 2040 3530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 3570 0 1 {name=l269 lab=g1_b}
+C {lab_pin.sym} 1980 3600 0 1 {name=l270 lab=g1}
+C {lab_pin.sym} 2020 3630 0 1 {name=l271 lab=vssa}
+C {lab_pin.sym} 2020 3600 0 1 {name=l272 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 3600 0 0 {name=MGIP1 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 2440 3530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 3570 0 1 {name=l273 lab=vdda}
+C {lab_pin.sym} 2380 3600 0 1 {name=l274 lab=g1}
+C {lab_pin.sym} 2420 3630 0 1 {name=l275 lab=g1_b}
+C {lab_pin.sym} 2420 3600 0 1 {name=l276 lab=vdda}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3600 0 0 {name=CB2[3:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+T {4 unit of 2.65 fF} 2820 3530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2800 3570 0 1 {name=l277 lab=in}
+C {lab_pin.sym} 2800 3630 0 1 {name=l278 lab=x2}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4000 0 0 {name=MGN2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch on output side} 40 3930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3970 0 1 {name=l279 lab=out}
+C {lab_pin.sym} -20 4000 0 1 {name=l280 lab=g2}
+C {lab_pin.sym} 20 4030 0 1 {name=l281 lab=x2}
+C {lab_pin.sym} 20 4000 0 1 {name=l282 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 400 4000 0 0 {name=MGP2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {passes the upper swing} 440 3930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 3970 0 1 {name=l283 lab=out}
+C {lab_pin.sym} 380 4000 0 1 {name=l284 lab=g2_b}
+C {lab_pin.sym} 420 4030 0 1 {name=l285 lab=x2}
+C {lab_pin.sym} 420 4000 0 1 {name=l286 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 800 4000 0 0 {name=MGO2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {grounds an unused unit} 840 3930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 3970 0 1 {name=l287 lab=x2}
+C {lab_pin.sym} 780 4000 0 1 {name=l288 lab=g2_b}
+C {lab_pin.sym} 820 4030 0 1 {name=l289 lab=vssa}
+C {lab_pin.sym} 820 4000 0 1 {name=l290 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 4000 0 0 {name=MGIN2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 1240 3930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3970 0 1 {name=l291 lab=g2_b}
+C {lab_pin.sym} 1180 4000 0 1 {name=l292 lab=g2}
+C {lab_pin.sym} 1220 4030 0 1 {name=l293 lab=vssa}
+C {lab_pin.sym} 1220 4000 0 1 {name=l294 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 4000 0 0 {name=MGIP2 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 1640 3930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 3970 0 1 {name=l295 lab=vdda}
+C {lab_pin.sym} 1580 4000 0 1 {name=l296 lab=g2}
+C {lab_pin.sym} 1620 4030 0 1 {name=l297 lab=g2_b}
+C {lab_pin.sym} 1620 4000 0 1 {name=l298 lab=vdda}
+C {capa.sym} 2000 4000 0 0 {name=Cwin m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 2020 3930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 3970 0 1 {name=l299 lab=in}
+C {lab_pin.sym} 2000 4030 0 1 {name=l300 lab=vssa}
+C {capa.sym} 2400 4000 0 0 {name=Cwout m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 2420 3930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 3970 0 1 {name=l301 lab=out}
+C {lab_pin.sym} 2400 4030 0 1 {name=l302 lab=vssa}
+C {capa.sym} 2800 4000 0 0 {name=Cwfold m=1 value=5f footprint=1206 device="ceramic capacitor"}
 T {wire load estimate} 2820 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2800 3970 0 1 {name=l305 lab=in}
-C {lab_pin.sym} 2800 4030 0 1 {name=l306 lab=vssa}
-C {capa.sym} 0 4400 0 0 {name=Cwout m=1 value=10f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 20 4330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 4370 0 1 {name=l307 lab=out}
-C {lab_pin.sym} 0 4430 0 1 {name=l308 lab=vssa}
-C {capa.sym} 400 4400 0 0 {name=Cwfold m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 420 4330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 4370 0 1 {name=l309 lab=fold}
-C {lab_pin.sym} 400 4430 0 1 {name=l310 lab=vssa}
+C {lab_pin.sym} 2800 3970 0 1 {name=l303 lab=fold}
+C {lab_pin.sym} 2800 4030 0 1 {name=l304 lab=vssa}

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from olepad import discbench, stimulus
 from olepad.discbench import RAMP_RATE, RAMP_START, SpiceError, note, ramp_threshold
-from olepad.trip import CODES, TripError, rate_check, trim_table
+from olepad.trip import CODES, TARGET_MV, TripError, rate_check, trim_table
 from olepad.waveform import WaveformError
 
 RATE_CHECK_CODE = 16
@@ -53,8 +53,8 @@ def main():
     print(f"lsb_mv = {table['lsb'] * 1e3:.4f}")
     print(f"centre_mv = {table['centre'] * 1e3:.4f}")
     print(f"max_step_mv = {table['max_step'] * 1e3:.4f}")
-    print(f"range_low_mv = {trips[0] * 1e3:.4f}")
-    print(f"range_high_mv = {trips[-1] * 1e3:.4f}")
+    print(f"range_below_mv = {(TARGET_MV * 1e-3 - trips[0]) * 1e3:.4f}")
+    print(f"range_above_mv = {(trips[-1] - TARGET_MV * 1e-3) * 1e3:.4f}")
     print(f"rate_error_lsb = {error:.4f}")
     for code, value in enumerate(trips):
         print(f"trip_{code:02d}_mv = {value * 1e3:.4f}")

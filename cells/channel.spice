@@ -40,7 +40,7 @@ aout [wide_gate_d soft_d trk_d smpt_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d cm
 + valid_d busy_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [wide_gate_a soft_a trk_a smpt_a d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a cmp_gate_a disc_en_a arm_a
 + valid_a busy_a code7_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a] from_logic
-.model from_logic dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd}
+.model from_logic dac_bridge out_low=0 out_high={vddd} out_undef=0
 + input_load=1f t_rise=200p t_fall=200p
 
 * clock gates: the wide step is the high half of clk, the comparator clock the low half

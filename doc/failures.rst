@@ -20,3 +20,39 @@ Disc enable drifts the CSA baseline
 
 Switch controls from gates
    ``csa_reset``, ``csa_soft`` and the StrongARM clock were gates over flops that change on the same clock edge, which can glitch once the logic is hardened. Every switch control is now a flop output, and the two controls that need half-cycle pulses (the wide reset step and the StrongARM clock) are the kit's clock-gate cell (``sky130_fd_sc_hd__dlclkp_1``) on ``clk`` and on its inverse, enabled by a flop.
+
+Folded node at the edge of triode
+   The folded node sat 115 mV below vdda, so the top sources had almost no saturation margin at low supply. The fold cascode's bias diode was made narrower and the cascodes are low-Vt units, which leaves 0.22 to 0.29 V across the top sources.
+
+Disc cascode without headroom
+   The cascode on the disc and trim DAC branch of the bias cell had its gate on the reference node and kept only 0.04 to 0.07 V of margin. A low-Vt diode now lifts the cascode gate above the mirror gate.
+
+Boost through the main cascode moved v(in)
+   Passing the reset boost through the main fold cascode raised the folded node by 64 mV, and the input device's drain sensitivity moved v(in) by 0.6 mV. The boost now has switched cascode units of its own, so every cascode keeps its current density.
+
+Boost references at other drain voltages
+   The boost's reference and copy units saw different drain voltages, which gave a 0.45 % mismatch and 0.12 mV of v(in) step. Each reference now goes through one cascode unit, with dummy switches matching the switch drops.
+
+Boost switch leakage
+   A W = 20 um, L = 0.15 um PMOS boost switch leaked 34 nA into the folded node at ff_hot. The switch was resized.
+
+Boost shared the main bias lines
+   Boost units on the main gate lines kicked them when switched and moved the input device's current by 234 nA in hold at tt. The boost has its own diodes and cascode-gate generators.
+
+Weak path far below 3 MOhm
+   The weak path measured 1.3 to 1.6 MOhm because the narrow pass device has a lower threshold than its wide bias diode. The bias diode is built from units of the pass device's own size.
+
+Reference noise dominated the ENC
+   The 1:18 top mirror multiplied the reference's noise into an ENC of 1000 e- at tt and 85 C. Poly RC filters on the top and sink gate lines and larger reference devices brought it down.
+
+Filtered boost gates held their kick
+   RC-filtered boost gates kept the switch-on disturbance for microseconds and left 3.6 mV on v(in) after a full-scale hit. Small boost units with a 3 MHz decoupling pole replaced them, which also keeps their white noise out of the reset term.
+
+Release pedestal at ff_hot
+   Large boost switches kicked the sink and folded nodes at the end of the wide step, so the hold baseline sat 60 to 75 mV above the reset point at ff_hot. Smaller switches brought it to 36 mV.
+
+Channel started from a mid-rail operating point
+   d_cosim's outputs are not evaluated at the operating point, so the first channel runs solved it with every switch control at vddd/2 or low. The input node floated, ``out`` started near the rail, and the swing at the first clock edges kicked the CSA's filtered bias lines, which settle with a time constant of about 5 us. The hold baseline then drifted by 70 mV/us for tens of microseconds and the disc fired on the drift. Each channel deck now sets the power-up reset state (weak path closed, DAC tracking) for the operating point, as the logic's reset does in silicon, and ``out`` then moved by about 1 mV over 4 us of hold at tt.
+
+SAR comparator decided code 101 wrongly
+   The block bench's input at 100.25 LSB gave a wrong decision because the comparator's two inputs saw unequal capacitance during evaluation, so kickback onto the floating top plate was not common mode. Both inputs are now held on equal capacitors during evaluation.

@@ -22,7 +22,7 @@ module channel_control (
 
     // Periodic reset every 64 cycles, disc bias settling time
     localparam logic [5:0] PERIODIC_DUE = 6'd62;
-    localparam logic [3:0] SETTLE_CYCLES = 4'd8;
+    localparam logic [4:0] SETTLE_CYCLES = 5'd16;
 
     typedef enum logic [2:0] {IDLE, SAMPLE, DECIDE, RESET, BLANK} state_t;
 
@@ -32,7 +32,7 @@ module channel_control (
     logic [5:0] since_reset;
     logic [1:0] reset_sync;
     logic [1:0] enable_sync;
-    logic [3:0] settle_count;
+    logic [4:0] settle_count;
     logic       settle_due;
     logic       arm_after_reset;
     logic       hit_first;
@@ -72,14 +72,14 @@ module channel_control (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             enable_sync     <= 2'b00;
-            settle_count    <= 4'd0;
+            settle_count    <= 5'd0;
             settle_due      <= 1'b0;
             arm_after_reset <= 1'b0;
             disc_arm        <= 1'b0;
         end else begin
             enable_sync <= {enable_sync[0], enable};
             if (!enable_sync[1]) begin
-                settle_count    <= 4'd0;
+                settle_count    <= 5'd0;
                 settle_due      <= 1'b0;
                 arm_after_reset <= 1'b0;
                 disc_arm        <= 1'b0;
@@ -88,7 +88,7 @@ module channel_control (
                     settle_due      <= 1'b1;
                     arm_after_reset <= 1'b1;
                 end else begin
-                    settle_count <= settle_count + 4'd1;
+                    settle_count <= settle_count + 5'd1;
                 end
             end else begin
                 if (state == RESET) settle_due <= 1'b0;

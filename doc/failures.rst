@@ -56,3 +56,27 @@ Channel started from a mid-rail operating point
 
 SAR comparator decided code 101 wrongly
    The block bench's input at 100.25 LSB gave a wrong decision because the comparator's two inputs saw unequal capacitance during evaluation, so kickback onto the floating top plate was not common mode. Both inputs are now held on equal capacitors during evaluation.
+
+Trim step of 5 mV at tt
+   The disc's input pair ran at gm/Id of about 17 and x = 31 I_unit / I_tail was 0.52, so the mean trim step was 5 mV. A W = 16 um, L = 1 um pair and a 29-unit trim diode (x = 0.36) brought it to 2.83 mV.
+
+Disc systematic offset of -8 to -15 mV
+   The second-stage mirrors at L = 1 um had unequal drain voltages, mostly in the PMOS mirror. L = 2 um in the second stage removed most of it.
+
+Disc step latency of 34 ns at ss
+   Wide diode loads gave the first stage a gain under 1. Loads of W = 1 um, L = 2 um cut the 20 mV step latency to 19 to 21 ns.
+
+Enable kick of 45 to 61 mV on the shared bias
+   The disc and trim DAC mirror outputs jumped from 0 V to about 1 V in a nanosecond when enabled, and their gate-drain capacitance coupled into the shared gate. The bias switch's gate now ramps over about 1 us, which leaves a kick of 1.8 mV at ss_cold and 6.3 mV at ff_hot. The logic waits 16 cycles for the disc bias (2.75 us to settle at ss_cold) before the arming reset.
+
+Trip points depended on the ramp rate
+   Ramps of 10 and 20 mV/us gave trip points 0.17 to 0.19 LSB apart, against the 0.2 LSB limit. Ramps of 5 and 10 mV/us, after a fast descent to 6 mV above the expected trip, agree within 0.06 to 0.08 LSB.
+
+Mismatch switch failed in a piped ngspice session
+   ``alterparam MC_MM_SWITCH`` did nothing, because interactive parameter names are matched against the lower-cased netlist. The benches use lower-case names.
+
+Trim benches too slow
+   trim_lsb took 9.5 minutes a corner with a 2 ns maximum step and full ramps, and a trim sample took over 15 s of CPU with the SAR DAC's 401 instances. A 10 ns step, ramps that stop at the trip, and one labelled kit MIM capacitor in place of the DAC in the trim search brought them to under 2 minutes and under 15 s.
+
+Latency read at a fixed gain and trim
+   With a fixed gain code and an untrimmed disc, latency read 55.5 ns at ss_cold (11 mV of overdrive at the cap-high corner) and 9.8 ns at ff_hot (the disc fired before the input reached vthr). The latency bench now calibrates the gain and trims the nominal channel first, as test would.

@@ -107,8 +107,11 @@ def read_conversions(waves, plan, vddd):
         if not inside:
             print(f"no conversion for {window['label']}", file=sys.stderr)
             continue
-        entry["cycles"] = conversion.busy_cycles(waves, vddd, stimulus.PERIOD, window["start"],
-                                                 window["stop"])
+        try:
+            entry["cycles"] = conversion.busy_cycles(waves, vddd, stimulus.PERIOD,
+                                                     window["start"], window["stop"])
+        except WaveformError as error:
+            print(f"{window['label']}: {error}", file=sys.stderr)
         if window["charge"] is not None:
             fired = crossing(waves["time"], waves["v(hit)"], vddd / 2, after=window["charge"])
             if fired is None or fired > window["stop"]:
@@ -259,7 +262,7 @@ def main():
         report("code_15k", code)
         report(f"code_15k_{phase}", code)
         print(f"hits_15k = {entry['strobes']}")
-        report("cycles", entry.get("cycles"), "{:.3f}")
+        report("cycles", entry.get("cycles"))
         report(f"sample_delay_{phase}_ns", entry.get("sample_delay") and entry["sample_delay"] * 1e9, "{:.1f}")
 
     spread = runs["spread"][0]

@@ -4,6 +4,8 @@ import numpy as np
 
 from olepad.waveform import WaveformError, crossing
 
+EDGE_TOLERANCE = 0.1
+
 CODE_BITS = [f"v(code{bit})" for bit in range(8)]
 
 
@@ -50,7 +52,11 @@ def conversions(waves, vddd, start=None, stop=None):
 
 
 def busy_cycles(waves, vddd, period, start, stop=None):
-    """Length in clock cycles of the first busy interval after start."""
+    """Whole clock cycles of the first busy interval after start.
+
+    Busy starts and ends on clock edges, so its length is a count of cycles; a length
+    more than a tenth of a cycle from a whole count is an error, not a count.
+    """
     time = waves["time"]
     rise = crossing(time, waves["v(busy)"], vddd / 2, rising=True, after=start)
     if rise is None or (stop is not None and rise > stop):
@@ -58,4 +64,7 @@ def busy_cycles(waves, vddd, period, start, stop=None):
     fall = crossing(time, waves["v(busy)"], vddd / 2, rising=False, after=rise)
     if fall is None:
         raise WaveformError(f"busy interval at {rise:.4g} s never ends")
-    return (fall - rise) / period
+    cycles = (fall - rise) / period
+    if abs(cycles - round(cycles)) > EDGE_TOLERANCE:
+        raise WaveformError(f"busy interval at {rise:.4g} s lasts {cycles:.3f} cycles")
+    return round(cycles)

@@ -36,8 +36,15 @@ def test_conversions_read_codes_in_order():
 def test_busy_cycles_of_known_length():
     time = np.arange(0, 4e-6, 1e-9)
     busy = np.where((time >= 0.5e-6) & (time < 0.5e-6 + 11 * 200e-9), VDDD, 0.0)
-    assert conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 200e-9, 0) == \
-        pytest.approx(11, abs=0.01)
+    assert conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 200e-9, 0) == 11
+    assert conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 100e-9, 0) == 22
+
+
+def test_busy_between_edges_fails():
+    time = np.arange(0, 4e-6, 1e-9)
+    busy = np.where((time >= 0.5e-6) & (time < 0.5e-6 + 10.5 * 200e-9), VDDD, 0.0)
+    with pytest.raises(WaveformError):
+        conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 200e-9, 0)
 
 
 def test_unfinished_strobe_fails():

@@ -20,3 +20,63 @@ Disc enable drifts the CSA baseline
 
 Switch controls from gates
    ``csa_reset``, ``csa_soft`` and the StrongARM clock were gates over flops that change on the same clock edge, which can glitch once the logic is hardened. Every switch control is now a flop output, and the two controls that need half-cycle pulses (the wide reset step and the StrongARM clock) are the kit's clock-gate cell (``sky130_fd_sc_hd__dlclkp_1``) on ``clk`` and on its inverse, enabled by a flop.
+
+Folded node at the edge of triode
+   The folded node sat 115 mV below vdda, so the top sources had almost no saturation margin at low supply. The fold cascode's bias diode was made narrower and the cascodes are low-Vt units, which leaves 0.22 to 0.29 V across the top sources.
+
+Disc cascode without headroom
+   The cascode on the disc and trim DAC branch of the bias cell had its gate on the reference node and kept only 0.04 to 0.07 V of margin. A low-Vt diode now lifts the cascode gate above the mirror gate.
+
+Boost through the main cascode moved v(in)
+   Passing the reset boost through the main fold cascode raised the folded node by 64 mV, and the input device's drain sensitivity moved v(in) by 0.6 mV. The boost now has switched cascode units of its own, so every cascode keeps its current density.
+
+Boost references at other drain voltages
+   The boost's reference and copy units saw different drain voltages, which gave a 0.45 % mismatch and 0.12 mV of v(in) step. Each reference now goes through one cascode unit, with dummy switches matching the switch drops.
+
+Boost switch leakage
+   A W = 20 um, L = 0.15 um PMOS boost switch leaked 34 nA into the folded node at ff_hot. The switch was resized.
+
+Boost shared the main bias lines
+   Boost units on the main gate lines kicked them when switched and moved the input device's current by 234 nA in hold at tt. The boost has its own diodes and cascode-gate generators.
+
+Weak path far below 3 MOhm
+   The weak path measured 1.3 to 1.6 MOhm because the narrow pass device has a lower threshold than its wide bias diode. The bias diode is built from units of the pass device's own size.
+
+Reference noise dominated the ENC
+   The 1:18 top mirror multiplied the reference's noise into an ENC of 1000 e- at tt and 85 C. Poly RC filters on the top and sink gate lines and larger reference devices brought it down.
+
+Filtered boost gates held their kick
+   RC-filtered boost gates kept the switch-on disturbance for microseconds and left 3.6 mV on v(in) after a full-scale hit. Small boost units with a 3 MHz decoupling pole replaced them, which also keeps their white noise out of the reset term.
+
+Release pedestal at ff_hot
+   Large boost switches kicked the sink and folded nodes at the end of the wide step, so the hold baseline sat 60 to 75 mV above the reset point at ff_hot. Smaller switches brought it to 36 mV.
+
+Channel started from a mid-rail operating point
+   d_cosim's outputs are not evaluated at the operating point, so the first channel runs solved it with every switch control at vddd/2 or low. The input node floated, ``out`` started near the rail, and the swing at the first clock edges kicked the CSA's filtered bias lines, which settle with a time constant of about 5 us. The hold baseline then drifted by 70 mV/us for tens of microseconds and the disc fired on the drift. Each channel deck now sets the power-up reset state (weak path closed, DAC tracking) for the operating point, as the logic's reset does in silicon, and ``out`` then moved by about 1 mV over 4 us of hold at tt.
+
+SAR comparator decided code 101 wrongly
+   The block bench's input at 100.25 LSB gave a wrong decision because the comparator's two inputs saw unequal capacitance during evaluation, so kickback onto the floating top plate was not common mode. Both inputs are now held on equal capacitors during evaluation.
+
+Trim step of 5 mV at tt
+   The disc's input pair ran at gm/Id of about 17 and x = 31 I_unit / I_tail was 0.52, so the mean trim step was 5 mV. A W = 16 um, L = 1 um pair and a 29-unit trim diode (x = 0.36) brought it to 2.83 mV.
+
+Disc systematic offset of -8 to -15 mV
+   The second-stage mirrors at L = 1 um had unequal drain voltages, mostly in the PMOS mirror. L = 2 um in the second stage removed most of it.
+
+Disc step latency of 34 ns at ss
+   Wide diode loads gave the first stage a gain under 1. Loads of W = 1 um, L = 2 um cut the 20 mV step latency to 19 to 21 ns.
+
+Enable kick of 45 to 61 mV on the shared bias
+   The disc and trim DAC mirror outputs jumped from 0 V to about 1 V in a nanosecond when enabled, and their gate-drain capacitance coupled into the shared gate. The bias switch's gate now ramps over about 1 us, which leaves a kick of 1.8 mV at ss_cold and 6.3 mV at ff_hot. The logic waits 16 cycles for the disc bias (2.75 us to settle at ss_cold) before the arming reset.
+
+Trip points depended on the ramp rate
+   Ramps of 10 and 20 mV/us gave trip points 0.17 to 0.19 LSB apart, against the 0.2 LSB limit. Ramps of 5 and 10 mV/us, after a fast descent to 6 mV above the expected trip, agree within 0.06 to 0.08 LSB.
+
+Mismatch switch failed in a piped ngspice session
+   ``alterparam MC_MM_SWITCH`` did nothing, because interactive parameter names are matched against the lower-cased netlist. The benches use lower-case names.
+
+Trim benches too slow
+   trim_lsb took 9.5 minutes a corner with a 2 ns maximum step and full ramps, and a trim sample took over 15 s of CPU with the SAR DAC's 401 instances. A 10 ns step, ramps that stop at the trip, and one labelled kit MIM capacitor in place of the DAC in the trim search brought them to under 2 minutes and under 15 s.
+
+Latency read at a fixed gain and trim
+   With a fixed gain code and an untrimmed disc, latency read 55.5 ns at ss_cold (11 mV of overdrive at the cap-high corner) and 9.8 ns at ff_hot (the disc fired before the input reached vthr). The latency bench now calibrates the gain and trims the nominal channel first, as test would.

@@ -80,8 +80,11 @@ class Plan:
         self._expect(label, edge, edge + CONVERSION_CYCLES + 1, charge=moment)
 
     def _expect(self, label, edge, release, charge=None):
-        self.windows.append({"label": label, "start": rising_edge(edge) - stimulus.PERIOD,
-                             "stop": rising_edge(release), "charge": charge})
+        start = rising_edge(edge) - stimulus.PERIOD
+        if self.windows:
+            start = max(start, self.windows[-1]["stop"])
+        self.windows.append({"label": label, "start": start, "stop": rising_edge(release),
+                             "charge": charge})
         self.release = release
 
     @property
@@ -104,8 +107,11 @@ def read_conversions(waves, plan, vddd):
         if not inside:
             print(f"no conversion for {window['label']}", file=sys.stderr)
             continue
-        entry["cycles"] = conversion.busy_cycles(waves, vddd, stimulus.PERIOD, window["start"],
-                                                 window["stop"])
+        try:
+            entry["cycles"] = conversion.busy_cycles(waves, vddd, stimulus.PERIOD,
+                                                     window["start"], window["stop"])
+        except WaveformError as error:
+            print(f"{window['label']}: {error}", file=sys.stderr)
         if window["charge"] is not None:
             fired = crossing(waves["time"], waves["v(hit)"], vddd / 2, after=window["charge"])
             if fired is None or fired > window["stop"]:
@@ -256,8 +262,8 @@ def main():
         report("code_15k", code)
         report(f"code_15k_{phase}", code)
         print(f"hits_15k = {entry['strobes']}")
-        report("cycles", entry.get("cycles"), "{:.3f}")
-        report(f"sample_delay_{phase}_ns", entry.get("sample_delay"), "{:.4g}")
+        report("cycles", entry.get("cycles"))
+        report(f"sample_delay_{phase}_ns", entry.get("sample_delay") and entry["sample_delay"] * 1e9, "{:.1f}")
 
     spread = runs["spread"][0]
     pedestals = [spread[f"pedestal_{cycles}"]["code"] for cycles in (EARLIEST_PEDESTAL, 8, 40)]

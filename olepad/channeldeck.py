@@ -8,6 +8,10 @@ from olepad.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# One thread a run; HSPICE-compatible parsing expands the kit's subcircuits about eight
+# times faster
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
 SAVED = ["v(xch.out)", "v(hit)", "v(valid)", "v(busy)", "v(clk)", "v(xch.rst)", "v(xch.soft)",
          "v(xch.arm)", "v(xch.smpt)"] + [f"v(code{bit})" for bit in range(8)]
 
@@ -74,6 +78,10 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
 
     vectors = SAVED + [name for name in saved if name not in SAVED]
     lines += [f".option {option}" for option in options]
+    # The logic's reset holds the weak path closed and the DAC tracking at power-up, but
+    # d_cosim's outputs are not evaluated at the operating point, so set them for it
+    lines += [f".ic v(xch.soft)={vddd} v(xch.trk)={vddd} v(xch.smpt)={vddd}", ""]
+
     lines += [f".tran 1n {stop:.6g} 0 5n",
               ".control",
               "save " + " ".join(vectors),
@@ -92,6 +100,7 @@ def simulate(folder, name, text):
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "deck.sp").write_text(text)
+    (run / ".spiceinit").write_text(SPICEINIT)
     print(f"running {name}", flush=True)
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log,

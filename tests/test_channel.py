@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from olepad import calibration, conversion
-from olepad.channel import recovery_error, refs_for
+from olepad.channel import Plan, recovery_error, refs_for
 from olepad.waveform import WaveformError, read_wrdata
 
 VDDD = 1.8
@@ -36,8 +36,15 @@ def test_conversions_read_codes_in_order():
 def test_busy_cycles_of_known_length():
     time = np.arange(0, 4e-6, 1e-9)
     busy = np.where((time >= 0.5e-6) & (time < 0.5e-6 + 11 * 200e-9), VDDD, 0.0)
-    assert conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 200e-9, 0) == \
-        pytest.approx(11, abs=0.01)
+    assert conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 200e-9, 0) == 11
+    assert conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 100e-9, 0) == 22
+
+
+def test_busy_between_edges_fails():
+    time = np.arange(0, 4e-6, 1e-9)
+    busy = np.where((time >= 0.5e-6) & (time < 0.5e-6 + 10.5 * 200e-9), VDDD, 0.0)
+    with pytest.raises(WaveformError):
+        conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 200e-9, 0)
 
 
 def test_unfinished_strobe_fails():
@@ -86,3 +93,15 @@ def test_references_follow_the_baseline():
     assert refs["vthr"] == pytest.approx(0.470)
     assert refs["vped"] == pytest.approx(0.410)
     assert refs["vrefh"] - refs["vped"] == pytest.approx(0.512)
+
+
+def test_plan_windows_follow_each_other():
+    plan = Plan(14)
+    plan.hit("full_scale", 118000)
+    plan.pedestal("pedestal", 3)
+    plan.hit("signal", 15000)
+    windows = plan.windows
+    for earlier, later in zip(windows, windows[1:]):
+        assert later["start"] >= earlier["stop"]
+    assert windows[0]["charge"] == pytest.approx(100e-9 + 18 * 200e-9 + 5e-9)
+    assert len(plan.ext) == 2

@@ -16,7 +16,7 @@ TRIMS = (0, 31)
 FIRST_CHANGE = 3
 LATER_CHANGE = 5
 # Cycles watched after the last input change, past the arm that follows the settling reset
-WATCH_CYCLES = 18
+WATCH_CYCLES = 26
 SAVED = ["v(xch.hit_raw)"]
 # Design step of the threshold trim, which places vthr for each trim code
 TRIM_LSB = 2.8e-3

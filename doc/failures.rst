@@ -55,7 +55,16 @@ Channel started from a mid-rail operating point
    d_cosim's outputs are not evaluated at the operating point, so the first channel runs solved it with every switch control at vddd/2 or low. The input node floated, ``out`` started near the rail, and the swing at the first clock edges kicked the CSA's filtered bias lines, which settle with a time constant of about 5 us. The hold baseline then drifted by 70 mV/us for tens of microseconds and the disc fired on the drift. Each channel deck now sets the power-up reset state (weak path closed, DAC tracking) for the operating point, as the logic's reset does in silicon, and ``out`` then moved by about 1 mV over 4 us of hold at tt.
 
 SAR comparator decided code 101 wrongly
-   The block bench's input at 100.25 LSB gave a wrong decision because the comparator's two inputs saw unequal capacitance during evaluation, so kickback onto the floating top plate was not common mode. Both inputs are now held on equal capacitors during evaluation.
+   The block bench's input at 100.25 LSB gave a wrong decision for two reasons. The output SR latch loaded the two latch nodes unequally, which gave 2.7 mV of hysteresis, and the input pair's gate charge kicked the floating DAC top plate much harder than the vcm side, because the top plate's high-frequency impedance runs through the bottom-plate switches. A replica capacitor on vcm could not match it (the top plate still moved 45 mV against 19 mV on the replica). Both inputs are now held on equal MIM capacitors behind equal switches that open before the latch clock, so the kick is common mode, and the SR latch is driven through equal inverters.
+
+Comparator decisions at the default reltol
+   With ngspice's default reltol and a 1 ns maximum step, a held 4.3 mV difference at the comparator was decided wrongly. The SAR block bench runs with reltol = 1e-4.
+
+SAR DAC switches off at ss_cold, 1.62 V
+   The standard-threshold transmission gates for vin, vrefh and the top plate were nearly off between 0.8 and 1.1 V at ss_cold, so the plates settled in 94 to 97 ns against 50 ns. The comparator's input switches had the same dead zone. Low-threshold switches are used throughout, and half-size dummies take back the top switch's charge, which had moved every transition by 0.3 mV.
+
+Deciding edge of the periodic reset
+   The sequence bench first took the rising edge just before the wide step as the deciding edge. The wide step closes for the high half of the cycle after the falling edge that commits the decision, so the deciding edge is one cycle before the wide step, and the bench now places its hit 50 ns before that edge.
 
 Trim step of 5 mV at tt
    The disc's input pair ran at gm/Id of about 17 and x = 31 I_unit / I_tail was 0.52, so the mean trim step was 5 mV. A W = 16 um, L = 1 um pair and a 29-unit trim diode (x = 0.36) brought it to 2.83 mV.

@@ -17,7 +17,6 @@ RELEASE = 2.0e-6
 SOFT_END = 2.1e-6
 STOP = 5.0e-6
 SETTLE = 0.4e-6
-INPUT_UNITS = 10
 TOP_UNITS = 18
 SINK_UNITS = 4
 EDGE_SETTLE = 20e-9
@@ -35,7 +34,7 @@ BOOST = {"boost_top": "xcsa.xmpx[0]", "boost_sink": "xcsa.xmnx[0]", "boost_refer
          "boost_sink_reference": "xcsa.xmnbx"}
 
 STATES = {"wide": (1, 1), "soft": (0, 1), "hold": (0, 0)}
-SAVED = ["v(in)", "v(out)", "v(ib_csa)", "v(xcsa.vbn)"]
+SAVED = ["v(in)", "v(out)", "v(xcsa.ibf)", "v(xcsa.vbnf)"]
 
 
 def header(title, paths):
@@ -112,8 +111,8 @@ def release_figures(path, top, sink):
         raise WaveformError(f"{path}: ends at {time[-1]:.3g} s, before {STOP:.3g} s")
     window = time >= SOFT_END + EDGE_SETTLE
     moves = {name: data[name][window] - data[name][-1] for name in SAVED}
-    current = (current_change(top, -moves["v(ib_csa)"], 0, TOP_UNITS)
-               - current_change(sink, moves["v(xcsa.vbn)"], 0, SINK_UNITS))
+    current = (current_change(top, -moves["v(xcsa.ibf)"], 0, TOP_UNITS)
+               - current_change(sink, moves["v(xcsa.vbnf)"], 0, SINK_UNITS))
     late = time[window] >= SOFT_END + SETTLE
     vin, vout = moves["v(in)"][late], moves["v(out)"][late]
     return {"vin_reset_tran_v": np.interp(RELEASE - 5e-9, time, data["v(in)"]),

@@ -1,6 +1,5 @@
 """Channel decks for command benches."""
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -8,15 +7,13 @@ from olepad import stimulus
 from olepad.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-SAVED = ["v(xch.out)", "v(hit)", "v(valid)", "v(busy)", "v(clk)", "v(xch.rst)"] + [
-    f"v(code{bit})" for bit in range(8)]
+# One thread a run; HSPICE-compatible parsing expands the kit's subcircuits about eight
+# times faster
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
-
-def kit_cells():
-    """The kit's standard-cell netlist."""
-    return Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+SAVED = ["v(xch.out)", "v(hit)", "v(valid)", "v(busy)", "v(clk)", "v(xch.rst)", "v(xch.soft)",
+         "v(xch.arm)", "v(xch.smpt)"] + [f"v(code{bit})" for bit in range(8)]
 
 
 def channel_top(folder):
@@ -28,24 +25,28 @@ def channel_top(folder):
 
 
 def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain=(), trim=16,
-         initial_gain=3):
+         initial_gain=3, ramp=0.0, saved=(), options=()):
     """A channel transient deck.
 
     refs holds vthr, vped, vrefh and vcm. rst_n, enable, ext and gain are lists of
     (time, level) changes; every level starts low but gain, which starts at initial_gain.
+    With a ramp time, both supplies rise from zero over it. saved adds vectors to the
+    waveform file, and options adds .option lines.
     """
     header, netlist = stimulus.signoff_paths()
     vdd = stimulus.supply("vdd")
     vddd = stimulus.supply("vddd")
     lines = [f"olepad channel, {title}",
              f".include {header}",
-             f".include {netlist}"]
-    if "sky130_fd_sc_hd__buf_2 " not in netlist.read_text():
-        lines.append(f".include {kit_cells()}")
-    lines += [f".include {channel_top(folder)}", ""]
+             f".include {netlist}",
+             f".include {channel_top(folder)}", ""]
 
     # supplies and bias reference
-    lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}", "iiref vdda iref 1u", ""]
+    if ramp > 0:
+        lines += [f"vdda vdda 0 pwl(0 0 {ramp:.6g} {vdd})", f"vddd vddd 0 pwl(0 0 {ramp:.6g} {vddd})"]
+    else:
+        lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}"]
+    lines += ["iiref vdda iref 1u", ""]
 
     # bench references through 1 kOhm
     for name in ("vthr", "vped", "vrefh", "vcm"):
@@ -54,8 +55,7 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
 
     # pad model and charge
     lines += ["cpad pad 0 1p", "ileak pad 0 80f"]
-    if charge:
-        lines.append(f"icharge pad 0 pwl({stimulus.charge_pwl(charge)})")
+    lines.append(f"icharge pad 0 pwl({stimulus.charge_pwl(charge)})")
     lines.append("")
 
     # clock and control inputs through 100 Ohm
@@ -76,13 +76,19 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
               "+ trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0",
               "+ hit valid busy code7 code6 code5 code4 code3 code2 code1 code0 channel", ""]
 
-    lines += [f".tran 1n {stop:.6g} 0 2n",
+    vectors = SAVED + [name for name in saved if name not in SAVED]
+    lines += [f".option {option}" for option in options]
+    # The logic's reset holds the weak path closed and the DAC tracking at power-up, but
+    # d_cosim's outputs are not evaluated at the operating point, so set them for it
+    lines += [f".ic v(xch.soft)={vddd} v(xch.trk)={vddd} v(xch.smpt)={vddd}", ""]
+
+    lines += [f".tran 1n {stop:.6g} 0 5n",
               ".control",
-              "save " + " ".join(SAVED),
+              "save " + " ".join(vectors),
               "run",
               "set wr_singlescale",
               "set wr_vecnames",
-              "wrdata waves.txt " + " ".join(SAVED),
+              "wrdata waves.txt " + " ".join(vectors),
               ".endc",
               ".end", ""]
     return "\n".join(lines)
@@ -94,6 +100,7 @@ def simulate(folder, name, text):
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "deck.sp").write_text(text)
+    (run / ".spiceinit").write_text(SPICEINIT)
     print(f"running {name}", flush=True)
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log,

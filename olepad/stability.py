@@ -42,7 +42,7 @@ def header(title, paths):
     return lines + [""]
 
 
-def transient_deck(paths, vdd, vddd):
+def transient_deck(paths, vdd, vddd, saved=SAVED, stop=STOP):
     lines = header("olepad CSA release with the disc enabled before it", paths)
     lines += csabench.supplies(vdd, vddd)
     lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias",
@@ -53,10 +53,10 @@ def transient_deck(paths, vdd, vddd):
     lines += csabench.control("rst", vddd, [1, (RELEASE, 0)])
     lines += csabench.control("soft", vddd, [1, (SOFT_END, 0)])
     lines += csabench.control("en", vddd, [0, (ENABLE, 1)])
-    lines += ["", f".tran 0.5n {STOP:.6g} 0 1n",
-              ".control", f"save {' '.join(SAVED)}", "run",
+    lines += ["", f".tran 0.5n {stop:.6g} 0 1n",
+              ".control", f"save {' '.join(saved)}", "run",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata release.txt {' '.join(SAVED)}",
+              f"wrdata release.txt {' '.join(saved)}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -263,13 +263,13 @@ C {lab_pin.sym} 20 2400 0 1 {name=l164 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MR W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {wide switch, pole above loop crossover} 440 2330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2370 0 1 {name=l165 lab=out}
-C {lab_pin.sym} 380 2400 0 1 {name=l166 lab=rst}
+C {lab_pin.sym} 380 2400 0 1 {name=l166 lab=rst_d}
 C {lab_pin.sym} 420 2430 0 1 {name=l167 lab=in}
 C {lab_pin.sym} 420 2400 0 1 {name=l168 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MRD W=0.7 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {dummy takes back the wide switch charge} 840 2330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2370 0 1 {name=l169 lab=in}
-C {lab_pin.sym} 780 2400 0 1 {name=l170 lab=rst_b}
+C {lab_pin.sym} 780 2400 0 1 {name=l170 lab=rst_d_b}
 C {lab_pin.sym} 820 2430 0 1 {name=l171 lab=in}
 C {lab_pin.sym} 820 2400 0 1 {name=l172 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MIN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -478,3 +478,48 @@ C {capa.sym} 2800 4000 0 0 {name=Cwfold m=1 value=5f footprint=1206 device="cera
 T {wire load estimate} 2820 3930 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2800 3970 0 1 {name=l303 lab=fold}
 C {lab_pin.sym} 2800 4030 0 1 {name=l304 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4400 0 0 {name=MDLP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {delay pull-up, through RDL} 40 4330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 4370 0 1 {name=l305 lab=vdda}
+C {lab_pin.sym} -20 4400 0 1 {name=l306 lab=rst}
+C {lab_pin.sym} 20 4430 0 1 {name=l307 lab=rdx}
+C {lab_pin.sym} 20 4400 0 1 {name=l308 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4400 0 0 {name=MDLN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {delay pull-down, fast} 440 4330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 4370 0 1 {name=l309 lab=rdl}
+C {lab_pin.sym} 380 4400 0 1 {name=l310 lab=rst}
+C {lab_pin.sym} 420 4430 0 1 {name=l311 lab=vssa}
+C {lab_pin.sym} 420 4400 0 1 {name=l312 lab=vssa}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 4400 0 0 {name=RDL L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {0.57 MOhm, with CDL holds the wide switch about 25 ns after rst falls} 820 4330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 4370 0 1 {name=l313 lab=rdx}
+C {lab_pin.sym} 800 4430 0 1 {name=l314 lab=rdl}
+C {lab_pin.sym} 780 4400 0 1 {name=l315 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 4400 0 0 {name=CDL model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {55 fF delay load} 1220 4330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 4370 0 1 {name=l316 lab=rdl}
+C {lab_pin.sym} 1200 4430 0 1 {name=l317 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 4400 0 0 {name=MDBP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 1640 4330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 4370 0 1 {name=l318 lab=vdda}
+C {lab_pin.sym} 1580 4400 0 1 {name=l319 lab=rdl}
+C {lab_pin.sym} 1620 4430 0 1 {name=l320 lab=rst_d}
+C {lab_pin.sym} 1620 4400 0 1 {name=l321 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 4400 0 0 {name=MDBN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 2040 4330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 4370 0 1 {name=l322 lab=rst_d}
+C {lab_pin.sym} 1980 4400 0 1 {name=l323 lab=rdl}
+C {lab_pin.sym} 2020 4430 0 1 {name=l324 lab=vssa}
+C {lab_pin.sym} 2020 4400 0 1 {name=l325 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 4400 0 0 {name=MDCP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 2440 4330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 4370 0 1 {name=l326 lab=vdda}
+C {lab_pin.sym} 2380 4400 0 1 {name=l327 lab=rst_d}
+C {lab_pin.sym} 2420 4430 0 1 {name=l328 lab=rst_d_b}
+C {lab_pin.sym} 2420 4400 0 1 {name=l329 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 4400 0 0 {name=MDCN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 2840 4330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 4370 0 1 {name=l330 lab=rst_d_b}
+C {lab_pin.sym} 2780 4400 0 1 {name=l331 lab=rst_d}
+C {lab_pin.sym} 2820 4430 0 1 {name=l332 lab=vssa}
+C {lab_pin.sym} 2820 4400 0 1 {name=l333 lab=vssa}

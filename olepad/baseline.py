@@ -16,7 +16,7 @@ RESET = 3.0e-6
 STOP = 4.2e-6
 BEFORE_EDGE = 5e-9
 HOLD_WINDOW = 0.2e-6
-SAVED = ["v(in)", "v(out)"]
+SAVED = ["v(in)", "v(out)", "v(rst)", "v(xcsa.rst_d)"]
 
 
 def deck(paths, vdd, vddd):
@@ -38,7 +38,7 @@ def deck(paths, vdd, vddd):
     return "\n".join(lines)
 
 
-def baseline_figures(path, reset=RESET, stop=STOP):
+def baseline_figures(path, vdd, vddd, reset=RESET, stop=STOP):
     """Hold baseline after the reset that starts at `reset`, and v(in) at the end of its steps, in mV.
 
     The baseline is the mean of `out` over the last 0.2 us. The release step is the move of
@@ -61,6 +61,8 @@ def baseline_figures(path, reset=RESET, stop=STOP):
         "first_baseline_mv": np.interp(reset - BEFORE_EDGE, time, vout) * 1e3,
     }
     figures["release_step_mv"] = figures["in_hold_mv"] - figures["in_wide_mv"]
+    figures["wide_switch_delay_ns"] = csabench.switch_delay(
+        time, data["v(rst)"], data["v(xcsa.rst_d)"], vddd / 2, vdd / 2, reset) * 1e9
     return figures
 
 
@@ -71,7 +73,7 @@ def main():
 
     # The disabled disc needs gmin stepping at the start of the run
     run_folder, _ = csabench.run(folder, "release", deck(list(paths), vdd, vddd), stepping=True)
-    for name, value in baseline_figures(run_folder / "release.txt").items():
+    for name, value in baseline_figures(run_folder / "release.txt", vdd, vddd).items():
         print(f"{name} = {value:.6g}")
 
 

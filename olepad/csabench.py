@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 from olepad import stimulus
+from olepad.waveform import crossing
 
 GAIN_CODE = 7
 STEPPING = re.compile(r"gmin stepping|source stepping", re.IGNORECASE)
@@ -138,3 +139,14 @@ def printed(log_text, name):
         return float(values[-1])
     except ValueError:
         raise BenchError(f"{name} = {values[-1]} is not a number") from None
+
+
+def switch_delay(time, command, gate, command_level, gate_level, after):
+    """Time from the first fall of `command` after `after` to the next fall of `gate`."""
+    start = crossing(time, command, command_level, rising=False, after=after)
+    if start is None:
+        raise BenchError("the command never falls")
+    end = crossing(time, gate, gate_level, rising=False, after=start)
+    if end is None:
+        raise BenchError("the switch gate never falls after its command")
+    return end - start

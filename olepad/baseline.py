@@ -19,7 +19,7 @@ HOLD_WINDOW = 0.2e-6
 SAVED = ["v(in)", "v(out)", "v(rst)", "v(xcsa.rst_d)"]
 
 
-def deck(paths, vdd, vddd):
+def deck(paths, vdd, vddd, reset=RESET, stop=STOP, hit=None, saved=SAVED):
     lines = header("olepad CSA hold baseline after a reset", paths)
     lines += csabench.supplies(vdd, vddd)
     lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias",
@@ -27,13 +27,16 @@ def deck(paths, vdd, vddd):
     lines += csabench.loads(vdd)
     lines += csabench.gain_code(vdd)
     lines += ["* start in reset with the disc enabled before release, then one channel reset"]
-    lines += csabench.control("rst", vddd, [1, (RELEASE, 0), (RESET, 1), (RESET + STEP, 0)])
-    lines += csabench.control("soft", vddd, [1, (SOFT_END, 0), (RESET, 1), (RESET + 2 * STEP, 0)])
+    lines += csabench.control("rst", vddd, [1, (RELEASE, 0), (reset, 1), (reset + STEP, 0)])
+    lines += csabench.control("soft", vddd, [1, (SOFT_END, 0), (reset, 1), (reset + 2 * STEP, 0)])
     lines += csabench.control("en", vddd, [0, (ENABLE, 1)])
-    lines += ["", f".tran 0.5n {STOP:.6g} 0 1n",
-              ".control", f"save {' '.join(SAVED)}", "run",
+    if hit is not None:
+        lines += ["", "* pad charge",
+                  f"icharge in 0 pwl({stimulus.charge_pwl([hit])})"]
+    lines += ["", f".tran 0.5n {stop:.6g} 0 1n",
+              ".control", f"save {' '.join(saved)}", "run",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata release.txt {' '.join(SAVED)}",
+              f"wrdata release.txt {' '.join(saved)}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 

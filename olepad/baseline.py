@@ -16,7 +16,7 @@ RESET = 3.0e-6
 STOP = 4.2e-6
 BEFORE_EDGE = 5e-9
 HOLD_WINDOW = 0.2e-6
-SAVED = ["v(in)", "v(out)", "v(rst)", "v(xcsa.rst_d)"]
+SAVED = ["v(in)", "v(out)", "v(xcsa.boost)"]
 
 
 def deck(paths, vdd, vddd, reset=RESET, stop=STOP, hit=None, saved=SAVED):
@@ -41,7 +41,7 @@ def deck(paths, vdd, vddd, reset=RESET, stop=STOP, hit=None, saved=SAVED):
     return "\n".join(lines)
 
 
-def baseline_figures(path, vdd, vddd, reset=RESET, stop=STOP):
+def baseline_figures(path, vdd, reset=RESET, stop=STOP):
     """Hold baseline after the reset that starts at `reset`, and v(in) at the end of its steps, in mV.
 
     The baseline is the mean of `out` over the last 0.2 us. The release step is the move of
@@ -64,8 +64,9 @@ def baseline_figures(path, vdd, vddd, reset=RESET, stop=STOP):
         "first_baseline_mv": np.interp(reset - BEFORE_EDGE, time, vout) * 1e3,
     }
     figures["release_step_mv"] = figures["in_hold_mv"] - figures["in_wide_mv"]
-    figures["wide_switch_delay_ns"] = csabench.switch_delay(
-        time, data["v(rst)"], data["v(xcsa.rst_d)"], vddd / 2, vdd / 2, reset) * 1e9
+    rise, fall = csabench.pulse(time, data["v(xcsa.boost)"], vdd / 2, reset - BEFORE_EDGE)
+    figures["boost_ns"] = (fall - rise) * 1e9
+    figures["boost_to_release_ns"] = (reset + STEP - fall) * 1e9
     return figures
 
 
@@ -76,7 +77,7 @@ def main():
 
     # The disabled disc needs gmin stepping at the start of the run
     run_folder, _ = csabench.run(folder, "release", deck(list(paths), vdd, vddd), stepping=True)
-    for name, value in baseline_figures(run_folder / "release.txt", vdd, vddd).items():
+    for name, value in baseline_figures(run_folder / "release.txt", vdd).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -141,12 +141,39 @@ def printed(log_text, name):
         raise BenchError(f"{name} = {values[-1]} is not a number") from None
 
 
-def switch_delay(time, command, gate, command_level, gate_level, after):
-    """Time from the first fall of `command` after `after` to the next fall of `gate`."""
-    start = crossing(time, command, command_level, rising=False, after=after)
-    if start is None:
-        raise BenchError("the command never falls")
-    end = crossing(time, gate, gate_level, rising=False, after=start)
-    if end is None:
-        raise BenchError("the switch gate never falls after its command")
-    return end - start
+
+def pulse(time, signal, level, after):
+    """Rise and fall times of the first pulse of `signal` above `level` after `after`."""
+    rise = crossing(time, signal, level, rising=True, after=after)
+    if rise is None:
+        raise BenchError("the pulse never rises")
+    fall = crossing(time, signal, level, rising=False, after=rise)
+    if fall is None:
+        raise BenchError("the pulse never falls")
+    return rise, fall
+
+
+def boost_cell(probe_text):
+    """The probe cell, renamed csa_boost, with its boost window held open.
+
+    The window's delay node is pulled up and cut from its pull-down, which is the state of
+    the first part of the wide step, so that an operating point sees the boost on.
+    """
+    lines = []
+    changed = set()
+    for line in probe_text.splitlines():
+        fields = line.split()
+        if fields and fields[0].upper() == "XMDLP" and len(fields) > 2:
+            fields[2] = "vssa"
+            changed.add("XMDLP")
+        elif fields and fields[0].upper() == "XMDLN" and len(fields) > 1:
+            fields[1] = "boost_delay_open"
+            changed.add("XMDLN")
+        else:
+            lines.append(line)
+            continue
+        lines.append(" ".join(fields))
+    if changed != {"XMDLP", "XMDLN"}:
+        raise BenchError("the csa cell has no boost window delay (XMDLP, XMDLN)")
+    return "\n".join(lines).replace(".subckt csa_probe ", ".subckt csa_boost ").replace(
+        ".ends csa_probe", ".ends csa_boost")

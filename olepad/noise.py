@@ -29,7 +29,6 @@ INPUT_UNITS = 10
 IN_TOLERANCE = 5e-3
 OUT_TOLERANCE = 50e-3
 POLY = ("res_high_po", "res_xhigh_po", "res_generic_po")
-SAVED = ["v(in)", "v(out)", "v(rst)", "v(xcsa.rst_d)"]
 
 STATES = {"wide": (1, 1), "weak": (0, 1), "hold": (0, 0)}
 
@@ -53,9 +52,9 @@ def transient_deck(paths, vdd, vddd, charges):
     lines += ["", "* known charges through the pad model",
               f"icharge in 0 pwl({stimulus.charge_pwl(charges)})", "",
               f".tran 0.5n {STOP:.6g} 0 1n",
-              ".control", f"save {' '.join(SAVED)}", "run",
+              ".control", "save v(in) v(out)", "run",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata charge.txt {' '.join(SAVED)}",
+              "wrdata charge.txt v(in) v(out)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -150,13 +149,6 @@ def main():
     baseline = np.interp(GAIN_CHARGE[0] - 20e-9, time, quiet)
     figures.update({"gain_uv_per_e": gain * 1e6, "baseline_v": baseline, "tau_soft_ns": tau * 1e9})
 
-    # The wide switch opens after rst falls, which shortens the weak path's own time
-    data = outputs["charge"]
-    delay = csabench.switch_delay(time, data["v(rst)"], data["v(xcsa.rst_d)"], vddd / 2, vdd / 2,
-                                  RELEASE - 10e-9)
-    soft_time = SOFT_STEP - delay
-    figures["wide_switch_delay_ns"] = delay * 1e9
-
     # Hold noise at out, with the bias aid
     run_folder, log = csabench.run_from_start(
         folder, "hold", *state_deck(list(paths), vdd, vddd, "hold", "v(out)", HOLD_BAND))
@@ -187,7 +179,7 @@ def main():
             * 1e-15 / ELECTRON
         figures[f"q_{state}_e"] = charges[state]
         figures[f"vin_{state}_v"] = csabench.printed(log, "v(in)")
-    reset = reset_charge(charges["weak"], charges["wide"], soft_time, tau)
+    reset = reset_charge(charges["weak"], charges["wide"], SOFT_STEP, tau)
     figures["enc_reset_e"] = reset
     figures["enc_e"] = float(np.sqrt(reset ** 2 + figures["enc_hold_e"] ** 2))
     figures["ktc_e"] = ktc_electrons(input_capacitance, temperature)

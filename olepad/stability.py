@@ -33,7 +33,8 @@ SOURCES = {
 BOOST = {"boost_top": "xcsa.xmpx[0]", "boost_sink": "xcsa.xmnx[0]", "boost_reference": "xcsa.xmnxr",
          "boost_sink_reference": "xcsa.xmnbx"}
 
-STATES = {"wide": (1, 1), "soft": (0, 1), "hold": (0, 0)}
+# The wide state holds the boost window open; settle is the wide step after the window
+STATES = {"wide": (1, 1), "settle": (1, 1), "soft": (0, 1), "hold": (0, 0)}
 SAVED = ["v(in)", "v(out)", "v(xcsa.ibf)", "v(xcsa.vbnf)"]
 
 
@@ -65,8 +66,9 @@ def state_deck(paths, probe_path, vdd, vddd, state):
     rst, soft = STATES[state]
     lines = header(f"olepad CSA loop gain, {state}", paths + [probe_path])
     lines += csabench.supplies(vdd, vddd)
+    cell = "csa_boost" if state == "wide" else "csa_probe"
     lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias",
-              "xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 gate csa_probe", ""]
+              f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 gate {cell}", ""]
     lines += csabench.loads(vdd)
     lines += csabench.gain_code(vdd)
     lines += [f"vrst rst_source 0 {rst * vddd}", "rrst rst_source rst 1k",
@@ -128,7 +130,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     probe_path = folder / "csa_probe.spice"
     probe_text, moved = csabench.probe_cell(paths[1].read_text())
-    probe_path.write_text(probe_text)
+    probe_path.write_text(probe_text + "\n" + csabench.boost_cell(probe_text) + "\n")
     print(f"probe cell has {moved} input devices on its probe port", flush=True)
 
     figures = {}
@@ -155,7 +157,7 @@ def main():
                                    find(hold, "xcsa.xmns[0]")))
 
     figures["weak_path_mohm"] = 1e-6 / find(states["soft"]["devices"], "xcsa.xmw")["gds"]
-    figures["pm_reset_deg"] = min(figures["pm_wide_deg"], figures["pm_soft_deg"])
+    figures["pm_reset_deg"] = min(figures["pm_wide_deg"], figures["pm_settle_deg"], figures["pm_soft_deg"])
     figures["in_step_mv"] = abs(states["wide"]["vin"] - states["soft"]["vin"]) * 1e3
 
     # Saturation margins in hold, and of the boost units in the wide step

@@ -47,7 +47,7 @@ C {lab_pin.sym} 1620 400 0 1 {name=l20 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MPCS W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {boost cascode switch, small for low injection} 2040 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 370 0 1 {name=l21 lab=boostc}
-C {lab_pin.sym} 1980 400 0 1 {name=l22 lab=rst}
+C {lab_pin.sym} 1980 400 0 1 {name=l22 lab=boost}
 C {lab_pin.sym} 2020 430 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 2020 400 0 1 {name=l24 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MNC[3:0] W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 2820 400 0 1 {name=l32 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNCS W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {boost cascode switch, small for low injection} 40 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 770 0 1 {name=l33 lab=out}
-C {lab_pin.sym} -20 800 0 1 {name=l34 lab=rst}
+C {lab_pin.sym} -20 800 0 1 {name=l34 lab=boost}
 C {lab_pin.sym} 20 830 0 1 {name=l35 lab=boostd}
 C {lab_pin.sym} 20 800 0 1 {name=l36 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNS[3:0] W=12 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 820 800 0 1 {name=l44 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MPXS W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {boost switch, small gate kicks the fold less} 1240 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 770 0 1 {name=l45 lab=boostp}
-C {lab_pin.sym} 1180 800 0 1 {name=l46 lab=rst_b}
+C {lab_pin.sym} 1180 800 0 1 {name=l46 lab=boost_b}
 C {lab_pin.sym} 1220 830 0 1 {name=l47 lab=fold}
 C {lab_pin.sym} 1220 800 0 1 {name=l48 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MNX[7:0] W=4 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1620 800 0 1 {name=l52 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MNXS W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {boost switch, small gate kicks the sink less} 2040 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 770 0 1 {name=l53 lab=sink}
-C {lab_pin.sym} 1980 800 0 1 {name=l54 lab=rst}
+C {lab_pin.sym} 1980 800 0 1 {name=l54 lab=boost}
 C {lab_pin.sym} 2020 830 0 1 {name=l55 lab=boostn}
 C {lab_pin.sym} 2020 800 0 1 {name=l56 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MPA W=8 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -263,13 +263,13 @@ C {lab_pin.sym} 20 2400 0 1 {name=l164 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MR W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {wide switch, pole above loop crossover} 440 2330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2370 0 1 {name=l165 lab=out}
-C {lab_pin.sym} 380 2400 0 1 {name=l166 lab=rst_d}
+C {lab_pin.sym} 380 2400 0 1 {name=l166 lab=rst}
 C {lab_pin.sym} 420 2430 0 1 {name=l167 lab=in}
 C {lab_pin.sym} 420 2400 0 1 {name=l168 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MRD W=0.7 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {dummy takes back the wide switch charge} 840 2330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2370 0 1 {name=l169 lab=in}
-C {lab_pin.sym} 780 2400 0 1 {name=l170 lab=rst_d_b}
+C {lab_pin.sym} 780 2400 0 1 {name=l170 lab=rst_b}
 C {lab_pin.sym} 820 2430 0 1 {name=l171 lab=in}
 C {lab_pin.sym} 820 2400 0 1 {name=l172 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MIN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -479,21 +479,21 @@ T {wire load estimate} 2820 3930 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2800 3970 0 1 {name=l303 lab=fold}
 C {lab_pin.sym} 2800 4030 0 1 {name=l304 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 0 4400 0 0 {name=MDLP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {delay pull-up, through RDL} 40 4330 0 0 0.2 0.2 {}
+T {delay pull-up, fast} 40 4330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 4370 0 1 {name=l305 lab=vdda}
 C {lab_pin.sym} -20 4400 0 1 {name=l306 lab=rst}
-C {lab_pin.sym} 20 4430 0 1 {name=l307 lab=rdx}
+C {lab_pin.sym} 20 4430 0 1 {name=l307 lab=rdl}
 C {lab_pin.sym} 20 4400 0 1 {name=l308 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 400 4400 0 0 {name=MDLN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {delay pull-down, fast} 440 4330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 4370 0 1 {name=l309 lab=rdl}
+T {delay pull-down, through RDL} 440 4330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 4370 0 1 {name=l309 lab=rdx}
 C {lab_pin.sym} 380 4400 0 1 {name=l310 lab=rst}
 C {lab_pin.sym} 420 4430 0 1 {name=l311 lab=vssa}
 C {lab_pin.sym} 420 4400 0 1 {name=l312 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 4400 0 0 {name=RDL L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {0.57 MOhm, with CDL holds the wide switch about 25 ns after rst falls} 820 4330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 4370 0 1 {name=l313 lab=rdx}
-C {lab_pin.sym} 800 4430 0 1 {name=l314 lab=rdl}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 4400 0 0 {name=RDL L=160 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {0.9 MOhm, with CDL ends the boost 35 to 70 ns into the wide step} 820 4330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 4370 0 1 {name=l313 lab=rdl}
+C {lab_pin.sym} 800 4430 0 1 {name=l314 lab=rdx}
 C {lab_pin.sym} 780 4400 0 1 {name=l315 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 4400 0 0 {name=CDL model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 T {55 fF delay load} 1220 4330 0 0 0.2 0.2 {}
@@ -503,23 +503,47 @@ C {sky130_fd_pr/pfet_01v8.sym} 1600 4400 0 0 {name=MDBP W=0.84 L=0.15 nf=1 mult=
 T {minimum inverter} 1640 4330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 4370 0 1 {name=l318 lab=vdda}
 C {lab_pin.sym} 1580 4400 0 1 {name=l319 lab=rdl}
-C {lab_pin.sym} 1620 4430 0 1 {name=l320 lab=rst_d}
+C {lab_pin.sym} 1620 4430 0 1 {name=l320 lab=rst_dl}
 C {lab_pin.sym} 1620 4400 0 1 {name=l321 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 4400 0 0 {name=MDBN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {minimum inverter} 2040 4330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 4370 0 1 {name=l322 lab=rst_d}
+C {lab_pin.sym} 2020 4370 0 1 {name=l322 lab=rst_dl}
 C {lab_pin.sym} 1980 4400 0 1 {name=l323 lab=rdl}
 C {lab_pin.sym} 2020 4430 0 1 {name=l324 lab=vssa}
 C {lab_pin.sym} 2020 4400 0 1 {name=l325 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 4400 0 0 {name=MDCP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum inverter} 2440 4330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 4400 0 0 {name=MBNP1 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {boost window, rst and not rst_dl} 2440 4330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 4370 0 1 {name=l326 lab=vdda}
-C {lab_pin.sym} 2380 4400 0 1 {name=l327 lab=rst_d}
-C {lab_pin.sym} 2420 4430 0 1 {name=l328 lab=rst_d_b}
+C {lab_pin.sym} 2380 4400 0 1 {name=l327 lab=rst_b}
+C {lab_pin.sym} 2420 4430 0 1 {name=l328 lab=bnor}
 C {lab_pin.sym} 2420 4400 0 1 {name=l329 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 4400 0 0 {name=MDCN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum inverter} 2840 4330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 4370 0 1 {name=l330 lab=rst_d_b}
-C {lab_pin.sym} 2780 4400 0 1 {name=l331 lab=rst_d}
-C {lab_pin.sym} 2820 4430 0 1 {name=l332 lab=vssa}
-C {lab_pin.sym} 2820 4400 0 1 {name=l333 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 4400 0 0 {name=MBNP2 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {boost window, series pull-up} 2840 4330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 4370 0 1 {name=l330 lab=bnor}
+C {lab_pin.sym} 2780 4400 0 1 {name=l331 lab=rst_dl}
+C {lab_pin.sym} 2820 4430 0 1 {name=l332 lab=boost}
+C {lab_pin.sym} 2820 4400 0 1 {name=l333 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4800 0 0 {name=MBNN1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost window pull-down} 40 4730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 4770 0 1 {name=l334 lab=boost}
+C {lab_pin.sym} -20 4800 0 1 {name=l335 lab=rst_b}
+C {lab_pin.sym} 20 4830 0 1 {name=l336 lab=vssa}
+C {lab_pin.sym} 20 4800 0 1 {name=l337 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4800 0 0 {name=MBNN2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost window pull-down} 440 4730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 4770 0 1 {name=l338 lab=boost}
+C {lab_pin.sym} 380 4800 0 1 {name=l339 lab=rst_dl}
+C {lab_pin.sym} 420 4830 0 1 {name=l340 lab=vssa}
+C {lab_pin.sym} 420 4800 0 1 {name=l341 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 800 4800 0 0 {name=MBIP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 840 4730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 4770 0 1 {name=l342 lab=vdda}
+C {lab_pin.sym} 780 4800 0 1 {name=l343 lab=boost}
+C {lab_pin.sym} 820 4830 0 1 {name=l344 lab=boost_b}
+C {lab_pin.sym} 820 4800 0 1 {name=l345 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 4800 0 0 {name=MBIN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 1240 4730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 4770 0 1 {name=l346 lab=boost_b}
+C {lab_pin.sym} 1180 4800 0 1 {name=l347 lab=boost}
+C {lab_pin.sym} 1220 4830 0 1 {name=l348 lab=vssa}
+C {lab_pin.sym} 1220 4800 0 1 {name=l349 lab=vssa}

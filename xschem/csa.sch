@@ -491,7 +491,7 @@ C {lab_pin.sym} 380 4400 0 1 {name=l310 lab=rst}
 C {lab_pin.sym} 420 4430 0 1 {name=l311 lab=vssa}
 C {lab_pin.sym} 420 4400 0 1 {name=l312 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 4400 0 0 {name=RDL L=160 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {0.9 MOhm, with CDL ends the boost 35 to 70 ns into the wide step} 820 4330 0 0 0.2 0.2 {}
+T {0.9 MOhm, with CDL ends the boost 30 to 75 ns into the wide step} 820 4330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 4370 0 1 {name=l313 lab=rdl}
 C {lab_pin.sym} 800 4430 0 1 {name=l314 lab=rdx}
 C {lab_pin.sym} 780 4400 0 1 {name=l315 lab=vssa}

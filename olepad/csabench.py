@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 from olepad import stimulus
+from olepad.waveform import crossing
 
 GAIN_CODE = 7
 STEPPING = re.compile(r"gmin stepping|source stepping", re.IGNORECASE)
@@ -138,3 +139,41 @@ def printed(log_text, name):
         return float(values[-1])
     except ValueError:
         raise BenchError(f"{name} = {values[-1]} is not a number") from None
+
+
+
+def pulse(time, signal, level, after):
+    """Rise and fall times of the first pulse of `signal` above `level` after `after`."""
+    rise = crossing(time, signal, level, rising=True, after=after)
+    if rise is None:
+        raise BenchError("the pulse never rises")
+    fall = crossing(time, signal, level, rising=False, after=rise)
+    if fall is None:
+        raise BenchError("the pulse never falls")
+    return rise, fall
+
+
+def boost_cell(probe_text):
+    """The probe cell, renamed csa_boost, with its boost window held open.
+
+    The window's delay node is pulled up and cut from its pull-down, which is the state of
+    the first part of the wide step, so that an operating point sees the boost on.
+    """
+    lines = []
+    changed = set()
+    for line in probe_text.splitlines():
+        fields = line.split()
+        if fields and fields[0].upper() == "XMDLP" and len(fields) > 2:
+            fields[2] = "vssa"
+            changed.add("XMDLP")
+        elif fields and fields[0].upper() == "XMDLN" and len(fields) > 1:
+            fields[1] = "boost_delay_open"
+            changed.add("XMDLN")
+        else:
+            lines.append(line)
+            continue
+        lines.append(" ".join(fields))
+    if changed != {"XMDLP", "XMDLN"}:
+        raise BenchError("the csa cell has no boost window delay (XMDLP, XMDLN)")
+    return "\n".join(lines).replace(".subckt csa_probe ", ".subckt csa_boost ").replace(
+        ".ends csa_probe", ".ends csa_boost")

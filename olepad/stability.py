@@ -17,7 +17,6 @@ RELEASE = 2.0e-6
 SOFT_END = 2.1e-6
 STOP = 5.0e-6
 SETTLE = 0.4e-6
-INPUT_UNITS = 10
 TOP_UNITS = 18
 SINK_UNITS = 4
 EDGE_SETTLE = 20e-9
@@ -34,8 +33,9 @@ SOURCES = {
 BOOST = {"boost_top": "xcsa.xmpx[0]", "boost_sink": "xcsa.xmnx[0]", "boost_reference": "xcsa.xmnxr",
          "boost_sink_reference": "xcsa.xmnbx"}
 
-STATES = {"wide": (1, 1), "soft": (0, 1), "hold": (0, 0)}
-SAVED = ["v(in)", "v(out)", "v(ib_csa)", "v(xcsa.vbn)"]
+# The wide state holds the boost window open; settle is the wide step after the window
+STATES = {"wide": (1, 1), "settle": (1, 1), "soft": (0, 1), "hold": (0, 0)}
+SAVED = ["v(in)", "v(out)", "v(xcsa.ibf)", "v(xcsa.vbnf)"]
 
 
 def header(title, paths):
@@ -43,7 +43,7 @@ def header(title, paths):
     return lines + [""]
 
 
-def transient_deck(paths, vdd, vddd):
+def transient_deck(paths, vdd, vddd, saved=SAVED, stop=STOP):
     lines = header("olepad CSA release with the disc enabled before it", paths)
     lines += csabench.supplies(vdd, vddd)
     lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias",
@@ -54,10 +54,10 @@ def transient_deck(paths, vdd, vddd):
     lines += csabench.control("rst", vddd, [1, (RELEASE, 0)])
     lines += csabench.control("soft", vddd, [1, (SOFT_END, 0)])
     lines += csabench.control("en", vddd, [0, (ENABLE, 1)])
-    lines += ["", f".tran 0.5n {STOP:.6g} 0 1n",
-              ".control", f"save {' '.join(SAVED)}", "run",
+    lines += ["", f".tran 0.5n {stop:.6g} 0 1n",
+              ".control", f"save {' '.join(saved)}", "run",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata release.txt {' '.join(SAVED)}",
+              f"wrdata release.txt {' '.join(saved)}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -66,8 +66,9 @@ def state_deck(paths, probe_path, vdd, vddd, state):
     rst, soft = STATES[state]
     lines = header(f"olepad CSA loop gain, {state}", paths + [probe_path])
     lines += csabench.supplies(vdd, vddd)
+    cell = "csa_boost" if state == "wide" else "csa_probe"
     lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias",
-              "xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 gate csa_probe", ""]
+              f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 gate {cell}", ""]
     lines += csabench.loads(vdd)
     lines += csabench.gain_code(vdd)
     lines += [f"vrst rst_source 0 {rst * vddd}", "rrst rst_source rst 1k",
@@ -112,8 +113,8 @@ def release_figures(path, top, sink):
         raise WaveformError(f"{path}: ends at {time[-1]:.3g} s, before {STOP:.3g} s")
     window = time >= SOFT_END + EDGE_SETTLE
     moves = {name: data[name][window] - data[name][-1] for name in SAVED}
-    current = (current_change(top, -moves["v(ib_csa)"], 0, TOP_UNITS)
-               - current_change(sink, moves["v(xcsa.vbn)"], 0, SINK_UNITS))
+    current = (current_change(top, -moves["v(xcsa.ibf)"], 0, TOP_UNITS)
+               - current_change(sink, moves["v(xcsa.vbnf)"], 0, SINK_UNITS))
     late = time[window] >= SOFT_END + SETTLE
     vin, vout = moves["v(in)"][late], moves["v(out)"][late]
     return {"vin_reset_tran_v": np.interp(RELEASE - 5e-9, time, data["v(in)"]),
@@ -129,7 +130,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     probe_path = folder / "csa_probe.spice"
     probe_text, moved = csabench.probe_cell(paths[1].read_text())
-    probe_path.write_text(probe_text)
+    probe_path.write_text(probe_text + "\n" + csabench.boost_cell(probe_text) + "\n")
     print(f"probe cell has {moved} input devices on its probe port", flush=True)
 
     figures = {}
@@ -156,7 +157,7 @@ def main():
                                    find(hold, "xcsa.xmns[0]")))
 
     figures["weak_path_mohm"] = 1e-6 / find(states["soft"]["devices"], "xcsa.xmw")["gds"]
-    figures["pm_reset_deg"] = min(figures["pm_wide_deg"], figures["pm_soft_deg"])
+    figures["pm_reset_deg"] = min(figures["pm_wide_deg"], figures["pm_settle_deg"], figures["pm_soft_deg"])
     figures["in_step_mv"] = abs(states["wide"]["vin"] - states["soft"]["vin"]) * 1e3
 
     # Saturation margins in hold, and of the boost units in the wide step

@@ -89,3 +89,15 @@ Trim benches too slow
 
 Latency read at a fixed gain and trim
    With a fixed gain code and an untrimmed disc, latency read 55.5 ns at ss_cold (11 mV of overdrive at the cap-high corner) and 9.8 ns at ff_hot (the disc fired before the input reached vthr). The latency bench now calibrates the gain and trims the nominal channel first, as test would.
+
+Hold baseline spread of 31 mV over mismatch
+   The trim search at ss_cold, 1.62 V, found sample baselines from -46 to +60 mV around the nominal one, far beyond the trim's plus and minus 39 mV. Mismatch samples of one reset step with parts of the CSA switched off showed the cause: the boost's top and sink copies mismatch, v(in) at the end of the wide step spread by 2.7 mV sigma, and each millivolt left about 13 mV in the baseline. The boost now ends inside the wide step through a one-shot in the CSA, so the wide switch alone settles the input device's current before release. The baseline spread is 1.0 mV sigma at ss_cold and 1.2 mV at ff_hot (30 samples each), and it is held by the row hold_baseline_spread.
+
+Larger boost devices for matching
+   Boost units of W = 4 um and 12 um at L = 4 um matched better, but their switching kick on the boost gate lines did not settle within the 100 ns wide step, and the baseline after a channel reset came out about 190 mV above the baseline after a long reset. Benches that released only once from a long reset hid this, so the baseline bench runs one real channel reset.
+
+Wide switch held past the end of rst
+   Holding the wide switch closed for a delay after ``rst`` fell shortened the weak path's own time, and the ENC at ss_cold and 85 C rose to 877 e-. A shorter RC delay passed the noise row but varied about 2 to 1 between ss and ff and left 23 mV of baseline spread at ff_hot. Ending the boost early replaced it.
+
+Channel decks at the default reltol
+   The comparator's block bench needs reltol = 1e-4, so the channel's quiet run at tt was repeated with it. The codes were the same (20, 50 and 50) and the run took 57 % longer, so the channel decks keep the default.

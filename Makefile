@@ -6,15 +6,19 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 RTL := rtl/channel_cosim.sv rtl/channel_control.sv
 CONFIGS := $(wildcard signoff/*.toml)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl sim test pytest signoff pending clean
+.PHONY: all netlist rtl layout sim test pytest signoff pending clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
 rtl: build/rtl/channel_cosim.so
+
+layout: $(LAYOUTS)
 
 build/xschem/%.spice: xschem/%.sch | $(HOME)/.xschem
 	@mkdir -p build/xschem
@@ -23,6 +27,14 @@ build/xschem/%.spice: xschem/%.sch | $(HOME)/.xschem
 
 $(HOME)/.xschem:
 	mkdir -p $@
+
+# Draw each block in its own folder, since Magic writes its cells where it runs
+build/gds/%.gds: layout/%.tcl
+	@rm -rf build/gds/$* && mkdir -p build/gds/$*
+	cd build/gds/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	@test -f build/gds/$*/$*.gds || { cat build/gds/$*/magic.log; echo "no GDS from $<"; exit 1; }
+	cp build/gds/$*/$*.gds $@
 
 # vlnggen names its library after the first .v file, so rename the default
 build/rtl/channel_cosim.so: $(RTL)

@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl layout sim test pytest signoff pending clean
+.PHONY: all netlist rtl layout sim crossings test pytest signoff pending clean
 
 all: netlist rtl layout
 
@@ -47,6 +47,10 @@ build/rtl/channel_cosim.so: $(RTL)
 sim: all
 	signoff sim signoff/olepad.toml channel --corner tt --samples 0
 	$(PYTHON) -m olepad.plot build/signoff/olepad.sim.channel/spec/channel/tt/quiet/waves.txt doc/channel_tt.png
+
+# Block benches at the crossings of the corner ranges, outside CI
+crossings: all
+	$(PYTHON) -m olepad.crossings --out doc/crossings.rst
 
 pytest:
 	$(PYTHON) -m pytest -q tests

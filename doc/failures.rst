@@ -101,3 +101,6 @@ Wide switch held past the end of rst
 
 Channel decks at the default reltol
    The comparator's block bench needs reltol = 1e-4, so the channel's quiet run at tt was repeated with it. The codes were the same (20, 50 and 50) and the run took 57 % longer, so the channel decks keep the default.
+
+SAR decisions at ff_hot
+   At ff_hot the SAR bench decided two of its inputs 0.25 LSB below a level as if they were above it (63.75 gave 127, 100.75 gave 101). The top plate sat 0.17 mV below its ideal value at every trial, because the sampling switch MCN puts more than half of its channel charge on the top plate, and the comparator's own threshold was 0.28 mV, so together they took the whole 0.40 mV that 0.25 LSB gives at the comparator. The nfet dummy MCND is now 0.56 um wide against MCN's 0.84 um. A 0.6 um dummy also passed, and a 0.8 um one overshot and gave five wrong decisions. With 0.56 um the smallest distance between a comparator input and the comparator's threshold is 0.34 mV at tt, ss_cold and ff_hot (sar bench, schematic).

@@ -1,4 +1,4 @@
-"""Crossings report parser"""
+"""Crossings report"""
 
 from pathlib import Path
 
@@ -7,24 +7,35 @@ import pytest
 from olepad import crossings
 
 CASES = Path(__file__).parent / "cases"
+CORNERS = [{"name": "slow_cold", "process": "ss", "temp": 0, "vdd": 1.62},
+           {"name": "fast_hot_low_supply", "process": "ff", "temp": 85, "vdd": 1.62}]
 
 
 def test_rows_met_and_missed():
     rows = crossings.parse((CASES / "crossings_sim.txt").read_text())
-    assert [row[0] for row in rows] == ["sar_wrong_decisions", "sar_decision_ns", "sar_offset_mv"]
-    assert [row[1] for row in rows] == ["missed", "met", "met"]
-    assert rows[0][2] == "2 decisions (at most 0)"
+    assert [row["row"] for row in rows] == ["sar_wrong_decisions", "sar_decision_ns", "csa_bias_drift"]
+    assert [row["verdict"] for row in rows] == ["missed", "met", "met"]
+    assert rows[0]["worst"] == "2 decisions (at most 0)"
+    assert rows[0]["corner"] == "fast_hot_low_supply"
+    assert rows[0]["spread"] == "2 values from 0 to 2, 1 outside"
+    assert rows[2]["corner"] == "slow_cold temp=85"
 
 
 def test_garbled_row_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(crossings.CrossingsError):
         crossings.parse("row sar_decision_ns 1.365 ns\n")
 
 
-def test_count_of_misses(tmp_path):
-    rows = crossings.parse((CASES / "crossings_sim.txt").read_text())
-    corner = {"name": "fast_hot_low_supply", "process": "ff", "temp": 85, "vdd": 1.62}
-    results = [("sar", "fast_hot_low_supply", rows, ""), ("latency", "fast_hot_low_supply", None, "no row printed")]
+def test_missing_corner_and_log_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "LOGS", tmp_path)
+    text = (CASES / "crossings_sim.txt").read_text()
+    (tmp_path / "sar.log").write_text(text)
+    (tmp_path / "latency.log").write_text(text.replace("sar slow_cold", "sar elsewhere"))
+    found = {bench: (rows, error) for bench, rows, error in crossings.results(["sar", "latency", "noise"],
+                                                                             ["slow_cold", "fast_hot_low_supply"])}
+    assert found["sar"][1] == ""
+    assert found["latency"][0] is None
+    assert found["noise"] == (None, "no log")
     out = tmp_path / "crossings.rst"
-    assert crossings.write(results, [corner], out) == 2
-    assert "no row printed" in out.read_text()
+    assert crossings.write(list(zip(["sar", "noise"], [found["sar"][0], None], ["", "no log"])), CORNERS, out) == 2
+    assert "no log" in out.read_text()

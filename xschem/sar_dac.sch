@@ -178,12 +178,12 @@ C {lab_pin.sym} 1180 200 0 0 {name=l119 lab=smptb}
 C {lab_pin.sym} 1220 230 0 1 {name=l120 lab=top}
 C {lab_pin.sym} 1220 200 0 1 {name=l121 lab=vdda}
 T {low threshold, resets the top in 190 ns at 1.62 V} 1260 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MCND W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MCND W=0.56 L=0.15 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l144 lab=top}
 C {lab_pin.sym} 1180 300 0 0 {name=l145 lab=smptb}
 C {lab_pin.sym} 1220 330 0 1 {name=l146 lab=top}
 C {lab_pin.sym} 1220 300 0 1 {name=l147 lab=vssa}
-T {half of MCN, takes back its injected charge} 1260 280 0 0 0.2 0.2 {}
+T {over half of MCN: more of its charge lands on the top than on vcm, and the rest centres the comparator offset} 1260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MCPD W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l148 lab=top}
 C {lab_pin.sym} 1180 400 0 0 {name=l149 lab=smpt}

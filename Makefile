@@ -66,3 +66,10 @@ test: all pytest signoff pending
 
 clean:
 	rm -rf build
+
+# Trim DAC layout picture, from the GDS through KLayout
+TRIM_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+doc/trim_dac_layout.png: build/gds/trim_dac.gds
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); \
+		view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[3], 900, 900)' \
+		$< $(TRIM_LYP) $@

@@ -200,19 +200,3 @@ C {lab_pin.sym} -20 1250 0 0 {name=l122 lab=armb}
 C {lab_pin.sym} 20 1280 0 1 {name=l123 lab=vssa}
 C {lab_pin.sym} 20 1250 0 1 {name=l124 lab=vssa}
 T {arm low forces hit low} 60 1230 0 0 0.2 0.2 {}
-C {capa.sym} 0 1500 0 0 {name=Cwa m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1470 0 1 {name=l125 lab=tp}
-C {lab_pin.sym} 0 1530 0 1 {name=l126 lab=vssa}
-T {wire load estimate} 30 1490 0 0 0.2 0.2 {}
-C {capa.sym} 400 1500 0 0 {name=Cwb m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 1470 0 1 {name=l127 lab=tn}
-C {lab_pin.sym} 400 1530 0 1 {name=l128 lab=vssa}
-T {wire load estimate} 430 1490 0 0 0.2 0.2 {}
-C {capa.sym} 800 1500 0 0 {name=Cwo m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 1470 0 1 {name=l129 lab=o1}
-C {lab_pin.sym} 800 1530 0 1 {name=l130 lab=vssa}
-T {wire load estimate} 830 1490 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1500 0 0 {name=Cwh m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 1470 0 1 {name=l131 lab=hit}
-C {lab_pin.sym} 1200 1530 0 1 {name=l132 lab=vssa}
-T {wire load estimate} 1230 1490 0 0 0.2 0.2 {}

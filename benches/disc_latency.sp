@@ -29,7 +29,7 @@ xbuf hit_raw 0 0 vddd vddd hit sky130_fd_sc_hd__buf_2
 chit hit 0 1f
 
 .tran 0.1n 600n 0 0.5n
-.meas tran latency_s trig v(inp,vthr) val=0 rise=1 targ v(hit) val={vddd/2} rise=1
+.meas tran latency_s trig v(inp) val={vthr} rise=1 targ v(hit) val={vddd/2} rise=1
 .meas tran latency_ns param='latency_s*1e9'
 .meas tran tp_v find v(tp) at={tstep}
 .meas tran tn_v find v(tn) at={tstep}

@@ -17,29 +17,53 @@ array set kind {
     pin   {pfet_01v8_lvt 8 1}
 }
 
-# Rows from the bottom, each device as name, kind, source, gate, drain.
-# A dummy (DUM) has every terminal on its rail.
+# Rows from the bottom, each as its left edge and its devices: name, kind,
+# source, gate, drain. A dummy (DUM) has every terminal on its rail, and GAP
+# leaves room between threshold implants.
 set rows {
-    {{MEN nmin vssa en enb} {MSD nmin vssa enb ens} {MBS nsw ib ens pb} {MOE nmin vssa enb o1}
-     {MHN nmin vssa o1 hb} {MAN nmin vssa arm armb} {MNN1 nmin vssa hb hit} {MNN2 nmin vssa armb hit}
-     {MCS ncap vssa ens vssa}}
-    {{DUM nload} {MC1 nload vssa tn pc} {MLA2 nload vssa tp tp} {MLB2 nload vssa tn tn}
-     {MO1 nload vssa tp o1} {MLA1 nload vssa tp tp} {MLB1 nload vssa tn tn} {MO0 nload vssa tp o1}
-     {MLB0 nload vssa tn tn} {MLA0 nload vssa tp tp} {MC0 nload vssa tn pc} {DUM nload}}
-    {{DUM ptail} {MT2 ptail vdda pb tail} {MT1 ptail vdda pb tail} {MB ptail vdda pb pb}
-     {MT0 ptail vdda pb tail} {DUM ptail} {MPC pmir vdda pc pc} {MPO pmir vdda pc o1}}
-    {{DUM pin} {MIP1 pin tail inp tp} {MIN1 pin tail vthr tn} {DUM pin}}
-    {{DUM pin} {MIN0 pin tail vthr tn} {MIP0 pin tail inp tp} {DUM pin}}
-    {{MEP pmin vdda en enb} {MBU pmin vdda en pb} {MHP pmin vdda o1 hb} {MAP pmin vdda arm armb}
-     {MNP1 psw vdda hb nx} {MNP2 psw nx armb hit} {MSU1 pslow vdda enb su1} {MSU2 pslow su1 enb su2}}
-    {{MSU3 pslow su2 enb su3} {MSU4 pslow su3 enb su4} {MSU5 pslow su4 enb su5}
-     {MSU6 pslow su5 enb ens}}
+    {0 {{MCS ncap vssa ens vssa}}}
+    {11 {{MEP pmin vdda en enb} {MBU pmin vdda en pb} {MAP pmin vdda arm armb}
+         {MNP1 psw vdda hb nx} {MNP2 psw nx armb hit}}}
+    {9.3 {{MEN nmin vssa en enb} {MSD nmin vssa enb ens} {MBS nsw ib ens pb} {MAN nmin vssa arm armb}
+          {MNN1 nmin vssa hb hit} {MNN2 nmin vssa armb hit}}}
+    {14.5 {{MOE nmin vssa enb o1 flip} {MHN nmin vssa o1 hb} {GAP 1.0} {MHP pmin vdda o1 hb}
+           {MPO pmir vdda pc o1 flip} {MPC pmir vdda pc pc flip}}}
+    {0 {{DUM nload} {MC1 nload vssa tn pc} {MLA2 nload vssa tp tp} {MLB2 nload vssa tn tn}
+        {MLB1 nload vssa tn tn} {MO1 nload vssa tp o1} {MO0 nload vssa tp o1} {MLA1 nload vssa tp tp}
+        {MLA0 nload vssa tp tp} {MLB0 nload vssa tn tn} {MC0 nload vssa tn pc} {DUM nload}}}
+    {10.29 {{DUM ptail} {MT2 ptail vdda pb tail} {MT1 ptail vdda pb tail} {MB ptail vdda pb pb}
+            {MT0 ptail vdda pb tail} {DUM ptail}}}
+    {15.72 {{DUM pin} {MIP1 pin tail inp tp} {MIN1 pin tail vthr tn} {DUM pin}}}
+    {15.72 {{DUM pin} {MIN0 pin tail vthr tn} {MIP0 pin tail inp tp} {DUM pin}}}
+    {0 {{MSU1 pslow vdda enb su1} {MSU2 pslow su1 enb su2} {MSU3 pslow su2 enb su3}}}
+    {0 {{MSU4 pslow su3 enb su4} {MSU5 pslow su4 enb su5} {MSU6 pslow su5 enb ens}}}
 }
 
+# Tracks nearest the row go to the slow, high-impedance nodes first
+set first {o1 pc hb tp tn tail}
+
 set ports {vdda vssa ib en arm inp vthr tp tn hit}
-set left 0.0
 set pitch 0.9
-set spinepitch 0.7
+set spinepitch 0.8
+
+# Terminals of a row entry, with every terminal of a dummy on its rail
+proc terminals {device} {
+    global kind
+    lassign $device name type source gate drain flip
+    if {$name eq "DUM"} {
+        set rail [expr {[string index [lindex $kind($type) 0] 0] eq "p" ? "vdda" : "vssa"}]
+        lassign [list $rail $rail $rail] source gate drain
+    }
+    return [list $name $type $source $gate $drain [expr {$flip eq "flip"}]]
+}
+
+proc byfirst {first a b} {
+    set i [lsearch $first $a]
+    set j [lsearch $first $b]
+    if {$i < 0} {set i 99}
+    if {$j < 0} {set j 99}
+    return [expr {$i - $j}]
+}
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -53,16 +77,22 @@ set bottom 0.0
 set row 0
 set tops {}
 set count 0
-foreach devices $rows {
+foreach line $rows {
+    lassign $line left devices
     set x $left
     set top $bottom
+    set lasth 0
     foreach device $devices {
-        lassign $device name type source gate drain
+        lassign [terminals $device] name type source gate drain flip
+        if {$name eq "GAP"} {
+            set x [expr {$x + $type}]
+            set lasth 0
+            continue
+        }
         lassign $kind($type) generator w l
         set rail [expr {[string index $generator 0] eq "p" ? "vdda" : "vssa"}]
         if {$name eq "DUM"} {
             set name DUM[incr count]
-            lassign [list $rail $rail $rail] source gate drain
         }
         set halfw [expr {$l / 2.0 + 0.715}]
         if {$rail eq "vdda"} {
@@ -72,23 +102,33 @@ foreach devices $rows {
         }
         set halfh [expr {$w / 2.0 + $ring}]
         set gatey [expr {$w / 2.0 + $gatey}]
+
+        # Flip a device whose gate is wanted below it and its source and drain above
+        if {$flip} {
+            set contacts {topc 0 botc 1 viagt 0 viagb 100}
+            lassign [list -1 down$row up$row] sign gateband sideband
+        } else {
+            set contacts {topc 1 botc 0 viagt 100 viagb 0}
+            lassign [list 1 up$row down$row] sign gateband sideband
+        }
         box ${x}um ${bottom}um ${x}um ${bottom}um
         magic::gencell sky130::sky130_fd_pr__$generator X$name w $w l $l nf 1 m 1 \
-            guard 1 glc 0 grc 0 topc 1 botc 0 full_metal 1 viagt 100 viagb 0 viagl 0 viagr 0
+            guard 1 glc 0 grc 0 full_metal 1 viagl 0 viagr 0 {*}$contacts
         set cx [expr {$x + $halfw}]
         set cy [expr {$bottom + $halfh}]
+        set bar [expr {$cy + $sign * $halfh}]
 
-        # Join the top guard bars of neighbours of equal height
-        if {$x > $left && abs($halfh - $lasth) < 1e-6} {
-            rect metal1 [expr {$x - 0.05}] [expr {$cy + $halfh - 0.115}] \
-                [expr {$x + 0.05}] [expr {$cy + $halfh + 0.115}]
+        # Join the body bars of neighbours of equal height and side
+        if {$x > $left && abs($sign * $halfh - $lasth) < 1e-6} {
+            rect metal1 [expr {$x - 0.05}] [expr {$bar - 0.115}] [expr {$x + 0.05}] [expr {$bar + 0.115}]
         }
-        set lasth $halfh
+        set lasth [expr {$sign * $halfh}]
         set side [expr {$l / 2.0 + 0.145}]
-        lappend stubs [list up$row $gate $cx [expr {$cy + $gatey}] flat]
-        lappend stubs [list up$row $rail [expr {$cx - $halfw + 0.2}] [expr {$cy + $halfh}] flat]
-        lappend stubs [list down$row $source [expr {$cx - $side}] [expr {$cy + $stripy}] tall]
-        lappend stubs [list down$row $drain [expr {$cx + $side}] [expr {$cy + $stripy}] tall]
+        set stripy [expr {$cy + $sign * $stripy}]
+        lappend stubs [list $gateband $gate $cx [expr {$cy + $sign * $gatey}] flat]
+        lappend stubs [list $gateband $rail [expr {$cx - $halfw + 0.2}] $bar flat]
+        lappend stubs [list $sideband $source [expr {$cx - $side}] $stripy tall]
+        lappend stubs [list $sideband $drain [expr {$cx + $side}] $stripy tall]
         set x [expr {$x + 2 * $halfw}]
         set top [expr {max($top, $bottom + 2 * $halfh)}]
     }
@@ -103,6 +143,7 @@ foreach devices $rows {
                 lappend nets($band) $net
             }
         }
+        set nets($band) [lsort -command [list byfirst $first] $nets($band)]
     }
     set index 0
     foreach net $nets(down$row) {
@@ -119,13 +160,14 @@ foreach devices $rows {
     set next [expr {$row + 1}]
     if {$next < [llength $rows]} {
         set below {}
-        foreach device [lindex $rows $next] {
-            lassign $device name type source gate drain
-            if {$name eq "DUM"} {
-                set rail [expr {[string index [lindex $kind($type) 0] 0] eq "p" ? "vdda" : "vssa"}]
-                lassign [list $rail $rail] source drain
+        foreach device [lindex $rows $next 1] {
+            lassign [terminals $device] name type source gate drain flip
+            if {$name eq "GAP"} continue
+            set sides [list $source $drain]
+            if {$flip} {
+                set sides [list $gate [expr {[string index [lindex $kind($type) 0] 0] eq "p" ? "vdda" : "vssa"}]]
             }
-            foreach net [list $source $drain] {
+            foreach net $sides {
                 if {[lsearch $below $net] < 0} {lappend below $net}
             }
         }
@@ -150,46 +192,62 @@ foreach stub $stubs {
     lappend reach($band,$net) $x
 }
 
-# Give every net that has more than one track a metal2 spine on the left
+# Give every net with tracks in several bands a metal4 spine near the middle
+# of its stubs, keeping the spines apart
 set spines {}
-foreach key [lsort [array names tracky]] {
+foreach key [array names tracky] {
     set net [lindex [split $key ,] 1]
     lappend ys($net) $tracky($key)
-    if {[lsearch $spines $net] < 0} {lappend spines $net}
+    foreach x $reach($key) {lappend xs($net) $x}
 }
-set index 0
-foreach net $spines {
-    if {[llength $ys($net)] > 1 || [lsearch $ports $net] >= 0} {
-        set spinex($net) [expr {$left - 1.0 - $index * $spinepitch}]
-        incr index
+foreach net [array names ys] {
+    if {[llength $ys($net)] > 1} {
+        set sorted [lsort -real $xs($net)]
+        lappend spines [list $net [lindex $sorted [expr {[llength $sorted] / 2}]]]
     }
 }
+set last -1e9
+foreach spine [lsort -real -index 1 $spines] {
+    lassign $spine net x
+    set x [expr {max($x, $last + $spinepitch)}]
+    set spinex($net) $x
+    set last $x
+}
 
-# Run each track from its spine to its last stub
+# Run each track from its last stub to its spine
 foreach key [array names tracky] {
     set net [lindex [split $key ,] 1]
     set ty $tracky($key)
-    set xs $reach($key)
+    set ends $reach($key)
     if {[info exists spinex($net)]} {
-        lappend xs $spinex($net)
-        rect via2 [expr {$spinex($net) - 0.14}] [expr {$ty - 0.14}] \
-            [expr {$spinex($net) + 0.14}] [expr {$ty + 0.14}]
+        set x $spinex($net)
+        lappend ends $x
+        rect via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
     }
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
+    set x1 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$ends] + 0.2, $x1 + 0.7)}]
+    rect metal3 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
 }
 foreach net [array names spinex] {
-    rect metal2 [expr {$spinex($net) - 0.14}] [expr {[tcl::mathfunc::min {*}$ys($net)] - 0.185}] \
-        [expr {$spinex($net) + 0.14}] [expr {[tcl::mathfunc::max {*}$ys($net)] + 0.185}]
+    rect metal4 [expr {$spinex($net) - 0.2}] [expr {[tcl::mathfunc::min {*}$ys($net)] - 0.2}] \
+        [expr {$spinex($net) + 0.2}] [expr {[tcl::mathfunc::max {*}$ys($net)] + 0.2}]
 }
 
-# Label the ports on their spines
+# Label the ports on their spines, or on their one track
 set number 0
 foreach net $ports {
-    set x $spinex($net)
-    box [expr {$x - 0.14}]um [tcl::mathfunc::min {*}$ys($net)]um \
-        [expr {$x + 0.14}]um [tcl::mathfunc::max {*}$ys($net)]um
-    label $net c metal2
+    if {[info exists spinex($net)]} {
+        set x $spinex($net)
+        box [expr {$x - 0.2}]um [tcl::mathfunc::min {*}$ys($net)]um \
+            [expr {$x + 0.2}]um [tcl::mathfunc::max {*}$ys($net)]um
+        label $net c metal4
+    } else {
+        set key [lsearch -inline [array names tracky] *,$net]
+        set x [lindex $reach($key) 0]
+        box [expr {$x - 0.2}]um [expr {$tracky($key) - 0.2}]um \
+            [expr {$x + 0.2}]um [expr {$tracky($key) + 0.2}]um
+        label $net c metal3
+    }
     select area label
     port make [incr number]
 }

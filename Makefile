@@ -36,6 +36,10 @@ build/gds/%.gds: layout/%.tcl
 	@test -f build/gds/$*/$*.gds || { cat build/gds/$*/magic.log; echo "no GDS from $<"; exit 1; }
 	cp build/gds/$*/$*.gds $@
 
+# Disc layout picture, kept out of all and test
+doc/disc_layout.png: build/gds/disc.gds layout/disc_png.py
+	$(PYTHON_EXE) layout/disc_png.py $< $@
+
 # vlnggen names its library after the first .v file, so rename the default
 build/rtl/channel_cosim.so: $(RTL)
 	@rm -rf build/rtl && mkdir -p build/rtl

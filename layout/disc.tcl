@@ -26,10 +26,10 @@ set rows {
          {MNP1 psw vdda hb nx} {MNP2 psw nx armb hit}}}
     {9.3 {{MEN nmin vssa en enb} {MSD nmin vssa enb ens} {MBS nsw ib ens pb} {MAN nmin vssa arm armb}
           {MNN1 nmin vssa hb hit} {MNN2 nmin vssa armb hit}}}
-    {14.5 {{MOE nmin vssa enb o1 flip} {MHN nmin vssa o1 hb} {GAP 1.0} {MHP pmin vdda o1 hb}
-           {MPO pmir vdda pc o1 flip} {MPC pmir vdda pc pc flip}}}
+    {11.64 {{MPC pmir vdda pc pc flip} {MPO pmir vdda pc o1 flip} {MHP pmin vdda o1 hb} {GAP 1.0}
+            {MHN nmin vssa o1 hb} {MOE nmin o1 enb vssa flip}}}
     {0 {{DUM nload} {MC1 nload vssa tn pc} {MLA2 nload vssa tp tp} {MLB2 nload vssa tn tn}
-        {MLB1 nload vssa tn tn} {MO1 nload vssa tp o1} {MO0 nload vssa tp o1} {MLA1 nload vssa tp tp}
+        {MLB1 nload vssa tn tn} {MO1 nload vssa tp o1} {MO0 nload o1 tp vssa} {MLA1 nload vssa tp tp}
         {MLA0 nload vssa tp tp} {MLB0 nload vssa tn tn} {MC0 nload vssa tn pc} {DUM nload}}}
     {10.29 {{DUM ptail} {MT2 ptail vdda pb tail} {MT1 ptail vdda pb tail} {MB ptail vdda pb pb}
             {MT0 ptail vdda pb tail} {DUM ptail}}}
@@ -43,8 +43,8 @@ set rows {
 set first {o1 pc hb tp tn tail}
 
 set ports {vdda vssa ib en arm inp vthr tp tn hit}
-set pitch 0.9
-set spinepitch 0.8
+set pitch 0.7
+set spinepitch 0.7
 
 # Terminals of a row entry, with every terminal of a dummy on its rail
 proc terminals {device} {
@@ -124,7 +124,7 @@ foreach line $rows {
         }
         set lasth [expr {$sign * $halfh}]
         set side [expr {$l / 2.0 + 0.145}]
-        set stripy [expr {$cy + $sign * $stripy}]
+        set stripy [expr {$cy + $sign * ($stripy - $w / 2.0 + 0.16)}]
         lappend stubs [list $gateband $gate $cx [expr {$cy + $sign * $gatey}] flat]
         lappend stubs [list $gateband $rail [expr {$cx - $halfw + 0.2}] $bar flat]
         lappend stubs [list $sideband $source [expr {$cx - $side}] $stripy tall]
@@ -147,12 +147,12 @@ foreach line $rows {
     }
     set index 0
     foreach net $nets(down$row) {
-        set tracky(down$row,$net) [expr {$bottom - 0.7 - $index * $pitch}]
+        set tracky(down$row,$net) [expr {$bottom - 0.45 - $index * $pitch}]
         incr index
     }
     set index 0
     foreach net $nets(up$row) {
-        set tracky(up$row,$net) [expr {$top + 0.7 + $index * $pitch}]
+        set tracky(up$row,$net) [expr {$top + 0.45 + $index * $pitch}]
         incr index
     }
 
@@ -171,7 +171,7 @@ foreach line $rows {
                 if {[lsearch $below $net] < 0} {lappend below $net}
             }
         }
-        set bottom [expr {$top + 1.4 + ([llength $nets(up$row)] + [llength $below] - 1) * $pitch}]
+        set bottom [expr {$top + 0.9 + ([llength $nets(up$row)] + [llength $below] - 1) * $pitch}]
     }
     incr row
 }

@@ -1,7 +1,6 @@
 # Discriminator layout
 
 load disc
-units microns
 
 # Generator, W and L of each device kind
 array set kind {
@@ -33,8 +32,10 @@ set rows {
         {MLA0 nload vssa tp tp} {MLB0 nload vssa tn tn} {MC0 nload vssa tn pc} {DUM nload}}}
     {10.29 {{DUM ptail} {MT2 ptail vdda pb tail} {MT1 ptail vdda pb tail} {MB ptail vdda pb pb}
             {MT0 ptail vdda pb tail} {DUM ptail}}}
+    {15.72 {{DUM pin} {DUM pin} {DUM pin} {DUM pin}}}
     {15.72 {{DUM pin} {MIP1 pin tail inp tp} {MIN1 pin tail vthr tn} {DUM pin}}}
     {15.72 {{DUM pin} {MIN0 pin tail vthr tn} {MIP0 pin tail inp tp} {DUM pin}}}
+    {15.72 {{DUM pin} {DUM pin} {DUM pin} {DUM pin}}}
     {0 {{MSU1 pslow vdda enb su1} {MSU2 pslow su1 enb su2} {MSU3 pslow su2 enb su3}}}
     {0 {{MSU4 pslow su3 enb su4} {MSU5 pslow su4 enb su5} {MSU6 pslow su5 enb ens}}}
 }
@@ -75,7 +76,6 @@ proc rect {layer x1 y1 x2 y2} {
 set stubs {}
 set bottom 0.0
 set row 0
-set tops {}
 set count 0
 foreach line $rows {
     lassign $line left devices
@@ -132,7 +132,6 @@ foreach line $rows {
         set x [expr {$x + 2 * $halfw}]
         set top [expr {max($top, $bottom + 2 * $halfh)}]
     }
-    lappend tops $top
 
     # Give each net of the bands around this row its own track
     foreach band [list down$row up$row] {

@@ -13,5 +13,9 @@ view.load_layout(gds)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 1300)
+
+# Size the picture to the cell's outline
+box = view.active_cellview().cell.dbbox()
+height = 1200
+view.save_image(png, int(height * box.width() / box.height()) + 40, height)
 print(f"wrote {png}")

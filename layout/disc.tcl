@@ -25,7 +25,7 @@ set rows {
          {MNP1 psw vdda hb nx} {MNP2 psw nx armb hit}}}
     {9.3 {{MEN nmin vssa en enb} {MSD nmin vssa enb ens} {MBS nsw ib ens pb} {MAN nmin vssa arm armb}
           {MNN1 nmin vssa hb hit} {MNN2 nmin vssa armb hit}}}
-    {11.64 {{MPC pmir vdda pc pc flip} {MPO pmir vdda pc o1 flip} {MHP pmin vdda o1 hb} {GAP 1.0}
+    {11.64 {{MPC pmir vdda pc pc flip} {MPO pmir vdda pc o1 flip} {MHP pmin vdda o1 hb} {GAP 2.0}
             {MHN nmin vssa o1 hb} {MOE nmin o1 enb vssa flip}}}
     {0 {{DUM nload} {MC1 nload vssa tn pc} {MLA2 nload vssa tp tp} {MLB2 nload vssa tn tn}
         {MLB1 nload vssa tn tn} {MO1 nload vssa tp o1} {MO0 nload o1 tp vssa} {MLA1 nload vssa tp tp}
@@ -42,6 +42,9 @@ set rows {
 
 # Tracks nearest the row go to the slow, high-impedance nodes first
 set first {o1 pc hb tp tn tail}
+
+# The loads reach o1 on the track of the row below them, which saves o1 a spine
+set joined {o1}
 
 set ports {vdda vssa ib en arm inp vthr tp tn hit}
 set pitch 0.7
@@ -131,6 +134,17 @@ foreach line $rows {
         lappend stubs [list $sideband $drain [expr {$cx + $side}] $stripy tall]
         set x [expr {$x + 2 * $halfw}]
         set top [expr {max($top, $bottom + 2 * $halfh)}]
+    }
+
+    # Run the joined nets' lower stubs on to the track of the row below
+    if {$row > 0} {
+        set below up[expr {$row - 1}]
+        foreach index [lsearch -all -index 0 $stubs down$row] {
+            set net [lindex $stubs $index 1]
+            if {[lsearch $joined $net] >= 0 && [lsearch $nets($below) $net] >= 0} {
+                lset stubs $index 0 $below
+            }
+        }
     }
 
     # Give each net of the bands around this row its own track

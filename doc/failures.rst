@@ -104,3 +104,12 @@ Channel decks at the default reltol
 
 SAR decisions at ff_hot
    At ff_hot the SAR bench decided two of its inputs 0.25 LSB below a level as if they were above it (63.75 gave 127, 100.75 gave 101). The top plate sat 0.17 mV below its ideal value at every trial, because the sampling switch MCN puts more than half of its channel charge on the top plate, and the comparator's own threshold was 0.28 mV, so together they took the whole 0.40 mV that 0.25 LSB gives at the comparator. The nfet dummy MCND is now 0.56 um wide against MCN's 0.84 um. A 0.6 um dummy also passed, and a 0.8 um one overshot and gave five wrong decisions. With 0.56 um the smallest distance between a comparator input and the comparator's threshold is 0.34 mV at tt, ss_cold and ff_hot (sar bench, schematic).
+
+Trim DAC layout: metal1 minimum area and spacing
+   The generator's unused gate-contact strips on the short-channel devices were 0.067 um2, under the 0.083 um2 minimum (met1.6). Widening each strip with a metal1 pad then came 0.125 um from the NMOS source and drain strips (met1.2), because the NMOS gate contact sits closer to the diffusion. The pad now grows outward only.
+
+Trim DAC layout: latch-up distance
+   With only a tap ring, the inner units of the array were more than 15 um from an n-tap (LU.3). An n-tap strip now runs in every channel between the array's rows.
+
+Trim DAC fault aimed at trim_lsb
+   A planted LSB unit at L = 0.8 um carried about 25 units of current and pushed the code 0 trip point below the trim_lsb bench's ramp window, so the bench stopped with an error, which signoff does not count as a catch. A mean step over 4 mV needs more than 124 mV of span, which the window (-40 to +100 mV around the baseline) cannot hold, so no unit-size slip can fail trim_lsb by its figure. The planted slip halves the MSB units in the schematic and the layout alike, and trim_range_above catches it (30.5 to 31.5 mV against at least 39 mV).

@@ -36,9 +36,9 @@ build/gds/%.gds: layout/%.tcl
 	@test -f build/gds/$*/$*.gds || { cat build/gds/$*/magic.log; echo "no GDS from $<"; exit 1; }
 	cp build/gds/$*/$*.gds $@
 
-# Disc layout picture, kept out of all and test
-doc/disc_layout.png: build/gds/disc.gds layout/disc_png.py
-	$(PYTHON_EXE) layout/disc_png.py $< $@
+# Layout pictures for the docs, kept out of all and test
+doc/%_layout.png: build/gds/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 # vlnggen names its library after the first .v file, so rename the default
 build/rtl/channel_cosim.so: $(RTL)
@@ -78,10 +78,3 @@ test: all pytest signoff pending
 
 clean:
 	rm -rf build
-
-# Trim DAC layout picture, from the GDS through KLayout
-TRIM_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
-doc/trim_dac_layout.png: build/gds/trim_dac.gds
-	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); \
-		view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[3], 900, 900)' \
-		$< $(TRIM_LYP) $@

@@ -113,3 +113,15 @@ Trim DAC layout: latch-up distance
 
 Trim DAC fault aimed at trim_lsb
    A planted LSB unit at L = 0.8 um carried about 25 units of current and pushed the code 0 trip point below the trim_lsb bench's ramp window, so the bench stopped with an error, which signoff does not count as a catch. A mean step over 4 mV needs more than 124 mV of span, which the window (-40 to +100 mV around the baseline) cannot hold, so no unit-size slip can fail trim_lsb by its figure. The planted slip halves the MSB units in the schematic and the layout alike, and trim_range_above catches it (30.5 to 31.5 mV against at least 39 mV).
+
+Disc layout: overlapping devices
+   Tcl's integer division made ``l/2`` zero for L = 1 and 2 um, so devices were placed at the wrong pitch and overlapped, and LVS saw the supplies shorted. The script computes its offsets in floating point.
+
+Disc layout: abutted guard rings and moved diffusion
+   Guard rings of unequal height put tap contacts 0.1 um apart (licon.2), the unused bottom gate pads of the 0.15 um devices were under the metal1 minimum area, and the body bars of neighbouring devices stopped 0.05 um apart. The rings now have no contacts on their sides, each device has one gate contact, and bars of equal height are bridged in metal1. Dropping the bottom gate contact moves the generator's diffusion by 0.18 um (PMOS) or 0.155 um (NMOS), so the vias first missed their strips and LVS joined the supplies to the substrate. The offsets are measured from the one-contact devices.
+
+Disc layout seven times slower than its schematic
+   The first full layout ran every net to a bundle of metal2 spines at the left edge, and o1, the second stage's high-impedance node, carried 37 fF. The disc's step latency was 98 ns against 14 ns on the schematic. Each net now has a metal4 spine among its own connections, the second-stage devices share one row under the loads with their o1 terminals facing them, and o1 has the nearest track. o1 carries 4.8 fF and the step latency is 27.5 ns at tt.
+
+Latency quantised by the bench's time step
+   The latency bench ran its transients with a 10 ns maximum step, and the figure moved in steps of about that size: two disc layouts whose own step latency differed by 0.5 ns read 40.7 and 50.6 ns through the CSA. The two timed runs now use a 0.5 ns maximum step.

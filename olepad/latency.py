@@ -20,6 +20,7 @@ MID_CODE = 16
 GAIN_CODES = 8
 OVERDRIVE = TARGET_MV * 1e-3
 SAVED = discbench.SAVED + ["v(tp)", "v(tn)"]
+TIMING_STEP = 0.5e-9
 
 
 class LatencyError(ValueError):
@@ -99,13 +100,14 @@ class Channel:
         params = dict(discbench.code_params(code, gain), tq=1.0, tstart=1.0)
         return float(self.session.transient(RAMP_START, f"baseline_{self.runs}.txt", params)["v(out)"][-1])
 
-    def charge(self, gain, code=MID_CODE):
+    def charge(self, gain, code=MID_CODE, step=discbench.MAX_STEP):
         """Hold baseline and the waveforms of the charge, vthr held 20 mV over the baseline."""
         baseline = self.baseline(gain, code)
         self.runs += 1
         params = dict(discbench.code_params(code, gain), vbase=baseline, head=OVERDRIVE,
                       tq=CHARGE_TIME, tstart=1.0)
-        return baseline, self.session.transient(CHARGE_TIME + SETTLE, f"charge_{self.runs}.txt", params)
+        return baseline, self.session.transient(CHARGE_TIME + SETTLE, f"charge_{self.runs}.txt", params,
+                                                step=step)
 
     def calibrate(self):
         """Gain code whose step for CHARGE electrons lies nearest twice the overdrive.
@@ -142,8 +144,8 @@ def main():
         code, _ = search.run()
         note(f"gain code {gain}, trim code {code}")
 
-        # Time the charge through the CSA
-        baseline, waves = channel.charge(gain, code)
+        # Time the charge through the CSA, on a fine step since the default one quantises the latency
+        baseline, waves = channel.charge(gain, code, step=TIMING_STEP)
     finally:
         session.close()
     time, out, vthr, hit = waves_columns(waves)
@@ -159,7 +161,7 @@ def main():
         "disc latency for a step", step=(moment, baseline, baseline + 2 * OVERDRIVE)))
     try:
         params = dict(discbench.code_params(code, gain), vbase=baseline, head=OVERDRIVE, tstart=1.0)
-        waves = session.transient(moment + SETTLE / 2, "step.txt", params)
+        waves = session.transient(moment + SETTLE / 2, "step.txt", params, step=TIMING_STEP)
     finally:
         session.close()
     disc_only = latency(*waves_columns(waves), vddd, after=moment)

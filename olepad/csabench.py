@@ -44,6 +44,73 @@ def probe_cell(netlist_text):
                       ""]), moved
 
 
+# Devices that the benches probe, by model, gate and channel nets, so that an
+# extracted netlist with renumbered devices serves as well as the schematic
+ROLES = {
+    "xmi[0]": ("nfet_01v8_lvt", "in", {"fold", "vssa"}),
+    "xmps[0]": ("pfet_01v8", "ibf", {"fold", "vdda"}),
+    "xmpa": ("pfet_01v8", "ibf", {"pa", "vdda"}),
+    "xmns[0]": ("nfet_01v8", "vbnf", {"sink", "vssa"}),
+    "xmnb": ("nfet_01v8", "vbn", {"nb", "vssa"}),
+    "xmnp": ("nfet_01v8", "vbnf", {"vcp", "vssa"}),
+    "xmpb": ("pfet_01v8", "ibf", {"vcn", "vdda"}),
+    "xmpw": ("pfet_01v8", "ibf", {"vgw", "vdda"}),
+    "xmw": ("nfet_01v8", "gw", {"out", "in"}),
+    "xmpx[0]": ("pfet_01v8", "ibx", {"boostp", "vdda"}),
+    "xmnx[0]": ("nfet_01v8", "vbnx", {"boostn", "vssa"}),
+    "xmnxr": ("nfet_01v8", "vbnf", {"ibx", "vssa"}),
+    "xmnbx": ("nfet_01v8", "vbnx", {"nbx", "vssa"}),
+    "xmdlp": ("pfet_01v8", "rst", {"rdl", "vdda"}),
+    "xmdln": ("nfet_01v8", "rst", {"rdx", "vssa"}),
+}
+
+
+def csa_elements(netlist_text):
+    """Instances of the csa subcircuit as (name, nodes, model), continuation lines joined."""
+    match = re.search(r"^\.subckt\s+csa\s.*?$(.*?)^\.ends", netlist_text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise BenchError("no csa subcircuit in the netlist")
+    body = re.sub(r"\n\+", " ", match.group(1))
+    elements = []
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "xX":
+            continue
+        models = [index for index, field in enumerate(fields) if field.startswith("sky130_fd_pr__")]
+        if not models:
+            continue
+        elements.append((fields[0].lower(), [node.lower() for node in fields[1:models[0]]],
+                         fields[models[0]][len("sky130_fd_pr__"):]))
+    return elements
+
+
+def device(netlist_text, role):
+    """Instance name in the csa cell of a device of ROLES, such as xmps[0]."""
+    model, gate, channel = ROLES[role]
+    for name, nodes, kind in csa_elements(netlist_text):
+        if kind == model and len(nodes) == 4 and nodes[1] == gate \
+                and {nodes[0], nodes[2]} == channel:
+            return name
+    raise BenchError(f"no {model} with gate {gate} between {sorted(channel)} in the csa cell")
+
+
+def resolve(netlist_text, path):
+    """An instance path such as xcsa.xmps[0], with the csa device found by its role."""
+    if not path.startswith("xcsa."):
+        return path
+    return "xcsa." + device(netlist_text, path[len("xcsa."):])
+
+
+def capacitors_between(netlist_text, first, second):
+    """Names of the MIM capacitors of the csa cell between two nets."""
+    names = [name for name, nodes, kind in csa_elements(netlist_text)
+             if kind.startswith("cap_mim") and set(nodes[:2]) == {first, second}]
+    if not names:
+        raise BenchError(f"no MIM capacitor between {first} and {second} in the csa cell")
+    return names
+
+
 def supplies(vdd, vddd):
     return [f"vdda vdda 0 {vdd}", "vssa vssa 0 0", "iiref vdda iref 1u", ""]
 
@@ -159,21 +226,24 @@ def boost_cell(probe_text):
     The window's delay node is pulled up and cut from its pull-down, which is the state of
     the first part of the wide step, so that an operating point sees the boost on.
     """
+    text = probe_text.replace(".subckt csa_probe ", ".subckt csa ").replace(".ends csa_probe", ".ends")
+    pull_up, pull_down = device(text, "xmdlp"), device(text, "xmdln")
     lines = []
     changed = set()
     for line in probe_text.splitlines():
         fields = line.split()
-        if fields and fields[0].upper() == "XMDLP" and len(fields) > 2:
+        name = fields[0].lower() if fields else ""
+        if name == pull_up:
             fields[2] = "vssa"
-            changed.add("XMDLP")
-        elif fields and fields[0].upper() == "XMDLN" and len(fields) > 1:
-            fields[1] = "boost_delay_open"
-            changed.add("XMDLN")
+        elif name == pull_down:
+            fields = [fields[0]] + ["boost_delay_open" if node.lower() == "rdx" else node
+                                    for node in fields[1:4]] + fields[4:]
         else:
             lines.append(line)
             continue
+        changed.add(name)
         lines.append(" ".join(fields))
-    if changed != {"XMDLP", "XMDLN"}:
-        raise BenchError("the csa cell has no boost window delay (XMDLP, XMDLN)")
+    if changed != {pull_up, pull_down}:
+        raise BenchError("the csa cell has no boost window delay")
     return "\n".join(lines).replace(".subckt csa_probe ", ".subckt csa_boost ").replace(
         ".ends csa_probe", ".ends csa_boost")

@@ -95,6 +95,12 @@ def capacitors(log_text, prefix):
     return sum(values)
 
 
+def mim(netlist_text, log_text, net):
+    """Capacitance of the csa cell's MIM units between in and net."""
+    return sum(capacitors(log_text, f"c.xcsa.{name}.")
+               for name in csabench.capacitors_between(netlist_text, "in", net))
+
+
 def poly_resistors(netlist_text, log_text):
     """Number of the kit's poly resistors, after checking that each one makes noise."""
     names = []
@@ -154,9 +160,9 @@ def main():
         folder, "hold", *state_deck(list(paths), vdd, vddd, "hold", "v(out)", HOLD_BAND))
     hold = {"vin": csabench.printed(log, "v(in)"), "vout": csabench.printed(log, "v(out)")}
     devices = read_show(log)
-    input_capacitance = (PAD + INPUT_WIRE + INPUT_UNITS * find(devices, "xcsa.xmi[0]")["cgg"])
-    feedback = capacitors(log, "c.xcsa.xcf.")
-    bank = {bit: capacitors(log, f"c.xcsa.xcb{bit}") for bit in range(3)}
+    input_capacitance = (PAD + INPUT_WIRE + INPUT_UNITS * find(devices, csabench.resolve(netlist_text, "xcsa.xmi[0]"))["cgg"])
+    feedback = mim(netlist_text, log, "out")
+    bank = {bit: mim(netlist_text, log, f"x{bit}") for bit in range(3)}
     for bit, value in bank.items():
         if (GAIN_CODE >> bit) & 1:
             feedback += value

@@ -360,8 +360,8 @@ C {lab_pin.sym} 420 3170 0 1 {name=l227 lab=vssa}
 C {lab_pin.sym} 380 3200 0 1 {name=l228 lab=vgw}
 C {lab_pin.sym} 420 3230 0 1 {name=l229 lab=vssa}
 C {lab_pin.sym} 420 3200 0 1 {name=l230 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3200 0 0 {name=CF model=cap_mim_m3_1 W=3.97 L=3.97 MF=1 spiceprefix=X}
-T {34 fF, bottom plate on out} 820 3130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3200 0 0 {name=CF[12:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+T {13 units of 2.65 fF, 34.4 fF against 33.9 fF of the 3.97 um square at tt; bottom plate on out} 820 3130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 3170 0 1 {name=l231 lab=in}
 C {lab_pin.sym} 800 3230 0 1 {name=l232 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3200 0 0 {name=CB0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
@@ -466,18 +466,6 @@ C {lab_pin.sym} 1620 3970 0 1 {name=l295 lab=vdda}
 C {lab_pin.sym} 1580 4000 0 1 {name=l296 lab=g2}
 C {lab_pin.sym} 1620 4030 0 1 {name=l297 lab=g2_b}
 C {lab_pin.sym} 1620 4000 0 1 {name=l298 lab=vdda}
-C {capa.sym} 2000 4000 0 0 {name=Cwin m=1 value=10f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 2020 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 3970 0 1 {name=l299 lab=in}
-C {lab_pin.sym} 2000 4030 0 1 {name=l300 lab=vssa}
-C {capa.sym} 2400 4000 0 0 {name=Cwout m=1 value=10f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 2420 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2400 3970 0 1 {name=l301 lab=out}
-C {lab_pin.sym} 2400 4030 0 1 {name=l302 lab=vssa}
-C {capa.sym} 2800 4000 0 0 {name=Cwfold m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 2820 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2800 3970 0 1 {name=l303 lab=fold}
-C {lab_pin.sym} 2800 4030 0 1 {name=l304 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 0 4400 0 0 {name=MDLP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {delay pull-up, fast} 40 4330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 4370 0 1 {name=l305 lab=vdda}

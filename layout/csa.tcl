@@ -87,6 +87,17 @@ proc repeat {count device} {
     return $result
 }
 
+# Track order from the row outwards: in on the first track with a vssa track beside it,
+# out on the last with a vdda track beside it, so that no signal track couples into Cf
+proc shielded {nets} {
+    set middle [lsearch -all -inline -not -regexp $nets {^(in|out|vssa|vdda)$}]
+    set result {}
+    if {"in" in $nets} {lappend result in vssa} elseif {"vssa" in $nets} {lappend result vssa}
+    set result [concat $result $middle]
+    if {"out" in $nets} {lappend result vdda out} elseif {"vdda" in $nets} {lappend result vdda}
+    return $result
+}
+
 set rows {}
 
 # Top sources around the mirror diodes, dummies at the ends
@@ -228,8 +239,8 @@ foreach row $rows {
         if {$kind ne "r"} {lappend above $gate}
         foreach net $nets {lappend below $net}
     }
-    set above [lsort -unique $above]
-    set below [lsort -unique $below]
+    set above [shielded [lsort -unique $above]]
+    set below [shielded [lsort -unique $below]]
     set above_height [expr {[llength $above] * $TRACK + 0.8}]
     set below_height [expr {[llength $below] * $TRACK + 0.8}]
     if {[llength $above] == 0} {set above_height 0.8}
@@ -343,10 +354,10 @@ dict for {net count} $track_count {
     if {$count > 1 || $net in $ports || $net in {x0 x1 x2 rdl}} {lappend trunk_nets $net}
 }
 set trunk_nets [lsort $trunk_nets]
-foreach net {x0 x1 x2 out rdl vssa in} {
+foreach net {x0 x1 x2 rdl vdda out vssa in} {
     set trunk_nets [lsearch -all -inline -not -exact $trunk_nets $net]
 }
-lappend trunk_nets x0 x1 x2 out rdl vssa in
+lappend trunk_nets x0 x1 x2 rdl vdda out vssa in
 set trunk_x [dict create]
 set i 0
 foreach net $trunk_nets {
@@ -406,16 +417,17 @@ proc lead {net x y} {
     reach $net [expr {$y + 0.6}]
 }
 
-# MIM array: 20 units of 1 x 1 um inside a ring of dummy units
+# MIM array: 18 units of 1 x 1 um inside a ring of dummy units
 set PX 2.9
 set PY 3.0
+set NC 6
+set NR 3
 set ax [expr {$right + 1.5 + $TRUNK_PITCH * [llength $trunk_nets] + 3.0}]
-set ay [expr {$top - 2.5 - 6 * $PY}]
+set ay [expr {$top - 2.5 - ($NR + 2) * $PY}]
 set units {
-    4 {out out out out out}
-    3 {out out out out out}
-    2 {out out out x1 x1}
-    1 {x0 x2 x2 x2 x2}
+    3 {out out out out out out}
+    2 {out out out out out x0}
+    1 {x1 x1 x2 x2 x2 x2}
 }
 proc unit {x y} {
     paint_box mimcap $x $y [expr {$x + 1}] [expr {$y + 1}]
@@ -445,18 +457,27 @@ foreach {r nets} $units {
     }
 }
 
-# Top plates of the active units on in, with a lane to the in trunk
-paint_box metal4 [expr {$ax + $PX}] [expr {$ay + $PY}] [expr {$ax + 5 * $PX + 1}] [expr {$ay + 4 * $PY + 1}]
-set lane [expr {$ay + 2 * $PY + 2.0}]
-paint_box metal4 [expr {[dict get $trunk_x in] - 0.2}] [expr {$lane - 0.25}] [expr {$ax + $PX}] [expr {$lane + 0.25}]
+# Top plates of the active units on in, joined by narrow straps so that little met4
+# lies over the bottom plate margins and leads, with a lane to the in trunk
+for {set r 1} {$r <= $NR} {incr r} {
+    set y [expr {$ay + $r * $PY}]
+    for {set c 1} {$c <= $NC} {incr c} {
+        set x [expr {$ax + $c * $PX}]
+        paint_box metal4 [expr {$x + 0.15}] [expr {$y + 0.15}] [expr {$x + 0.85}] [expr {$y + 0.85}]
+    }
+    paint_box metal4 [expr {$ax + $PX}] [expr {$y + 0.3}] [expr {$ax + $NC * $PX + 1}] [expr {$y + 0.7}]
+}
+paint_box metal4 [expr {$ax + $PX + 0.3}] [expr {$ay + $PY}] [expr {$ax + $PX + 0.7}] [expr {$ay + $NR * $PY + 1}]
+set lane [expr {$ay + 2 * $PY + 1.75}]
+paint_box metal4 [expr {[dict get $trunk_x in] - 0.2}] [expr {$lane - 0.25}] [expr {$ax + $PX + 0.7}] [expr {$lane + 0.25}]
 reach in $lane
 
 # Dummy ring, both plates on vssa
-set x1 [expr {$ax + 6 * $PX}]
-set y1 [expr {$ay + 5 * $PY}]
-for {set c 0} {$c <= 6} {incr c} {
-    for {set r 0} {$r <= 5} {incr r} {
-        if {$c == 0 || $c == 6 || $r == 0 || $r == 5} {
+set x1 [expr {$ax + ($NC + 1) * $PX}]
+set y1 [expr {$ay + ($NR + 1) * $PY}]
+for {set c 0} {$c <= $NC + 1} {incr c} {
+    for {set r 0} {$r <= $NR + 1} {incr r} {
+        if {$c == 0 || $c == $NC + 1 || $r == 0 || $r == $NR + 1} {
             unit [expr {$ax + $c * $PX}] [expr {$ay + $r * $PY}]
         }
     }

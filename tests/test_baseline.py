@@ -67,4 +67,14 @@ def test_boost_cell_holds_the_window_open():
     assert "XMR out rst in vssa" in text
     assert ".ends csa_boost" in text
     with pytest.raises(BenchError):
-        boost_cell(PROBE.replace("XMDLN", "XMDLX"))
+        boost_cell(PROBE.replace("XMDLN rdx", "XMDLN rdy"))
+
+
+def test_boost_cell_of_an_extracted_netlist():
+    print("checking the held-open boost cell with renumbered devices and swapped ends")
+    extracted = (PROBE.replace("XMDLP rdl rst vdda", "X7 vdda rst rdl")
+                 .replace("XMDLN rdx rst vssa", "X3 vssa rst rdx"))
+    text = boost_cell(extracted)
+    assert "X7 vdda vssa rdl vdda" in text
+    assert "X3 vssa rst boost_delay_open vssa" in text
+    assert "XMR out rst in vssa" in text

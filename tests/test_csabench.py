@@ -2,7 +2,7 @@
 
 import pytest
 
-from olepad.csabench import BenchError, printed, probe_cell
+from olepad.csabench import BenchError, capacitors_between, device, printed, probe_cell, resolve
 
 NETLIST = """* cells
 .subckt csa vdda vssa ib in out rst soft g0 g1 g2
@@ -41,3 +41,36 @@ def test_printed_values():
         printed(log, "v(fold)")
     with pytest.raises(BenchError):
         printed("v(in) = nan?\n", "v(in)")
+
+
+EXTRACTED = """* csa, extracted
+.subckt csa vdda vssa ib in out rst soft g0 g1 g2
+X0 vssa in fold vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
+X1 fold ibf vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4
+X2 vdda ibf pa vdda sky130_fd_pr__pfet_01v8 w=8 l=4
+X3 in out sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+X4 in x2 sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+X5 out in sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+Cw0 in out 1e-16
+.ends
+"""
+
+
+def test_devices_found_by_their_nets():
+    print("checking that probed devices are found by their nets, in either order of the ends")
+    assert device(EXTRACTED, "xmi[0]") == "x0"
+    assert device(EXTRACTED, "xmps[0]") == "x1"
+    assert device(EXTRACTED, "xmpa") == "x2"
+    assert resolve(EXTRACTED, "xcsa.xmpa") == "xcsa.x2"
+    assert resolve(EXTRACTED, "xbias.xmocsa") == "xbias.xmocsa"
+    assert device(NETLIST, "xmi[0]") == "xmi[1]"
+    with pytest.raises(BenchError):
+        device(EXTRACTED, "xmns[0]")
+
+
+def test_capacitors_found_by_their_nets():
+    print("checking that MIM units are found by their plates, not by wiring capacitance")
+    assert capacitors_between(EXTRACTED, "in", "out") == ["x3", "x5"]
+    assert capacitors_between(EXTRACTED, "in", "x2") == ["x4"]
+    with pytest.raises(BenchError):
+        capacitors_between(EXTRACTED, "in", "x0")

@@ -360,8 +360,8 @@ C {lab_pin.sym} 420 3170 0 1 {name=l227 lab=vssa}
 C {lab_pin.sym} 380 3200 0 1 {name=l228 lab=vgw}
 C {lab_pin.sym} 420 3230 0 1 {name=l229 lab=vssa}
 C {lab_pin.sym} 420 3200 0 1 {name=l230 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3200 0 0 {name=CF[12:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-T {13 units of 2.65 fF, 34.4 fF against 33.9 fF of the 3.97 um square at tt; bottom plate on out} 820 3130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3200 0 0 {name=CF[10:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+T {11 units of 2.65 fF, 29.1 fF; the drawn units' fringe and in-out wiring add 6 fF, so the extracted loop sees 55 fF with the bank, against 54 fF with the old 3.97 um square (33.9 fF); bottom plate on out} 820 3130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 3170 0 1 {name=l231 lab=in}
 C {lab_pin.sym} 800 3230 0 1 {name=l232 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3200 0 0 {name=CB0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}

@@ -57,7 +57,8 @@ let t_db = db(t)
 let t_deg = 180 / pi * cph(t)
 meas ac crossing when t_db=0 fall=1
 meas ac phase find t_deg at=crossing
-let pm_hold_deg = 180 + phase
+* the continuous phase may start a turn away where T is large and real
+let pm_hold_deg = 180 + phase - 360 * floor((phase + 180) / 360)
 let ugf_hold_mhz = crossing / 1e6
 let cf_ff = 1e3 / scale
 print pm_hold_deg ugf_hold_mhz cf_ff

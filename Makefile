@@ -36,6 +36,13 @@ build/gds/%.gds: layout/%.tcl
 	@test -f build/gds/$*/$*.gds || { cat build/gds/$*/magic.log; echo "no GDS from $<"; exit 1; }
 	cp build/gds/$*/$*.gds $@
 
+# CSA layout picture, not part of all or test
+doc/csa_layout.png: build/gds/csa.gds
+	$(PYTHON_EXE) -c "import sys, klayout.lay as lay; view = lay.LayoutView(); \
+		view.load_layout(sys.argv[1]); view.load_layer_props(sys.argv[2]); view.max_hier(); \
+		view.zoom_fit(); view.save_image(sys.argv[3], 900, 900)" \
+		$< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
+
 # vlnggen names its library after the first .v file, so rename the default
 build/rtl/channel_cosim.so: $(RTL)
 	@rm -rf build/rtl && mkdir -p build/rtl

@@ -118,6 +118,7 @@ lappend rows {
 
 # Cascodes, boost units and the pfet logic
 lappend rows [concat \
+    [list {MDLP p 0.42 0.15 1 rst vdda rdl} {MDBP p 0.84 0.15 1 rdl vdda rst_dl}] \
     [repeat 4 {MPC pl 2 0.5 1 vcp fold out}] \
     [repeat 8 {MPC2 pl 2 0.5 1 vcpx fold boostc}] \
     [repeat 8 {MPX p 2 0.5 1 ibx vdda boostp}] \
@@ -129,7 +130,6 @@ lappend rows [concat \
           {MGP0 p 0.42 0.15 1 g0_b out x0} {MGP1 p 0.42 0.15 1 g1_b out x1} \
           {MGP2 p 0.42 0.15 1 g2_b out x2} {MGIP0 p 0.84 0.15 1 g0 vdda g0_b} \
           {MGIP1 p 0.84 0.15 1 g1 vdda g1_b} {MGIP2 p 0.84 0.15 1 g2 vdda g2_b} \
-          {MDLP p 0.42 0.15 1 rst vdda rdl} {MDBP p 0.84 0.15 1 rdl vdda rst_dl} \
           {MBNP1 p 0.84 0.15 1 rst_b vdda bnor} {MBNP2 p 0.84 0.15 1 rst_dl bnor boost} \
           {MBIP p 0.84 0.15 1 boost vdda boost_b}]]
 
@@ -156,6 +156,7 @@ lappend rows [concat \
 
 # Nfet decaps, switches and logic
 lappend rows {
+    {MDLN n 0.42 0.15 1 rst vssa rdx} {MDBN n 0.42 0.15 1 rdl vssa rst_dl}
     {MCBN n 10 10 1 vbnf vssa vssa} {MCBNX n 8 8 1 vbnx vssa vssa}
     {MCCN n 5 5 1 vcn vssa vssa} {MCCNX n 5 5 1 vcnx vssa vssa} {MCGW n 5 5 1 vgw vssa vssa}
     {MPCS n 1 0.15 1 boost out boostc} {MNCS n 1 0.15 1 boost boostd out}
@@ -168,9 +169,14 @@ lappend rows {
     {MGO2 n 0.42 0.15 1 g2_b vssa x2}
     {MGIN0 n 0.42 0.15 1 g0 vssa g0_b} {MGIN1 n 0.42 0.15 1 g1 vssa g1_b}
     {MGIN2 n 0.42 0.15 1 g2 vssa g2_b}
-    {MDLN n 0.42 0.15 1 rst vssa rdx} {MDBN n 0.42 0.15 1 rdl vssa rst_dl}
     {MBNN1 n 0.42 0.15 1 rst_b vssa boost} {MBNN2 n 0.42 0.15 1 rst_dl vssa boost}
     {MBIN n 0.42 0.15 1 boost vssa boost_b}
+}
+
+# Poly resistors as serpentines; segment length leaves the total with its bends
+lappend rows {
+    {RDL r 0.35 19.7 8 - rdl rdx}
+    {RIB r 0.35 24.78 12 - ib ibf} {RBN r 0.35 24.78 12 - vbn vbnf}
 }
 
 # Weak path diode stack, 82 fingers in three rows
@@ -178,13 +184,7 @@ foreach {name fingers} {MWD_0 27 MWD_1 27 MWD_2 28} {
     lappend rows [list [list $name n 0.42 4 $fingers vgw vrep vgw]]
 }
 
-# Poly resistors as serpentines; segment length leaves the total with its bends
-lappend rows {
-    {RIB r 0.35 24.78 12 - ib ibf} {RBN r 0.35 24.78 12 - vbn vbnf}
-    {RDL r 0.35 19.735 8 - rdl rdx}
-}
-
-set TRACK 0.7
+set TRACK 0.75
 set VIA1 0.26
 set VIA2 0.34
 set VIA3 0.34
@@ -317,7 +317,10 @@ foreach row $rows {
         }
         set x [expr {$x + $bx1 - $bx0 + $GAP}]
     }
-    puts "ROW [lindex $row 0 0] center $center top $row_top bottom $row_bottom right $x"
+    if {[lindex $row 0 1] eq "r"} {
+        set resistor_right $x
+        set resistor_center $center
+    }
     set right [expr {max($right, $x)}]
     set top [expr {$row_bottom - $below_height - 0.6}]
 }
@@ -343,26 +346,64 @@ foreach drop $drops {
     dict lappend connections "$net $direction $band" $x
 }
 
-# Trunks: every net on more than one track, and every port
+# Trunks: every net on more than one track, and every port. The capacitor array's nets
+# run in a zone right of the rows; every other trunk stands over its own drops, in the
+# nearest free column, to keep the tracks short.
 set ports {vdda vssa ib in out rst soft g0 g1 g2}
+set zone {x0 x1 x2 out vssa in}
 set track_count [dict create]
+set track_y [dict create]
+set drop_x [dict create]
 dict for {key xs} $connections {
-    dict incr track_count [lindex $key 0]
+    lassign $key net direction band
+    if {$direction eq "up"} {
+        set ty [dict get [lindex $band_above $band] $net]
+    } else {
+        set ty [dict get [lindex $band_below $band] $net]
+    }
+    dict incr track_count $net
+    dict lappend track_y $net $ty
+    foreach x $xs {dict lappend drop_x $net $x}
 }
-set trunk_nets {}
-dict for {net count} $track_count {
-    if {$count > 1 || $net in $ports || $net in {x0 x1 x2 rdl}} {lappend trunk_nets $net}
-}
-set trunk_nets [lsort $trunk_nets]
-foreach net {x0 x1 x2 rdl vdda out vssa in} {
-    set trunk_nets [lsearch -all -inline -not -exact $trunk_nets $net]
-}
-lappend trunk_nets x0 x1 x2 rdl vdda out vssa in
+
+# Boost delay capacitor beside the resistors, its lead at their mid-height
+set cx [expr {$resistor_right + 4.0}]
+set cy [expr {$resistor_center - 2.5}]
+dict lappend track_y rdl [expr {$resistor_center - 0.2}]
+
 set trunk_x [dict create]
 set i 0
-foreach net $trunk_nets {
+foreach net $zone {
     dict set trunk_x $net [expr {$right + 1.5 + $TRUNK_PITCH * $i}]
     incr i
+}
+set columns [dict create]
+set spans {}
+dict for {net count} $track_count {
+    if {$net in $zone || !($count > 1 || $net in $ports || $net eq "rdl")} continue
+    set ys [dict get $track_y $net]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    lappend spans [list $net $low $high [expr {$high - $low}]]
+}
+foreach span [lsort -real -decreasing -index 3 $spans] {
+    lassign $span net low high
+    set xs [lsort -real [dict get $drop_x $net]]
+    set wanted [expr {round([lindex $xs [expr {[llength $xs] / 2}]] - 1.0)}]
+    for {set step 0} {$step < 400} {incr step} {
+        set column [expr {$wanted + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
+        if {$column < 0 || $column > $right - 2.0} continue
+        set free 1
+        if {[dict exists $columns $column]} {
+            foreach used [dict get $columns $column] {
+                lassign $used a b
+                if {$low < $b + 1.0 && $high > $a - 1.0} {set free 0}
+            }
+        }
+        if {$free} break
+    }
+    dict lappend columns $column [list $low $high]
+    dict set trunk_x $net [expr {1.0 + $column * $TRUNK_PITCH}]
 }
 set trunk_span [dict create]
 
@@ -375,7 +416,6 @@ proc reach {net y} {
         dict set trunk_span $net [list $y $y]
     }
 }
-
 # Band tracks, each run to its trunk
 dict for {key xs} $connections {
     lassign $key net direction band
@@ -398,19 +438,22 @@ dict for {key xs} $connections {
     }
     if {[dict exists $trunk_x $net]} {
         set tx [dict get $trunk_x $net]
+        set x0 [expr {min($x0, $tx)}]
         set x1 [expr {max($x1, $tx)}]
         via via3 $tx $ty $VIA3
         reach $net $ty
     }
+    # Tracks are as tall as the via pads, and long enough for the met3 area rule
     set half [expr {$VIA2 / 2.0}]
-    paint_box metal3 [expr {$x0 - $half}] [expr {$ty - 0.15}] [expr {$x1 + $half}] [expr {$ty + 0.15}]
+    set x1 [expr {max($x1, $x0 + 0.5)}]
+    paint_box metal3 [expr {$x0 - $half}] [expr {$ty - 0.2}] [expr {$x1 + $half}] [expr {$ty + 0.2}]
 }
 
 # A met2 lead from the capacitors, up through via2 and via3 onto its trunk
 proc lead {net x y} {
     global trunk_x VIA2 VIA3
     set tx [dict get $trunk_x $net]
-    paint_box metal2 [expr {$tx - 0.15}] [expr {$y - 0.1}] $x [expr {$y + 0.1}]
+    paint_box metal2 [expr {min($tx - 0.15, $x)}] [expr {$y - 0.1}] [expr {max($tx + 0.15, $x)}] [expr {$y + 0.1}]
     via via2 $tx $y $VIA2
     paint_box metal3 [expr {$tx - 0.17}] $y [expr {$tx + 0.17}] [expr {$y + 0.6}]
     via via3 $tx [expr {$y + 0.6}] $VIA3
@@ -422,7 +465,7 @@ set PX 2.9
 set PY 3.0
 set NC 6
 set NR 3
-set ax [expr {$right + 1.5 + $TRUNK_PITCH * [llength $trunk_nets] + 3.0}]
+set ax [expr {$right + 1.5 + $TRUNK_PITCH * [llength $zone] + 3.0}]
 set ay [expr {$top - 2.5 - ($NR + 2) * $PY}]
 set units {
     3 {out out out out out out}
@@ -498,18 +541,17 @@ foreach {x y} [list $ax [expr {$ay + $PY - 1}] $ax [expr {$y1 - 1}] $x1 [expr {$
 via via2 [expr {$ax - 0.45}] [expr {$ay + 0.5}] $VIA2
 lead vssa [expr {$ax - 0.45}] [expr {$ay + 0.5}]
 
-# Boost delay capacitor, 5 x 5 um, top plate on rdl
-set cx [expr {$ax + 3.0}]
-set cy [expr {$ay - 0.74 - 2.0 - 5.0}]
-paint_box metal3 [expr {$cx - 0.14}] [expr {$cy - 0.64}] [expr {$cx + 5.14}] [expr {$cy + 5.14}]
-paint_box mimcap $cx $cy [expr {$cx + 5}] [expr {$cy + 5}]
-paint_box mimcc [expr {$cx + 0.2}] [expr {$cy + 0.2}] [expr {$cx + 4.8}] [expr {$cy + 4.8}]
-paint_box metal4 [expr {$cx - 2.2}] [expr {$cy + 2.2}] [expr {$cx + 5}] [expr {$cy + 2.8}]
-paint_box metal4 $cx $cy [expr {$cx + 5}] [expr {$cy + 5}]
-paint_box metal3 [expr {$cx - 2.8}] [expr {$cy + 2.2}] [expr {$cx - 1.8}] [expr {$cy + 2.8}]
-via via3 [expr {$cx - 2.03}] [expr {$cy + 2.5}] $VIA3
-via via2 [expr {$cx - 2.55}] [expr {$cy + 2.5}] $VIA2
-lead rdl [expr {$cx - 2.55}] [expr {$cy + 2.5}]
+# Boost delay capacitor, top plate on rdl
+set side 3.45
+paint_box metal3 [expr {$cx - 0.14}] [expr {$cy - 0.64}] [expr {$cx + $side + 0.14}] [expr {$cy + $side + 0.14}]
+paint_box mimcap $cx $cy [expr {$cx + $side}] [expr {$cy + $side}]
+paint_box mimcc [expr {$cx + 0.2}] [expr {$cy + 0.2}] [expr {$cx + $side - 0.2}] [expr {$cy + $side - 0.2}]
+paint_box metal4 $cx $cy [expr {$cx + $side}] [expr {$cy + $side}]
+paint_box metal4 [expr {$cx - 2.2}] [expr {$cy + 1.4}] $cx [expr {$cy + 2.0}]
+paint_box metal3 [expr {$cx - 2.8}] [expr {$cy + 1.4}] [expr {$cx - 1.8}] [expr {$cy + 2.0}]
+via via3 [expr {$cx - 2.03}] [expr {$cy + 1.7}] $VIA3
+via via2 [expr {$cx - 2.55}] [expr {$cy + 1.7}] $VIA2
+lead rdl [expr {$cx - 2.55}] [expr {$cy + 1.7}]
 via via2 [expr {$cx + 1.0}] [expr {$cy - 0.45}] $VIA2
 lead vssa [expr {$cx + 1.0}] [expr {$cy - 0.45}]
 

@@ -160,7 +160,8 @@ def main():
         folder, "hold", *state_deck(list(paths), vdd, vddd, "hold", "v(out)", HOLD_BAND))
     hold = {"vin": csabench.printed(log, "v(in)"), "vout": csabench.printed(log, "v(out)")}
     devices = read_show(log)
-    input_capacitance = (PAD + INPUT_WIRE + INPUT_UNITS * find(devices, csabench.resolve(netlist_text, "xcsa.xmi[0]"))["cgg"])
+    input_device = find(devices, csabench.resolve(netlist_text, "xcsa.xmi[0]"))
+    input_capacitance = PAD + INPUT_WIRE + INPUT_UNITS * input_device["cgg"]
     feedback = mim(netlist_text, log, "out")
     bank = {bit: mim(netlist_text, log, f"x{bit}") for bit in range(3)}
     for bit, value in bank.items():

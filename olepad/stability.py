@@ -130,6 +130,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     probe_path = folder / "csa_probe.spice"
     netlist_text = paths[1].read_text()
+
+    def where(instance):
+        return csabench.resolve(netlist_text, instance)
+
     probe_text, moved = csabench.probe_cell(netlist_text)
     probe_path.write_text(probe_text + "\n" + csabench.boost_cell(probe_text) + "\n")
     print(f"probe cell has {moved} input devices on its probe port", flush=True)
@@ -147,25 +151,26 @@ def main():
         figures[f"ugf_{state}_mhz"] = crossing / 1e6
         figures[f"vin_{state}_v"] = states[state]["vin"]
         figures[f"vout_{state}_v"] = states[state]["vout"]
-        device = find(devices, csabench.resolve(netlist_text, "xcsa.xmi[0]"))
+        device = find(devices, where("xcsa.xmi[0]"))
         print(f"input device region, {state}: {region(device)}")
 
     hold = states["hold"]["devices"]
     # The disabled disc needs gmin stepping at the start of the release run
     run_folder, _ = csabench.run(folder, "release", transient_deck(list(paths), vdd, vddd),
                                  stepping=True)
-    figures.update(release_figures(run_folder / "release.txt", find(hold, csabench.resolve(netlist_text, "xcsa.xmps[0]")),
-                                   find(hold, csabench.resolve(netlist_text, "xcsa.xmns[0]"))))
+    top, sink = find(hold, where("xcsa.xmps[0]")), find(hold, where("xcsa.xmns[0]"))
+    figures.update(release_figures(run_folder / "release.txt", top, sink))
 
-    figures["weak_path_mohm"] = 1e-6 / find(states["soft"]["devices"], csabench.resolve(netlist_text, "xcsa.xmw"))["gds"]
+    weak = find(states["soft"]["devices"], where("xcsa.xmw"))
+    figures["weak_path_mohm"] = 1e-6 / weak["gds"]
     figures["pm_reset_deg"] = min(figures["pm_wide_deg"], figures["pm_settle_deg"], figures["pm_soft_deg"])
     figures["in_step_mv"] = abs(states["wide"]["vin"] - states["soft"]["vin"]) * 1e3
 
     # Saturation margins in hold, and of the boost units in the wide step
     for name, instance in SOURCES.items():
-        figures[f"margin_{name}_v"] = margin(find(states["hold"]["devices"], csabench.resolve(netlist_text, instance)))
+        figures[f"margin_{name}_v"] = margin(find(states["hold"]["devices"], where(instance)))
     for name, instance in BOOST.items():
-        figures[f"margin_{name}_v"] = margin(find(states["wide"]["devices"], csabench.resolve(netlist_text, instance)))
+        figures[f"margin_{name}_v"] = margin(find(states["wide"]["devices"], where(instance)))
     figures["margin_min_v"] = min(value for name, value in figures.items()
                                   if name.startswith("margin_"))
 

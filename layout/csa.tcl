@@ -87,14 +87,24 @@ proc repeat {count device} {
     return $result
 }
 
-# Track order from the row outwards: in on the first track with a vssa track beside it,
-# out on the last with a vdda track beside it, so that no signal track couples into Cf
+# Track order from the row outwards: in with a vssa track beside it, then the quiet bias
+# nets, a vdda track, the switching nets, and out last. A shield slot left empty in a band
+# still adds its spacing.
+set quiet {ib ibf vbn vbnf vcp vcn vcpx vcnx ibx vbnx vgw vrep nb pa pax paxs nbx nbxs}
+
 proc shielded {nets} {
-    set middle [lsearch -all -inline -not -regexp $nets {^(in|out|vssa|vdda)$}]
+    global quiet
     set result {}
-    if {"in" in $nets} {lappend result in vssa} elseif {"vssa" in $nets} {lappend result vssa}
-    set result [concat $result $middle]
-    if {"out" in $nets} {lappend result vdda out} elseif {"vdda" in $nets} {lappend result vdda}
+    if {"in" in $nets} {lappend result in}
+    lappend result vssa
+    foreach net $nets {
+        if {$net in $quiet} {lappend result $net}
+    }
+    lappend result vdda
+    foreach net $nets {
+        if {!($net in $quiet) && !($net in {in out vssa vdda})} {lappend result $net}
+    }
+    if {"out" in $nets} {lappend result out}
     return $result
 }
 
@@ -116,22 +126,13 @@ lappend rows {
     {MCCP p 10 10 1 vcp vdda vdda} {MCCPX p 10 10 1 vcpx vdda vdda}
 }
 
-# Cascodes, boost units and the pfet logic
+# Fold cascodes and boost sources
 lappend rows [concat \
-    [list {MDLP p 0.42 0.15 1 rst vdda rdl} {MDBP p 0.84 0.15 1 rdl vdda rst_dl}] \
     [repeat 4 {MPC pl 2 0.5 1 vcp fold out}] \
     [repeat 8 {MPC2 pl 2 0.5 1 vcpx fold boostc}] \
     [repeat 8 {MPX p 2 0.5 1 ibx vdda boostp}] \
-    [list {MPXS p 4 0.15 1 boost_b boostp fold} {MPAC pl 2 0.5 1 vcp pa vbn} \
-          {MPXD p 2 0.5 1 ibx vdda ibx} {MPAX p 2 0.5 1 ibx vdda pax} \
-          {MPAXS p 0.5 0.15 1 vssa pax paxs} {MPACX pl 2 0.5 1 vcpx paxs vbnx} \
-          {MWP p 0.42 0.15 1 soft_b vgw gw} {MIP p 0.84 0.15 1 soft vdda soft_b} \
-          {MRIP p 0.84 0.15 1 rst vdda rst_b} \
-          {MGP0 p 0.42 0.15 1 g0_b out x0} {MGP1 p 0.42 0.15 1 g1_b out x1} \
-          {MGP2 p 0.42 0.15 1 g2_b out x2} {MGIP0 p 0.84 0.15 1 g0 vdda g0_b} \
-          {MGIP1 p 0.84 0.15 1 g1 vdda g1_b} {MGIP2 p 0.84 0.15 1 g2 vdda g2_b} \
-          {MBNP1 p 0.84 0.15 1 rst_b vdda bnor} {MBNP2 p 0.84 0.15 1 rst_dl bnor boost} \
-          {MBIP p 0.84 0.15 1 boost vdda boost_b}]]
+    [list {MPAC pl 2 0.5 1 vcp pa vbn} {MPXD p 2 0.5 1 ibx vdda ibx} \
+          {MPAX p 2 0.5 1 ibx vdda pax} {MPACX pl 2 0.5 1 vcpx paxs vbnx}]]
 
 # Input device between the sink units, dummies at the ends
 lappend rows [concat \
@@ -151,17 +152,46 @@ lappend rows [concat \
     [list {MNBC n 2 0.5 1 vcn nb vbn} {MNBCX n 2 0.5 1 vcnx nbxs vbnx} \
           {MNBX n 4 0.5 1 vbnx vssa nbx} {MWR nl 4.7 0.5 1 vrep vssa vrep} \
           {MNP n 4 8 1 vbnf vssa vcp} {MNPX n 4 8 1 vbnf vssa vcpx} \
-          {MNCB n 0.42 6 1 vcn vssa vcn} {MNCBX n 0.42 6 1 vcnx vssa vcnx} \
-          {MW n 0.42 4 1 gw in out}]]
+          {MNCB n 0.42 6 1 vcn vssa vcn} {MNCBX n 0.42 6 1 vcnx vssa vcnx}]]
 
-# Nfet decaps, switches and logic
+# Nfet decaps, away from the logic
 lappend rows {
-    {MDLN n 0.42 0.15 1 rst vssa rdx} {MDBN n 0.42 0.15 1 rdl vssa rst_dl}
     {MCBN n 10 10 1 vbnf vssa vssa} {MCBNX n 8 8 1 vbnx vssa vssa}
     {MCCN n 5 5 1 vcn vssa vssa} {MCCNX n 5 5 1 vcnx vssa vssa} {MCGW n 5 5 1 vgw vssa vssa}
+}
+
+# Bias filter resistors as serpentines; segment length leaves the total with its bends
+lappend rows {
+    {RIB r 0.35 24.78 12 - ib ibf} {RBN r 0.35 24.78 12 - vbn vbnf}
+}
+
+# Weak path diode stack, 82 fingers in three rows
+foreach {name fingers} {MWD_0 27 MWD_1 27 MWD_2 28} {
+    lappend rows [list [list $name n 0.42 4 $fingers vgw vrep vgw]]
+}
+
+# Pfet switches and logic
+lappend rows {
+    {MDLP p 0.42 0.15 1 rst vdda rdl} {MDBP p 0.84 0.15 1 rdl vdda rst_dl}
+    {MBNP1 p 0.84 0.15 1 rst_b vdda bnor} {MBNP2 p 0.84 0.15 1 rst_dl bnor boost}
+    {MBIP p 0.84 0.15 1 boost vdda boost_b} {MPXS p 4 0.15 1 boost_b boostp fold}
+    {MPAXS p 0.5 0.15 1 vssa pax paxs}
+    {MWP p 0.42 0.15 1 soft_b vgw gw} {MIP p 0.84 0.15 1 soft vdda soft_b}
+    {MRIP p 0.84 0.15 1 rst vdda rst_b}
+    {MGP0 p 0.42 0.15 1 g0_b out x0} {MGP1 p 0.42 0.15 1 g1_b out x1}
+    {MGP2 p 0.42 0.15 1 g2_b out x2} {MGIP0 p 0.84 0.15 1 g0 vdda g0_b}
+    {MGIP1 p 0.84 0.15 1 g1 vdda g1_b} {MGIP2 p 0.84 0.15 1 g2 vdda g2_b}
+}
+
+# Nfet switches and logic
+lappend rows {
+    {MDLN n 0.42 0.15 1 rst vssa rdx} {MDBN n 0.42 0.15 1 rdl vssa rst_dl}
+    {MBNN1 n 0.42 0.15 1 rst_b vssa boost} {MBNN2 n 0.42 0.15 1 rst_dl vssa boost}
+    {MBIN n 0.42 0.15 1 boost vssa boost_b}
     {MPCS n 1 0.15 1 boost out boostc} {MNCS n 1 0.15 1 boost boostd out}
     {MNXS n 2 0.15 1 boost boostn sink} {MNBXS n 0.42 0.25 1 vdda nbx nbxs}
     {MWN n 0.42 0.15 1 soft vgw gw} {MWO n 0.42 0.15 1 soft_b vssa gw}
+    {MW n 0.42 4 1 gw in out}
     {MR n 1 0.15 1 rst in out} {MRD n 0.7 0.15 1 rst_b in in}
     {MIN n 0.42 0.15 1 soft vssa soft_b} {MRIN n 0.42 0.15 1 rst vssa rst_b}
     {MGN0 n 0.42 0.15 1 g0 x0 out} {MGN1 n 0.42 0.15 1 g1 x1 out} {MGN2 n 0.42 0.15 1 g2 x2 out}
@@ -169,19 +199,11 @@ lappend rows {
     {MGO2 n 0.42 0.15 1 g2_b vssa x2}
     {MGIN0 n 0.42 0.15 1 g0 vssa g0_b} {MGIN1 n 0.42 0.15 1 g1 vssa g1_b}
     {MGIN2 n 0.42 0.15 1 g2 vssa g2_b}
-    {MBNN1 n 0.42 0.15 1 rst_b vssa boost} {MBNN2 n 0.42 0.15 1 rst_dl vssa boost}
-    {MBIN n 0.42 0.15 1 boost vssa boost_b}
 }
 
-# Poly resistors as serpentines; segment length leaves the total with its bends
+# Boost delay resistor, with its capacitor beside it
 lappend rows {
     {RDL r 0.35 19.7 8 - rdl rdx}
-    {RIB r 0.35 24.78 12 - ib ibf} {RBN r 0.35 24.78 12 - vbn vbnf}
-}
-
-# Weak path diode stack, 82 fingers in three rows
-foreach {name fingers} {MWD_0 27 MWD_1 27 MWD_2 28} {
-    lappend rows [list [list $name n 0.42 4 $fingers vgw vrep vgw]]
 }
 
 set TRACK 0.75
@@ -390,19 +412,30 @@ foreach span [lsort -real -decreasing -index 3 $spans] {
     lassign $span net low high
     set xs [lsort -real [dict get $drop_x $net]]
     set wanted [expr {round([lindex $xs [expr {[llength $xs] / 2}]] - 1.0)}]
+    # A trunk keeps one free column to its neighbours, two where either is a quiet net
+    set calm [expr {$net in $quiet}]
+    set found 0
     for {set step 0} {$step < 400} {incr step} {
         set column [expr {$wanted + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
         if {$column < 0 || $column > $right - 2.0} continue
         set free 1
-        if {[dict exists $columns $column]} {
-            foreach used [dict get $columns $column] {
-                lassign $used a b
-                if {$low < $b + 1.0 && $high > $a - 1.0} {set free 0}
+        for {set near [expr {$column - 2}]} {$near <= $column + 2} {incr near} {
+            if {![dict exists $columns $near]} continue
+            foreach used [dict get $columns $near] {
+                lassign $used a b other
+                set reach [expr {$calm || $other ? 2 : 1}]
+                if {abs($near - $column) <= $reach && $low < $b + 1.0 && $high > $a - 1.0} {
+                    set free 0
+                }
             }
         }
-        if {$free} break
+        if {$free} {
+            set found 1
+            break
+        }
     }
-    dict lappend columns $column [list $low $high]
+    if {!$found} {error "no free trunk column for $net"}
+    dict lappend columns $column [list $low $high $calm]
     dict set trunk_x $net [expr {1.0 + $column * $TRUNK_PITCH}]
 }
 set trunk_span [dict create]
@@ -542,7 +575,7 @@ via via2 [expr {$ax - 0.45}] [expr {$ay + 0.5}] $VIA2
 lead vssa [expr {$ax - 0.45}] [expr {$ay + 0.5}]
 
 # Boost delay capacitor, top plate on rdl
-set side 3.45
+set side 3.85
 paint_box metal3 [expr {$cx - 0.14}] [expr {$cy - 0.64}] [expr {$cx + $side + 0.14}] [expr {$cy + $side + 0.14}]
 paint_box mimcap $cx $cy [expr {$cx + $side}] [expr {$cy + $side}]
 paint_box mimcc [expr {$cx + 0.2}] [expr {$cy + 0.2}] [expr {$cx + $side - 0.2}] [expr {$cy + $side - 0.2}]

@@ -483,8 +483,8 @@ T {0.9 MOhm, with CDL ends the boost 30 to 75 ns into the wide step} 820 4330 0 
 C {lab_pin.sym} 800 4370 0 1 {name=l313 lab=rdl}
 C {lab_pin.sym} 800 4430 0 1 {name=l314 lab=rdx}
 C {lab_pin.sym} 780 4400 0 1 {name=l315 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 4400 0 0 {name=CDL model=cap_mim_m3_1 W=3.45 L=3.45 MF=1 spiceprefix=X}
-T {26 fF delay load; the drawn rdl wiring adds about 27 fF, so the boost window keeps its 5 x 5 um timing} 1220 4330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 4400 0 0 {name=CDL model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+T {32 fF delay load; the drawn rdl wiring adds about 18 fF, so the boost window keeps the timing of the former 5 x 5 um unit} 1220 4330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 4370 0 1 {name=l316 lab=rdl}
 C {lab_pin.sym} 1200 4430 0 1 {name=l317 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 4400 0 0 {name=MDBP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -78,7 +78,7 @@ proc mos_terminals {geometry} {
     return [list [list $px0 $py0 $px1 $py1] $strips]
 }
 
-# Rows of devices, top to bottom: name kind w l nf gate strip nets (alternating)
+# Copies of a device under numbered names
 proc repeat {count device} {
     set result {}
     for {set i 0} {$i < $count} {incr i} {
@@ -108,6 +108,7 @@ proc shielded {nets} {
     return $result
 }
 
+# Rows of devices, top to bottom: name kind w l nf gate strip nets (alternating)
 set rows {}
 
 # Top sources around the mirror diodes, dummies at the ends
@@ -285,7 +286,7 @@ foreach row $rows {
     lappend band_below $tracks_below
     set band [expr {[llength $band_above] - 1}]
 
-    # Place the row with the guard rings abutting
+    # Place the row, one small gap between guard rings
     set x 0.0
     set first 1
     foreach item $placed {
@@ -294,7 +295,7 @@ foreach row $rows {
         set nets [lrange $device 6 end]
         lassign [dict get $geometry($cell) bbox] bx0 by0 bx1 by1
         box [g $x]um [g [expr {$center - ($by1 - $by0) / 2.0}]]um [g $x]um [g [expr {$center - ($by1 - $by0) / 2.0}]]um
-        set instance [getcell $cell]
+        getcell $cell
         identify $name
         set ox [expr {$x - $bx0}]
         set oy [expr {$center - ($by1 - $by0) / 2.0 - $by0}]
@@ -333,6 +334,7 @@ foreach row $rows {
                 incr index
             }
         }
+
         # Tie this guard ring to the one before it
         if {$x > 0} {
             paint_box metal1 [expr {$x - $GAP - 0.1}] [expr {$center - 0.2}] [expr {$x + 0.1}] [expr {$center + 0.2}]

@@ -360,8 +360,8 @@ C {lab_pin.sym} 420 3170 0 1 {name=l227 lab=vssa}
 C {lab_pin.sym} 380 3200 0 1 {name=l228 lab=vgw}
 C {lab_pin.sym} 420 3230 0 1 {name=l229 lab=vssa}
 C {lab_pin.sym} 420 3200 0 1 {name=l230 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3200 0 0 {name=CF model=cap_mim_m3_1 W=3.97 L=3.97 MF=1 spiceprefix=X}
-T {34 fF, bottom plate on out} 820 3130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3200 0 0 {name=CF[10:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+T {11 units of 2.65 fF, 29.1 fF; the drawn units' fringe and in-out wiring add 6 fF, so the extracted loop sees 55 fF with the bank, against 54 fF with the old 3.97 um square (33.9 fF); bottom plate on out} 820 3130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 3170 0 1 {name=l231 lab=in}
 C {lab_pin.sym} 800 3230 0 1 {name=l232 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3200 0 0 {name=CB0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
@@ -466,18 +466,6 @@ C {lab_pin.sym} 1620 3970 0 1 {name=l295 lab=vdda}
 C {lab_pin.sym} 1580 4000 0 1 {name=l296 lab=g2}
 C {lab_pin.sym} 1620 4030 0 1 {name=l297 lab=g2_b}
 C {lab_pin.sym} 1620 4000 0 1 {name=l298 lab=vdda}
-C {capa.sym} 2000 4000 0 0 {name=Cwin m=1 value=10f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 2020 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 3970 0 1 {name=l299 lab=in}
-C {lab_pin.sym} 2000 4030 0 1 {name=l300 lab=vssa}
-C {capa.sym} 2400 4000 0 0 {name=Cwout m=1 value=10f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 2420 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2400 3970 0 1 {name=l301 lab=out}
-C {lab_pin.sym} 2400 4030 0 1 {name=l302 lab=vssa}
-C {capa.sym} 2800 4000 0 0 {name=Cwfold m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 2820 3930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2800 3970 0 1 {name=l303 lab=fold}
-C {lab_pin.sym} 2800 4030 0 1 {name=l304 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 0 4400 0 0 {name=MDLP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {delay pull-up, fast} 40 4330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 4370 0 1 {name=l305 lab=vdda}
@@ -495,8 +483,8 @@ T {0.9 MOhm, with CDL ends the boost 30 to 75 ns into the wide step} 820 4330 0 
 C {lab_pin.sym} 800 4370 0 1 {name=l313 lab=rdl}
 C {lab_pin.sym} 800 4430 0 1 {name=l314 lab=rdx}
 C {lab_pin.sym} 780 4400 0 1 {name=l315 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 4400 0 0 {name=CDL model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {55 fF delay load} 1220 4330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 4400 0 0 {name=CDL model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+T {32 fF delay load; the drawn rdl wiring adds about 18 fF, so the boost window keeps the timing of the former 5 x 5 um unit} 1220 4330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 4370 0 1 {name=l316 lab=rdl}
 C {lab_pin.sym} 1200 4430 0 1 {name=l317 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 4400 0 0 {name=MDBP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

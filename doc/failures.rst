@@ -125,3 +125,24 @@ Disc layout seven times slower than its schematic
 
 Latency quantised by the bench's time step
    The latency bench ran its transients with a 10 ns maximum step, and the figure moved in steps of about that size: two disc layouts whose own step latency differed by 0.5 ns read 40.7 and 50.6 ns through the CSA. The two timed runs now use a 0.5 ns maximum step.
+
+CSA layout: generator placement and contacts
+   ``magic::gencell`` with an instance name returned 0 and would not place a cell on an exact copy of itself, so each size is generated once, deleted, and placed with ``getcell``. Abutted guard rings overlapped contact arrays that Magic cuts per cell (224 mcon spacing errors), so the rings sit 0.48 um apart with a metal1 bridge. Square vias failed the enclosure rules (via.5a, m2.5, m3.4, via3.5) and are long in one direction. The bottom gate contacts at L = 0.15 um were under the metal1 area minimum and are left out, and the resistor generator left its ends on li, where an mcon is now painted.
+
+CSA layout: serpentine length
+   Twelve resistor segments of 24.66 um extracted as 298.55 um, because the bends add length. The segment lengths are corrected, and XRIB and XRBN extract at 299.99 um and XRDL at 159.7 um.
+
+CSA layout: trunks at the block's edge
+   Routing every track to a trunk zone at the right edge loaded rdl with up to 114 fF. The boost then stayed on past the release, the hold baseline fell to 362 mV and the input device's current drifted by 705 nA. Each trunk now stands over its own drops, the delay parts sit together, and XCDL is 3.85 um square, so the drawn rdl wiring gives the boost window of the former 5 um unit (48.3 ns extracted against 48.8 ns).
+
+CSA layout: feedback wiring
+   The in-out wiring and the units' fringe added 7 to 12 fF to the feedback. With 13 units the loop saw 61 fF and the gain fell by about 12 %. The in and out tracks are shielded, the metal4 straps are narrow, and the feedback is 11 units, which gives 54.3 fF of effective feedback with the bank at code 7, extracted, against 54.1 fF on the former schematic. The schematic alone now has about 11 % more gain than the drawn CSA.
+
+CSA layout: switching tracks across the bias tracks
+   The reset, soft and weak-path gate tracks crossed the sink and top gate bias tracks with 0.5 to 2 fF in all, and the input device's current drifted by 79 nA after the soft step. Separate decoupling and logic rows, a quiet and switching track order and wider spacing of the quiet trunks brought the drift to 3 nA.
+
+CSA benches found devices by name
+   The noise and stability benches found capacitors and devices by their instance names, which the unit array and the extracted netlist's renumbering break. They now find them by their nets.
+
+CSA loop deck phase
+   The loop deck's continuous phase started a full turn away at ff_hot (449.8 deg). The phase at the crossing is wrapped into one turn.

@@ -21,11 +21,7 @@ SAVED = ["v(in)", "v(out)", "v(xcsa.boost)"]
 
 def deck(paths, vdd, vddd, reset=RESET, stop=STOP, hit=None, saved=SAVED):
     lines = header("olepad CSA hold baseline after a reset", paths)
-    lines += csabench.supplies(vdd, vddd)
-    lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias",
-              "xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 csa", ""]
-    lines += csabench.loads(vdd)
-    lines += csabench.gain_code(vdd)
+    lines += csabench.csa_with_loads(vdd, vddd)
     lines += ["* start in reset with the disc enabled before release, then one channel reset"]
     lines += csabench.control("rst", vddd, [1, (RELEASE, 0), (reset, 1), (reset + STEP, 0)])
     lines += csabench.control("soft", vddd, [1, (SOFT_END, 0), (reset, 1), (reset + 2 * STEP, 0)])

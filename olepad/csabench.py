@@ -247,3 +247,30 @@ def boost_cell(probe_text):
         raise BenchError("the csa cell has no boost window delay")
     return "\n".join(lines).replace(".subckt csa_probe ", ".subckt csa_boost ").replace(
         ".ends csa_probe", ".ends csa_boost")
+
+
+def check_hold_point(hold_vin, reset_vin, hold_vout, baseline, in_tolerance=5e-3, out_tolerance=50e-3):
+    """Fail when the hold bias aid leaves v(in) off the reset point or v(out) off the baseline."""
+    in_error = abs(hold_vin - reset_vin)
+    out_error = abs(hold_vout - baseline)
+    if in_error > in_tolerance or out_error > out_tolerance:
+        raise BenchError(f"hold operating point is off: v(in) {in_error * 1e3:.2f} mV from the reset "
+                         f"point, v(out) {out_error * 1e3:.1f} mV from the hold baseline")
+
+
+def csa_with_loads(vdd, vddd, cell="xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 csa", code=GAIN_CODE):
+    """Supplies, the bias cell, the CSA with its channel loads and a gain code."""
+    lines = supplies(vdd, vddd)
+    lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias", cell, ""]
+    return lines + loads(vdd) + gain_code(vdd, code)
+
+
+def held_controls(rst, soft, vddd, hold):
+    """rst, soft and en held through 1 kOhm, with the bench's DC path from out to in in hold."""
+    lines = [f"vrst rst_source 0 {rst * vddd}", "rrst rst_source rst 1k",
+             f"vsoft soft_source 0 {soft * vddd}", "rsoft soft_source soft 1k",
+             f"ven en_source 0 {vddd}", "rven en_source en 1k", ""]
+    if hold:
+        lines += ["* bias aid, bench only: a noiseless DC path from out to in",
+                  "laid out in 1e9", ""]
+    return lines

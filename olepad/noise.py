@@ -26,8 +26,6 @@ RESET_BAND = (1e3, 1e10)
 PAD = 1e-12
 INPUT_WIRE = 10e-15
 INPUT_UNITS = 10
-IN_TOLERANCE = 5e-3
-OUT_TOLERANCE = 50e-3
 POLY = ("res_high_po", "res_xhigh_po", "res_generic_po")
 
 STATES = {"wide": (1, 1), "weak": (0, 1), "hold": (0, 0)}
@@ -35,11 +33,7 @@ STATES = {"wide": (1, 1), "weak": (0, 1), "hold": (0, 0)}
 
 def circuit(paths, vdd, vddd, title):
     lines = [title] + [f".include {path}" for path in paths] + [""]
-    lines += csabench.supplies(vdd, vddd)
-    lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias",
-              "xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 csa", ""]
-    lines += csabench.loads(vdd)
-    lines += csabench.gain_code(vdd, GAIN_CODE)
+    lines += csabench.csa_with_loads(vdd, vddd, code=GAIN_CODE)
     return lines
 
 
@@ -62,12 +56,7 @@ def transient_deck(paths, vdd, vddd, charges):
 def state_deck(paths, vdd, vddd, state, output, band, extra=()):
     rst, soft = STATES[state]
     lines = circuit(paths, vdd, vddd, f"olepad CSA noise, {state}")
-    lines += [f"vrst rst_source 0 {rst * vddd}", "rrst rst_source rst 1k",
-              f"vsoft soft_source 0 {soft * vddd}", "rsoft soft_source soft 1k",
-              f"ven en_source 0 {vddd}", "rven en_source en 1k", ""]
-    if state == "hold":
-        lines += ["* bias aid, bench only: a noiseless DC path from out to in",
-                  "laid out in 1e9", ""]
+    lines += csabench.held_controls(rst, soft, vddd, state == "hold")
     lines += ["* noise input, bench only", "inoise 0 in dc 0 ac 1", ""]
     lines += list(extra)
     control = [".control",
@@ -200,11 +189,7 @@ def main():
         print(f"{name} = {value:.6g}")
 
     # Check the hold bias aid against the reset point and the baseline
-    in_error = abs(hold["vin"] - figures["vin_wide_v"])
-    out_error = abs(hold["vout"] - figures["baseline_v"])
-    if in_error > IN_TOLERANCE or out_error > OUT_TOLERANCE:
-        raise BenchError(f"hold operating point is off: v(in) {in_error * 1e3:.2f} mV from the reset "
-                         f"point, v(out) {out_error * 1e3:.1f} mV from the hold baseline")
+    csabench.check_hold_point(hold["vin"], figures["vin_wide_v"], hold["vout"], figures["baseline_v"])
 
 
 if __name__ == "__main__":

@@ -20,8 +20,6 @@ SETTLE = 0.4e-6
 TOP_UNITS = 18
 SINK_UNITS = 4
 EDGE_SETTLE = 20e-9
-IN_TOLERANCE = 5e-3
-OUT_TOLERANCE = 50e-3
 
 # Current sources whose saturation margin is held to 0.1 V
 SOURCES = {
@@ -45,11 +43,7 @@ def header(title, paths):
 
 def transient_deck(paths, vdd, vddd, saved=SAVED, stop=STOP):
     lines = header("olepad CSA release with the disc enabled before it", paths)
-    lines += csabench.supplies(vdd, vddd)
-    lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias",
-              "xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 csa", ""]
-    lines += csabench.loads(vdd)
-    lines += csabench.gain_code(vdd)
+    lines += csabench.csa_with_loads(vdd, vddd)
     lines += ["* start in reset, disc enabled 100 ns before the wide step ends"]
     lines += csabench.control("rst", vddd, [1, (RELEASE, 0)])
     lines += csabench.control("soft", vddd, [1, (SOFT_END, 0)])
@@ -65,18 +59,9 @@ def transient_deck(paths, vdd, vddd, saved=SAVED, stop=STOP):
 def state_deck(paths, probe_path, vdd, vddd, state):
     rst, soft = STATES[state]
     lines = header(f"olepad CSA loop gain, {state}", paths + [probe_path])
-    lines += csabench.supplies(vdd, vddd)
     cell = "csa_boost" if state == "wide" else "csa_probe"
-    lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias",
-              f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 gate {cell}", ""]
-    lines += csabench.loads(vdd)
-    lines += csabench.gain_code(vdd)
-    lines += [f"vrst rst_source 0 {rst * vddd}", "rrst rst_source rst 1k",
-              f"vsoft soft_source 0 {soft * vddd}", "rsoft soft_source soft 1k",
-              f"ven en_source 0 {vddd}", "rven en_source en 1k", ""]
-    if state == "hold":
-        lines += ["* bias aid, bench only: a noiseless DC path from out to in",
-                  "laid out in 1e9", ""]
+    lines += csabench.csa_with_loads(vdd, vddd, f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 gate {cell}")
+    lines += csabench.held_controls(rst, soft, vddd, state == "hold")
     lines += ["* Tian probe between in and the input gates",
               "vprobe gate in dc 0 ac 0",
               "iprobe 0 gate dc 0 ac 0", ""]
@@ -178,11 +163,8 @@ def main():
         print(f"{name} = {value:.6g}")
 
     # Check the hold bias aid against the reset point and the baseline
-    in_error = abs(states["hold"]["vin"] - states["wide"]["vin"])
-    out_error = abs(states["hold"]["vout"] - figures["baseline_v"])
-    if in_error > IN_TOLERANCE or out_error > OUT_TOLERANCE:
-        raise BenchError(f"hold operating point is off: v(in) {in_error * 1e3:.2f} mV from the reset "
-                         f"point, v(out) {out_error * 1e3:.1f} mV from the hold baseline")
+    csabench.check_hold_point(states["hold"]["vin"], states["wide"]["vin"], states["hold"]["vout"],
+                              figures["baseline_v"])
 
 
 if __name__ == "__main__":

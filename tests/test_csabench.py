@@ -2,6 +2,7 @@
 
 import pytest
 
+from olepad import csabench
 from olepad.csabench import BenchError, capacitors_between, device, printed, probe_cell, resolve
 
 NETLIST = """* cells
@@ -74,3 +75,11 @@ def test_capacitors_found_by_their_nets():
     assert capacitors_between(EXTRACTED, "in", "x2") == ["x4"]
     with pytest.raises(BenchError):
         capacitors_between(EXTRACTED, "in", "x0")
+
+
+def test_hold_point_off_fails_in_either_node():
+    csabench.check_hold_point(0.481, 0.480, 0.45, 0.46)
+    with pytest.raises(csabench.BenchError):
+        csabench.check_hold_point(0.490, 0.480, 0.45, 0.46)
+    with pytest.raises(csabench.BenchError):
+        csabench.check_hold_point(0.480, 0.480, 0.39, 0.46)

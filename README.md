@@ -19,63 +19,34 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-The first command installs the Python packages that the benches and tests import. The second netlists the xschem leaves, builds the control logic for ngspice's d_cosim, runs the pytest cases, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make sim` runs the channel at the typical corner and plots it into `doc/channel_tt.png`.
+The first command installs the Python packages that the benches and tests import. The second netlists the xschem leaves, draws the layouts, builds the control logic for ngspice's d_cosim, runs the pytest cases, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make sim` runs the channel at the typical corner and plots it into `doc/channel_tt.png`.
 
-The project needs these tools on the PATH: ngspice (with d_cosim and vlnggen), Verilator, Icarus Verilog, xschem with the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`.
+The project needs these tools on the PATH: ngspice (with d_cosim and vlnggen), Verilator, Icarus Verilog, Magic, Netgen, KLayout, xschem with the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`.
 
 ## Results
 
-The table is signoff's own summary (spec/table.md) of one `signoff run signoff/olepad.toml` on this machine at commit 14d901f, on 8 cores. Every figure comes from the schematics (xschem leaves and the SPICE channel top); nothing is drawn or extracted yet, and nothing comes from a model.
+[doc/results.md](doc/results.md) holds signoff's own tables (spec/table.md) of the last whole run of each configuration, written by `make results`. Its Status column names the netlist of every figure: the extracted layout for the CSA, disc and trim DAC, the schematic for the bias cell, the SAR DAC and the comparator. The run, its commit and its verdicts are named at the top of that file. Rows without a figure belong to parts that are not built yet (the model, the logic bench, the reset test and the flow), and `signoff/pending` lists them with every other open item.
 
-In that run the channel bench at ff_hot and the start-up bench at every corner did not finish within their 20-minute limit, because every bench ran at once. Their limit is now 45 minutes. The waveforms that had finished give, at ff_hot, a pedestal of 19, a 15,000 e- code of 30 LSB at both clock phases and a recovery error of 0 LSB, and no false trigger in the 52 of 96 start-up runs that had finished.
+The corners of the specification are crossed in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI), and CI's run time is in [doc/ci_time.rst](doc/ci_time.rst).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Pedestal-subtracted code for 15,000 e-, typical | at least 26.4, at most 33.6 | 30 | LSB | tt | 30 | 30 | met on the schematic |
-| Pedestal-subtracted code for 15,000 e- | at least 26.4, at most 33.6 |  | LSB |  |  |  | not measured |
-| Self-triggered conversions for one 15,000 e- pulse | at least 1, at most 1 |  | hits |  |  |  | not measured |
-| Clock cycles from trigger to the end of CSA reset | at least 11, at most 11 |  | cycles |  |  |  | not measured |
-| Triggers during supply ramp with enable low, and after enable with no charge | at most 0 |  | hits |  |  |  | not measured |
-| Threshold error after trim, 50 mismatch samples | at most 1 | 0.5171 | LSB | ss_cold vdd=1.62 vddd=1.62 sample 10 | 0.0093 | 0.5171 | met on the schematic |
-| Untrimmed threshold spread, sigma | no limit | 7.7479 | mV | ss_cold vdd=1.62 vddd=1.62, sigma of 50 samples | 7.4967 | 7.7479 | measured on the schematic (stretch) |
-| Trim DAC LSB, mean step | at most 4 | 3.0102 | mV | ff_hot | 2.7866 | 3.0102 | met on the schematic |
-| ENC estimate from .noise in hold plus reset kT/C, 85 C | at most 800 | 446.96 | e- | ss_cold temp=85 | 374.04 | 446.96 | met on the schematic |
-| ENC estimate, stretch | at most 500 | 446.96 | e- | ss_cold temp=85 | 374.04 | 446.96 | met on the schematic (stretch) |
-| Trigger latency at 20 mV overdrive | at most 60 | 35.806 | ns | ff_hot | 31.34 | 35.806 | met on the schematic |
-| CSA phase margin in reset | at least 50 | 63.541 | deg | ff_hot | 63.541 | 69.509 | met on the schematic |
-| CSA phase margin in hold | at least 50 | 91.001 | deg | ff_hot | 91.001 | 98.281 | met on the schematic |
-| Idle analog power | at most 70 | 64.77 | uW | tt | 64.77 | 64.77 | met on the schematic |
-| Model code against transistor code, 15,000 e- | at most 2 |  | LSB |  |  |  | not measured |
-| ADC INL from the model, DAC weights from mismatch samples | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
-| Self-checking logic bench failures | at most 0 |  | failures |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and antenna violations after the flow | at most 0 |  | violations |  |  |  | not measured |
-| On-chip variation derate used in the flow's timing | at least 5 |  | % |  |  |  | not measured |
-| Pedestal codes 2, 8 and 40 cycles after a reset release, largest minus smallest | at most 1 |  | LSB |  |  |  | not measured |
-| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | at most 1 |  | LSB |  |  |  | not measured |
-| Conversions of a hit whose disc fires 50 ns before the edge that decides a periodic reset | at least 1, at most 1 | 1 | hits | tt | 1 | 1 | met on the schematic |
-| Code of that conversion against one of the same charge whose disc fires three cycles earlier | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Valid strobes from 15,000 e- hits 5 ns and 50 ns into a soft reset step | at most 0 | 0 | strobes | tt | 0 | 0 | met on the schematic |
-| Wrong comparator decisions for inputs 0.25 LSB from a DAC level | at most 0 | 2 | decisions | ff_hot | 0 | 2 | missed on the schematic |
-| Comparator clock to latch decision, worst over every decision of the SAR bench | at most 20 | 1.917 | ns | ss_cold | 1.365 | 1.917 | met on the schematic |
-| Comparator offset at the DAC top plate, from a rising and a falling ramp | at least -5, at most 5 | 0.2805 | mV | ff_hot | 0.01765 | 0.2805 | met on the schematic |
-| Top plate within 0.25 LSB of its final value after a bit edge | at most 50 | 33.98 | ns | ss_cold | 3.603 | 33.98 | met on the schematic |
-| v(in) with the reset boost on against the soft step | at most 0.1 | 0.046386 | mV | ss_cold | 0.020636 | 0.046386 | met on the schematic |
-| Least vds - vdsat of the CSA and bias current sources | at least 0.1 | 0.11467 | V | ss_cold | 0.11467 | 0.11467 | met on the schematic |
-| Input device current (top less folded branch) after the soft step, disc enabled before release | at most 10 | 3.0646 | nA | ss_cold temp=85 | 3.0646 | 3.0646 | met on the schematic |
-| Weak reset path resistance in the soft step | at least 3, at most 10 | 3.2854 | MOhm | ss_cold | 3.2854 | 3.7046 | met on the schematic |
-| CSA output in hold after a reset release | at least 0.3, at most 0.66 | 0.38172 | V | ff_hot | 0.38172 | 0.49369 | met on the schematic |
-| Hold baseline after one reset, sigma over mismatch samples | at most 8 | 1.3385 | mV | ss_cold vdd=1.62 vddd=1.62, sigma of 30 samples | 1.1481 | 1.3385 | met on the schematic |
-| Trim reach under the 20 mV target, from the code 0 threshold | at least 39 | 42.699 | mV | ss_cold | 42.699 | 52.033 | met on the schematic |
-| Trim reach over the 20 mV target, from the code 31 threshold | at least 39 | 41.282 | mV | ff_hot | 41.282 | 43.685 | met on the schematic |
-| Largest excursion of the disc's first-stage nodes during the latency charge | at most 100 | 16.53 | mV | ff_hot | 15.87 | 16.53 | met on the schematic |
+## Layout
 
-Rows without a figure belong to parts that are not built yet. `signoff/pending` lists them with every other open item.
+The CSA, the discriminator and the trim DAC are drawn, each by one Magic script in `layout/` that places the kit's device generators and paints its wires and MIM units. `make` writes their GDS into `build/gds/`. Each has its own configuration of kind analog (`signoff/csa.toml`, `signoff/disc.toml`, `signoff/trim_dac.toml`) with the three corners of the specification, DRC in KLayout and Magic, LVS, extraction and one row on the block alone. `signoff/olepad.toml` names their layouts, so every channel row runs on the extracted blocks. `make doc/csa_layout.png` and the like redraw the pictures.
 
+| Block | Matching | Own row | Picture |
+|---|---|---|---|
+| csa | Current-source pairs interdigitated around the input device, feedback and gain bank as 1 x 1 um MIM units in a ring of dummy units | phase margin in hold, loop gain from the closed-loop response | [csa](doc/csa_layout.png) |
+| disc | PMOS input pair as a cross-coupled quad with dummy rows, tail and loads in matched rows | latency of the disc alone for a 20 mV step | [disc](doc/disc_layout.png) |
+| trim_dac | 31 units and a dummy in a common-centroid array, diode units interleaved, a ring of dummy units | DNL of the output current over the 32 codes | [trim_dac](doc/trim_dac_layout.png) |
+
+## Planted faults
+
+Each patch in `tests/faults/` is a deliberate test bug that `signoff run` applies to a copy of the project, as a `[[fault]]` entry, and that a row must catch.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `trim_unit_size.patch` | MSB trim units at half width in the schematic and the layout alike, so LVS matches | trim_range_above (signoff/olepad.toml) |
+| `disc_pair_uncrossed.patch` | disc input pair drawn uncrossed, with the o1 wire run the height of the block | latency of the disc alone (signoff/disc.toml) |
 
 ## Layout of the repository
 
@@ -88,4 +59,6 @@ Rows without a figure belong to parts that are not built yet. `signoff/pending` 
 | `olepad/` | Python package of the command benches and their measurements |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design failures and plots |
+| `layout/` | Magic scripts of the drawn blocks, and the script that pictures them |
+| `crossings/` | Configuration of the corner crossings |
+| `doc/` | Design review, design failures, results, crossings, CI time and plots |

@@ -146,3 +146,9 @@ CSA benches found devices by name
 
 CSA loop deck phase
    The loop deck's continuous phase started a full turn away at ff_hot (449.8 deg). The phase at the crossing is wrapped into one turn.
+
+Start-up triggers at ff_hot with the drawn CSA
+   With the CSA, disc and trim DAC extracted, every start-up run at ff_hot gave one raw disc excursion right at arm. The CSA's bias filters and its weak-path bias settle for more than 13 us after the supply ramp, and the held output drifts meanwhile, so the first reset after enable left it 26 mV above the settled baseline. The schematic drifts the same way. The row stays open, and doc/attempts.rst records the attempts.
+
+Trim fault measured as a crash
+   The planted trim unit slip shrinks the trim step to 2.1 mV, and with the drawn disc the trim_lsb bench's two ramp rates then differed by more than a fifth of the measured step, so the bench stopped with an error, which is no catch. The rate check now holds the two ramps to a fifth of the design step (0.56 mV), which the clean design meets with 0.39 mV at tt.

@@ -3,6 +3,7 @@
 import argparse
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 CONFIGS = ["olepad", "csa", "disc", "trim_dac"]
@@ -18,37 +19,95 @@ class ResultsError(ValueError):
     pass
 
 
-def section(name, folder):
+def load_config(path):
+    """Rows, benches and library cells of a configuration and the files it includes."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    rows, benches = list(config.get("spec", [])), list(config.get("bench", []))
+    cells = list(config.get("library", {}).get("cells", []))
+    if "include" in config:
+        included = load_config(Path(path).parent.parent / config["include"])
+        rows += included["rows"]
+        benches += included["benches"]
+        cells += included["cells"]
+    return {"rows": rows, "benches": benches, "cells": cells}
+
+
+def netlists(folder):
+    """Cells of a run split into extracted and schematic, from the netlists it simulated."""
+    found = sorted(path.name for path in (folder / "netlists").glob("*.spice"))
+    if not found:
+        raise ResultsError(f"no netlists in {folder}")
+    schematic = {name.split(".")[0] for name in found if name.endswith(".schematic.spice")}
+    extracted = {name.split(".")[0] for name in found if not name.endswith(".schematic.spice")}
+    return extracted, schematic
+
+
+def netlist_of(row, config, extracted, schematic):
+    """Which netlists a row's bench simulates, in words."""
+    bench_name = row["figure"].split(".")[0]
+    bench = next((bench for bench in config["benches"] if bench["name"] == bench_name), None)
+    if bench is None:
+        return "not built"
+    cells = bench.get("cell") or config["cells"]
+    cells = [cells] if isinstance(cells, str) else cells
+    parts = []
+    drawn = [cell for cell in cells if cell in extracted]
+    plain = [cell for cell in cells if cell in schematic]
+    if drawn:
+        parts.append("extracted " + ", ".join(drawn))
+    if plain:
+        parts.append("schematic " + ", ".join(plain))
+    return "; ".join(parts) or "no cell"
+
+
+def section(name, folder, config_path):
     """One configuration's verdict, figures and table, as Markdown lines."""
     report_path = folder / "report.json"
     table_path = folder / "spec" / "table.md"
     if not report_path.exists() or not table_path.exists():
         raise ResultsError(f"no finished run of signoff/{name}.toml in {folder}")
     report = json.loads(report_path.read_text())
-    table = table_path.read_text().strip()
-    if not table.startswith("| Row |"):
+    table = table_path.read_text().strip().splitlines()
+    if not table or not table[0].startswith("| Row |"):
         raise ResultsError(f"{table_path} is not a results table")
 
-    lines = [f"## {TITLES[name]}", "", f"`signoff run signoff/{name}.toml` ended {report['verdict']}."]
+    # Add the netlist of each row, found by its description
+    config = load_config(config_path)
+    extracted, schematic = netlists(folder)
+    by_about = {row.get("about", row["name"]): row for row in config["rows"]}
+    lines = [table[0] + " Netlist |", table[1] + "---|"]
+    for line in table[2:]:
+        about = line.split("|")[1].strip()
+        row = by_about.get(about)
+        if row is None:
+            raise ResultsError(f"no row of signoff/{name}.toml is described as {about!r}")
+        lines.append(line + f" {netlist_of(row, config, extracted, schematic)} |")
+
+    text = [f"## {TITLES[name]}", "", f"`signoff run signoff/{name}.toml` ended {report['verdict']}."]
     areas = {key: value for key, value in report.get("figures", {}).items() if key.endswith("area_um2")}
     for key, value in sorted(areas.items()):
-        lines.append(f"The drawn area ({key}) is {value:g} um2.")
-    return lines + ["", table, ""]
+        text.append(f"The drawn area ({key}) is {value:g} um2.")
+    return text + [""] + lines + [""]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff")
     parser.add_argument("--out", default="doc/results.md")
+    parser.add_argument("--label", default="the last run in build/signoff", help="which run made the tables")
     args = parser.parse_args()
 
     lines = ["# Results", "",
              "This file is written by `make results` (olepad/results.py) from the tables of the last",
-             "`signoff run` of each configuration. The Status column names the netlist of each figure:",
-             "the schematic, or the extracted layout where the block is drawn.", ""]
+             "`signoff run` of each configuration. The Netlist column names the netlists that each row's",
+             "bench simulated, from the run's own netlist folder: the extracted layout of the drawn",
+             "blocks and the schematic of the others. signoff's Status column says \"on the schematic\"",
+             "whenever any cell of a bench is a schematic.", "",
+             f"Run: {args.label}.", ""]
     try:
         for name in CONFIGS:
-            lines += section(name, Path(args.runs) / name)
+            lines += section(name, Path(args.runs) / name, Path("signoff") / f"{name}.toml")
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,8 @@ from olepad.waveform import crossing
 
 CODES = 32
 TARGET_MV = 20.0
-RATE_TOLERANCE_LSB = 0.2
+# A fifth of the trim DAC's design step, so a slip that shrinks the step is still measured
+RATE_TOLERANCE = 0.2 * 2.8e-3
 
 
 class TripError(ValueError):
@@ -58,8 +59,7 @@ def trim_table(trips):
 
 
 def rate_check(slow, fast, lsb):
-    """Difference of two ramp rates in LSB; raises beyond the tolerance."""
-    error = abs(fast - slow) / lsb
-    if error > RATE_TOLERANCE_LSB:
-        raise TripError(f"ramp rates disagree by {error:.2f} LSB")
-    return error
+    """Difference of two ramp rates in LSB; raises beyond the tolerance in volts."""
+    if abs(fast - slow) > RATE_TOLERANCE:
+        raise TripError(f"ramp rates disagree by {abs(fast - slow) * 1e3:.2f} mV")
+    return abs(fast - slow) / lsb

@@ -153,3 +153,9 @@ def test_mismatch_switch_from_header():
     assert mismatch_switch(CASES / "header_sample.spice") == 1
     with pytest.raises(SearchError):
         mismatch_switch(CASES / "header_unswitched.spice")
+
+
+def test_rate_check_tolerance_is_absolute():
+    assert rate_check(0.0200, 0.02045, 2.1e-3) == pytest.approx(0.45e-3 / 2.1e-3)
+    with pytest.raises(TripError):
+        rate_check(0.0200, 0.0206, 4.0e-3)

@@ -349,15 +349,20 @@ foreach row $rows {
     set top [expr {$row_bottom - $below_height - 0.6}]
 }
 
+# Track of a net in the band above or below a row
+proc band_track {net direction band} {
+    global band_above band_below
+    if {$direction eq "up"} {
+        return [dict get [lindex $band_above $band] $net]
+    }
+    return [dict get [lindex $band_below $band] $net]
+}
+
 # Every via1, its met2 drop and the via2 onto the band track
 set connections {}
 foreach drop $drops {
     lassign $drop net x y direction band
-    if {$direction eq "up"} {
-        set ty [dict get [lindex $band_above $band] $net]
-    } else {
-        set ty [dict get [lindex $band_below $band] $net]
-    }
+    set ty [band_track $net $direction $band]
     # The gate pad is short in y, so its via is long in x
     if {$direction eq "up"} {
         via via1 $x $y $VIA1 x
@@ -380,11 +385,7 @@ set track_y [dict create]
 set drop_x [dict create]
 dict for {key xs} $connections {
     lassign $key net direction band
-    if {$direction eq "up"} {
-        set ty [dict get [lindex $band_above $band] $net]
-    } else {
-        set ty [dict get [lindex $band_below $band] $net]
-    }
+    set ty [band_track $net $direction $band]
     dict incr track_count $net
     dict lappend track_y $net $ty
     foreach x $xs {dict lappend drop_x $net $x}
@@ -454,11 +455,7 @@ proc reach {net y} {
 # Band tracks, each run to its trunk
 dict for {key xs} $connections {
     lassign $key net direction band
-    if {$direction eq "up"} {
-        set ty [dict get [lindex $band_above $band] $net]
-    } else {
-        set ty [dict get [lindex $band_below $band] $net]
-    }
+    set ty [band_track $net $direction $band]
     set xs [lsort -real $xs]
     set x0 [lindex $xs 0]
     set x1 [lindex $xs end]

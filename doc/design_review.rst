@@ -51,7 +51,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The enable edge lifts ``hit`` for 15 ns with no charge.
      - major
      - Enable is synchronised, and ``hit`` is held low and blanked until arm rises.
-     - ``startup`` bench.
+     - ``startup`` bench; open at ff_hot on the extracted core, where the CSA bias still settles at the first reset (``signoff/pending``, doc/attempts.rst).
    * - DR9
      - CI needs about 53 minutes on 2 cores with the trim search and the planted faults.
      - major
@@ -66,7 +66,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The wide step cannot clear a full-scale hit and the DAC's return, so the next 15,000 e- hit reads 9 LSB low.
      - major
      - The DAC returns to ``out`` at the start of cycle 11 with the wide switch closed, and the folded branch is boosted in the wide step.
-     - ``channel`` bench, ``recovery_lsb`` row at every corner.
+     - ``channel`` bench, ``recovery_lsb`` row at every corner; 2 LSB at ss_cold on the extracted CSA (``signoff/pending``).
    * - DR12
      - A periodic reset erases a hit taken by the first flop at the deciding edge.
      - major

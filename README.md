@@ -29,6 +29,10 @@ The project needs these tools on the PATH: ngspice (with d_cosim and vlnggen), V
 
 The corners of the specification are crossed in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI). A locked row that is still missed keeps its attempts in [doc/attempts.rst](doc/attempts.rst), and each design failure, with its cause and fix, is in [doc/failures.rst](doc/failures.rst). CI's run time is in [doc/ci_time.rst](doc/ci_time.rst).
 
+### Threshold trim
+
+The trim DAC reaches at least 39 mV below and above the 20 mV target (rows trim_range_below and trim_range_above), sized from the 50-sample run at 1.62 V, ss_cold and ff_hot. In the run named in doc/results.md, with the CSA, disc and trim DAC extracted, the untrimmed threshold spread is 8.46 mV sigma at ss_cold and 8.32 mV at ff_hot, the largest untrimmed error of the 100 samples is 21.1 mV, and the worst residual after trim is 0.54 LSB (limit 1 LSB). The reach is thus about 4.6 sigma, and no sample comes near the end of the range.
+
 ## Layout
 
 The CSA, the discriminator and the trim DAC are drawn, each by one Magic script in `layout/` that places the kit's device generators and paints its wires and MIM units. `make` writes their GDS into `build/gds/`. Each has its own configuration of kind analog (`signoff/csa.toml`, `signoff/disc.toml`, `signoff/trim_dac.toml`) with the three corners of the specification, DRC in KLayout and Magic, LVS, extraction and one row on the block alone. `signoff/olepad.toml` names their layouts, so every channel row runs on the extracted blocks. `make doc/csa_layout.png` and the like redraw the pictures.

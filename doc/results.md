@@ -6,11 +6,11 @@ bench simulated, from the run's own netlist folder: the extracted layout of the 
 blocks and the schematic of the others. signoff's Status column says "on the schematic"
 whenever any cell of a bench is a schematic.
 
-Run: the clean-clone .ci/run of commit d2d904b, 8 cores, empty HOME.
+Run: the clean-clone .ci/run of commit aeb2020, 8 cores, empty HOME.
 
 ## Channel (every locked row)
 
-`signoff run signoff/olepad.toml` ended FAIL.
+`signoff run signoff/olepad.toml` ended OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|

@@ -31,6 +31,11 @@ Both runs below are clean clones run by ``.ci/run`` on this machine with 8 cores
      - 59.4 min
      - 394 min
      - SIGNOFF OPEN, and PASS for csa, disc and trim_dac
+   * - Commit 734e352, long benches allowed 90 minutes
+     - CSA, disc and trim DAC extracted
+     - 51.2 min
+     - 332 min
+     - SIGNOFF OPEN, and PASS for csa, disc and trim_dac
 
 In the run of aeb2020 the channel configuration's rows took 55 minutes and its planted fault 3.4 minutes. The benches took the wall times below, from the first to the last file of each run folder. The start-up bench and the channel bench run two ngspice processes at a time, so their CPU time is about twice their wall time.
 
@@ -71,4 +76,4 @@ With the CSA, disc and trim DAC extracted, the start-up bench's longest corner c
 Open
 ----
 
-CI aims at 30 minutes and takes about an hour on 8 cores. It has not been timed on 2 cores. Its CPU time (394 minutes) puts a 2-core run at more than three hours. The start-up bench (32 transients a corner) and the trim search (100 samples at up to 72 s of wall time each on a loaded machine, against 15 s of CPU aimed at) are the first candidates for a shorter run.
+CI aims at 30 minutes and takes 51 to 59 minutes on 8 cores. It has not been timed on 2 cores. Its CPU time (394 minutes) puts a 2-core run at more than three hours. The start-up bench (32 transients a corner) and the trim search (100 samples at up to 72 s of wall time each on a loaded machine, against 15 s of CPU aimed at) are the first candidates for a shorter run.

@@ -8,6 +8,7 @@ from pathlib import Path
 from olepad import channeldeck, conversion, stimulus
 from olepad.channel import JOBS, Bench, ChannelError, refs_for
 from olepad.stimulus import rising_edge
+from olepad.trip import DESIGN_LSB
 from olepad.waveform import WaveformError, crossing
 
 RAMP = 0.2e-6
@@ -18,8 +19,6 @@ LATER_CHANGE = 5
 # Cycles watched after the last input change, past the arm that follows the settling reset
 WATCH_CYCLES = 26
 SAVED = ["v(xch.hit_raw)"]
-# Design step of the threshold trim, which places vthr for each trim code
-TRIM_LSB = 2.8e-3
 TRIM_CENTRE = 15.5
 
 
@@ -53,7 +52,7 @@ def refs_for_trim(baseline, trim):
     above the baseline at both ends of the trim range.
     """
     refs = refs_for(baseline)
-    refs["vthr"] += (TRIM_CENTRE - trim) * TRIM_LSB
+    refs["vthr"] += (TRIM_CENTRE - trim) * DESIGN_LSB
     return refs
 
 

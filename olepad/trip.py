@@ -6,8 +6,10 @@ from olepad.waveform import crossing
 
 CODES = 32
 TARGET_MV = 20.0
-# A fifth of the trim DAC's design step, so a slip that shrinks the step is still measured
-RATE_TOLERANCE = 0.2 * 2.8e-3
+# Design step of the threshold trim
+DESIGN_LSB = 2.8e-3
+# A fifth of the design step, so a slip that shrinks the step is still measured
+RATE_TOLERANCE = 0.2 * DESIGN_LSB
 
 
 class TripError(ValueError):

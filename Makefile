@@ -40,6 +40,9 @@ build/gds/%.gds: layout/%.tcl
 doc/%_layout.png: build/gds/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
+doc/block_diagram.png: olepad/diagram.py
+	$(PYTHON) -m olepad.diagram $@
+
 # vlnggen names its library after the first .v file, so rename the default
 build/rtl/channel_cosim.so: $(RTL)
 	@rm -rf build/rtl && mkdir -p build/rtl

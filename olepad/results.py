@@ -1,6 +1,7 @@
 """Results tables from the last sign-off runs"""
 
 import argparse
+import csv
 import json
 import sys
 import tomllib
@@ -13,6 +14,11 @@ TITLES = {
     "disc": "Discriminator block",
     "trim_dac": "Trim DAC block",
 }
+
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+DATASHEET_START = "<!-- results by corner:"
+DATASHEET_END = "<!-- end of results by corner -->"
 
 
 class ResultsError(ValueError):
@@ -91,11 +97,61 @@ def section(name, folder, config_path):
     return text + [""] + lines + [""]
 
 
+def span(values):
+    """One figure, or the least and greatest of several, as text."""
+    low, high = min(values), max(values)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+
+
+def by_corner(folder, config_path):
+    """Rows of a run as a Markdown table with one column a corner, from its values.csv."""
+    values_path = folder / "spec" / "values.csv"
+    if not values_path.exists():
+        raise ResultsError(f"no values.csv in {folder / 'spec'}")
+    config = load_config(config_path)
+    extracted, schematic = netlists(folder)
+    found = {}
+    with open(values_path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError) as error:
+                raise ResultsError(f"{values_path}: unreadable record {record}") from error
+            corner = record["where"].split()[0] if record["where"] else ""
+            found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+
+    # Keep the configuration's order, one line a row
+    lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | Netlist |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in config["rows"]:
+        corners = found.get(row["name"], {})
+        cells = [span(corners[corner]) if corner in corners else "" for corner in CORNERS]
+        if not any(cells):
+            cells = ["not measured"] + [""] * (len(CORNERS) - 1)
+        about = row.get("about", row["name"])
+        lines.append(f"| {about} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {netlist_of(row, config, extracted, schematic)} |")
+    return lines
+
+
+def write_datasheet(path, table, label):
+    """Replace the results block of the datasheet with a new table."""
+    text = Path(path).read_text()
+    if DATASHEET_START not in text or DATASHEET_END not in text:
+        raise ResultsError(f"{path} has no results block")
+    head, rest = text.split(DATASHEET_START, 1)
+    marker, _ = rest.split("\n", 1)
+    _, tail = rest.split(DATASHEET_END, 1)
+    block = [DATASHEET_START + marker, "", f"Run: {label}.", ""] + table + ["", DATASHEET_END]
+    Path(path).write_text(head + "\n".join(block) + tail)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff")
     parser.add_argument("--out", default="doc/results.md")
     parser.add_argument("--label", default="the last run in build/signoff", help="which run made the tables")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
     args = parser.parse_args()
 
     lines = ["# Results", "",
@@ -108,11 +164,13 @@ def main():
     try:
         for name in CONFIGS:
             lines += section(name, Path(args.runs) / name, Path("signoff") / f"{name}.toml")
+        table = by_corner(Path(args.runs) / "olepad", Path("signoff") / "olepad.toml")
+        write_datasheet(args.datasheet, table, args.label)
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text("\n".join(lines))
-    print(f"results: wrote {args.out}")
+    print(f"results: wrote {args.out} and the results block of {args.datasheet}")
     return 0
 
 

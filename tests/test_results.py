@@ -27,3 +27,35 @@ def test_unknown_row_fails(tmp_path):
 def test_missing_run_fails():
     with pytest.raises(results.ResultsError):
         results.section("csa", CASES / "csa", CASES / "disc.toml")
+
+
+def test_by_corner_spans_each_corner():
+    lines = results.by_corner(CASES / "disc", CASES / "disc.toml")
+    assert lines[0].startswith("| Row | Unit | tt | ss_cold | ff_hot |")
+    assert lines[2] == "| Disc alone, 20 mV step |  | 14.2 | 21.3 | 12.1 to 13 | extracted disc |"
+
+
+def test_by_corner_garbled_value_fails(tmp_path):
+    run = tmp_path / "disc"
+    (run / "spec").mkdir(parents=True)
+    (run / "netlists").mkdir()
+    (run / "netlists" / "disc.spice").write_text("")
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nlatency,tt,fast,ns,extracted\n")
+    with pytest.raises(results.ResultsError):
+        results.by_corner(run, CASES / "disc.toml")
+
+
+def test_datasheet_block_replaced(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(f"# Sheet\n\n{results.DATASHEET_START} written by make -->\nold\n{results.DATASHEET_END}\n\nTail\n")
+    results.write_datasheet(sheet, ["| new |"], "run X")
+    text = sheet.read_text()
+    assert "old" not in text and "| new |" in text and "Run: run X." in text
+    assert text.startswith("# Sheet") and text.endswith("Tail\n")
+
+
+def test_datasheet_without_block_fails(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text("# Sheet\n")
+    with pytest.raises(results.ResultsError):
+        results.write_datasheet(sheet, ["| new |"], "run X")

@@ -25,6 +25,8 @@ The project needs these tools on the PATH: ngspice (with d_cosim and vlnggen), V
 
 ## Results
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the channel for its user: ports, operation, results by corner, curves, layout and what changed against LArPix.
+
 [doc/results.md](doc/results.md) holds signoff's own tables (spec/table.md) of a whole run of each configuration, written by `make results`. Its Netlist column names the netlists of every figure: the extracted layout for the CSA, disc and trim DAC, and the schematic for the bias cell, the SAR DAC and the comparator. The run, its commit and its verdicts are named at the top of that file. Rows without a figure belong to parts that are not built yet (the model, the logic bench, the reset test and the flow), and `signoff/pending` lists them with every other open item.
 
 The corners of the specification are crossed in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI). A locked row that is still missed keeps its attempts in [doc/attempts.rst](doc/attempts.rst), and each design failure, with its cause and fix, is in [doc/failures.rst](doc/failures.rst). CI's run time is in [doc/ci_time.rst](doc/ci_time.rst).

@@ -1,0 +1,99 @@
+# olepad channel datasheet
+
+olepad is a self-triggered readout channel for one pad of a pixelated gas time-projection-chamber chip, in SKY130 1.8 V devices. A pulsed-reset charge-sensitive amplifier (CSA) integrates the pad charge at 4 uV per electron, a continuous-time discriminator with a 5-bit trim fires 20 mV (5,000 e-) above the CSA's hold baseline, and an 8-bit SAR ADC converts the held CSA output at 2 mV per LSB. A 15,000 e- pad signal gives a pedestal-subtracted code of 30 LSB, eleven 5 MHz clock cycles after the trigger. Without a hit the CSA is reset every 64 cycles. The channel draws 65 uW from its analog supply when idle.
+
+![Block diagram](block_diagram.png)
+
+The CSA, the discriminator (disc) and the trim DAC are drawn and extracted. The bias cell, the SAR DAC and the StrongARM comparator are schematics, and the control logic is SystemVerilog, run in ngspice through d_cosim and hardened by the kit's OpenROAD flow.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Analog and digital supplies (vdda, vddd) | 1.62 to 1.98 V |
+| Junction temperature | 0 to 85 C |
+| Clock | 5 MHz, 1 ns edges |
+| Bias reference (iref) | 1 uA into the channel, drawn from vdda |
+| Pad | 1 pF with 80 fA of leakage |
+| Input range | about 118,000 e- above the hold baseline at the nominal gain (vped sits 40 mV below it, and the ADC spans 512 mV) |
+
+## Ports
+
+| Port | Direction | Value or range | Function |
+|---|---|---|---|
+| pad | analog in | 1 pF, 80 fA leakage | charge input (electrons make the CSA output rise) |
+| vdda, vssa | supply | 1.62 to 1.98 V | CSA, disc, trim DAC, bias and StrongARM |
+| vddd, vssd | supply | 1.62 to 1.98 V | logic, switch drivers and kit cells |
+| iref | analog in | 1 uA | the only bias reference |
+| vthr | analog in | hold baseline + 20 mV | global threshold |
+| vped | analog in | hold baseline - 40 mV | ADC low reference (pedestal) |
+| vrefh | analog in | vped + 0.512 V | ADC high reference |
+| vcm | analog in | 0.8 V | DAC top-plate reset and comparator reference |
+| clk | digital in | 5 MHz | system clock |
+| rst_n | digital in | low at power-up | logic reset, holds the CSA in reset |
+| enable | digital in | low at power-up | discriminator enable |
+| ext_trigger | digital in | one clock cycle wide | forced conversion, for pedestals |
+| trim[4:0] | digital in | static | threshold trim, offset binary, codes 15 and 16 straddle zero |
+| gain[2:0] | digital in | static | feedback capacitance trim, about 5 % a step |
+| hit | digital out | | buffered discriminator output |
+| code[7:0], valid | digital out | | conversion result and its one-cycle strobe |
+| busy | digital out | | high from the trigger to the end of the conversion |
+
+The hold baseline is the CSA output after a reset with no charge. A chip's test program finds it once per chip and sets vthr and vped from it, so the ADC keeps about 470 mV of range above the baseline at every corner.
+
+## Operation
+
+The disc output is synchronised by two flops. Counting the clock edge at which the second flop takes the hit as the first, the cycles are trigger (1), sample (2), eight decisions (3 to 10) and CSA reset (11). The SAR DAC's bottom plates track the CSA output between hits, and the top plate opens at the end of the sample cycle, 600 to 800 ns after the disc fires. Each decision sets a DAC bit on a rising edge, clocks the StrongARM on the falling edge and takes its result on the next rising edge. `code` and `valid` are updated at the last decision.
+
+Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. In the soft step the weak path alone leaves the input node, which lowers the charge frozen on it from about 450 e- to about 220 e- at 85 C. The cycle after each reset is blanked, and a disc level that is still high when the blank ends starts another reset instead of a conversion.
+
+With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 16 cycles for that bias to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. `ext_trigger` is synchronised like a hit and held as a request until a conversion serves it.
+
+### Dead time
+
+A hit is lost when its disc output rises between the edge that decides a reset and the end of the blanked cycle that follows the reset. For the periodic reset this window is 2.5 cycles (500 ns) in every 64 cycles, 3.9 % of the time. After a hit the channel takes no other hit from its trigger cycle to the end of the blanked cycle after cycle 11, that is 12 cycles (2.4 us) plus the one or two cycles that the synchroniser needs. These figures follow from the control logic's sequence.
+
+## Results
+
+The table below gives the worst figure of each row of the specification at each corner (tt: typical, 1.8 V, 27 C; ss_cold: slow, 1.62 V, 0 C; ff_hot: fast, 1.98 V, 85 C, each row at the conditions that it names). [results.md](results.md) holds signoff's full tables, with the limits, where each worst figure was found and the netlist of each row.
+
+<!-- results by corner: written by `make results` (olepad/results.py); do not edit by hand -->
+<!-- end of results by corner -->
+
+## Curves
+
+![A conversion at tt](channel_tt.png)
+
+A 15,000 e- conversion at tt, from `make sim` on the extracted CSA, disc and trim DAC: CSA output, hit and valid, the switch controls and the output code.
+
+## Layout
+
+| Block | Area | Matching | Picture |
+|---|---|---|---|
+| csa | 53,384 um2 | current-source pairs interdigitated around the input device, feedback and gain bank as 1 x 1 um MIM units in a ring of dummies | [csa](csa_layout.png) |
+| disc | 5,101 um2 | input pair as a cross-coupled quad with dummy rows | [disc](disc_layout.png) |
+| trim_dac | 11,312 um2 | 31 units and a dummy in a common-centroid array with a ring of dummies | [trim_dac](trim_dac_layout.png) |
+
+The areas are the drawn outlines that signoff reports for each block. They gate nothing. The CSA is not yet compacted.
+
+![CSA layout](csa_layout.png)
+
+![Disc layout](disc_layout.png)
+
+![Trim DAC layout](trim_dac_layout.png)
+
+## Changes against LArPix
+
+The channel follows the self-triggered architecture of LArPix (D. A. Dwyer et al., "LArPix: Demonstration of low-power 3D pixelated charge readout for liquid argon time projection chambers") on SKY130 1.8 V devices. These are the changes.
+
+| Item | Here | Reason |
+|---|---|---|
+| Threshold trim range | 5 bits of about 2.8 mV, at least 39 mV each side of the target | LArPix's 5-bit, 1 mV trim could not cover a 50 mV pedestal spread. The range here is sized from a 50-sample Monte Carlo at 1.62 V, slow 0 C and fast 85 C. |
+| Power-up | the disc is disabled until `enable` rises, and armed only after a CSA reset | no channel self-triggers at power-on |
+| Conditions | 0 to 85 C, 1.62 to 1.98 V | the kit's models do not reach liquid argon temperature |
+| Gain calibration | 34 fF feedback plus a 3-bit bank, calibrated per chip with a 20,000 e- charge | the MIM capacitance moves by -15 to +16 % over corners, which alone would put 15,000 e- outside 30 LSB plus or minus 12 % |
+| Reset | two steps, a wide switch and then a weak path of 3 to 10 MOhm | halves the charge frozen on the input node by the reset |
+
+## Open items
+
+Every figure that is not met yet, and every part that is not built yet, is listed in `signoff/pending`, which CI prints.

@@ -64,7 +64,7 @@ The table below gives the worst figure of each row of the specification at each 
 
 ![A conversion at tt](channel_tt.png)
 
-A 15,000 e- conversion at tt, from `make sim` on the extracted CSA, disc and trim DAC: CSA output, hit and valid, the switch controls and the output code.
+The channel at tt, from `make sim` (the channel bench's quiet run) on the extracted CSA, disc and trim DAC. After start-up, `ext_trigger` converts the pedestal (code 20 at 6.7 us), and a 15,000 e- hit then reads 50, 30 LSB above it. The panels show the CSA output, `hit` and `valid`, the two reset steps and the output code.
 
 ## Layout
 

@@ -1,0 +1,58 @@
+// SAR capacitor DAC real-number model
+
+`timescale 1ns / 1ps
+
+module sar_dac_model #(
+    parameter real ATTENUATION = 0.93,
+    parameter real INJECTION_MV = 0.0
+) (
+    input  real        vin,
+    input  real        vped,
+    input  real        vrefh,
+    input  real        vcm,
+    input  logic       trk,
+    input  logic       smpt,
+    input  logic [7:0] bits,
+    output real        top
+);
+
+    // Bit capacitors as shares of the array (bits and dummy unit)
+    real weight [8];
+    real attenuation;
+    real injection_mv;
+    real held;
+    real level;
+
+    initial begin
+        attenuation = ATTENUATION;
+        injection_mv = INJECTION_MV;
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            weight[bit_index] = real'(1 << bit_index) / 256.0;
+        void'($value$plusargs("dac_weight0=%f", weight[0]));
+        void'($value$plusargs("dac_weight1=%f", weight[1]));
+        void'($value$plusargs("dac_weight2=%f", weight[2]));
+        void'($value$plusargs("dac_weight3=%f", weight[3]));
+        void'($value$plusargs("dac_weight4=%f", weight[4]));
+        void'($value$plusargs("dac_weight5=%f", weight[5]));
+        void'($value$plusargs("dac_weight6=%f", weight[6]));
+        void'($value$plusargs("dac_weight7=%f", weight[7]));
+        void'($value$plusargs("dac_attenuation=%f", attenuation));
+        void'($value$plusargs("dac_injection_mv=%f", injection_mv));
+        held = 0.0;
+    end
+
+    // Sample the input when the top plate opens
+    always @(negedge smpt) held = vin;
+
+    // Bottom plates at vped, or vrefh where a bit is set, once they leave the input
+    always @* begin
+        level = 0.0;
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            if (bits[bit_index]) level = level + weight[bit_index];
+        if (smpt) top = vcm;
+        else if (trk) top = vcm + 1e-3 * injection_mv + attenuation * (vin - held);
+        else top = vcm + 1e-3 * injection_mv
+                   + attenuation * (vped - held + (vrefh - vped) * level);
+    end
+
+endmodule

@@ -21,21 +21,17 @@ module sar_dac_model #(
     real attenuation;
     real injection_mv;
     real held;
+    real value;
     real level;
 
     initial begin
         attenuation = ATTENUATION;
         injection_mv = INJECTION_MV;
-        for (int bit_index = 0; bit_index < 8; bit_index++)
-            weight[bit_index] = real'(1 << bit_index) / 256.0;
-        void'($value$plusargs("dac_weight0=%f", weight[0]));
-        void'($value$plusargs("dac_weight1=%f", weight[1]));
-        void'($value$plusargs("dac_weight2=%f", weight[2]));
-        void'($value$plusargs("dac_weight3=%f", weight[3]));
-        void'($value$plusargs("dac_weight4=%f", weight[4]));
-        void'($value$plusargs("dac_weight5=%f", weight[5]));
-        void'($value$plusargs("dac_weight6=%f", weight[6]));
-        void'($value$plusargs("dac_weight7=%f", weight[7]));
+        for (int bit_index = 0; bit_index < 8; bit_index++) begin
+            value = real'(1 << bit_index) / 256.0;
+            void'($value$plusargs($sformatf("dac_weight%0d=%%f", bit_index), value));
+            weight[bit_index] = value;
+        end
         void'($value$plusargs("dac_attenuation=%f", attenuation));
         void'($value$plusargs("dac_injection_mv=%f", injection_mv));
         held = 0.0;

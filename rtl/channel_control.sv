@@ -37,6 +37,7 @@ module channel_control (
     logic       arm_after_reset;
     logic       hit_first;
     logic       hit_second;
+    logic       hit_armed;
     logic [2:0] ext_sync;
     logic       pending;
     logic       periodic_due;
@@ -59,10 +60,12 @@ module channel_control (
         if (!rst_n) begin
             hit_first  <= 1'b0;
             hit_second <= 1'b0;
+            hit_armed  <= 1'b0;
             ext_sync   <= 3'b000;
         end else begin
             hit_first  <= hit & disc_arm;
             hit_second <= hit_first;
+            hit_armed  <= disc_arm;
             ext_sync   <= {ext_sync[1:0], ext_trigger};
         end
 
@@ -145,7 +148,9 @@ module channel_control (
         end else begin
             state        <= next_state;
             valid        <= 1'b0;
-            unblanked    <= state == BLANK;
+            // Arm rises as the blank ends, so after the arming reset the stale-charge
+            // check waits for the first sample that the armed disc could reach.
+            unblanked    <= state == BLANK || (unblanked && !hit_armed);
             periodic_due <= run && next_state == IDLE && state == IDLE
                             && since_reset >= PERIODIC_DUE;
             since_reset  <= next_state == RESET ? 6'd0

@@ -95,8 +95,10 @@ module channel_control (
                 end
             end else begin
                 if (state == RESET) settle_due <= 1'b0;
+                // A reset already running when the count ends arms the disc, so drop its request
                 if (arm_after_reset && state == BLANK) begin
                     arm_after_reset <= 1'b0;
+                    settle_due      <= 1'b0;
                     disc_arm        <= 1'b1;
                 end
             end

@@ -55,6 +55,7 @@ module logic_bench;
     int  races = 0;
     int  due = 0;
     int  dropped = 0;
+    int  window_dropped = 0;
     int  reference_code;
     int  pedestal_code;
     int  only_group = -1;
@@ -247,7 +248,7 @@ module logic_bench;
                 fail(name, $sformatf("code %0d, expected %0d", valid_codes[index], expected));
         if (fired < 0.0) return;
         taken = next_edge(fired);
-        if (strobe < taken + VALID_EDGES * PERIOD - 1.0 || strobe > taken + VALID_EDGES * PERIOD + 1.0)
+        if (!same(strobe, taken + VALID_EDGES * PERIOD))
             fail(name, $sformatf("strobe %0.1f ns after the disc fired", strobe - fired));
         if (count_between(TOP_OPEN, start, stop) == 0
             || !same(first_after(TOP_OPEN, start), taken + TOP_EDGES * PERIOD))
@@ -332,7 +333,7 @@ module logic_bench;
         cases++;
     endtask
 
-    // Enable rising at every phase around a periodic reset
+    // Enable rising at every phase, offset from the deciding edge of a periodic reset
     task automatic enable_rise_case(input int number, input real offset);
         string name;
         real   deciding;
@@ -344,7 +345,7 @@ module logic_bench;
         forget();
         enable = 1'b0;
         periodic_reference(name, deciding);
-        rise = deciding + (PERIODIC_CYCLES - 3) * PERIOD + offset;
+        rise = deciding + offset;
         wait_until(rise);
         enable = 1'b1;
         wait_until(rise + ARM_CYCLES * PERIOD);
@@ -354,15 +355,20 @@ module logic_bench;
         end else begin
             enabled = edges_after(rise, 2);
             if (disc_enable !== 1'b1) fail(name, "disc not enabled");
-            resetting = last_before(WIDE, armed);
+            // The wide step starts half a cycle after its gate rises
+            resetting = last_before(WIDE, armed) + PERIOD / 2;
             if (resetting < enabled + SETTLE_CYCLES * PERIOD - 1.0)
                 fail(name, $sformatf("armed after a reset %0.1f ns after the disc was enabled",
                                      resetting - enabled));
-            if (!same(armed, resetting + 5 * PERIOD / 2))
+            if (!same(armed, resetting + 2 * PERIOD))
                 fail(name, "not armed at the end of the reset's blanked cycle");
+            if (count_between(WIDE, armed, armed + 20 * PERIOD) != 0)
+                fail(name, "reset again after arm");
         end
-        if (count_between(VALID, rise - PERIOD, $realtime) != 0) fail(name, "strobe without charge");
-        if (count_between(HIT, rise - PERIOD, $realtime) != 0) fail(name, "hit without charge");
+        if (count_between(VALID, rise - PERIOD, $realtime) != 0)
+            fail(name, "strobe without charge");
+        if (count_between(HIT, rise - PERIOD, $realtime) != 0)
+            fail(name, "hit without charge");
         cases++;
     endtask
 
@@ -390,7 +396,7 @@ module logic_bench;
         if (armed < 0.0) begin
             fail(name, "never armed");
             converts = 1'b0;
-        end else if (fired < 0.0 || fired > strobe + 2 * PERIOD + (armed > strobe ? armed - strobe : 0.0)) begin
+        end else if (fired < 0.0 || fired > (strobe > armed ? strobe : armed) + 2 * PERIOD) begin
             fired = -1.0;
             converts = 1'b0;
         end else begin
@@ -401,7 +407,8 @@ module logic_bench;
                 converts = count_between(VALID, strobe, $realtime) != 0;
             end
         end
-        check_conversion(name, strobe, $realtime, converts ? fired : -1.0, converts, reference_code);
+        check_conversion(name, strobe, $realtime, converts ? fired : -1.0, converts,
+                         reference_code);
         cases++;
     endtask
 
@@ -434,12 +441,14 @@ module logic_bench;
             fail(name, "disc not disabled at the second edge");
         fired = first_after(HIT, strobe);
         converts = fired >= 0.0 && fired < disarmed && next_edge(fired) <= disarmed + 0.5;
-        check_conversion(name, strobe, $realtime, converts ? fired : -1.0, converts, reference_code);
+        check_conversion(name, strobe, $realtime, converts ? fired : -1.0, converts,
+                         reference_code);
 
         // No trigger while disabled
         inject(ELECTRONS);
         #(OBSERVE_CYCLES * PERIOD);
-        if (count_between(HIT, fall + 3 * PERIOD, $realtime) != 0) fail(name, "hit while disabled");
+        if (count_between(HIT, fall + 3 * PERIOD, $realtime) != 0)
+            fail(name, "hit while disabled");
         if (count_between(VALID, strobe + OBSERVE_CYCLES * PERIOD, $realtime) != 0)
             fail(name, "strobe while disabled");
         arm(name);
@@ -454,7 +463,6 @@ module logic_bench;
         real   strobe;
         real   drop;
         real   fired;
-        real   restart;
         bit    completes;
         name = $sformatf("reset%0d_%0.1fns", number, offset);
         forget();
@@ -479,7 +487,6 @@ module logic_bench;
         check_conversion(name, strobe, $realtime, completes ? fired : -1.0, completes,
                          reference_code);
         rst_n = 1'b1;
-        restart = $realtime;
         arm(name);
         if (count_between(VALID, drop, $realtime) != 0) fail(name, "strobe in the restart");
         strobe = $realtime;
@@ -487,6 +494,101 @@ module logic_bench;
         #(OBSERVE_CYCLES * PERIOD);
         check_conversion(name, strobe, $realtime, first_after(HIT, strobe), 1'b1,
                          reference_code);
+        cases++;
+    endtask
+
+    // Second hit at every step across a conversion, its reset and blank
+    task automatic second_hit_case(input int number, input real offset);
+        string name;
+        real   strobe;
+        real   second;
+        real   first_fired;
+        real   fired;
+        real   opened;
+        real   reset_edge;
+        real   deciding;
+        bit    converts;
+        int    strobes;
+        name = $sformatf("second_hit%0d_%0.1fns", number, offset);
+        forget();
+
+        // Start from a reset, since a second charge drained in a soft step can stay below
+        // the threshold until the next reset
+        periodic_reference(name, deciding);
+        strobe = deciding + 10 * PERIOD + GRID;
+        second = strobe + offset;
+        wait_until(strobe);
+        inject(ELECTRONS);
+        wait_until(second);
+        inject(ELECTRONS);
+        wait_until(second + OBSERVE_CYCLES * PERIOD);
+        first_fired = first_after(HIT, strobe);
+        if (first_fired < 0.0 || first_fired > strobe + 2 * PERIOD) begin
+            fail(name, "the first hit never fired");
+        end else begin
+            // The wide step of the conversion's reset erases the second charge, and a disc
+            // edge up to the end of its blanked cycle is stale
+            reset_edge = next_edge(first_fired) + VALID_EDGES * PERIOD;
+            opened = next_edge(first_fired) + TOP_EDGES * PERIOD;
+            fired = first_after(HIT, first_fired);
+            converts = fired >= 0.0 && next_edge(fired) > reset_edge + 2 * PERIOD + 0.5
+                       && fired < (second > reset_edge ? second : reset_edge) + 2 * PERIOD;
+            if (fired >= 0.0 && near_edge(fired)) begin
+                races++;
+                converts = count_between(VALID, strobe, $realtime) > 1;
+            end
+            strobes = count_between(VALID, strobe, $realtime);
+            if (strobes != 1 + converts)
+                fail(name, $sformatf("%0d strobes where %0d are due", strobes, 1 + converts));
+            else if (converts)
+                check_conversion(name, reset_edge + 1.0, $realtime, fired, 1'b1, reference_code);
+            if (second > opened && strobes >= 1 && valid_codes.size() >= 1
+                && (valid_codes[0] < reference_code - CODE_TOLERANCE
+                    || valid_codes[0] > reference_code + CODE_TOLERANCE))
+                fail(name, $sformatf("first code %0d, expected %0d", valid_codes[0],
+                                     reference_code));
+            if (converts) due++;
+            else dropped++;
+        end
+        check_hold(name, strobe, $realtime);
+        cases++;
+    endtask
+
+    // Request at every step from the start of a conversion to after its blank
+    task automatic busy_request_case(input int number, input real offset);
+        string name;
+        real   strobe;
+        real   fired;
+        real   start;
+        real   served;
+        real   converted;
+        name = $sformatf("busy_request%0d_%0.1fns", number, offset);
+        forget();
+        strobe = next_edge($realtime) + 2 * PERIOD + GRID;
+        wait_until(strobe);
+        inject(ELECTRONS);
+        #(PERIOD);
+        fired = first_after(HIT, strobe);
+        start = (fired < 0.0 ? strobe : next_edge(fired) + 2 * PERIOD) + offset;
+        wait_until(start);
+        request();
+        wait_until(start + OBSERVE_CYCLES * PERIOD);
+        converted = fired < 0.0 ? strobe : next_edge(fired) + VALID_EDGES * PERIOD + 1.0;
+        if (fired < 0.0) fail(name, "the hit never fired");
+        else check_conversion(name, strobe, converted, fired, 1'b1, reference_code);
+        if (count_between(VALID, converted, $realtime) != 1) begin
+            fail(name, $sformatf("%0d strobes for the request",
+                                 count_between(VALID, converted, $realtime)));
+        end else begin
+            served = first_after(VALID, converted);
+            foreach (valid_times[index])
+                if (valid_times[index] == served
+                    && (valid_codes[index] < pedestal_code - CODE_TOLERANCE
+                        || valid_codes[index] > pedestal_code + CODE_TOLERANCE))
+                    fail(name, $sformatf("pedestal code %0d, expected %0d", valid_codes[index],
+                                         pedestal_code));
+        end
+        check_hold(name, start, $realtime);
         cases++;
     endtask
 
@@ -516,7 +618,8 @@ module logic_bench;
                  reference_code);
         if (reference_code - pedestal_code < EXPECTED_LSB * (1.0 - GAIN_TOLERANCE)
             || reference_code - pedestal_code > EXPECTED_LSB * (1.0 + GAIN_TOLERANCE))
-            fail("reference", $sformatf("%0d LSB above the pedestal", reference_code - pedestal_code));
+            fail("reference", $sformatf("%0d LSB above the pedestal",
+                                        reference_code - pedestal_code));
     endtask
 
     initial begin
@@ -537,8 +640,10 @@ module logic_bench;
             for (int step = 0; step < PERIODIC_CYCLES * PERIOD / STEP; step++) begin
                 hit_case(number++, step * STEP + GRID);
                 if (step % 160 == 159)
-                    $display("  %0d cases, %0d failures, %0d conversions due", cases, failures, due);
+                    $display("  %0d cases, %0d failures, %0d conversions due", cases, failures,
+                             due);
             end
+            window_dropped = dropped;
         end
 
         if (only_group < 0 || only_group == 1) begin
@@ -547,14 +652,18 @@ module logic_bench;
             for (int step = 0; step < PERIODIC_CYCLES * PERIOD / STEP; step++) begin
                 request_case(number++, step * STEP + GRID);
                 if (step % 160 == 159)
-                    $display("  %0d cases, %0d failures, %0d conversions due", cases, failures, due);
+                    $display("  %0d cases, %0d failures, %0d conversions due", cases, failures,
+                             due);
             end
         end
 
         if (only_group < 0 || only_group == 2) begin
-            $display("enable rising around a periodic reset");
+            // Enable rising near a periodic reset, and where its own reset meets the next one
+            $display("enable rising near a periodic reset");
             for (int step = 0; step < 6 * PERIOD / STEP; step++)
-                enable_rise_case(step, step * STEP + GRID);
+                enable_rise_case(step, (PERIODIC_CYCLES - 3) * PERIOD + step * STEP + GRID);
+            for (int step = 0; step < 4 * PERIOD / STEP; step++)
+                enable_rise_case(step, (PERIODIC_CYCLES - 20) * PERIOD + step * STEP + GRID);
             arm("enable rise");
             $display("  %0d cases, %0d failures", cases, failures);
 
@@ -577,8 +686,22 @@ module logic_bench;
             $display("  %0d cases, %0d failures", cases, failures);
         end
 
-        $display("logic bench: %0d cases, %0d failures, %0d conversions due, %0d none due, %0d disc edges on a clock edge",
-                 cases, failures, due, dropped, races);
+        if (only_group < 0 || only_group == 4) begin
+            $display("second hit across a conversion");
+            for (int step = 0; step < 16 * PERIOD / STEP; step++)
+                second_hit_case(step, step * STEP + STEP);
+            $display("  %0d cases, %0d failures", cases, failures);
+
+            $display("request across a conversion");
+            for (int step = 0; step < 14 * PERIOD / STEP; step++)
+                busy_request_case(step, step * STEP + GRID);
+            $display("  %0d cases, %0d failures", cases, failures);
+        end
+
+        $display("logic bench: %0d cases, %0d failures, ", cases, failures,
+                 "%0d conversions due, %0d none due, ", due, dropped,
+                 "%0d disc edges on a clock edge, %0.0f ns dead in the window", races,
+                 window_dropped * STEP);
         $finish;
     end
 

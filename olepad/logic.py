@@ -11,11 +11,12 @@ SOURCES = ["rtl/channel_control.sv", "model/channel_model.sv", "model/csa_model.
            "model/disc_model.sv", "model/sar_dac_model.sv", "model/sar_comparator_model.sv",
            "benches/logic_bench.sv"]
 # Hits and requests over the 64-cycle window, enable rising, charge before arm,
-# enable falling and reset across a conversion
-CASES = 1280 + 1280 + 120 + 480 + 320 + 280
+# enable falling, reset, second hit and request across a conversion
+CASES = 1280 + 1280 + 200 + 480 + 320 + 280 + 320 + 280
 FAILURE = re.compile(r"fail (\S+): (.+)$")
 SUMMARY = re.compile(r"logic bench: (\d+) cases, (\d+) failures, (\d+) conversions due, "
-                     r"(\d+) none due, (\d+) disc edges on a clock edge$")
+                     r"(\d+) none due, (\d+) disc edges on a clock edge, "
+                     r"(\d+) ns dead in the window$")
 
 
 class LogicError(ValueError):
@@ -39,7 +40,7 @@ def read_log(log, cases=CASES):
             match = SUMMARY.match(line)
             if not match:
                 raise LogicError(f"line {number}: unreadable summary {line!r}")
-            keys = ("cases", "failures", "due", "none_due", "races")
+            keys = ("cases", "failures", "due", "none_due", "races", "dead_ns")
             totals = dict(zip(keys, (int(value) for value in match.groups())))
     if totals is None:
         raise LogicError("the bench ended before its summary")
@@ -61,6 +62,7 @@ def main():
     print(f"conversions_due = {totals['due']}")
     print(f"none_due = {totals['none_due']}")
     print(f"clock_edge_races = {totals['races']}")
+    print(f"dead_time_ns = {totals['dead_ns']}")
     print(f"failures = {len(failures)}")
 
 

@@ -60,6 +60,11 @@ crossings: all
 results:
 	$(PYTHON) -m olepad.results --out doc/results.md
 
+# Control logic through the stock OpenROAD flow, with its routed GDS in build/flow
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=build/flow $(PYTHON) -m olepad.flow
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

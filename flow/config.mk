@@ -9,7 +9,9 @@ export VERILOG_FILES = $(OLEPAD_FLOW)/../rtl/channel_control.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(OLEPAD_FLOW)/channel_control.sdc
 
-export CORE_UTILIZATION = 30
+# A sparse core, because at 30 % the detailed router needed 27 passes to clear two met2
+# spacing violations beside the pins
+export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.5
 
 # Repair and time at both Liberty corners, not the typical one alone

@@ -16,6 +16,7 @@ CORNERS = ("slow", "fast")
 CORNER_LINE = re.compile(r"corner (\w+) (setup|hold) slack (-?\d+(?:\.\d+)?) paths (\d+)$")
 DERATE_LINE = re.compile(r"set_timing_derate\s+(.*?)\s+(-?\d+(?:\.\d+)?)$")
 ROUTE_COUNTS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
+DRC_DECK = Path("platforms") / PLATFORM / "drc" / f"{PLATFORM}.lydrc"
 FINISH_COUNTS = ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap",
                  "finish__timing__drv__max_fanout")
 
@@ -104,12 +105,26 @@ def folders(work):
     return {name: Path(work) / name / tail for name in ("logs", "reports", "results")}
 
 
+def single_thread_deck(flow_home, work):
+    """A run-time copy of the platform's DRC deck that runs on one thread."""
+    source = Path(flow_home) / DRC_DECK
+    if not source.is_file():
+        raise FlowError(f"{source}: no DRC deck")
+    text, count = re.subn(r"^threads\(\d+\)$", "threads(1)", source.read_text(), flags=re.M)
+    if count != 1:
+        raise FlowError(f"{source}: {count} thread settings, expected one")
+    deck = Path(work) / source.name
+    deck.write_text(text)
+    return deck
+
+
 def run_flow(work, targets):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
+    deck = single_thread_deck(flow_home, work)
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-               "NUM_CORES=1", *targets]
+               "NUM_CORES=1", f"KLAYOUT_DRC_FILE={deck}", *targets]
     log = Path(work) / "flow.log"
     print(f"running {' '.join(targets)} in {work}", file=sys.stderr)
     with open(log, "w") as sink:

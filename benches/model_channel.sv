@@ -86,12 +86,13 @@ module model_channel_bench;
     // Report releases, hits and conversions
     always @(negedge csa_soft) $display("release %0.3f", $realtime);
     always @(posedge hit) $display("hit %0.3f", $realtime);
+    always @(posedge disc_arm) $display("arm %0.3f", $realtime);
     always @(posedge valid) $display("valid %0.3f %0d", $realtime, code);
 
     initial begin
         #(stop_ns);
         $display("end %0.3f", $realtime);
-        $finish;
+        $finish(0);
     end
 
 endmodule

@@ -92,8 +92,8 @@ module csa_model #(
         else if (soft_step) stored = stored * $exp(-STEP_NS / tau_soft_ns);
         if (wide_step) out = baseline_v + stored;
         else out = out + (baseline_v + stored - out) * (1.0 - $exp(-STEP_NS / tau_hold_ns));
-        moving = wide_step || soft_step || (out - baseline_v - stored) > 1e-7
-                 || (out - baseline_v - stored) < -1e-7;
+        moving = ((wide_step || soft_step) && (stored > 1e-9 || stored < -1e-9))
+                 || (out - baseline_v - stored) > 1e-7 || (out - baseline_v - stored) < -1e-7;
     end
 
 endmodule

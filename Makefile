@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl layout sim crossings results test pytest signoff pending clean
+.PHONY: all netlist rtl layout sim crossings scans results test pytest signoff pending clean
 
 all: netlist rtl layout
 
@@ -55,6 +55,10 @@ sim: all
 # Block benches at the crossings of the corner ranges, outside CI
 crossings: all
 	$(PYTHON) -m olepad.crossings --out doc/crossings.rst
+
+# Threshold scans and the full linearity record from the model, outside CI
+scans: all
+	$(PYTHON) -m olepad.scans --doc doc --out build/scans
 
 # Results tables of the last signoff runs, for the README
 results:

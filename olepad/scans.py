@@ -1,0 +1,293 @@
+"""Threshold scans and the full linearity record from the model."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from olepad import model, trip
+from olepad.scurve import ScanError, fit, s_curve, threshold
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/olepad.toml"
+CORNER = "tt"
+SAMPLES = 20
+SEED = 11
+S_CURVE_CODES = (12, 16, 20)
+S_CURVE_HALF_SPAN = 1500.0
+S_CURVE_STEP = 100.0
+REPEATS = 50
+# Raise vthr for the trim scan so that every code's threshold lies above the baseline
+# and a charge can reach it; the scan subtracts the rise again
+TRIM_SCAN_RISE = 0.04
+SEARCH_HIGH = 40000.0
+SUMMARY = re.compile(r"^(\w+) (\w+)(.*?): (\w+=.*)$")
+FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
+
+
+def note(text):
+    print(text, flush=True)
+
+
+def simulate(bench, out, samples=0):
+    """Run one bench through signoff at the scan corner and return its printed figures.
+
+    Returns a list of (label, figures) for each corner or sample line of the summary.
+    """
+    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(samples),
+               "--out", str(out), "-j", "2"]
+    note("running " + " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (Path(out)).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "scans.log").write_text(result.stdout + result.stderr)
+    found = []
+    for line in result.stdout.splitlines():
+        match = SUMMARY.match(line.strip())
+        if match and match.group(1) == bench:
+            figures = {name: float(value) for name, value in FIGURE.findall(match.group(4))}
+            found.append(((match.group(2) + match.group(3)).strip(), figures))
+    if result.returncode != 0 or not found:
+        raise ScanError(f"signoff sim {bench} failed, see {Path(out) / 'scans.log'}")
+    return found
+
+
+def model_parameters(figures):
+    """The model's plusargs from the model bench's figures."""
+    names = ["csa_gain_uv_per_e", "csa_baseline_v", "csa_tau_hold_ns", "csa_tau_reset_ns", "csa_tau_soft_ns",
+             "disc_offset_mv", "trim_lsb_mv", "disc_delay_ns", "dac_attenuation", "dac_injection_mv",
+             "comparator_offset_mv", "vthr_v", "vped_v", "vrefh_v", "vcm_v"]
+    names += [f"dac_weight{bit}" for bit in range(8)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ScanError(f"the model bench printed no {', '.join(missing)}")
+    return {name: figures[name] for name in names}
+
+
+def expected_threshold(params, code, rise=0.0):
+    """Threshold in electrons that the model's equations give, to centre a scan."""
+    volts = (params["vthr_v"] + rise - params["csa_baseline_v"]
+             + 1e-3 * (params["disc_offset_mv"] + (code - 15.5) * params["trim_lsb_mv"]))
+    return volts / (params["csa_gain_uv_per_e"] * 1e-6)
+
+
+def s_curves(compiled, params, enc, folder):
+    """Share of injections that convert against charge, at each code of S_CURVE_CODES."""
+    curves = {}
+    for code in S_CURVE_CODES:
+        centre = round(expected_threshold(params, code) / S_CURVE_STEP) * S_CURVE_STEP
+        levels = int(2 * S_CURVE_HALF_SPAN / S_CURVE_STEP) + 1
+        first = centre - S_CURVE_HALF_SPAN
+        note(f"S-curve at trim code {code}: {levels} levels of {REPEATS} injections")
+        lines = model.run(compiled, dict(params, csa_enc_e=enc, seed=SEED + code, trim=code, first_e=first,
+                                         step_e=S_CURVE_STEP, levels=levels, repeats=REPEATS),
+                          folder / f"scurve_{code}.log")
+        counts = read_levels(lines, levels)
+        charges = first + S_CURVE_STEP * np.arange(levels)
+        shares = counts / REPEATS
+        middle, sigma = fit(charges, shares)
+        curves[code] = {"charges": charges, "shares": shares, "middle": middle, "sigma": sigma}
+        note(f"  middle {middle:.0f} e-, sigma {sigma:.0f} e-")
+    return curves
+
+
+def read_levels(lines, levels):
+    counts = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] == "level":
+            if len(fields) != 3 or int(fields[1]) != len(counts):
+                raise ScanError(f"garbled scan output: {line!r}")
+            counts.append(int(fields[2]))
+    if len(counts) != levels:
+        raise ScanError(f"the scan gave {len(counts)} of {levels} levels")
+    return np.array(counts, dtype=float)
+
+
+def trim_scan(compiled, params, folder):
+    """Threshold above the baseline at the nominal vthr, in V, of every trim code."""
+    raised = dict(params, vthr_v=params["vthr_v"] + TRIM_SCAN_RISE, csa_enc_e=0.0, levels=1, repeats=1)
+    gain = params["csa_gain_uv_per_e"] * 1e-6
+    found = []
+    for code in range(trip.CODES):
+        def fires(charge):
+            lines = model.run(compiled, dict(raised, trim=code, first_e=charge, step_e=0.0),
+                              folder / "trim_scan.log")
+            return read_levels(lines, 1)[0] > 0
+        electrons = threshold(fires, 0.0, SEARCH_HIGH)
+        found.append(electrons * gain + params["csa_baseline_v"] - params["vthr_v"]
+                     - TRIM_SCAN_RISE + trip.TARGET_MV * 1e-3)
+    return np.array(found)
+
+
+def linearity_record(out):
+    """Per-sample figures of the linearity bench, and the per-code table of the worst sample."""
+    rows = simulate("linearity", out, samples=SAMPLES)
+    samples = [(label, figures) for label, figures in rows if "sample" in label]
+    if len(samples) != SAMPLES:
+        raise ScanError(f"the linearity bench gave {len(samples)} of {SAMPLES} samples")
+    worst = max(samples, key=lambda row: row[1]["inl_lsb"])
+    number = re.search(r"sample (\d+)", worst[0]).group(1)
+    tables = [path for path in Path(out).rglob("linearity.txt") if re.search(rf"\b{number}\b", str(path.parent))]
+    if len(tables) != 1:
+        raise ScanError(f"found {len(tables)} per-code tables for {worst[0]}")
+    return samples, worst[0], np.loadtxt(tables[0])
+
+
+def plot_s_curves(curves, enc, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(5.5, 3.5), dpi=110)
+    for code, curve in curves.items():
+        line, = axes.plot(curve["charges"], curve["shares"], "o", markersize=3, label=f"trim {code}")
+        fine = np.linspace(curve["charges"][0], curve["charges"][-1], 300)
+        axes.plot(fine, s_curve(fine, curve["middle"], curve["sigma"]), color=line.get_color(), linewidth=1)
+    axes.set_xlabel("injected charge (e-)")
+    axes.set_ylabel("share converted")
+    axes.set_title(f"Model S-curves, ENC {enc:.0f} e- rms, {REPEATS} injections a point", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_trim_scan(thresholds, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(5.5, 3.5), dpi=110)
+    axes.plot(np.arange(thresholds.size), thresholds * 1e3, "o-", markersize=3)
+    axes.axhline(trip.TARGET_MV, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("threshold above baseline (mV)")
+    axes.set_title("Model trim scan at the nominal vthr", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_linearity(table, label, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.5), dpi=110, sharex=True)
+    upper.step(table[:, 0], table[:, 1], where="mid", linewidth=0.8)
+    upper.set_ylabel("DNL (LSB)")
+    lower.plot(table[:, 0], table[:, 2], linewidth=0.8)
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("code")
+    upper.set_title(f"Model ADC linearity, DAC weights of {label}", fontsize=9)
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def table(header, rows):
+    """An RST list table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--doc", default="doc", help="folder for the pictures and records")
+    parser.add_argument("--out", default="build/scans", help="folder for the runs")
+    arguments = parser.parse_args()
+    doc, out = ROOT / arguments.doc, ROOT / arguments.out
+    out.mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+
+    # Take the model's parameters and the ENC at the scan corner
+    params = model_parameters(simulate("model", out / "model")[0][1])
+    enc = simulate("noise", out / "noise")[0][1].get("enc_e")
+    if enc is None:
+        raise ScanError("the noise bench printed no enc_e")
+    note(f"ENC {enc:.0f} e- rms at {CORNER}")
+
+    # Scan the thresholds in the model
+    compiled = model.build(out / "model_scan", "model_scan")
+    curves = s_curves(compiled, params, enc, out / "model_scan")
+    note("trim scan of 32 codes")
+    thresholds = trim_scan(compiled, params, out / "model_scan")
+    steps = trip.trim_table(thresholds)
+
+    # Ramp the ADC at every mismatch sample
+    samples, worst, per_code = linearity_record(out / "linearity")
+
+    # Draw and record
+    plot_s_curves(curves, enc, doc / "scurves.png")
+    plot_trim_scan(thresholds, doc / "trim_scan.png")
+    plot_linearity(per_code, worst, doc / "linearity.png")
+    write_records(doc, commit, params, enc, curves, thresholds, steps, samples, worst)
+    note(f"wrote {doc / 'scans.rst'} and {doc / 'linearity.rst'}")
+
+
+def write_records(doc, commit, params, enc, curves, thresholds, steps, samples, worst):
+    scans = ["Threshold scans", "===============", "",
+             "The threshold scans run the channel's real-number model around the control logic, with "
+             f"its parameters taken from the model bench at {CORNER} on the schematic netlists of "
+             f"commit {commit}. The ENC ({enc:.0f} e- rms) is the noise bench's estimate at the same "
+             "corner, applied as a Gaussian draw frozen at each reset release "
+             f"(fixed seeds from {SEED}). Each point injects {REPEATS} charges, and a charge counts "
+             "when it gives a conversion. You can rerun the scans with ``make scans``.", "",
+             ".. image:: scurves.png", ""]
+    scans += table(["Trim code", "Middle (e-)", "Middle (mV)", "Sigma (e-)"],
+                   [[code, f"{curve['middle']:.0f}",
+                     f"{curve['middle'] * params['csa_gain_uv_per_e'] * 1e-3:.2f}", f"{curve['sigma']:.0f}"]
+                    for code, curve in curves.items()])
+    scans += ["The fitted sigma should match the ENC that was set, which checks the scan.", "",
+              "Trim scan", "---------", "",
+              "The trim scan finds each code's threshold without noise by halving the charge. vthr is "
+              f"raised by {TRIM_SCAN_RISE * 1e3:.0f} mV for it, so that the lowest codes' thresholds lie "
+              "above the baseline, and the rise is subtracted from the result. The model's threshold "
+              "moves by its trim LSB from code to code, so the scan shows that the model reads its "
+              "parameters as the block runs gave them.", "",
+              ".. image:: trim_scan.png", ""]
+    scans += table(["Figure", "Value"],
+                   [["Mean step (mV)", f"{steps['lsb'] * 1e3:.3f}"],
+                    ["Largest step (mV)", f"{steps['max_step'] * 1e3:.3f}"],
+                    ["Code 0 threshold (mV)", f"{thresholds[0] * 1e3:.2f}"],
+                    ["Code 31 threshold (mV)", f"{thresholds[-1] * 1e3:.2f}"],
+                    ["Block-run trim LSB (mV)", f"{params['trim_lsb_mv']:.3f}"]])
+    (doc / "scans.rst").write_text("\n".join(scans))
+
+    inl = [figures["inl_lsb"] for _, figures in samples]
+    dnl = [figures["dnl_lsb"] for _, figures in samples]
+    missing = [figures["missing_codes"] for _, figures in samples]
+    record = ["ADC linearity", "=============", "",
+              "The linearity comes from the real-number model with the SAR DAC's bit weights taken from "
+              f"a transient of the sar_dac schematic at each of {SAMPLES} mismatch samples, at {CORNER}, "
+              f"commit {commit}. The model converts a ramp of 16 steps a code from two codes under vped "
+              "to two codes over vrefh. DNL is each code's width against the mean width, and INL is "
+              "taken at each transition against the line through the first and last transitions. You "
+              "can rerun it with ``make scans``, which runs the linearity bench with all its samples.",
+              "", ".. image:: linearity.png", ""]
+    record += table(["Figure", "Worst sample", "Mean of samples"],
+                    [["INL (LSB)", f"{max(inl):.4f}", f"{np.mean(inl):.4f}"],
+                     ["DNL (LSB)", f"{max(dnl):.4f}", f"{np.mean(dnl):.4f}"],
+                     ["Missing codes", f"{max(missing):.0f}", f"{np.mean(missing):.2f}"]])
+    record += table(["Run", "INL (LSB)", "DNL (LSB)", "Missing codes"],
+                    [[label, f"{figures['inl_lsb']:.4f}", f"{figures['dnl_lsb']:.4f}",
+                      f"{figures['missing_codes']:.0f}"] for label, figures in samples])
+    record += [f"The picture shows the sample of the largest INL ({worst}). With 16 steps a code, "
+               "DNL and INL are resolved to 1/16 LSB.", ""]
+    (doc / "linearity.rst").write_text("\n".join(record))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ScanError, model.ModelError, trip.TripError) as error:
+        print(f"scans: {error}", file=sys.stderr)
+        sys.exit(1)

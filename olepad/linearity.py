@@ -82,6 +82,23 @@ def ramp(vped, steps_per_code=STEPS_PER_CODE, margin=MARGIN_CODES):
     return start, step, (CODES + 2 * margin) * steps_per_code
 
 
+def convert(folder, dac, steps_per_code=STEPS_PER_CODE, name="linearity"):
+    """Ramp the model's input through the ADC range with these DAC figures, and extract."""
+    vped = dacbench.VPED
+    start, step, count = ramp(vped, steps_per_code)
+    params = {f"dac_weight{bit}": weight for bit, weight in dac["weights"].items()}
+    params.update({"dac_attenuation": dac["attenuation"], "dac_injection_mv": dac["injection"] * 1e3,
+                   "vped_v": vped, "vrefh_v": vped + dacbench.SPAN, "vcm_v": dacbench.VCM,
+                   "csa_gain_uv_per_e": GAIN_UV_PER_E, "csa_baseline_v": start, "csa_tau_hold_ns": 0.1,
+                   "first_e": 0.0, "step_e": step * 1e6 / GAIN_UV_PER_E, "count": count})
+    compiled = model.build(Path(folder) / "model", "model_linearity")
+    model.note(f"ramping {count} conversions")
+    codes = read_codes(model.run(compiled, params, Path(folder) / "model" / f"{name}.log"))
+    if codes.size != count:
+        raise LinearityError(f"the model converted {codes.size} of {count} steps")
+    return histogram(start + step * np.arange(count), codes)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = stimulus.signoff_paths()
@@ -91,24 +108,12 @@ def main():
     # Take the DAC weights of this sample
     dac = dacbench.measure(folder, vdd, vddd, header, netlist, with_offset=False)
     for bit, weight in dac["weights"].items():
-        print(f"dac_weight{bit} = {weight * CODES:.5f}")
-    print(f"dac_attenuation = {dac['attenuation']:.5f}")
+        print(f"dac_weight{bit} = {weight * CODES:.6f}")
+    print(f"dac_attenuation = {dac['attenuation']:.6f}")
+    print(f"dac_injection_mv = {dac['injection'] * 1e3:.5f}")
 
     # Ramp the model's input through the ADC range
-    vped = dacbench.VPED
-    start, step, count = ramp(vped)
-    params = {f"dac_weight{bit}": weight for bit, weight in dac["weights"].items()}
-    params.update({"dac_attenuation": dac["attenuation"], "dac_injection_mv": dac["injection"] * 1e3,
-                   "vped_v": vped, "vrefh_v": vped + dacbench.SPAN, "vcm_v": dacbench.VCM,
-                   "csa_gain_uv_per_e": GAIN_UV_PER_E, "csa_baseline_v": start, "csa_tau_hold_ns": 0.1,
-                   "first_e": 0.0, "step_e": step * 1e6 / GAIN_UV_PER_E, "count": count})
-    compiled = model.build(folder / "model", "model_linearity")
-    model.note(f"ramping {count} conversions")
-    codes = read_codes(model.run(compiled, params, folder / "model" / "linearity.log"))
-    if codes.size != count:
-        raise LinearityError(f"the model converted {codes.size} of {count} steps")
-    result = histogram(start + step * np.arange(count), codes)
-
+    result = convert(folder, dac)
     np.savetxt(folder / "linearity.txt", np.column_stack([np.arange(1, CODES - 1), result["dnl"],
                                                          result["inl"][:-1]]),
                header="code dnl_lsb inl_lsb", fmt=["%d", "%.4f", "%.4f"])

@@ -1,6 +1,7 @@
 """Threshold scans and the full linearity record from the model."""
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from olepad import model, trip
+from olepad import linearity, model, trip
 from olepad.scurve import ScanError, fit, s_curve, threshold
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,12 +21,14 @@ S_CURVE_CODES = (12, 16, 20)
 S_CURVE_HALF_SPAN = 1500.0
 S_CURVE_STEP = 100.0
 REPEATS = 50
+FINE_STEPS = 64
 # Raise vthr for the trim scan so that every code's threshold lies above the baseline
 # and a charge can reach it; the scan subtracts the rise again
 TRIM_SCAN_RISE = 0.04
 SEARCH_HIGH = 40000.0
 SUMMARY = re.compile(r"^(\w+) (\w+)(.*?): (\w+=.*)$")
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 def note(text):
@@ -123,17 +126,37 @@ def trim_scan(compiled, params, folder):
 
 
 def linearity_record(out):
-    """Per-sample figures of the linearity bench, and the per-code table of the worst sample."""
-    rows = simulate("linearity", out, samples=SAMPLES)
-    samples = [(label, figures) for label, figures in rows if "sample" in label]
+    """Each mismatch sample of the linearity bench, ramped again with FINE_STEPS steps a code.
+
+    Returns rows of (label, bench figures, fine result) and the label of the worst fine INL.
+    """
+    simulate("linearity", out, samples=SAMPLES)
+    samples = []
+    for folder in Path(out).glob(f"spec/linearity/{CORNER}_sample_*"):
+        text = (folder / "command.log").read_text() if (folder / "command.log").is_file() else ""
+        figures = {name: float(value) for name, value in PRINTED.findall(text)}
+        wanted = {"inl_lsb", "dnl_lsb", "missing_codes", "dac_attenuation", "dac_injection_mv"}
+        wanted |= {f"dac_weight{bit}" for bit in range(8)}
+        if not wanted <= set(figures):
+            raise ScanError(f"{folder}: the linearity figures are missing")
+        samples.append((int(folder.name.rsplit("_", 1)[1]), figures))
     if len(samples) != SAMPLES:
         raise ScanError(f"the linearity bench gave {len(samples)} of {SAMPLES} samples")
-    worst = max(samples, key=lambda row: row[1]["inl_lsb"])
-    number = re.search(r"sample (\d+)", worst[0]).group(1)
-    tables = [path for path in Path(out).rglob("linearity.txt") if re.search(rf"\b{number}\b", str(path.parent))]
-    if len(tables) != 1:
-        raise ScanError(f"found {len(tables)} per-code tables for {worst[0]}")
-    return samples, worst[0], np.loadtxt(tables[0])
+    samples.sort()
+
+    def fine(sample):
+        number, figures = sample
+        dac = {"weights": {bit: figures[f"dac_weight{bit}"] / linearity.CODES for bit in range(8)},
+               "attenuation": figures["dac_attenuation"], "injection": figures["dac_injection_mv"] * 1e-3}
+        return linearity.convert(Path(out) / "fine" / f"sample_{number}", dac, FINE_STEPS)
+
+    note(f"ramping {SAMPLES} samples at {FINE_STEPS} steps a code")
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(fine, samples))
+    rows = [(f"{CORNER} sample {number}", figures, result)
+            for (number, figures), result in zip(samples, results)]
+    worst = max(rows, key=lambda row: row[2]["inl_lsb"])
+    return rows, worst[0]
 
 
 def plot_s_curves(curves, enc, path):
@@ -171,14 +194,15 @@ def plot_trim_scan(thresholds, path):
     plt.close(figure)
 
 
-def plot_linearity(table, label, path):
+def plot_linearity(result, label, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.5), dpi=110, sharex=True)
-    upper.step(table[:, 0], table[:, 1], where="mid", linewidth=0.8)
+    codes = np.arange(1, result["dnl"].size + 1)
+    upper.step(codes, result["dnl"], where="mid", linewidth=0.8)
     upper.set_ylabel("DNL (LSB)")
-    lower.plot(table[:, 0], table[:, 2], linewidth=0.8)
+    lower.plot(np.arange(1, result["inl"].size + 1), result["inl"], linewidth=0.8)
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("code")
     upper.set_title(f"Model ADC linearity, DAC weights of {label}", fontsize=9)
@@ -223,12 +247,12 @@ def main():
     steps = trip.trim_table(thresholds)
 
     # Ramp the ADC at every mismatch sample
-    samples, worst, per_code = linearity_record(out / "linearity")
+    samples, worst = linearity_record(out / "linearity")
 
     # Draw and record
     plot_s_curves(curves, enc, doc / "scurves.png")
     plot_trim_scan(thresholds, doc / "trim_scan.png")
-    plot_linearity(per_code, worst, doc / "linearity.png")
+    plot_linearity(next(row[2] for row in samples if row[0] == worst), worst, doc / "linearity.png")
     write_records(doc, commit, params, enc, curves, thresholds, steps, samples, worst)
     note(f"wrote {doc / 'scans.rst'} and {doc / 'linearity.rst'}")
 
@@ -262,26 +286,30 @@ def write_records(doc, commit, params, enc, curves, thresholds, steps, samples, 
                     ["Block-run trim LSB (mV)", f"{params['trim_lsb_mv']:.3f}"]])
     (doc / "scans.rst").write_text("\n".join(scans))
 
-    inl = [figures["inl_lsb"] for _, figures in samples]
-    dnl = [figures["dnl_lsb"] for _, figures in samples]
-    missing = [figures["missing_codes"] for _, figures in samples]
+    fine_inl = [result["inl_lsb"] for _, _, result in samples]
+    fine_dnl = [result["dnl_lsb"] for _, _, result in samples]
+    missing = [len(result["missing"]) for _, _, result in samples]
     record = ["ADC linearity", "=============", "",
               "The linearity comes from the real-number model with the SAR DAC's bit weights taken from "
               f"a transient of the sar_dac schematic at each of {SAMPLES} mismatch samples, at {CORNER}, "
-              f"commit {commit}. The model converts a ramp of 16 steps a code from two codes under vped "
-              "to two codes over vrefh. DNL is each code's width against the mean width, and INL is "
-              "taken at each transition against the line through the first and last transitions. You "
-              "can rerun it with ``make scans``, which runs the linearity bench with all its samples.",
+              f"commit {commit}. The linearity bench converts a ramp of {linearity.STEPS_PER_CODE} steps "
+              "a code from two codes under vped to two codes over vrefh at each sample, and this record "
+              f"ramps the same weights again at {FINE_STEPS} steps a code. DNL is each code's width "
+              "against the mean width, and INL is taken at each transition against the line through "
+              "the first and last transitions. You can rerun it with ``make scans``.",
               "", ".. image:: linearity.png", ""]
     record += table(["Figure", "Worst sample", "Mean of samples"],
-                    [["INL (LSB)", f"{max(inl):.4f}", f"{np.mean(inl):.4f}"],
-                     ["DNL (LSB)", f"{max(dnl):.4f}", f"{np.mean(dnl):.4f}"],
-                     ["Missing codes", f"{max(missing):.0f}", f"{np.mean(missing):.2f}"]])
-    record += table(["Run", "INL (LSB)", "DNL (LSB)", "Missing codes"],
-                    [[label, f"{figures['inl_lsb']:.4f}", f"{figures['dnl_lsb']:.4f}",
-                      f"{figures['missing_codes']:.0f}"] for label, figures in samples])
-    record += [f"The picture shows the sample of the largest INL ({worst}). With 16 steps a code, "
-               "DNL and INL are resolved to 1/16 LSB.", ""]
+                    [["INL (LSB)", f"{max(fine_inl):.4f}", f"{np.mean(fine_inl):.4f}"],
+                     ["DNL (LSB)", f"{max(fine_dnl):.4f}", f"{np.mean(fine_dnl):.4f}"],
+                     ["Missing codes", f"{max(missing)}", f"{np.mean(missing):.2f}"]])
+    record += table(["Run", f"INL, {FINE_STEPS} steps (LSB)", f"DNL, {FINE_STEPS} steps (LSB)",
+                     f"INL, {linearity.STEPS_PER_CODE} steps (LSB)", "Missing codes"],
+                    [[label, f"{result['inl_lsb']:.4f}", f"{result['dnl_lsb']:.4f}",
+                      f"{figures['inl_lsb']:.4f}", f"{len(result['missing'])}"]
+                     for label, figures, result in samples])
+    record += [f"The picture shows the sample of the largest INL ({worst}). At {FINE_STEPS} steps a code "
+               f"DNL and INL are resolved to 1/{FINE_STEPS} LSB, and the bench's own figures to "
+               f"1/{linearity.STEPS_PER_CODE} LSB.", ""]
     (doc / "linearity.rst").write_text("\n".join(record))
 
 

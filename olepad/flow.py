@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -142,6 +143,10 @@ def run_flow(work, targets):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "build/flow")).resolve()
     work.mkdir(parents=True, exist_ok=True)
+
+    # Start from nothing, so that no report of an earlier run is read
+    for name in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / name, ignore_errors=True)
     run_flow(work, ["finish", "drc"])
     where = folders(work)
 

@@ -57,3 +57,16 @@ def test_drc_markers_are_counted_and_a_cut_report_fails():
     assert flow.drc_count(CASES / "flow_drc.lyrdb") == 2
     with pytest.raises(flow.FlowError):
         flow.drc_count(CASES / "flow_drc_truncated.lyrdb")
+
+
+def test_the_drc_deck_is_copied_on_one_thread(tmp_path):
+    print("one thread setting is replaced, none or two fail")
+    deck = tmp_path / "home" / flow.DRC_DECK
+    deck.parent.mkdir(parents=True)
+    deck.write_text("deep\nthreads(4)\nverbose(true)\n")
+    copy = flow.single_thread_deck(tmp_path / "home", tmp_path)
+    assert copy.read_text() == "deep\nthreads(1)\nverbose(true)\n"
+    for text in ("deep\n", "threads(4)\nthreads(2)\n"):
+        deck.write_text(text)
+        with pytest.raises(flow.FlowError):
+            flow.single_thread_deck(tmp_path / "home", tmp_path)

@@ -11,7 +11,7 @@ class IcarusError(RuntimeError):
     pass
 
 
-def simulate(folder, name, sources, top, defines=(), timeout=1800):
+def simulate(folder, name, sources, top, defines=(), includes=(), timeout=1800):
     """Compile sources with iverilog and run them in vvp, echoing the log to stderr.
 
     Returns the log. A failed compile, a failed or timed-out run, or a missing tool raises.
@@ -21,6 +21,7 @@ def simulate(folder, name, sources, top, defines=(), timeout=1800):
     image = folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
     command += [f"-D{define}" for define in defines]
+    command += [f"-I{Path(include).resolve()}" for include in includes]
     command += [str(ROOT / source) for source in sources]
     try:
         built = subprocess.run(command, capture_output=True, text=True, timeout=timeout)

@@ -61,7 +61,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The periodic reset can erase a hit held in the first synchroniser flop.
      - minor
      - A hit taken by the first flop cancels the periodic reset.
-     - ``sequence`` bench (``hits_before_reset``); the swept logic bench is pending (``logic_bench``).
+     - ``sequence`` bench (``hits_before_reset``); ``logic`` bench (a hit swept across the 64-cycle window in 10 ns steps).
    * - DR11
      - The wide step cannot clear a full-scale hit and the DAC's return, so the next 15,000 e- hit reads 9 LSB low.
      - major
@@ -71,12 +71,12 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - A periodic reset erases a hit taken by the first flop at the deciding edge.
      - major
      - The reset is decided at a rising edge and committed by a falling-edge flop that has seen the first flop's new value; every switch control is a flop or a kit clock gate.
-     - ``sequence`` bench (``hits_before_reset``).
+     - ``sequence`` bench (``hits_before_reset``); ``logic`` bench (a hit swept across the deciding edge, the reset and the blank).
    * - DR13
      - The disc's enable shifts the CSA's bias and its hold baseline by 140 mV.
      - critical
      - The CSA has its own decoupled, cascode-isolated bias branch; the logic resets the CSA after the disc's bias has settled and arms after that reset's blanked cycle.
-     - ``channel`` bench, ``baseline_spread_lsb`` row at every corner; ``startup`` bench.
+     - ``channel`` bench, ``baseline_spread_lsb`` row at every corner; ``startup`` bench; ``logic`` bench (enable rising and falling at every phase, also where the arming reset meets a periodic one).
    * - DR14
      - A boost of the output sink alone moves ``in`` by 13 mV and releases ``out`` 150 to 270 mV high.
      - critical
@@ -86,12 +86,12 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - A hit in the soft step keeps about 6,800 e- and is converted.
      - major
      - A disc output still high when the blanked cycle ends runs another reset.
-     - ``sequence`` bench (``soft_step_conversions``).
+     - ``sequence`` bench (``soft_step_conversions``); ``logic`` bench (a hit swept across both reset steps and the blank).
    * - DR16
      - A one-cycle ``ext_trigger`` landing in a reset or blank is lost.
      - minor
      - ``ext_trigger`` is held as a pending request that cancels a periodic reset and is served when the blank ends.
-     - ``channel`` bench (every pedestal request lands in a reset cycle); the swept logic bench is pending (``logic_bench``).
+     - ``channel`` bench (every pedestal request lands in a reset cycle); ``logic`` bench (``ext_trigger`` swept across the same window).
    * - DR17
      - A 0.2 % rule on each bias branch still allows 2 LSB of baseline shift.
      - minor

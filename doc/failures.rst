@@ -152,3 +152,18 @@ Start-up triggers at ff_hot with the drawn CSA
 
 Trim fault measured as a crash
    The planted trim unit slip shrinks the trim step to 2.1 mV, and with the drawn disc the trim_lsb bench's two ramp rates then differed by more than a fifth of the measured step, so the bench stopped with an error, which is no catch. The rate check now holds the two ramps to a fifth of the design step (0.56 mV), which the clean design meets with 0.39 mV at tt.
+
+Hit in the arming reset converted
+   A hit that fell in the soft step or the blank of the reset that arms the disc was converted in 44 of 480 cases of the logic bench, because arm rose as the blank ended and the stale-charge check saw the disc low. A flop now holds the stale-charge check until the armed disc is first sampled, which costs one cycle of dead time once per enable.
+
+Second reset after arm
+   When the settle count ended during a periodic reset, that reset armed the disc but left the settle request set, so a second reset followed arm (20 of 200 enable cases of the logic bench). The request is now cleared when the disc is armed.
+
+Logic bench on Icarus
+   Icarus rejects ``ref`` and queue arguments of functions ("sorry: Reference ports not supported yet"), so the bench reaches its event lists through a selector over module-level queues. vvp could not open its image from a relative run folder, which is now made absolute. In the second-hit sweep, charge left from the previous case read 53 against 49, so each case now starts after a periodic reset.
+
+Flow slack from the wrong path group
+   The corner slack script first read the asynchronous path group (80 ns setup, 1.5 ns hold) where the worst paths are 58.3 ns and 0.11 ns. It now takes the worst over every group.
+
+Flow routing at 30 % utilisation
+   After the logic fixes, the router needed 27 passes to clear two met2 spacing violations (348 s of CPU). The core utilisation is now 20 %, and the router converges in 3 passes. The platform's KLayout DRC deck runs 4 threads, so the flow runs a copy of it set to one thread.

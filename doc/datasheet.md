@@ -51,7 +51,7 @@ With `rst_n` low the CSA is held in reset and no conversion starts. The disc pow
 
 ### Dead time
 
-A hit is lost when its disc output rises between the edge that decides a reset and the end of the blanked cycle that follows the reset. For the periodic reset this window is 2.5 cycles (500 ns) in every 64 cycles, 3.9 % of the time. After a hit the channel takes no other hit from its trigger cycle to the end of the blanked cycle after cycle 11, that is 12 cycles (2.4 us) plus the one or two cycles that the synchroniser needs. These figures follow from the control logic's sequence.
+A hit is lost when its disc output rises between the edge that decides a periodic reset and the end of the blanked cycle that follows the reset. The logic bench sweeps a hit across the 64-cycle window in 10 ns steps on the RTL and the model, and finds 600 ns (3 cycles) of such arrival times in every 64 cycles, 4.7 % of the time. After a hit the channel takes no other hit from its trigger cycle to the end of the blanked cycle after cycle 11, that is 12 cycles (2.4 us) plus the one or two cycles that the synchroniser needs. Once per enable the first armed cycle adds one more.
 
 ## Results
 

@@ -53,6 +53,8 @@ With `rst_n` low the CSA is held in reset and no conversion starts. The disc pow
 
 A hit is lost when its disc output rises between the edge that decides a periodic reset and the end of the blanked cycle that follows the reset. The logic bench sweeps a hit across the 64-cycle window in 10 ns steps on the RTL and the model, and finds 600 ns (3 cycles) of such arrival times in every 64 cycles, 4.7 % of the time. After a hit the channel takes no other hit from its trigger cycle to the end of the blanked cycle after cycle 11, that is 12 cycles (2.4 us) plus the one or two cycles that the synchroniser needs. Once per enable the first armed cycle adds one more.
 
+A hit that arrives in the last few nanoseconds of a wide step is only partly drained. What is left stays below the threshold and adds to the next hit until the next reset. In the model, a hit about 7 ns before the end of the wide step added 4 LSB to the next one.
+
 ## Results
 
 The table below gives the worst figure of each row of the specification at each corner (tt: typical, 1.8 V, 27 C; ss_cold: slow, 1.62 V, 0 C; ff_hot: fast, 1.98 V, 85 C, each row at the conditions that it names). [results.md](results.md) holds signoff's full tables, with the limits, where each worst figure was found and the netlist of each row.

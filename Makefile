@@ -9,6 +9,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 PYTHON ?= python3
+# signoff counts every core of the machine, so pass it the cores that this process may use
+CORES ?= $(shell nproc)
 
 .PHONY: all netlist rtl layout sim crossings scans results test pytest signoff pending clean
 
@@ -79,7 +81,7 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \
-		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		signoff run -j $(CORES) $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 

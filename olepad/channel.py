@@ -20,7 +20,8 @@ THRESHOLD_MV = 20.0
 PEDESTAL_BELOW_MV = 40.0
 SPAN = 0.512
 VCM = 0.8
-JOBS = int(os.environ.get("OLEPAD_JOBS", "4"))
+# Transients run at once, at most four and never more than the cores this process may use
+JOBS = int(os.environ.get("OLEPAD_JOBS", min(4, len(os.sched_getaffinity(0)))))
 
 RESET_RELEASE = 0.3e-6
 ENABLE = 0.5e-6

@@ -43,6 +43,7 @@ module channel_control (
     logic       periodic_due;
     logic       unblanked;
     logic       converting;
+    logic       overload;
     logic       run;
     logic       ext_rise;
     logic       start;
@@ -129,7 +130,8 @@ module channel_control (
                 SAMPLE:  next_state = DECIDE;
                 DECIDE:  if (bit_index == 3'd0) next_state = RESET;
                 RESET:   next_state = BLANK;
-                BLANK:   next_state = IDLE;
+                BLANK:   if (overload) next_state = RESET;
+                         else next_state = IDLE;
                 default: next_state = IDLE;
             endcase
         end
@@ -147,6 +149,7 @@ module channel_control (
             periodic_due <= 1'b0;
             unblanked    <= 1'b0;
             converting   <= 1'b0;
+            overload     <= 1'b0;
         end else begin
             state        <= next_state;
             valid        <= 1'b0;
@@ -160,6 +163,11 @@ module channel_control (
 
             if (next_state == SAMPLE) converting <= 1'b1;
             else if (state == RESET) converting <= 1'b0;
+
+            // Repeat the reset after a hit above half scale, because one wide step leaves
+            // the input node a few millivolts off after a full-scale swing at slow corners.
+            if (state == DECIDE && bit_index == 3'd0) overload <= dac_bits[7];
+            else if (state == BLANK) overload <= 1'b0;
 
             if (state == SAMPLE) begin
                 bit_index <= 3'd7;
@@ -179,6 +187,7 @@ module channel_control (
 
     // Decide a reset at the falling edge, from the first flop's newest value
     assign reset_wanted = (state == DECIDE && bit_index == 3'd0)
+                          || (state == BLANK && overload)
                           || (state == IDLE && (periodic_due || settle_due)
                               && !hit_first && !pending && !ext_rise)
                           || (state == IDLE && unblanked && hit_first);

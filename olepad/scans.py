@@ -27,7 +27,7 @@ FINE_STEPS = 64
 TRIM_SCAN_RISE = 0.04
 SEARCH_HIGH = 40000.0
 SUMMARY = re.compile(r"^(\w+) (\w+)(.*?): (\w+=.*)$")
-FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
+FIGURE = re.compile(r"(\w+)=([^,(]+)")
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
@@ -35,25 +35,37 @@ def note(text):
     print(text, flush=True)
 
 
-def simulate(bench, out, samples=0):
+def simulate(bench, out, samples=0, reuse=False):
     """Run one bench through signoff at the scan corner and return its printed figures.
 
-    Returns a list of (label, figures) for each corner or sample line of the summary.
+    Returns a list of (label, figures) for each line of the summary that names the bench;
+    ranges of a mismatch summary are left out. With reuse, an earlier run's log in out is read.
     """
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(samples),
-               "--out", str(out), "-j", "2"]
-    note("running " + " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (Path(out)).mkdir(parents=True, exist_ok=True)
-    (Path(out) / "scans.log").write_text(result.stdout + result.stderr)
+    log = Path(out) / "scans.log"
+    if reuse and log.is_file():
+        note(f"reading {log}")
+        text, failed = log.read_text(), False
+    else:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(samples),
+                   "--out", str(out), "-j", "2"]
+        note("running " + " ".join(command))
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        text, failed = result.stdout + result.stderr, result.returncode != 0
+        Path(out).mkdir(parents=True, exist_ok=True)
+        log.write_text(text)
     found = []
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = SUMMARY.match(line.strip())
         if match and match.group(1) == bench:
-            figures = {name: float(value) for name, value in FIGURE.findall(match.group(4))}
+            figures = {}
+            for name, value in FIGURE.findall(match.group(4)):
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    continue
             found.append(((match.group(2) + match.group(3)).strip(), figures))
-    if result.returncode != 0 or not found:
-        raise ScanError(f"signoff sim {bench} failed, see {Path(out) / 'scans.log'}")
+    if failed or not found:
+        raise ScanError(f"signoff sim {bench} failed, see {log}")
     return found
 
 
@@ -125,12 +137,12 @@ def trim_scan(compiled, params, folder):
     return np.array(found)
 
 
-def linearity_record(out):
+def linearity_record(out, reuse=False):
     """Each mismatch sample of the linearity bench, ramped again with FINE_STEPS steps a code.
 
     Returns rows of (label, bench figures, fine result) and the label of the worst fine INL.
     """
-    simulate("linearity", out, samples=SAMPLES)
+    simulate("linearity", out, samples=SAMPLES, reuse=reuse)
     samples = []
     for folder in Path(out).glob(f"spec/linearity/{CORNER}_sample_*"):
         text = (folder / "command.log").read_text() if (folder / "command.log").is_file() else ""
@@ -226,6 +238,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--doc", default="doc", help="folder for the pictures and records")
     parser.add_argument("--out", default="build/scans", help="folder for the runs")
+    parser.add_argument("--reuse", action="store_true", help="read the sign-off runs of an earlier scan")
     arguments = parser.parse_args()
     doc, out = ROOT / arguments.doc, ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
@@ -233,8 +246,8 @@ def main():
                             text=True).stdout.strip() or "unknown"
 
     # Take the model's parameters and the ENC at the scan corner
-    params = model_parameters(simulate("model", out / "model")[0][1])
-    enc = simulate("noise", out / "noise")[0][1].get("enc_e")
+    params = model_parameters(simulate("model", out / "model", reuse=arguments.reuse)[0][1])
+    enc = simulate("noise", out / "noise", reuse=arguments.reuse)[0][1].get("enc_e")
     if enc is None:
         raise ScanError("the noise bench printed no enc_e")
     note(f"ENC {enc:.0f} e- rms at {CORNER}")
@@ -247,7 +260,7 @@ def main():
     steps = trip.trim_table(thresholds)
 
     # Ramp the ADC at every mismatch sample
-    samples, worst = linearity_record(out / "linearity")
+    samples, worst = linearity_record(out / "linearity", arguments.reuse)
 
     # Draw and record
     plot_s_curves(curves, enc, doc / "scurves.png")

@@ -31,8 +31,8 @@ module channel_model (
     real out;
     real top;
     logic decision;
-    logic wide_latched;
-    logic compare_latched;
+    logic wide_latched = 1'b1;
+    logic compare_latched = 1'b0;
     logic wide_step;
     logic compare_clock;
 

@@ -51,6 +51,14 @@ module model_linearity_bench;
         #300 rst_n = 1'b1;
     end
 
+    // Give up after 20 cycles a conversion, without the end line, so that a hang fails
+    initial begin
+        #1;
+        #(10000.0 + 4000.0 * count);
+        $display("timeout %0.3f", $realtime);
+        $finish(0);
+    end
+
     // Place each charge after a reset release and request its conversion
     initial begin
         for (int step = 0; step < count; step++) begin

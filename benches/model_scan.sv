@@ -60,6 +60,14 @@ module model_scan_bench;
 
     always @(posedge valid) strobes++;
 
+    // Give up after 80 cycles an injection, without the end line, so that a hang fails
+    initial begin
+        #1;
+        #(10000.0 + 16000.0 * levels * repeats);
+        $display("timeout %0.3f", $realtime);
+        $finish(0);
+    end
+
     // Inject half a cycle into the first unblanked cycle, then wait for the next reset,
     // which a conversion or the periodic reset brings
     initial begin

@@ -273,13 +273,13 @@ def main():
 def write_records(doc, commit, params, enc, curves, thresholds, steps, samples, worst):
     scans = ["Threshold scans", "===============", "",
              "The threshold scans run the channel's real-number model around the control logic, with "
-             f"its parameters taken from the model bench at {CORNER} on the schematic netlists of "
-             f"commit {commit}. The ENC ({enc:.0f} e- rms) is the noise bench's estimate at the same "
+             f"its parameters taken from the model bench at {CORNER} at commit {commit}, with the CSA, "
+             "disc and trim DAC extracted and the other blocks on their schematics. The ENC ({enc:.0f} e- rms) is the noise bench's estimate at the same "
              "corner, applied as a Gaussian draw frozen at each reset release "
              f"(fixed seeds from {SEED}). Each point injects {REPEATS} charges, and a charge counts "
              "when it gives a conversion. You can rerun the scans with ``make scans``.", "",
              ".. image:: scurves.png", ""]
-    scans += table(["Trim code", "Middle (e-)", "Middle (mV)", "Sigma (e-)"],
+    scans += table(["Trim code", "Middle (e-)", "Middle above baseline (mV)", "Sigma (e-)"],
                    [[code, f"{curve['middle']:.0f}",
                      f"{curve['middle'] * params['csa_gain_uv_per_e'] * 1e-3:.2f}", f"{curve['sigma']:.0f}"]
                     for code, curve in curves.items()])

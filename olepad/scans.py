@@ -247,10 +247,13 @@ def main():
 
     # Take the model's parameters and the ENC at the scan corner
     params = model_parameters(simulate("model", out / "model", reuse=arguments.reuse)[0][1])
-    enc = simulate("noise", out / "noise", reuse=arguments.reuse)[0][1].get("enc_e")
+    label, noise = simulate("noise", out / "noise", reuse=arguments.reuse)[0]
+    enc = noise.get("enc_e")
     if enc is None:
         raise ScanError("the noise bench printed no enc_e")
-    note(f"ENC {enc:.0f} e- rms at {CORNER}")
+    temperature = re.search(r"temp=(\S+)", label)
+    enc_where = f"{CORNER}, {temperature.group(1)} C" if temperature else CORNER
+    note(f"ENC {enc:.0f} e- rms at {enc_where}")
 
     # Scan the thresholds in the model
     compiled = model.build(out / "model_scan", "model_scan")
@@ -266,17 +269,19 @@ def main():
     plot_s_curves(curves, enc, doc / "scurves.png")
     plot_trim_scan(thresholds, doc / "trim_scan.png")
     plot_linearity(next(row[2] for row in samples if row[0] == worst), worst, doc / "linearity.png")
-    write_records(doc, commit, params, enc, curves, thresholds, steps, samples, worst)
+    write_records(doc, commit, params, (enc, enc_where), curves, thresholds, steps, samples, worst)
     note(f"wrote {doc / 'scans.rst'} and {doc / 'linearity.rst'}")
 
 
-def write_records(doc, commit, params, enc, curves, thresholds, steps, samples, worst):
+def write_records(doc, commit, params, noise, curves, thresholds, steps, samples, worst):
+    enc, enc_where = noise
     scans = ["Threshold scans", "===============", "",
              "The threshold scans run the channel's real-number model around the control logic, with "
              f"its parameters taken from the model bench at {CORNER} at commit {commit}, with the CSA, "
-             "disc and trim DAC extracted and the other blocks on their schematics. The ENC ({enc:.0f} e- rms) is the noise bench's estimate at the same "
-             "corner, applied as a Gaussian draw frozen at each reset release "
-             f"(fixed seeds from {SEED}). Each point injects {REPEATS} charges, and a charge counts "
+             "disc and trim DAC extracted and the other blocks on their schematics. The ENC "
+             f"({enc:.0f} e- rms) is the noise bench's estimate at {enc_where}, the conditions of the "
+             "specification's ENC row. The model applies it as a Gaussian draw frozen at each reset "
+             f"release (fixed seeds from {SEED}). Each point injects {REPEATS} charges, and a charge counts "
              "when it gives a conversion. You can rerun the scans with ``make scans``.", "",
              ".. image:: scurves.png", ""]
     scans += table(["Trim code", "Middle (e-)", "Middle above baseline (mV)", "Sigma (e-)"],

@@ -108,7 +108,7 @@ def main():
     # Take the DAC weights of this sample
     dac = dacbench.measure(folder, vdd, vddd, header, netlist, with_offset=False)
     for bit, weight in dac["weights"].items():
-        print(f"dac_weight{bit} = {weight * CODES:.6f}")
+        print(f"dac_units{bit} = {weight * CODES:.6f}")
     print(f"dac_attenuation = {dac['attenuation']:.6f}")
     print(f"dac_injection_mv = {dac['injection'] * 1e3:.5f}")
 

@@ -148,7 +148,7 @@ def linearity_record(out, reuse=False):
         text = (folder / "command.log").read_text() if (folder / "command.log").is_file() else ""
         figures = {name: float(value) for name, value in PRINTED.findall(text)}
         wanted = {"inl_lsb", "dnl_lsb", "missing_codes", "dac_attenuation", "dac_injection_mv"}
-        wanted |= {f"dac_weight{bit}" for bit in range(8)}
+        wanted |= {f"dac_units{bit}" for bit in range(8)}
         if not wanted <= set(figures):
             raise ScanError(f"{folder}: the linearity figures are missing")
         samples.append((int(folder.name.rsplit("_", 1)[1]), figures))
@@ -158,7 +158,7 @@ def linearity_record(out, reuse=False):
 
     def fine(sample):
         number, figures = sample
-        dac = {"weights": {bit: figures[f"dac_weight{bit}"] / linearity.CODES for bit in range(8)},
+        dac = {"weights": {bit: figures[f"dac_units{bit}"] / linearity.CODES for bit in range(8)},
                "attenuation": figures["dac_attenuation"], "injection": figures["dac_injection_mv"] * 1e-3}
         return linearity.convert(Path(out) / "fine" / f"sample_{number}", dac, FINE_STEPS)
 

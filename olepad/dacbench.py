@@ -4,10 +4,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from olepad import sar, stimulus
-from olepad.waveform import WaveformError, read_wrdata
+from olepad.waveform import read_wrdata
 
 BITS = 8
 VPED = 0.41
@@ -184,23 +183,3 @@ def measure(folder, vdd, vddd, header, netlist, with_offset=True):
         result["offset"] = offset(waves, vddd)
     return result
 
-
-def main():
-    """Print the block figures at one corner, for a quick look."""
-    import os
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = stimulus.signoff_paths()
-    result = measure(folder, stimulus.supply("vdd"), stimulus.supply("vddd"), header, netlist)
-    for bit, weight in result["weights"].items():
-        print(f"dac_weight{bit} = {weight * 256:.5f}")
-    print(f"dac_attenuation = {result['attenuation']:.5f}")
-    print(f"dac_injection_mv = {result['injection'] * 1e3:.4f}")
-    print(f"comparator_offset_mv = {result['offset'] * 1e3:.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (DacError, WaveformError, sar.SarError) as error:
-        print(f"dacbench: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -4,7 +4,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-
 from olepad import sar, stimulus
 from olepad.waveform import read_wrdata
 

@@ -27,7 +27,7 @@ FINE_STEPS = 64
 TRIM_SCAN_RISE = 0.04
 SEARCH_HIGH = 40000.0
 SUMMARY = re.compile(r"^(\w+) (\w+)(.*?): (\w+=.*)$")
-FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
+FIGURE = re.compile(r"(\w+)=([^,(]+)")
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
@@ -35,25 +35,37 @@ def note(text):
     print(text, flush=True)
 
 
-def simulate(bench, out, samples=0):
+def simulate(bench, out, samples=0, reuse=False):
     """Run one bench through signoff at the scan corner and return its printed figures.
 
-    Returns a list of (label, figures) for each corner or sample line of the summary.
+    Returns a list of (label, figures) for each line of the summary that names the bench;
+    ranges of a mismatch summary are left out. With reuse, an earlier run's log in out is read.
     """
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(samples),
-               "--out", str(out), "-j", "2"]
-    note("running " + " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (Path(out)).mkdir(parents=True, exist_ok=True)
-    (Path(out) / "scans.log").write_text(result.stdout + result.stderr)
+    log = Path(out) / "scans.log"
+    if reuse and log.is_file():
+        note(f"reading {log}")
+        text, failed = log.read_text(), False
+    else:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(samples),
+                   "--out", str(out), "-j", "2"]
+        note("running " + " ".join(command))
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        text, failed = result.stdout + result.stderr, result.returncode != 0
+        Path(out).mkdir(parents=True, exist_ok=True)
+        log.write_text(text)
     found = []
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = SUMMARY.match(line.strip())
         if match and match.group(1) == bench:
-            figures = {name: float(value) for name, value in FIGURE.findall(match.group(4))}
+            figures = {}
+            for name, value in FIGURE.findall(match.group(4)):
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    continue
             found.append(((match.group(2) + match.group(3)).strip(), figures))
-    if result.returncode != 0 or not found:
-        raise ScanError(f"signoff sim {bench} failed, see {Path(out) / 'scans.log'}")
+    if failed or not found:
+        raise ScanError(f"signoff sim {bench} failed, see {log}")
     return found
 
 
@@ -125,18 +137,18 @@ def trim_scan(compiled, params, folder):
     return np.array(found)
 
 
-def linearity_record(out):
+def linearity_record(out, reuse=False):
     """Each mismatch sample of the linearity bench, ramped again with FINE_STEPS steps a code.
 
     Returns rows of (label, bench figures, fine result) and the label of the worst fine INL.
     """
-    simulate("linearity", out, samples=SAMPLES)
+    simulate("linearity", out, samples=SAMPLES, reuse=reuse)
     samples = []
     for folder in Path(out).glob(f"spec/linearity/{CORNER}_sample_*"):
         text = (folder / "command.log").read_text() if (folder / "command.log").is_file() else ""
         figures = {name: float(value) for name, value in PRINTED.findall(text)}
         wanted = {"inl_lsb", "dnl_lsb", "missing_codes", "dac_attenuation", "dac_injection_mv"}
-        wanted |= {f"dac_weight{bit}" for bit in range(8)}
+        wanted |= {f"dac_units{bit}" for bit in range(8)}
         if not wanted <= set(figures):
             raise ScanError(f"{folder}: the linearity figures are missing")
         samples.append((int(folder.name.rsplit("_", 1)[1]), figures))
@@ -146,7 +158,7 @@ def linearity_record(out):
 
     def fine(sample):
         number, figures = sample
-        dac = {"weights": {bit: figures[f"dac_weight{bit}"] / linearity.CODES for bit in range(8)},
+        dac = {"weights": {bit: figures[f"dac_units{bit}"] / linearity.CODES for bit in range(8)},
                "attenuation": figures["dac_attenuation"], "injection": figures["dac_injection_mv"] * 1e-3}
         return linearity.convert(Path(out) / "fine" / f"sample_{number}", dac, FINE_STEPS)
 
@@ -226,6 +238,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--doc", default="doc", help="folder for the pictures and records")
     parser.add_argument("--out", default="build/scans", help="folder for the runs")
+    parser.add_argument("--reuse", action="store_true", help="read the sign-off runs of an earlier scan")
     arguments = parser.parse_args()
     doc, out = ROOT / arguments.doc, ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
@@ -233,11 +246,14 @@ def main():
                             text=True).stdout.strip() or "unknown"
 
     # Take the model's parameters and the ENC at the scan corner
-    params = model_parameters(simulate("model", out / "model")[0][1])
-    enc = simulate("noise", out / "noise")[0][1].get("enc_e")
+    params = model_parameters(simulate("model", out / "model", reuse=arguments.reuse)[0][1])
+    label, noise = simulate("noise", out / "noise", reuse=arguments.reuse)[0]
+    enc = noise.get("enc_e")
     if enc is None:
         raise ScanError("the noise bench printed no enc_e")
-    note(f"ENC {enc:.0f} e- rms at {CORNER}")
+    temperature = re.search(r"temp=(\S+)", label)
+    enc_where = f"{CORNER}, {temperature.group(1)} C" if temperature else CORNER
+    note(f"ENC {enc:.0f} e- rms at {enc_where}")
 
     # Scan the thresholds in the model
     compiled = model.build(out / "model_scan", "model_scan")
@@ -247,26 +263,28 @@ def main():
     steps = trip.trim_table(thresholds)
 
     # Ramp the ADC at every mismatch sample
-    samples, worst = linearity_record(out / "linearity")
+    samples, worst = linearity_record(out / "linearity", arguments.reuse)
 
     # Draw and record
     plot_s_curves(curves, enc, doc / "scurves.png")
     plot_trim_scan(thresholds, doc / "trim_scan.png")
     plot_linearity(next(row[2] for row in samples if row[0] == worst), worst, doc / "linearity.png")
-    write_records(doc, commit, params, enc, curves, thresholds, steps, samples, worst)
+    write_records(doc, commit, params, (enc, enc_where), curves, thresholds, steps, samples, worst)
     note(f"wrote {doc / 'scans.rst'} and {doc / 'linearity.rst'}")
 
 
-def write_records(doc, commit, params, enc, curves, thresholds, steps, samples, worst):
+def write_records(doc, commit, params, noise, curves, thresholds, steps, samples, worst):
+    enc, enc_where = noise
     scans = ["Threshold scans", "===============", "",
              "The threshold scans run the channel's real-number model around the control logic, with "
-             f"its parameters taken from the model bench at {CORNER} on the schematic netlists of "
-             f"commit {commit}. The ENC ({enc:.0f} e- rms) is the noise bench's estimate at the same "
-             "corner, applied as a Gaussian draw frozen at each reset release "
-             f"(fixed seeds from {SEED}). Each point injects {REPEATS} charges, and a charge counts "
+             f"its parameters taken from the model bench at {CORNER} at commit {commit}, with the CSA, "
+             "disc and trim DAC extracted and the other blocks on their schematics. The ENC "
+             f"({enc:.0f} e- rms) is the noise bench's estimate at {enc_where}, the conditions of the "
+             "specification's ENC row. The model applies it as a Gaussian draw frozen at each reset "
+             f"release (fixed seeds from {SEED}). Each point injects {REPEATS} charges, and a charge counts "
              "when it gives a conversion. You can rerun the scans with ``make scans``.", "",
              ".. image:: scurves.png", ""]
-    scans += table(["Trim code", "Middle (e-)", "Middle (mV)", "Sigma (e-)"],
+    scans += table(["Trim code", "Middle (e-)", "Middle above baseline (mV)", "Sigma (e-)"],
                    [[code, f"{curve['middle']:.0f}",
                      f"{curve['middle'] * params['csa_gain_uv_per_e'] * 1e-3:.2f}", f"{curve['sigma']:.0f}"]
                     for code, curve in curves.items()])

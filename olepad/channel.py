@@ -36,6 +36,10 @@ CONVERSION_CYCLES = 13
 EARLIEST_PEDESTAL = 3
 # Cycles from a release to the next charge, past the blanked cycle
 HIT_AFTER_RELEASE = 4
+# The logic repeats the reset and its blank after a code of 128 or more. Half scale is
+# 45,000 to 73,000 e- over the corners' gains, so the plan counts the repeat above 80,000.
+REPEAT_CYCLES = 2
+REPEAT_ELECTRONS = 80000
 
 
 class ChannelError(RuntimeError):
@@ -78,7 +82,8 @@ class Plan:
         if moment is None:
             moment = rising_edge(edge) + CHARGE_AFTER_EDGE
         self.charge.append((moment, electrons))
-        self._expect(label, edge, edge + CONVERSION_CYCLES + 1, charge=moment)
+        repeat = REPEAT_CYCLES if electrons > REPEAT_ELECTRONS else 0
+        self._expect(label, edge, edge + CONVERSION_CYCLES + 1 + repeat, charge=moment)
 
     def _expect(self, label, edge, release, charge=None):
         start = rising_edge(edge) - stimulus.PERIOD

@@ -105,3 +105,10 @@ def test_plan_windows_follow_each_other():
         assert later["start"] >= earlier["stop"]
     assert windows[0]["charge"] == pytest.approx(100e-9 + 18 * 200e-9 + 5e-9)
     assert len(plan.ext) == 2
+
+
+def test_plan_waits_for_the_repeated_reset_after_a_large_hit():
+    large, small = Plan(14), Plan(14)
+    large.hit("full_scale", 118000)
+    small.hit("signal", 15000)
+    assert large.release - small.release == 2

@@ -167,3 +167,18 @@ Flow slack from the wrong path group
 
 Flow routing at 30 % utilisation
    After the logic fixes, the router needed 27 passes to clear two met2 spacing violations (348 s of CPU). The core utilisation is now 20 %, and the router converges in 3 passes. The platform's KLayout DRC deck runs 4 threads, so the flow runs a copy of it set to one thread.
+
+Reserved word as a model port
+   ``soft`` is a reserved word in SystemVerilog, so both simulators rejected the CSA model's port of that name. The model's ports are ``wide_step`` and ``soft_step``.
+
+Model parameters from plusargs
+   Icarus does not let ``$value$plusargs`` write an array element, so the DAC weights did not load. Each weight is read into a scalar and copied. Verilator's lint refused delays taken from plusargs (ZERODLY), so the CSA model's time step is a parameter and the disc delay line carries a lint pragma.
+
+Model ramp too slow, and levels on the transitions
+   The CSA model stepped every nanosecond through every reset, so a ramp of 4,160 conversions took 16 s in Icarus. It now stops stepping once the charge has drained and the output has settled (8 s). Ramp inputs that fell exactly on ideal transition levels gave code widths of 15 and 17 steps from 1e-9 V residues, so the ramp is offset by half a step.
+
+Model benches waiting for ever
+   A model bench could wait for a conversion that never came, and one run of the scans stalled that way. Each bench now stops after a bounded simulated time without its end line, so the run fails.
+
+Pedestal after a full-scale hit
+   At ss_cold on the extracted CSA, one wide step after a 118,000 e- hit (code 236) released the CSA output 3 mV above its quiet value, so the pedestal two cycles later read 23 against 21. The next periodic reset removed the offset. The logic now repeats the reset and its blank after a code of 128 or more, which costs two cycles of dead time after such a hit only.

@@ -27,7 +27,9 @@ The project needs these tools on the PATH: ngspice (with d_cosim and vlnggen), V
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the channel for its user: ports, operation, results by corner, curves, layout and what changed against LArPix.
 
-[doc/results.md](doc/results.md) holds signoff's own tables (spec/table.md) of a whole run of each configuration, written by `make results`. Its Netlist column names the netlists of every figure: the extracted layout for the CSA, disc and trim DAC, and the schematic for the bias cell, the SAR DAC and the comparator. The run, its commit and its verdicts are named at the top of that file. Rows without a figure belong to parts that are not built yet (the model, the logic bench, the reset test and the flow), and `signoff/pending` lists them with every other open item.
+[doc/results.md](doc/results.md) holds signoff's own tables (spec/table.md) of a whole run of each configuration, written by `make results`. Its Netlist column names the netlists of every figure: the extracted layout for the CSA, disc and trim DAC, and the schematic for the bias cell, the SAR DAC and the comparator. The run, its commit and its verdicts are named at the top of that file. `signoff/pending` lists every item that is still open.
+
+The real-number model's curves (INL and DNL, S-curves and the trim scan) are redrawn by `make scans`, outside CI, and recorded in [doc/linearity.rst](doc/linearity.rst) and [doc/scans.rst](doc/scans.rst). `make flow` runs the control logic through the kit's OpenROAD flow on its own.
 
 The corners of the specification are crossed in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI). A locked row that is still missed keeps its attempts in [doc/attempts.rst](doc/attempts.rst), and each design failure, with its cause and fix, is in [doc/failures.rst](doc/failures.rst). CI's run time is in [doc/ci_time.rst](doc/ci_time.rst).
 
@@ -51,6 +53,8 @@ Each patch in `tests/faults/` is a deliberate test bug that `signoff run` applie
 
 | Patch | Slip | Caught by |
 |---|---|---|
+| `dac_bit_short.patch` | bit 6 of the SAR DAC one unit short (63 units), from a bus range typed one short | missing_codes (signoff/olepad.toml, from the model's linearity ramp) |
+| `periodic_reset_cancel.patch` | a hit in the first synchroniser flop no longer cancels the periodic reset | logic_bench (signoff/olepad.toml) |
 | `trim_unit_size.patch` | MSB trim units at half width in the schematic and the layout alike, so LVS matches | trim_range_above (signoff/olepad.toml) |
 | `disc_pair_uncrossed.patch` | disc input pair drawn uncrossed, with the o1 wire run the height of the block | latency of the disc alone (signoff/disc.toml) |
 
@@ -61,7 +65,9 @@ Each patch in `tests/faults/` is a deliberate test bug that `signoff run` applie
 | `xschem/` | Leaf cells: bias, csa, disc, trim_dac, sar_dac, sar_comparator |
 | `cells/` | Channel top in SPICE, with the kit's standard cells and the d_cosim instance |
 | `rtl/` | Control logic and its d_cosim wrapper |
-| `benches/` | ngspice decks of block benches |
+| `model/` | Real-number SystemVerilog model of the CSA, disc, SAR DAC and comparator, around the control logic |
+| `flow/` | OpenROAD flow settings and constraints of the control logic |
+| `benches/` | ngspice decks of block benches, and the SystemVerilog benches of the model and the logic |
 | `olepad/` | Python package of the command benches and their measurements |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |

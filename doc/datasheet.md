@@ -68,6 +68,20 @@ The table below gives the worst figure of each row of the specification at each 
 
 The channel at tt, from `make sim` (the channel bench's quiet run) on the extracted CSA, disc and trim DAC. After start-up, `ext_trigger` converts the pedestal (code 20 at 6.7 us), and a 15,000 e- hit then reads 50, 30 LSB above it. The panels show the CSA output, `hit` and `valid`, the two reset steps and the output code.
 
+The curves below come from the real-number model (model/), whose parameters the model bench takes from block simulations at the same corner. `make scans` redraws them, and [scans.rst](scans.rst) and [linearity.rst](linearity.rst) record their runs. The model's 15,000 e- code is within 1 LSB of the transistors' at tt, ss_cold and ff_hot (row model_agreement).
+
+![ADC linearity from the model](linearity.png)
+
+INL and DNL of the ADC from the model, with the SAR DAC's bit weights from a transient of the sar_dac schematic at one of 20 mismatch samples at tt, ramped at 64 steps a code. Over the 20 samples the worst INL is 0.094 LSB and the worst DNL 0.125 LSB, with no missing code.
+
+![S-curves from the model](scurves.png)
+
+Threshold S-curves from the model at tt for trim codes 12, 16 and 20, with the ENC (390 e- rms, the noise bench's estimate at 85 C) as Gaussian noise at a fixed seed and 50 injections a point. At code 16 the threshold sits at 5,098 e- (19.1 mV above the baseline).
+
+![Trim scan from the model](trim_scan.png)
+
+Threshold against trim code from the model at tt. The mean step is 2.805 mV, and codes 0 and 31 sit 25.6 mV below and 61.3 mV above the baseline. The trim range over mismatch and corners is judged on transistors by rows trim_range_below and trim_range_above.
+
 ## Layout
 
 | Block | Area | Matching | Picture |

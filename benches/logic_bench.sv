@@ -9,6 +9,8 @@ module logic_bench;
     localparam real STEP = 10.0;
     localparam real GRID = 3.3;
     localparam real ELECTRONS = 15000.0;
+    localparam real OVERLOAD_ELECTRONS = 118000.0;
+    localparam int  HALF_SCALE_CODE = 128;
     localparam real EXPECTED_LSB = 30.0;
     localparam real GAIN_TOLERANCE = 0.12;
     localparam int  CODE_TOLERANCE = 1;
@@ -592,6 +594,59 @@ module logic_bench;
         cases++;
     endtask
 
+    // Request at every step across the repeated reset after a hit above half scale
+    task automatic overload_case(input int number, input real offset);
+        string name;
+        real   strobe;
+        real   fired;
+        real   converted;
+        real   start;
+        real   served;
+        name = $sformatf("overload%0d_%0.1fns", number, offset);
+        forget();
+        strobe = next_edge($realtime) + 2 * PERIOD + GRID;
+        wait_until(strobe);
+        inject(OVERLOAD_ELECTRONS);
+        #(PERIOD);
+        fired = first_after(HIT, strobe);
+        if (fired < 0.0) begin
+            fail(name, "the hit never fired");
+            cases++;
+            return;
+        end
+        converted = next_edge(fired) + VALID_EDGES * PERIOD;
+        start = converted - PERIOD + offset;
+        wait_until(start);
+        request();
+        wait_until(start + OBSERVE_CYCLES * PERIOD);
+
+        // One conversion above half scale, then two resets
+        if (count_between(VALID, strobe, converted + 1.0) != 1)
+            fail(name, $sformatf("%0d strobes for the hit",
+                                 count_between(VALID, strobe, converted + 1.0)));
+        else if (valid_codes[0] < HALF_SCALE_CODE)
+            fail(name, $sformatf("code %0d, below half scale", valid_codes[0]));
+        if (count_between(WIDE, converted - PERIOD, converted + 4 * PERIOD) != 2)
+            fail(name, $sformatf("%0d wide steps after the conversion where two are due",
+                                 count_between(WIDE, converted - PERIOD, converted + 4 * PERIOD)));
+
+        // Serve the request once, after the repeated reset
+        if (count_between(VALID, converted + 1.0, $realtime) != 1) begin
+            fail(name, $sformatf("%0d strobes for the request",
+                                 count_between(VALID, converted + 1.0, $realtime)));
+        end else begin
+            served = first_after(VALID, converted + 1.0);
+            foreach (valid_times[index])
+                if (valid_times[index] == served
+                    && (valid_codes[index] < pedestal_code - CODE_TOLERANCE
+                        || valid_codes[index] > pedestal_code + CODE_TOLERANCE))
+                    fail(name, $sformatf("pedestal code %0d, expected %0d", valid_codes[index],
+                                         pedestal_code));
+        end
+        check_hold(name, start, $realtime);
+        cases++;
+    endtask
+
     // Reference pedestal and charge, away from any reset
     task automatic references;
         real deciding;
@@ -695,6 +750,13 @@ module logic_bench;
             $display("request across a conversion");
             for (int step = 0; step < 14 * PERIOD / STEP; step++)
                 busy_request_case(step, step * STEP + GRID);
+            $display("  %0d cases, %0d failures", cases, failures);
+        end
+
+        if (only_group < 0 || only_group == 5) begin
+            $display("request across the repeated reset after a hit above half scale");
+            for (int step = 0; step < 6 * PERIOD / STEP; step++)
+                overload_case(step, step * STEP + GRID);
             $display("  %0d cases, %0d failures", cases, failures);
         end
 

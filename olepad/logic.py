@@ -12,7 +12,7 @@ SOURCES = ["rtl/channel_control.sv", "model/channel_model.sv", "model/csa_model.
            "benches/logic_bench.sv"]
 # Hits and requests over the 64-cycle window, enable rising, charge before arm,
 # enable falling, reset, second hit and request across a conversion
-CASES = 1280 + 1280 + 200 + 480 + 320 + 280 + 320 + 280
+CASES = 1280 + 1280 + 200 + 480 + 320 + 280 + 320 + 280 + 120
 FAILURE = re.compile(r"fail (\S+): (.+)$")
 SUMMARY = re.compile(r"logic bench: (\d+) cases, (\d+) failures, (\d+) conversions due, "
                      r"(\d+) none due, (\d+) disc edges on a clock edge, "

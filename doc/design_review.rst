@@ -66,7 +66,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The wide step cannot clear a full-scale hit and the DAC's return, so the next 15,000 e- hit reads 9 LSB low.
      - major
      - The DAC returns to ``out`` at the start of cycle 11 with the wide switch closed, and the folded branch is boosted in the wide step.
-     - ``channel`` bench, ``recovery_lsb`` row at every corner; 2 LSB at ss_cold on the extracted CSA (``signoff/pending``).
+     - ``channel`` bench, ``recovery_lsb`` row at every corner. On the extracted CSA at ss_cold one wide step left 2 LSB, so the logic repeats the reset after a code of 128 or more; ``logic`` bench (a request swept across the repeated reset).
    * - DR12
      - A periodic reset erases a hit taken by the first flop at the deciding edge.
      - major

@@ -45,13 +45,13 @@ The hold baseline is the CSA output after a reset with no charge. A chip's test 
 
 The disc output is synchronised by two flops. Counting the clock edge at which the second flop takes the hit as the first, the cycles are trigger (1), sample (2), eight decisions (3 to 10) and CSA reset (11). The SAR DAC's bottom plates track the CSA output between hits, and the top plate opens at the end of the sample cycle, 600 to 800 ns after the disc fires. Each decision sets a DAC bit on a rising edge, clocks the StrongARM on the falling edge and takes its result on the next rising edge. `code` and `valid` are updated at the last decision.
 
-Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. In the soft step the weak path alone leaves the input node, which lowers the charge frozen on it from about 450 e- to about 220 e- at 85 C. The cycle after each reset is blanked, and a disc level that is still high when the blank ends starts another reset instead of a conversion.
+Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. In the soft step the weak path alone leaves the input node, which lowers the charge frozen on it from about 450 e- to about 220 e- at 85 C. The cycle after each reset is blanked, and a disc level that is still high when the blank ends starts another reset instead of a conversion. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
 
 With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 16 cycles for that bias to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. `ext_trigger` is synchronised like a hit and held as a request until a conversion serves it.
 
 ### Dead time
 
-A hit is lost when its disc output rises between the edge that decides a periodic reset and the end of the blanked cycle that follows the reset. The logic bench sweeps a hit across the 64-cycle window in 10 ns steps on the RTL and the model, and finds 600 ns (3 cycles) of such arrival times in every 64 cycles, 4.7 % of the time. After a hit the channel takes no other hit from its trigger cycle to the end of the blanked cycle after cycle 11, that is 12 cycles (2.4 us) plus the one or two cycles that the synchroniser needs. Once per enable the first armed cycle adds one more.
+A hit is lost when its disc output rises between the edge that decides a periodic reset and the end of the blanked cycle that follows the reset. The logic bench sweeps a hit across the 64-cycle window in 10 ns steps on the RTL and the model, and finds 600 ns (3 cycles) of such arrival times in every 64 cycles, 4.7 % of the time. After a hit the channel takes no other hit from its trigger cycle to the end of the blanked cycle after cycle 11, that is 12 cycles (2.4 us) plus the one or two cycles that the synchroniser needs. A hit with a code of 128 or more adds the two cycles of its repeated reset. Once per enable the first armed cycle adds one more.
 
 A hit that arrives in the last few nanoseconds of a wide step is only partly drained. What is left stays below the threshold and adds to the next hit until the next reset. In the model, a hit about 7 ns before the end of the wide step added 4 LSB to the next one.
 

@@ -6,8 +6,8 @@
 + hit valid busy code7 code6 code5 code4 code3 code2 code1 code0
 
 * analog core
-xbias vdda vssa iref ib_csa ib_disc ib_trim bias
-xcsa vdda vssa ib_csa pad out rst soft gain0 gain1 gain2 csa
+xbias vdda vssa iref ib_csa ib_disc ib_trim disc_en bias
+xcsa vdda vssa ib_csa pad out rst soft gain0 gain1 gain2 settle disc_en csa
 xdisc vdda vssa ib_disc disc_en arm out vthr tp tn hit_raw disc
 xtrim vdda vssa ib_trim disc_en trim0 trim1 trim2 trim3 trim4 tp tn trim_dac
 xdac vdda vssa out top vcm vrefh vped trk smpt d7 d6 d5 d4 d3 d2 d1 d0 sar_dac
@@ -31,14 +31,14 @@ ain [clk_b rst_n_b enable_b ext_b hit decision] [clk_d rst_n_d enable_d ext_d hi
 
 * conversion control
 acontrol [clk_d rst_n_d enable_d ext_d hit_d decision_d]
-+ [wide_gate_d soft_d trk_d smpt_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d cmp_gate_d disc_en_d arm_d
++ [settle_d wide_gate_d soft_d trk_d smpt_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d cmp_gate_d disc_en_d arm_d
 + valid_d busy_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] control
 .model control d_cosim simulation="$ROOT/build/rtl/channel_cosim.so"
 
 * bridges out of the logic
-aout [wide_gate_d soft_d trk_d smpt_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d cmp_gate_d disc_en_d arm_d
+aout [settle_d wide_gate_d soft_d trk_d smpt_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d cmp_gate_d disc_en_d arm_d
 + valid_d busy_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [wide_gate_a soft_a trk_a smpt_a d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a cmp_gate_a disc_en_a arm_a
++ [settle_a wide_gate_a soft_a trk_a smpt_a d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a cmp_gate_a disc_en_a arm_a
 + valid_a busy_a code7_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vddd} out_undef=0
 + input_load=1f t_rise=200p t_fall=200p
@@ -51,6 +51,7 @@ xg_cmp clk_inv cmp_gate_a vssd vssd vddd vddd cmp_clk_gated sky130_fd_sc_hd__dlc
 * switch drivers
 xd_rst rst_gated vssd vssd vddd vddd rst sky130_fd_sc_hd__buf_4
 xd_soft soft_a vssd vssd vddd vddd soft sky130_fd_sc_hd__buf_2
+xd_settle settle_a vssd vssd vddd vddd settle sky130_fd_sc_hd__buf_2
 xd_smpt smpt_a vssd vssd vddd vddd smpt sky130_fd_sc_hd__buf_4
 xd_cmp cmp_clk_gated vssd vssd vddd vddd cmp_clk sky130_fd_sc_hd__clkbuf_4
 xd_en disc_en_a vssd vssd vddd vddd disc_en sky130_fd_sc_hd__buf_2

@@ -182,6 +182,8 @@ lappend rows {
     {MGP0 p 0.42 0.15 1 g0_b out x0} {MGP1 p 0.42 0.15 1 g1_b out x1}
     {MGP2 p 0.42 0.15 1 g2_b out x2} {MGIP0 p 0.84 0.15 1 g0 vdda g0_b}
     {MGIP1 p 0.84 0.15 1 g1 vdda g1_b} {MGIP2 p 0.84 0.15 1 g2 vdda g2_b}
+    {MSBP p 0.42 0.15 1 settle_b ib ibf} {MSIP p 0.84 0.15 1 settle vdda settle_b}
+    {MEIP p 0.84 0.15 1 en vdda en_b}
 }
 
 # Nfet switches and logic
@@ -200,6 +202,9 @@ lappend rows {
     {MGO2 n 0.42 0.15 1 g2_b vssa x2}
     {MGIN0 n 0.42 0.15 1 g0 vssa g0_b} {MGIN1 n 0.42 0.15 1 g1 vssa g1_b}
     {MGIN2 n 0.42 0.15 1 g2 vssa g2_b}
+    {MSBN n 0.42 0.15 1 settle ib ibf} {MSNN n 0.42 0.15 1 settle vbn vbnf}
+    {MSIN n 0.42 0.15 1 settle vssa settle_b} {MSC n 0.42 0.15 1 en_b pa vbn}
+    {MEIN n 0.42 0.15 1 en vssa en_b}
 }
 
 # Boost delay resistor, with its capacitor beside it
@@ -378,7 +383,7 @@ foreach drop $drops {
 # Trunks: every net on more than one track, and every port. The capacitor array's nets
 # run in a zone right of the rows; every other trunk stands over its own drops, in the
 # nearest free column, to keep the tracks short.
-set ports {vdda vssa ib in out rst soft g0 g1 g2}
+set ports {vdda vssa ib in out rst soft g0 g1 g2 settle en}
 set zone {x0 x1 x2 out vssa in}
 set track_count [dict create]
 set track_y [dict create]

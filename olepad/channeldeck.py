@@ -78,11 +78,12 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
 
     vectors = SAVED + [name for name in saved if name not in SAVED]
     lines += [f".option {option}" for option in options]
-    # The logic's reset holds the weak path closed and the DAC tracking at power-up, but
-    # d_cosim's outputs are not evaluated at the operating point, so set them for it.
-    # A supply ramp starts from zero everywhere and needs no such help.
+    # The logic's reset holds the weak path closed, the CSA bias filters bypassed and the DAC
+    # tracking at power-up, but d_cosim's outputs are not evaluated at the operating point,
+    # so set them for it. A supply ramp starts from zero everywhere and needs no such help.
     if ramp <= 0:
-        lines += [f".ic v(xch.soft)={vddd} v(xch.trk)={vddd} v(xch.smpt)={vddd}", ""]
+        lines += [f".ic v(xch.soft)={vddd} v(xch.settle)={vddd} v(xch.trk)={vddd} v(xch.smpt)={vddd}",
+                  ""]
 
     lines += [f".tran 1n {stop:.6g} 0 5n",
               ".control",

@@ -15,6 +15,7 @@ module channel_control (
     output logic       compare_gate,
     output logic       disc_enable,
     output logic       disc_arm,
+    output logic       csa_settle,
     output logic [7:0] code,
     output logic       valid,
     output logic       busy
@@ -23,6 +24,7 @@ module channel_control (
     // Periodic reset every 64 cycles, disc bias settling time
     localparam logic [5:0] PERIODIC_DUE = 6'd62;
     localparam logic [4:0] SETTLE_CYCLES = 5'd16;
+    localparam logic [4:0] SETTLE_OPEN = 5'd12;
 
     typedef enum logic [2:0] {IDLE, SAMPLE, DECIDE, RESET, BLANK} state_t;
 
@@ -34,6 +36,7 @@ module channel_control (
     logic [1:0] enable_sync;
     logic [4:0] settle_count;
     logic       settle_due;
+    logic       settle_next;
     logic       arm_after_reset;
     logic       hit_first;
     logic       hit_second;
@@ -100,6 +103,14 @@ module channel_control (
         end
 
     assign disc_enable = enable_sync[1];
+
+    // Bypass the CSA bias filters until a few cycles before the settling reset
+    assign settle_next = !enable_sync[1]
+                         || (!disc_arm && !arm_after_reset && settle_count < SETTLE_OPEN);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) csa_settle <= 1'b1;
+        else        csa_settle <= settle_next;
 
     // Hold an external request until a conversion serves it
     always_ff @(posedge clk or negedge rst_n)
@@ -182,7 +193,8 @@ module channel_control (
         if (!rst_n) wide_gate <= 1'b1;
         else        wide_gate <= !run || reset_wanted;
 
-    // Switch controls, each a flop
+    // Switch controls, each a flop. While the bias settles, the weak path stays closed, so
+    // that the held output cannot run into a rail and push the sinks into triode.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             csa_soft     <= 1'b1;
@@ -190,7 +202,7 @@ module channel_control (
             dac_top      <= 1'b1;
             compare_gate <= 1'b0;
         end else begin
-            csa_soft     <= next_state == RESET;
+            csa_soft     <= next_state == RESET || (settle_next && next_state == IDLE);
             dac_track    <= next_state != DECIDE;
             dac_top      <= next_state != DECIDE;
             compare_gate <= next_state == DECIDE;

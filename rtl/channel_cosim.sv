@@ -2,7 +2,7 @@
 
 module channel_cosim (
     input  logic [5:0]  inputs,
-    output logic [24:0] outputs
+    output logic [25:0] outputs
 );
 
     channel_control control (
@@ -12,6 +12,7 @@ module channel_cosim (
         .ext_trigger  (inputs[2]),
         .hit          (inputs[1]),
         .decision     (inputs[0]),
+        .csa_settle   (outputs[25]),
         .wide_gate    (outputs[24]),
         .csa_soft     (outputs[23]),
         .dac_track    (outputs[22]),

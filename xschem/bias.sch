@@ -10,6 +10,7 @@ C {iopin.sym} -600 -320 0 0 {name=p2 lab=iref}
 C {iopin.sym} -600 -280 0 0 {name=p3 lab=ib_csa}
 C {iopin.sym} -600 -240 0 0 {name=p4 lab=ib_disc}
 C {iopin.sym} -600 -200 0 0 {name=p5 lab=ib_trim}
+C {ipin.sym} -600 -160 0 0 {name=p6 lab=en}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MDC W=2 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {lifts the cascode gate above ref} 40 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 1 {name=l1 lab=iref}
@@ -92,3 +93,27 @@ C {capa.sym} 2000 800 0 0 {name=Cwiref m=1 value=10f footprint=1206 device="cera
 T {wire load estimate} 2020 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 770 0 1 {name=l53 lab=iref}
 C {lab_pin.sym} 2000 830 0 1 {name=l54 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MKO W=8 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {short copy of MD, about 8 uA of start-up boost} 40 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1170 0 1 {name=l55 lab=kick}
+C {lab_pin.sym} -20 1200 0 1 {name=l56 lab=ref}
+C {lab_pin.sym} 20 1230 0 1 {name=l57 lab=vssa}
+C {lab_pin.sym} 20 1200 0 1 {name=l58 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MKS W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {boost switch, on while the disc is off} 440 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1170 0 1 {name=l59 lab=ib_csa}
+C {lab_pin.sym} 380 1200 0 1 {name=l60 lab=en_b}
+C {lab_pin.sym} 420 1230 0 1 {name=l61 lab=kick}
+C {lab_pin.sym} 420 1200 0 1 {name=l62 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MKIN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 840 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1170 0 1 {name=l63 lab=en_b}
+C {lab_pin.sym} 780 1200 0 1 {name=l64 lab=en}
+C {lab_pin.sym} 820 1230 0 1 {name=l65 lab=vssa}
+C {lab_pin.sym} 820 1200 0 1 {name=l66 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MKIP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 1240 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1170 0 1 {name=l67 lab=vdda}
+C {lab_pin.sym} 1180 1200 0 1 {name=l68 lab=en}
+C {lab_pin.sym} 1220 1230 0 1 {name=l69 lab=en_b}
+C {lab_pin.sym} 1220 1200 0 1 {name=l70 lab=vdda}

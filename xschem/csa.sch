@@ -14,6 +14,8 @@ C {ipin.sym} -600 -160 0 0 {name=p6 lab=soft}
 C {ipin.sym} -600 -120 0 0 {name=p7 lab=g0}
 C {ipin.sym} -600 -80 0 0 {name=p8 lab=g1}
 C {ipin.sym} -600 -40 0 0 {name=p9 lab=g2}
+C {ipin.sym} -600 0 0 0 {name=p10 lab=settle}
+C {ipin.sym} -600 40 0 0 {name=p11 lab=en}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPR W=8 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {reference diode, 1 uA from the bias cell} 40 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 1 {name=l1 lab=vdda}
@@ -535,3 +537,51 @@ C {lab_pin.sym} 1220 4770 0 1 {name=l346 lab=boost_b}
 C {lab_pin.sym} 1180 4800 0 1 {name=l347 lab=boost}
 C {lab_pin.sym} 1220 4830 0 1 {name=l348 lab=vssa}
 C {lab_pin.sym} 1220 4800 0 1 {name=l349 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 4800 0 0 {name=MSBP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {start-up bypass of RIB, minimum for low injection} 1640 4730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 4770 0 1 {name=l350 lab=ib}
+C {lab_pin.sym} 1580 4800 0 1 {name=l351 lab=settle_b}
+C {lab_pin.sym} 1620 4830 0 1 {name=l352 lab=ibf}
+C {lab_pin.sym} 1620 4800 0 1 {name=l353 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 4800 0 0 {name=MSBN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pairs with MSBP, passes ib low in the boost} 2040 4730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 4770 0 1 {name=l354 lab=ib}
+C {lab_pin.sym} 1980 4800 0 1 {name=l355 lab=settle}
+C {lab_pin.sym} 2020 4830 0 1 {name=l356 lab=ibf}
+C {lab_pin.sym} 2020 4800 0 1 {name=l357 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 4800 0 0 {name=MSNN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {start-up bypass of RBN, minimum for low injection} 2440 4730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 4770 0 1 {name=l358 lab=vbn}
+C {lab_pin.sym} 2380 4800 0 1 {name=l359 lab=settle}
+C {lab_pin.sym} 2420 4830 0 1 {name=l360 lab=vbnf}
+C {lab_pin.sym} 2420 4800 0 1 {name=l361 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 4800 0 0 {name=MSIN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 2840 4730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 4770 0 1 {name=l362 lab=settle_b}
+C {lab_pin.sym} 2780 4800 0 1 {name=l363 lab=settle}
+C {lab_pin.sym} 2820 4830 0 1 {name=l364 lab=vssa}
+C {lab_pin.sym} 2820 4800 0 1 {name=l365 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5200 0 0 {name=MSIP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 40 5130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 5170 0 1 {name=l366 lab=vdda}
+C {lab_pin.sym} -20 5200 0 1 {name=l367 lab=settle}
+C {lab_pin.sym} 20 5230 0 1 {name=l368 lab=settle_b}
+C {lab_pin.sym} 20 5200 0 1 {name=l369 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 400 5200 0 0 {name=MSC W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {shorts MPAC while the disc is off, so that vbn starts without vcp} 440 5130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 5170 0 1 {name=l370 lab=pa}
+C {lab_pin.sym} 380 5200 0 1 {name=l371 lab=en_b}
+C {lab_pin.sym} 420 5230 0 1 {name=l372 lab=vbn}
+C {lab_pin.sym} 420 5200 0 1 {name=l373 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 5200 0 0 {name=MEIN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 840 5130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 5170 0 1 {name=l374 lab=en_b}
+C {lab_pin.sym} 780 5200 0 1 {name=l375 lab=en}
+C {lab_pin.sym} 820 5230 0 1 {name=l376 lab=vssa}
+C {lab_pin.sym} 820 5200 0 1 {name=l377 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 5200 0 0 {name=MEIP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 1240 5130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 5170 0 1 {name=l378 lab=vdda}
+C {lab_pin.sym} 1180 5200 0 1 {name=l379 lab=en}
+C {lab_pin.sym} 1220 5230 0 1 {name=l380 lab=en_b}
+C {lab_pin.sym} 1220 5200 0 1 {name=l381 lab=vdda}

@@ -166,6 +166,18 @@ lappend rows {
     {RIB r 0.35 24.78 12 - ib ibf} {RBN r 0.35 24.78 12 - vbn vbnf}
 }
 
+# Start-up switches beside the filters, in rows of their own so that no switching net
+# crosses the filter tracks there
+lappend rows {
+    {MSBP p 0.42 0.15 1 settle_b ib ibf} {MSIP p 0.84 0.15 1 settle vdda settle_b}
+    {MEIP p 0.84 0.15 1 en vdda en_b}
+}
+lappend rows {
+    {MSBN n 0.42 0.15 1 settle ib ibf} {MSNN n 0.42 0.15 1 settle vbn vbnf}
+    {MSC n 0.42 0.15 1 en_b pa vbn} {MSIN n 0.42 0.15 1 settle vssa settle_b}
+    {MEIN n 0.42 0.15 1 en vssa en_b}
+}
+
 # Weak path diode stack, 82 fingers in three rows
 foreach {name fingers} {MWD_0 27 MWD_1 27 MWD_2 28} {
     lappend rows [list [list $name n 0.42 4 $fingers vgw vrep vgw]]
@@ -182,8 +194,6 @@ lappend rows {
     {MGP0 p 0.42 0.15 1 g0_b out x0} {MGP1 p 0.42 0.15 1 g1_b out x1}
     {MGP2 p 0.42 0.15 1 g2_b out x2} {MGIP0 p 0.84 0.15 1 g0 vdda g0_b}
     {MGIP1 p 0.84 0.15 1 g1 vdda g1_b} {MGIP2 p 0.84 0.15 1 g2 vdda g2_b}
-    {MSBP p 0.42 0.15 1 settle_b ib ibf} {MSIP p 0.84 0.15 1 settle vdda settle_b}
-    {MEIP p 0.84 0.15 1 en vdda en_b}
 }
 
 # Nfet switches and logic
@@ -202,9 +212,6 @@ lappend rows {
     {MGO2 n 0.42 0.15 1 g2_b vssa x2}
     {MGIN0 n 0.42 0.15 1 g0 vssa g0_b} {MGIN1 n 0.42 0.15 1 g1 vssa g1_b}
     {MGIN2 n 0.42 0.15 1 g2 vssa g2_b}
-    {MSBN n 0.42 0.15 1 settle ib ibf} {MSNN n 0.42 0.15 1 settle vbn vbnf}
-    {MSIN n 0.42 0.15 1 settle vssa settle_b} {MSC n 0.42 0.15 1 en_b pa vbn}
-    {MEIN n 0.42 0.15 1 en vssa en_b}
 }
 
 # Boost delay resistor, with its capacitor beside it

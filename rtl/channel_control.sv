@@ -21,7 +21,7 @@ module channel_control (
     output logic       busy
 );
 
-    // Periodic reset every 64 cycles, disc bias settling time
+    // Periodic reset every 64 cycles, disc bias settling time, end of the CSA filter bypass
     localparam logic [5:0] PERIODIC_DUE = 6'd62;
     localparam logic [4:0] SETTLE_CYCLES = 5'd16;
     localparam logic [4:0] SETTLE_OPEN = 5'd12;

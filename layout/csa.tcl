@@ -166,6 +166,18 @@ lappend rows {
     {RIB r 0.35 24.78 12 - ib ibf} {RBN r 0.35 24.78 12 - vbn vbnf}
 }
 
+# Start-up switches beside the filters, in rows of their own so that no switching net
+# crosses the filter tracks there
+lappend rows {
+    {MSBP p 0.42 0.15 1 settle_b ib ibf} {MSIP p 0.84 0.15 1 settle vdda settle_b}
+    {MEIP p 0.84 0.15 1 en vdda en_b}
+}
+lappend rows {
+    {MSBN n 0.42 0.15 1 settle ib ibf} {MSNN n 0.42 0.15 1 settle vbn vbnf}
+    {MSC n 0.42 0.15 1 en_b pa vbn} {MSIN n 0.42 0.15 1 settle vssa settle_b}
+    {MEIN n 0.42 0.15 1 en vssa en_b}
+}
+
 # Weak path diode stack, 82 fingers in three rows
 foreach {name fingers} {MWD_0 27 MWD_1 27 MWD_2 28} {
     lappend rows [list [list $name n 0.42 4 $fingers vgw vrep vgw]]
@@ -378,7 +390,7 @@ foreach drop $drops {
 # Trunks: every net on more than one track, and every port. The capacitor array's nets
 # run in a zone right of the rows; every other trunk stands over its own drops, in the
 # nearest free column, to keep the tracks short.
-set ports {vdda vssa ib in out rst soft g0 g1 g2}
+set ports {vdda vssa ib in out rst soft g0 g1 g2 settle en}
 set zone {x0 x1 x2 out vssa in}
 set track_count [dict create]
 set track_y [dict create]

@@ -51,6 +51,7 @@ module logic_bench;
     logic       compare_gate;
     logic       disc_enable;
     logic       disc_arm;
+    logic       csa_settle;
 
     int  cases = 0;
     int  failures = 0;

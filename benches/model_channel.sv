@@ -23,6 +23,7 @@ module model_channel_bench;
     logic       compare_gate;
     logic       disc_enable;
     logic       disc_arm;
+    logic       csa_settle;
 
     real rst_n_ns = 300.0;
     real enable_ns = 500.0;

@@ -23,6 +23,7 @@ module model_linearity_bench;
     logic       compare_gate;
     logic       disc_enable;
     logic       disc_arm;
+    logic       csa_settle;
 
     real first_e = 0.0;
     real step_e = 1.0;

@@ -21,7 +21,8 @@ module channel_model (
     output logic [7:0] dac_bits,
     output logic       compare_gate,
     output logic       disc_enable,
-    output logic       disc_arm
+    output logic       disc_arm,
+    output logic       csa_settle
 );
 
     real vthr_v;
@@ -63,6 +64,7 @@ module channel_model (
         .compare_gate (compare_gate),
         .disc_enable  (disc_enable),
         .disc_arm     (disc_arm),
+        .csa_settle   (csa_settle),
         .code         (code),
         .valid        (valid),
         .busy         (busy)

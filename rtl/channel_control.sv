@@ -110,8 +110,10 @@ module channel_control (
 
     assign disc_enable = enable_sync[1];
 
-    // Bypass the CSA bias filters until a few cycles before the settling reset
-    assign settle_next = !enable_sync[1]
+    // Bypass the CSA bias filters until a few cycles before the settling reset. When the
+    // disc is disabled, wait until arm has fallen and no hit is in the synchroniser, so that
+    // a hit taken at that edge is converted with the weak path open.
+    assign settle_next = (!enable_sync[1] && !disc_arm && state == IDLE && !hit_first && !hit_second)
                          || (!disc_arm && !arm_after_reset && settle_count < SETTLE_OPEN);
 
     always_ff @(posedge clk or negedge rst_n)

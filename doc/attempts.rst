@@ -13,7 +13,22 @@ The CSA's bias nodes are the cause. The filtered bias ``ibf`` (through XRIB), th
 Attempt 1
    Change: XRIB and XRBN shortened from 300 um to 60 um, tried in the start-up deck at ff_hot on the CSA's schematic, with ``enable`` at 4.3 us. Figure: the bias nodes settled in about 10 us instead of more than 20 us, but the held output still fell from 0.36 V to 0 V between 4 and 7 us, and the disc fired after the first reset. Not adopted, because the sinks' gate capacitance behind the bias mirror still sets a settling time of several microseconds, and a shorter filter costs bias noise.
 
-Next: give the CSA a start-up path that settles its bias within the 16 cycles that the logic waits after enable (for example a switch across XRIB and XRBN that a power-on signal holds closed), or let the logic wait for the CSA bias, and rerun the start-up bench at every corner.
+A diagnostic deck of the start-up (one enable phase, the bias nodes saved) then showed that the bias block's own nodes settle within 0.12 mV by 3 us, and that the CSA's internal bias chain is the cause. Every CSA bias gate powers up on the slow side of its diode, pulled to a rail by its decoupling capacitor and slewed by about 1 uA, behind the 10 us filters, and ``vbn`` needs the cascode MPAC on, which needs ``vcp`` low, which needs ``vbnf`` up. 4.7 us after the ramp, just before the settling reset, ``vgw`` was still 787 mV, ``ibx`` 634 mV and ``vcn`` 593 mV from their settled values at ff_hot, and more at tt and ss_cold. The sinks were off at every corner, and at tt and ss_cold the output happened to sit below its settled value, which is why those corners gave no trigger.
+
+Attempt 2
+   Change: switches across XRIB and XRBN closed by a settle signal, and a boost of about 8 uA into the CSA's bias while the disc is disabled, in the deck at ff_hot on the CSA's schematic with the settle signal from a source. Figure: ``ibf`` settled (0.5 mV), but ``vbnf`` was still 132 mV, ``vcp`` 560 mV and ``ibx`` 180 mV off at 4.7 us, and the disc fired after arm.
+
+Attempt 3
+   Change: as attempt 2, with a switch that shorts MPAC while the disc is disabled, to break the start-up loop. Figure: every bias node within 1.2 mV at 4.7 us on the schematic at ff_hot, but the disc still fired after arm. The output sat in hold through the settle count and ran to 0 V, its sinks went into triode, and the step on the sink node at the settling reset coupled into ``vbnf``, so ``out`` drifted 90 mV in 0.4 us after the reset.
+
+Attempt 4
+   Change: as attempt 3, with the weak path held closed while the bias settles, from the logic (``csa_settle`` high in reset, while the disc is disabled and for the first 12 of the 16 settle cycles, and ``csa_soft`` high in idle meanwhile). Figure: the output after the settling reset within 0.3 mV of its value after the next periodic reset, schematic at ff_hot. tt and ss_cold were flat in the deck too.
+
+Attempt 5
+   Change: attempt 4 drawn, with the new switches in the CSA's existing switch rows. Figure: 0 false triggers in all 32 start-up runs at ff_hot on the extracted CSA, but the drift of the input device's current rose from 3.09 to 9.97 nA at tt 85 C (limit 10), because drops of the switching nets crossed the filter-node tracks. Not adopted.
+
+Attempt 6
+   Change: the start-up switches in rows of their own, away from the switching nets. Figure: 0 false triggers in all 32 start-up runs at ff_hot on the extracted CSA, disc and trim DAC, and a drift of 3.22 nA at tt 85 C. Adopted. The CSA's area grew from 53,384 to 58,168 um2.
 
 recovery_lsb
 ------------

@@ -51,7 +51,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The enable edge lifts ``hit`` for 15 ns with no charge.
      - major
      - Enable is synchronised, and ``hit`` is held low and blanked until arm rises.
-     - ``startup`` bench; open at ff_hot on the extracted core, where the CSA bias still settles at the first reset (``signoff/pending``, doc/attempts.rst).
+     - ``startup`` bench, with the CSA's bias start-up path (doc/attempts.rst); ``logic`` bench (enable rising and falling at every phase).
    * - DR9
      - CI needs about 53 minutes on 2 cores with the trim search and the planted faults.
      - major

@@ -182,3 +182,12 @@ Model benches waiting for ever
 
 Pedestal after a full-scale hit
    At ss_cold on the extracted CSA, one wide step after a 118,000 e- hit (code 236) released the CSA output 3 mV above its quiet value, so the pedestal two cycles later read 23 against 21. The next periodic reset removed the offset. The logic now repeats the reset and its blank after a code of 128 or more, which costs two cycles of dead time after such a hit only.
+
+CSA bias start-up
+   Every CSA bias gate powered up on the slow side of its diode, behind 10 us filters and a start-up loop through the cascode MPAC, so the sinks were still off at the reset that precedes arm, and at ff_hot the disc fired after arm. The logic now holds a bypass of the filters closed and a bias boost on while the disc is disabled and during most of the settle count, and a switch shorts MPAC while the disc is disabled.
+
+Held output in the rail during the settle count
+   While the bias settled, the CSA sat in hold, its output ran to 0 V and the sinks went into triode. The step on the sink node at the settling reset coupled into ``vbnf`` and leaked back through RBN, which moved the baseline after arm. The weak path is now held closed until the bypass opens.
+
+Start-up switches on the filter tracks
+   In the first layout of the start-up switches, drops of the switching nets crossed the filter-node tracks, and the drift of the input device's current rose from 3.09 to 9.97 nA at tt 85 C. The start-up switches now have rows of their own.

@@ -47,7 +47,7 @@ The disc output is synchronised by two flops. Counting the clock edge at which t
 
 Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. In the soft step the weak path alone leaves the input node, which lowers the charge frozen on it from about 450 e- to about 220 e- at 85 C. The cycle after each reset is blanked, and a disc level that is still high when the blank ends starts another reset instead of a conversion. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
 
-With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 16 cycles for that bias to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. `ext_trigger` is synchronised like a hit and held as a request until a conversion serves it.
+With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 16 cycles for that bias to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. While the disc is disabled, and for the first 12 cycles of the count, the logic also bypasses the CSA's bias filters, boosts its bias and keeps the weak path closed, so that the CSA's bias has settled at that reset even when `enable` rises a microsecond after the supplies. `ext_trigger` is synchronised like a hit and held as a request until a conversion serves it.
 
 ### Dead time
 
@@ -86,7 +86,7 @@ Threshold against trim code from the model at tt. The mean step is 2.805 mV, and
 
 | Block | Area | Matching | Picture |
 |---|---|---|---|
-| csa | 53,384 um2 | current-source pairs interdigitated around the input device, feedback and gain bank as 1 x 1 um MIM units in a ring of dummies | [csa](csa_layout.png) |
+| csa | 58,168 um2 | current-source pairs interdigitated around the input device, feedback and gain bank as 1 x 1 um MIM units in a ring of dummies | [csa](csa_layout.png) |
 | disc | 5,101 um2 | input pair as a cross-coupled quad with dummy rows | [disc](disc_layout.png) |
 | trim_dac | 11,312 um2 | 31 units and a dummy in a common-centroid array with a ring of dummies | [trim_dac](trim_dac_layout.png) |
 

@@ -17,6 +17,14 @@ TITLES = {
 
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+# Benches whose figures come from the logic or the model, not from the netlists alone
+SOURCES = {
+    "logic": "control logic and model",
+    "reset": "control logic",
+    "flow": "routed control logic",
+    "linearity": "model, with DAC weights from {netlist}",
+    "model": "model against {netlist}",
+}
 DATASHEET_START = "<!-- results by corner:"
 DATASHEET_END = "<!-- end of results by corner -->"
 
@@ -50,11 +58,18 @@ def netlists(folder):
 
 
 def netlist_of(row, config, extracted, schematic):
-    """Which netlists a row's bench simulates, in words."""
+    """Which netlists a row's bench simulates, or the model or logic it runs, in words."""
     bench_name = row["figure"].split(".")[0]
     bench = next((bench for bench in config["benches"] if bench["name"] == bench_name), None)
     if bench is None:
         return "not built"
+    if bench_name in SOURCES:
+        return SOURCES[bench_name].format(netlist=cells_of(bench, config, extracted, schematic))
+    return cells_of(bench, config, extracted, schematic)
+
+
+def cells_of(bench, config, extracted, schematic):
+    """The netlists of a bench's cells, in words."""
     cells = bench.get("cell") or config["cells"]
     cells = [cells] if isinstance(cells, str) else cells
     parts = []

@@ -59,3 +59,11 @@ def test_datasheet_without_block_fails(tmp_path):
     sheet.write_text("# Sheet\n")
     with pytest.raises(results.ResultsError):
         results.write_datasheet(sheet, ["| new |"], "run X")
+
+
+def test_model_and_logic_rows_name_their_source():
+    config = {"benches": [{"name": "logic"}, {"name": "model", "cell": ["csa", "bias"]}], "cells": ["csa", "bias"]}
+    logic = results.netlist_of({"figure": "logic.failures"}, config, {"csa"}, {"bias"})
+    model = results.netlist_of({"figure": "model.code_error_lsb"}, config, {"csa"}, {"bias"})
+    assert logic == "control logic and model"
+    assert model == "model against extracted csa; schematic bias"

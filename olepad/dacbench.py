@@ -84,13 +84,7 @@ def deck(vdd, vddd, header, netlist, centre=None):
     for bit, (rise, fall) in bit_schedule().items():
         changes = [] if ramp else [(rise, 1), (fall, 0)]
         sources.append((f"d{bit}", stimulus.level_pwl(0, changes, vddd)))
-    for name, shape in sources:
-        lines += [f"v{name} {name}_source 0 pwl({shape})", f"r{name} {name}_source {name}_a 100"]
-    lines += ["xd_smpt track_a 0 0 vddd vddd smpt sky130_fd_sc_hd__buf_4",
-              "xd_trkdly track_a 0 0 vddd vddd trk_late sky130_fd_sc_hd__dlygate4sd3_1",
-              "xd_trk trk_late 0 0 vddd vddd trk sky130_fd_sc_hd__buf_4",
-              "xd_cmp cmp_a 0 0 vddd vddd cmp_clk sky130_fd_sc_hd__clkbuf_4"]
-    lines += [f"xd_d{bit} d{bit}_a 0 0 vddd vddd d{bit} sky130_fd_sc_hd__buf_2" for bit in range(BITS)]
+    lines += sar.drivers(sources)
     lines.append("")
 
     # Load the DAC with the comparator and the comparator with the channel's buffer

@@ -33,6 +33,19 @@ class SarError(ValueError):
     pass
 
 
+
+def drivers(sources):
+    """Bench sources through 100 Ohm, into the channel's kit drivers of the DAC and comparator."""
+    lines = []
+    for name, shape in sources:
+        lines += [f"v{name} {name}_source 0 pwl({shape})", f"r{name} {name}_source {name}_a 100"]
+    lines += ["xd_smpt track_a 0 0 vddd vddd smpt sky130_fd_sc_hd__buf_4",
+              "xd_trkdly track_a 0 0 vddd vddd trk_late sky130_fd_sc_hd__dlygate4sd3_1",
+              "xd_trk trk_late 0 0 vddd vddd trk sky130_fd_sc_hd__buf_4",
+              "xd_cmp cmp_a 0 0 vddd vddd cmp_clk sky130_fd_sc_hd__clkbuf_4"]
+    lines += [f"xd_d{bit} d{bit}_a 0 0 vddd vddd d{bit} sky130_fd_sc_hd__buf_2" for bit in range(BITS)]
+    return lines
+
 def trials(code):
     """Trial codes of a successive approximation that ends at code."""
     if not 0 <= code < 2 ** BITS:
@@ -112,13 +125,7 @@ def deck(vdd, vddd, inputs, header, netlist):
     sources = [("track", stimulus.level_pwl(1, track, vddd)),
                ("cmp", stimulus.level_pwl(0, clock, vddd))]
     sources += [(f"d{bit}", stimulus.level_pwl(0, bits[bit], vddd)) for bit in range(BITS)]
-    for name, shape in sources:
-        lines += [f"v{name} {name}_source 0 pwl({shape})", f"r{name} {name}_source {name}_a 100"]
-    lines += ["xd_smpt track_a 0 0 vddd vddd smpt sky130_fd_sc_hd__buf_4",
-              "xd_trkdly track_a 0 0 vddd vddd trk_late sky130_fd_sc_hd__dlygate4sd3_1",
-              "xd_trk trk_late 0 0 vddd vddd trk sky130_fd_sc_hd__buf_4",
-              "xd_cmp cmp_a 0 0 vddd vddd cmp_clk sky130_fd_sc_hd__clkbuf_4"]
-    lines += [f"xd_d{bit} d{bit}_a 0 0 vddd vddd d{bit} sky130_fd_sc_hd__buf_2" for bit in range(BITS)]
+    lines += drivers(sources)
     lines.append("")
 
     # blocks under test, decision into the channel's input buffer

@@ -47,9 +47,12 @@ module model_linearity_bench;
         end
     end
 
-    // The disc stays disabled, so every conversion is a request
+    // Arm the disc with the threshold above the ADC range, so that every conversion is a
+    // request and the CSA leaves its start-up state
     initial begin
         #300 rst_n = 1'b1;
+        dut.vthr_v = 2.0;
+        enable = 1'b1;
     end
 
     // Give up after 20 cycles a conversion, without the end line, so that a hang fails
@@ -62,8 +65,11 @@ module model_linearity_bench;
 
     // Place each charge after a reset release and request its conversion
     initial begin
+        @(posedge disc_arm);
         for (int step = 0; step < count; step++) begin
             @(negedge csa_soft);
+            // A code of 128 or more repeats the reset, so wait for the second release
+            if (dut.control.overload) @(negedge csa_soft);
             #50;
             charge_electrons = first_e + step * step_e;
             charge_strobe = 1'b1;

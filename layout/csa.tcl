@@ -153,7 +153,7 @@ lappend rows [concat \
     [list {MNBC n 2 0.5 1 vcn nb vbn} {MNBCX n 2 0.5 1 vcnx nbxs vbnx} \
           {MNBX n 4 0.5 1 vbnx vssa nbx} {MWR nl 4.7 0.5 1 vrep vssa vrep} \
           {MNP n 4 8 1 vbnf vssa vcp} {MNPX n 4 8 1 vbnf vssa vcpx} \
-          {MNCB n 0.42 6 1 vcn vssa vcn} {MNCBX n 0.42 6 1 vcnx vssa vcnx}]]
+          {MNCB n 0.42 7 1 vcn vssa vcn} {MNCBX n 0.42 7 1 vcnx vssa vcnx}]]
 
 # Nfet decaps, away from the logic
 lappend rows {

@@ -130,8 +130,8 @@ C {lab_pin.sym} 820 1170 0 1 {name=l73 lab=vdda}
 C {lab_pin.sym} 780 1200 0 1 {name=l74 lab=ibf}
 C {lab_pin.sym} 820 1230 0 1 {name=l75 lab=vcn}
 C {lab_pin.sym} 820 1200 0 1 {name=l76 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNCB W=0.42 L=6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {narrow diode sets sink headroom} 1240 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNCB W=0.42 L=7 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {narrow diode sets sink headroom, L for 0.11 V at ff 85 C 1.62 V} 1240 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1170 0 1 {name=l77 lab=vcn}
 C {lab_pin.sym} 1180 1200 0 1 {name=l78 lab=vcn}
 C {lab_pin.sym} 1220 1230 0 1 {name=l79 lab=vssa}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 2420 1570 0 1 {name=l121 lab=vdda}
 C {lab_pin.sym} 2380 1600 0 1 {name=l122 lab=ibf}
 C {lab_pin.sym} 2420 1630 0 1 {name=l123 lab=vcnx}
 C {lab_pin.sym} 2420 1600 0 1 {name=l124 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1600 0 0 {name=MNCBX W=0.42 L=6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1600 0 0 {name=MNCBX W=0.42 L=7 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {same as MNCB, for the boost cascodes} 2840 1530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 1570 0 1 {name=l125 lab=vcnx}
 C {lab_pin.sym} 2780 1600 0 1 {name=l126 lab=vcnx}

@@ -30,6 +30,8 @@ Attempt 5
 Attempt 6
    Change: the start-up switches in rows of their own, away from the switching nets. Figure: 0 false triggers in all 32 start-up runs at ff_hot on the extracted CSA, disc and trim DAC, and a drift of 3.22 nA at tt 85 C. Adopted. The CSA's area grew from 53,384 to 58,168 um2.
 
+With attempt 6 the start-up bench gave 0 false triggers in all 32 runs at tt and at ss_cold as well, on the extracted CSA, disc and trim DAC (``signoff sim`` of the start-up bench at each corner). The row is met at every corner.
+
 recovery_lsb
 ------------
 
@@ -37,3 +39,14 @@ This row of the project's own configuration holds the pedestal and the 15,000 e-
 
 Attempt 1
    Change: the logic repeats the reset and its blanked cycle after a conversion whose code is 128 or more, and the channel bench's plan waits two more cycles after such a hit. Figure: 1 LSB at ss_cold (pedestal 21 against 21 after the repeated reset), channel bench at ss_cold on the extracted CSA, disc and trim DAC. Adopted. tt and ff_hot are judged in the next whole run.
+
+csa_saturation_margin_fast
+--------------------------
+
+This row of the project's own configuration came from the corner crossings: the CSA's output sink kept 0.093 V of saturation margin with fast devices at 85 C and 1.62 V, against the 0.1 V that every current source keeps at ss_cold. The sink node sits one gate-source voltage of the cascode below ``vcn``, which the narrow diode MNCB sets.
+
+Attempt 1
+   Change: MNCB alone from L = 6 to 7 um, in an operating-point deck at ff_hot 1.62 V on the schematic. Figure: 0.115 V in hold, but 0.102 V in the wide step, where the boost cascode MNC2 holds the shared sink node from the lower ``vcnx``. Not adopted.
+
+Attempt 2
+   Change: MNCB and MNCBX both from L = 6 to 7 um, in the schematic and the layout. Figure: 0.114 V at ff_hot 1.62 V and 0.136 V least margin at ss_cold, stability bench on the extracted CSA. pm_reset, pm_hold, the hold baseline and the ENC moved by less than 0.1 deg, 0.1 mV and 0.3 e-. Adopted. The sink cascodes MNC and MNC2 keep 0.095 V and 0.087 V at ff_hot at the bench's operating point (out equal to in), 0.112 V at the real hold baseline. They are not current sources, and they stay saturated.

@@ -191,3 +191,6 @@ Held output in the rail during the settle count
 
 Start-up switches on the filter tracks
    In the first layout of the start-up switches, drops of the switching nets crossed the filter-node tracks, and the drift of the input device's current rose from 3.09 to 9.97 nA at tt 85 C. The start-up switches now have rows of their own.
+
+Sink margin with fast devices at low supply
+   The corner crossings found the CSA's output sink 7 mV short of its 0.1 V margin at ff, 85 C and 1.62 V. Lengthening the cascode bias diode MNCB alone did not hold in the wide step, because the boost cascode shares the sink node from its own diode MNCBX. Both diodes are now 7 um long.

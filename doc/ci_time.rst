@@ -6,7 +6,7 @@ CI runs ``make test`` from a clean clone with an empty HOME. Most of its time go
 Measured runs
 -------------
 
-Both runs below are clean clones run by ``.ci/run`` on this machine with 8 cores and no ``taskset``, timed by ``/usr/bin/time``.
+The runs below are clean clones run by ``.ci/run`` on this machine, timed by ``/usr/bin/time``, with 8 cores and no ``taskset`` unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -36,6 +36,11 @@ Both runs below are clean clones run by ``.ci/run`` on this machine with 8 cores
      - 51.2 min
      - 332 min
      - SIGNOFF OPEN, and PASS for csa, disc and trim_dac
+   * - Commit bbd3775, with the model, logic and flow benches, ``taskset -c 0-5`` (6 cores) for the first 31 minutes while a 2-core run used the other two, then all 8 cores
+     - CSA, disc and trim DAC extracted
+     - 76.4 min
+     - 437 min
+     - SIGNOFF PASS for every configuration
 
 In the run of aeb2020 the channel configuration's rows took 55 minutes and its planted fault 3.4 minutes. The benches took the wall times below, from the first to the last file of each run folder. The start-up bench and the channel bench run two ngspice processes at a time, so their CPU time is about twice their wall time.
 
@@ -73,7 +78,14 @@ In the run of aeb2020 the channel configuration's rows took 55 minutes and its p
 
 With the CSA, disc and trim DAC extracted, the start-up bench's longest corner came within about 3 minutes of its former 45-minute limit. The channel, sequence, start-up and power benches now allow 90 minutes, so that a busier runner does not time them out.
 
+Two cores
+---------
+
+A clean clone of commit cff0aa7 ran ``.ci/run`` under ``taskset -c 6,7`` from 03:51 while other simulations used the other six cores. signoff then still counted eight cores, because the Makefile did not pass it a job count, and ran eight benches at a time on the two cores. The run was stopped after 3 hours 18 minutes, to free the cores for the landing's own run. By then the channel, start-up, trim, trim_lsb, latency, noise and stability benches had finished at every corner without a time-out (the channel corners took 34 to 46 minutes and the start-up corners 43 to 58 minutes). The sequence, sar and power benches were running, and the baseline bench, the planted fault and the trim DAC's configuration had not started. So CI takes more than 3.3 hours on two cores, against the 90 minutes that the plan allows there. The 2-core run did not finish, and its verdict is unknown.
+
+Since commit 990b3bd the Makefile passes ``-j $(nproc)`` to signoff and the channel benches take their thread count from the cores that the process may use, so a run under ``taskset`` sees its own core count. The CPU time of the whole run (332 to 394 minutes before the model, logic and flow benches were added, 437 minutes with them) puts a 2-core run at 3.6 hours or more, whatever the job count.
+
 Open
 ----
 
-CI aims at 30 minutes and takes 51 to 59 minutes on 8 cores. It has not been timed on 2 cores. Its CPU time (394 minutes) puts a 2-core run at more than three hours. The start-up bench (32 transients a corner) and the trim search (100 samples at up to 72 s of wall time each on a loaded machine, against 15 s of CPU aimed at) are the first candidates for a shorter run.
+CI aims at 30 minutes and takes 51 to 59 minutes on 8 cores, and 76 minutes for the landing with the model, logic and flow benches, whose first half hour ran on 6 cores. On 2 cores it takes more than 3.3 hours. The start-up bench (32 transients a corner) and the channel bench (12 transients a corner) take more than half of the CPU time, and the trim search (100 samples) most of the rest.

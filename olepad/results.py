@@ -41,7 +41,7 @@ def load_config(path):
     cells = list(config.get("library", {}).get("cells", []))
     if "include" in config:
         included = load_config(Path(path).parent.parent / config["include"])
-        rows += included["rows"]
+        rows = included["rows"] + rows
         benches += included["benches"]
         cells += included["cells"]
     return {"rows": rows, "benches": benches, "cells": cells}

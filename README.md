@@ -35,7 +35,7 @@ The corners of the specification are crossed in [doc/crossings.rst](doc/crossing
 
 ### Threshold trim
 
-The trim DAC reaches at least 39 mV below and above the 20 mV target (rows trim_range_below and trim_range_above), sized from the 50-sample run at 1.62 V, ss_cold and ff_hot. In the run named in doc/results.md, with the CSA, disc and trim DAC extracted, the untrimmed threshold spread is 8.46 mV sigma at ss_cold and 8.32 mV at ff_hot, the largest untrimmed error of the 100 samples is 21.1 mV, and the worst residual after trim is 0.54 LSB (limit 1 LSB). The reach is thus about 4.6 sigma, and no sample comes near the end of the range.
+The trim DAC reaches at least 39 mV below and above the 20 mV target (rows trim_range_below and trim_range_above), sized from the 50-sample run at 1.62 V, ss_cold and ff_hot. In the run named in doc/results.md, with the CSA, disc and trim DAC extracted, the untrimmed threshold spread is 7.12 mV sigma at ss_cold and 6.94 mV at ff_hot, the largest untrimmed error of the 100 samples is 18.4 mV, and the worst residual after trim is 0.59 LSB (limit 1 LSB). The trim reaches at least 41 mV on each side of the target, about 5.7 sigma, so no sample comes near the end of the range.
 
 ## Layout
 

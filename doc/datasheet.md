@@ -60,6 +60,57 @@ A hit that arrives in the last few nanoseconds of a wide step is only partly dra
 The table below gives the worst figure of each row of the specification at each corner (tt: typical, 1.8 V, 27 C; ss_cold: slow, 1.62 V, 0 C; ff_hot: fast, 1.98 V, 85 C, each row at the conditions that it names). [results.md](results.md) holds signoff's full tables, with the limits, where each worst figure was found and the netlist of each row.
 
 <!-- results by corner: written by `make results` (olepad/results.py); do not edit by hand -->
+
+Run: the clean-clone .ci/run of commit bbd3775 (empty HOME, 6 cores for its first 31 minutes and 8 after), which ended SIGNOFF PASS for every configuration.
+
+| Row | Unit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| Pedestal-subtracted code for 15,000 e-, typical | LSB | 30 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal-subtracted code for 15,000 e- | LSB | 30 | 28 to 29 | 29 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Self-triggered conversions for one 15,000 e- pulse | hits | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Clock cycles from trigger to the end of CSA reset | cycles | 11 | 11 | 11 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Triggers during supply ramp with enable low, and after enable with no charge | hits | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Threshold error after trim, 50 mismatch samples | LSB |  | 0.0377 to 0.593 | 0.0023 to 0.526 | extracted csa, disc, trim_dac; schematic bias |
+| Untrimmed threshold spread, sigma | mV |  | 7.12 | 6.937 | extracted csa, disc, trim_dac; schematic bias |
+| Trim DAC LSB, mean step | mV | 2.804 | 2.764 | 2.992 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| ENC estimate from .noise in hold plus reset kT/C, 85 C | e- | 390.5 | 438.9 | 361.6 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| ENC estimate, stretch | e- | 390.5 | 438.9 | 361.6 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trigger latency at 20 mV overdrive | ns | 51.54 | 54.67 | 54.59 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| CSA phase margin in reset | deg | 61.85 | 62.65 | 57.24 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| CSA phase margin in hold | deg | 90.98 | 96.32 | 91.53 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Idle analog power | uW | 64.8 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Model code against transistor code, 15,000 e- | LSB | 1 | 1 | 1 | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| ADC INL from the model, DAC weights from mismatch samples | LSB | 0.0622 to 0.125 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
+| Self-checking logic bench failures | failures | 0 |  |  | control logic and model |
+| Outputs unknown after reset | outputs | 0 |  |  | control logic |
+| Worst setup slack, slow corner, 5% derate | ns | 58.49 |  |  | routed control logic |
+| Worst hold slack, slow corner, 5% derate | ns | 0.7193 |  |  | routed control logic |
+| Worst setup slack, fast corner, 5% derate | ns | 59.49 |  |  | routed control logic |
+| Worst hold slack, fast corner, 5% derate | ns | 0.0997 |  |  | routed control logic |
+| Routing, DRC and antenna violations after the flow | violations | 0 |  |  | routed control logic |
+| On-chip variation derate used in the flow's timing | % | 5 |  |  | routed control logic |
+| Pedestal codes 2, 8 and 40 cycles after a reset release, largest minus smallest | LSB | 1 | 1 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | LSB | 0 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Conversions of a hit whose disc fires 50 ns before the edge that decides a periodic reset | hits | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Code of that conversion against one of the same charge whose disc fires three cycles earlier | LSB | 0 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Valid strobes from 15,000 e- hits 5 ns and 50 ns into a soft reset step | strobes | 0 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Wrong comparator decisions for inputs 0.25 LSB from a DAC level | decisions | 0 | 0 | 0 | schematic sar_dac, sar_comparator |
+| Comparator clock to latch decision, worst over every decision of the SAR bench | ns | 1.384 | 1.923 | 1.17 | schematic sar_dac, sar_comparator |
+| Comparator offset at the DAC top plate, from a rising and a falling ramp | mV | 0.1536 | 0.04321 | 0.1481 | schematic sar_dac, sar_comparator |
+| Top plate within 0.25 LSB of its final value after a bit edge | ns | 7.621 | 34.25 | 3.646 | schematic sar_dac, sar_comparator |
+| v(in) with the reset boost on against the soft step | mV | 0.0436 | 0.04888 | 0.0245 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Least vds - vdsat of the CSA and bias current sources | V |  | 0.1356 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Least vds - vdsat of the CSA and bias current sources, fast devices at low supply | V |  |  | 0.1141 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Input device current (top less folded branch) after the soft step, disc enabled before release | nA |  | 3.472 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Weak reset path resistance in the soft step | MOhm | 3.3 | 3.285 | 3.704 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| CSA output in hold after a reset release | V | 0.4476 | 0.4928 | 0.379 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Hold baseline after one reset, sigma over mismatch samples | mV |  | 5.869 | 2.034 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trim reach under the 20 mV target, from the code 0 threshold | mV | 45.6 | 42.12 | 51.67 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trim reach over the 20 mV target, from the code 31 threshold | mV | 41.33 | 43.58 | 41.1 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Largest excursion of the disc's first-stage nodes during the latency charge | mV | 16.3 | 15 | 16.46 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Codes that the model never gives on a ramp of 16 steps a code, DAC weights from sar_dac | codes | 0 | 0 | 0 | model, with DAC weights from schematic sar_dac, sar_comparator |
+| Missing codes as above, DAC weights from each mismatch sample of sar_dac | codes | 0 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
+
 <!-- end of results by corner -->
 
 ## Curves

@@ -110,9 +110,11 @@ module channel_control (
 
     assign disc_enable = enable_sync[1];
 
-    // Bypass the CSA bias filters until a few cycles before the settling reset. When the
-    // disc is disabled, wait until arm has fallen and no hit is in the synchroniser, so that
-    // a hit taken at that edge is converted with the weak path open.
+    // Bypass the CSA bias filters while the disc is not armed, until a few cycles before the
+    // settling reset. Arm falls a cycle after the disc is disabled, so a hit that the disc
+    // gave before then is already in the synchroniser and converts with the weak path open.
+    // The first term only closes the bypass a cycle earlier when the disc is disabled
+    // in the last cycles of the settle count.
     assign settle_next = (!enable_sync[1] && !disc_arm && state == IDLE && !hit_first && !hit_second)
                          || (!disc_arm && !arm_after_reset && settle_count < SETTLE_OPEN);
 

@@ -51,3 +51,13 @@ def crossing(time, signal, level, rising=True, after=None):
     index = start + hits[0]
     fraction = -signal[index] / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def require_stop(waves, stop):
+    """Fail a waveform that ends before its stop time."""
+    time = waves.get("time")
+    if time is None or len(time) < 2:
+        raise WaveformError("the waveform has no time scale")
+    if time[-1] < stop * (1 - 1e-6):
+        raise WaveformError(f"the waveform ends at {time[-1] * 1e6:.3f} us, before its stop time "
+                            f"{stop * 1e6:.3f} us")

@@ -42,23 +42,83 @@ def pulse(time, starts, width, level=VDD):
     return signal
 
 
-def test_excursions_and_strobes_are_counted():
-    time = np.arange(0, 4e-6, 1e-9)
-    waves = {"time": time, "v(xch.hit_raw)": pulse(time, [1e-6], 15e-9),
-             "v(valid)": pulse(time, [2e-6, 3e-6], PERIOD), "v(xch.arm)": pulse(time, [1.5e-6], 3e-6)}
-    hits, strobes, armed = startup.count(waves, VDD, VDD)
-    assert hits == [pytest.approx(1e-6, abs=2e-9)]
-    assert len(strobes) == 2
-    assert armed == pytest.approx(1.5e-6, abs=2e-9)
+def code_bits(time, code, start, width):
+    """Output code bits held at `code` from start for width, zero elsewhere."""
+    return {f"v(code{bit})": pulse(time, [start], width) * ((code >> bit) & 1) for bit in range(8)}
 
 
-def test_startup_plans_cover_every_phase_and_trim():
+def started_run(code=30, level=0.45, stop=None, excursions=(), strobes=()):
+    """A start-up run: armed at 5 us, out at `level`, the closing charge converted to `code`."""
+    stop = startup.stop_time() if stop is None else stop
+    charge = startup.hit_time()
+    time = np.arange(0, stop + 1e-9, 2e-9)
+    strobe = charge + 2.2e-6
+    waves = {"time": time, "v(xch.out)": np.full_like(time, level),
+             "v(xch.hit_raw)": pulse(time, list(excursions) + [charge + 20e-9], 15e-9),
+             "v(valid)": pulse(time, list(strobes) + [strobe], PERIOD),
+             "v(xch.arm)": pulse(time, [5e-6], stop)}
+    waves.update(code_bits(time, code, strobe - 10e-9, PERIOD + 20e-9))
+    return waves
+
+
+QUIET = {"baseline": 0.45, "code": 30}
+
+
+def judge(waves):
+    return startup.judge(waves, VDD, VDD, startup.stop_time(), startup.hit_time(), QUIET)
+
+
+def test_started_run_counts_excursions_and_strobes_before_the_charge():
+    print("one disc excursion and two strobes at power-on, then the closing charge")
+    found = judge(started_run(excursions=[1e-6], strobes=[2e-6, 3e-6]))
+    assert (found["hits"], found["strobes"], found["code"]) == (1, 2, 30)
+    assert found["armed"] == pytest.approx(5e-6, abs=3e-9)
+
+
+def test_clean_run_has_no_false_trigger():
+    found = judge(started_run(code=31))
+    assert found["hits"] == found["strobes"] == 0
+
+
+def test_dead_run_fails():
+    print("sinks off: out at 0 V, the closing charge never converts")
+    waves = started_run(level=0.0)
+    waves["v(valid)"] = np.zeros_like(waves["time"])
+    with pytest.raises(startup.StartupError):
+        judge(waves)
+
+
+def test_run_holding_away_from_the_baseline_fails():
+    with pytest.raises(startup.StartupError, match="holds at"):
+        judge(started_run(level=0.45 + 6e-3))
+    with pytest.raises(startup.StartupError, match="holds at"):
+        judge(started_run(level=0.45 - 6e-3))
+
+
+def test_wrong_closing_code_fails():
+    with pytest.raises(startup.StartupError, match="reads"):
+        judge(started_run(code=32))
+    with pytest.raises(startup.StartupError, match="reads"):
+        judge(started_run(code=28))
+
+
+def test_truncated_run_fails():
+    waves = started_run(stop=startup.hit_time() + 1e-6)
+    with pytest.raises(WaveformError, match="before its stop time"):
+        judge(waves)
+
+
+def test_startup_plans_cover_trims_orders_and_edge_sides():
     plans = startup.plans()
-    assert len(plans) == 2 * startup.PHASES * len(startup.TRIMS)
+    assert len(plans) == 2 * len(startup.EDGE_OFFSETS) * len(startup.TRIMS)
     assert len({name for name, *_ in plans}) == len(plans)
-    moments = sorted({changes[0][0] % PERIOD for _, _, rst_n, enable, _ in plans
+    assert {trim for _, trim, _, _ in plans} == set(startup.TRIMS)
+    later = rising_edge(startup.LATER_CHANGE)
+    moments = sorted({changes[0][0] - later for _, _, rst_n, enable in plans
                       for changes in (rst_n, enable) if changes[0][0] > rising_edge(startup.FIRST_CHANGE)})
-    assert np.diff(moments) == pytest.approx([PERIOD / startup.PHASES] * (startup.PHASES - 1))
+    assert moments[0] < 0 < moments[-1]
+    orders = {("run" if rst_n[0][0] < enable[0][0] else "reset") for _, _, rst_n, enable in plans}
+    assert orders == {"run", "reset"}
 
 
 def test_trim_ends_move_vthr_both_ways():

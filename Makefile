@@ -12,7 +12,7 @@ PYTHON ?= python3
 # signoff counts every core of the machine, so pass it the cores that this process may use
 CORES ?= $(shell nproc)
 
-.PHONY: all netlist rtl layout sim crossings scans results test pytest signoff pending clean
+.PHONY: all netlist rtl layout sim crossings scans results test pytest signoff pending clean doc/channel_tt.png
 
 all: netlist rtl layout
 
@@ -53,9 +53,15 @@ build/rtl/channel_cosim.so: $(RTL)
 	@test -f build/rtl/.so || { cat build/rtl/vlnggen.log; exit 1; }
 	mv build/rtl/.so $@
 
+# One conversion at the typical corner, plotted into build/
 sim: all
-	signoff sim signoff/olepad.toml channel --corner tt --samples 0
-	$(PYTHON) -m olepad.plot build/signoff/olepad.sim.channel/spec/channel/tt/quiet/waves.txt doc/channel_tt.png
+	signoff sim sim/olepad.toml single --corner tt --samples 0 --out build/sim
+	$(PYTHON) -m olepad.plot build/sim/spec/single/tt/conversion/waves.txt build/channel_tt.png
+
+# The datasheet's channel picture, from the whole channel bench at the typical corner
+doc/channel_tt.png: all
+	signoff sim signoff/olepad.toml channel --corner tt --samples 0 --out build/channel_tt
+	$(PYTHON) -m olepad.plot build/channel_tt/spec/channel/tt/quiet/waves.txt $@
 
 # Block benches at the crossings of the corner ranges, outside CI
 crossings: all

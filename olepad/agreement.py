@@ -227,12 +227,12 @@ def main():
     plan.pedestal("pedestal", channel.EARLIEST_PEDESTAL)
     plan.hit("signal", ELECTRONS)
 
-    # Convert on transistors while the disc and DAC blocks run
-    with ThreadPoolExecutor(2) as pool:
+    # Convert on transistors and run the disc and DAC blocks
+    with ThreadPoolExecutor(channel.JOBS) as pool:
         transistors = pool.submit(transistor_codes, folder, refs, plan, vddd)
-        disc = disc_block(folder, vddd)
-        dac = dacbench.measure(folder, vdd, vddd, header_path, netlist_path)
-        measured = transistors.result()
+        disc = pool.submit(disc_block, folder, vddd)
+        dac = pool.submit(dacbench.measure, folder, vdd, vddd, header_path, netlist_path)
+        measured, disc, dac = transistors.result(), disc.result(), dac.result()
 
     # Convert in the model
     params = parameters(csa, disc, dac, refs)

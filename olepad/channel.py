@@ -14,14 +14,20 @@ from olepad.waveform import WaveformError, crossing
 ELECTRONS = 15000
 CALIBRATION_ELECTRONS = 20000
 FULL_SCALE_ELECTRONS = 118000
+OVERLOAD_ELECTRONS = 1000000
+# The hit after an overload lands this many cycles after the overload itself
+OVERLOAD_GAP = 30
 NOMINAL_GAIN = 3
 GAIN_CODES = range(8)
+# Gain codes stepped through each calibration transient
+GAIN_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
 THRESHOLD_MV = 20.0
 PEDESTAL_BELOW_MV = 40.0
 SPAN = 0.512
 VCM = 0.8
-# Transients run at once, at most four and never more than the cores this process may use
-JOBS = int(os.environ.get("OLEPAD_JOBS", min(4, len(os.sched_getaffinity(0)))))
+# Transients that one bench runs at once. signoff already runs one bench a core, so a bench
+# adds no process of its own unless a designer running it alone asks for more.
+JOBS = int(os.environ.get("OLEPAD_JOBS", "1"))
 
 RESET_RELEASE = 0.3e-6
 ENABLE = 0.5e-6
@@ -34,12 +40,16 @@ EXT_AFTER_EDGE = 10e-9
 CONVERSION_CYCLES = 13
 # The earliest sample after a release: the request lands in the reset cycle
 EARLIEST_PEDESTAL = 3
+# Pedestals of the baseline spread, in cycles after a release
+SPREAD_CYCLES = (EARLIEST_PEDESTAL, 8, 40)
 # Cycles from a release to the next charge, past the blanked cycle
 HIT_AFTER_RELEASE = 4
 # The logic repeats the reset and its blank after a code of 128 or more. Half scale is
 # 45,000 to 73,000 e- over the corners' gains, so the plan counts the repeat above 80,000.
 REPEAT_CYCLES = 2
 REPEAT_ELECTRONS = 80000
+# A gain change lands this long after the rising edge that opens a reset's wide step
+GAIN_AFTER_WIDE = 20e-9
 
 
 class ChannelError(RuntimeError):
@@ -70,6 +80,7 @@ class Plan:
         self.release = release
         self.charge = []
         self.ext = []
+        self.gain = []
         self.windows = []
 
     def pedestal(self, label, cycles):
@@ -77,8 +88,17 @@ class Plan:
         self.ext += ext_pulse(edge)
         self._expect(label, edge, edge + CONVERSION_CYCLES)
 
-    def hit(self, label, electrons, moment=None):
-        edge = self.release + HIT_AFTER_RELEASE
+    def set_gain(self, code):
+        """Change the gain code inside the wide step of the last planned conversion's reset.
+
+        A window's stop is a cycle late for a hit, so the wide step is counted from the
+        conversion's first edge.
+        """
+        wide = self.windows[-1]["edge"] + CONVERSION_CYCLES - 1
+        self.gain.append((rising_edge(wide) + GAIN_AFTER_WIDE, code))
+
+    def hit(self, label, electrons, moment=None, after=HIT_AFTER_RELEASE):
+        edge = self.release + after
         if moment is None:
             moment = rising_edge(edge) + CHARGE_AFTER_EDGE
         self.charge.append((moment, electrons))
@@ -86,11 +106,11 @@ class Plan:
         self._expect(label, edge, edge + CONVERSION_CYCLES + 1 + repeat, charge=moment)
 
     def _expect(self, label, edge, release, charge=None):
-        start = rising_edge(edge) - stimulus.PERIOD
-        if self.windows:
-            start = max(start, self.windows[-1]["stop"])
+        # Each window opens where the last one closed, so that a strobe between two planned
+        # conversions counts against the later one
+        start = self.windows[-1]["stop"] if self.windows else rising_edge(edge) - stimulus.PERIOD
         self.windows.append({"label": label, "start": start, "stop": rising_edge(release),
-                             "charge": charge})
+                             "charge": charge, "edge": edge})
         self.release = release
 
     @property
@@ -160,6 +180,11 @@ def release_cycles(waves, vddd):
         after = moment
 
 
+def overload_after():
+    """Cycles from the release that ends an overload's conversion to the hit that follows it."""
+    return OVERLOAD_GAP - CONVERSION_CYCLES - 1 - REPEAT_CYCLES
+
+
 def recovery_error(quiet, recovered):
     """Worst code change, in LSB, over matching (pedestal, signal) pairs; None if one is missing."""
     if None in quiet or None in recovered:
@@ -174,7 +199,7 @@ class Bench:
 
     def simulate(self, name, refs, plan, gain, stop=None):
         text = channeldeck.deck(self.folder, name, refs, stop or plan.stop, charge=plan.charge,
-                                ext=plan.ext, initial_gain=gain, **startup())
+                                ext=plan.ext, gain=plan.gain, initial_gain=gain, **startup())
         return channeldeck.simulate(self.folder, name, text)
 
     def baseline(self):
@@ -193,37 +218,53 @@ class Bench:
         return float(np.mean(waves["v(xch.out)"][window])), release
 
     def calibrate(self, refs, release):
-        """Pedestal and 20,000 e- codes at every gain code, 15,000 e- at the nominal one."""
-        def one(gain):
-            plan = Plan(release)
-            plan.pedestal("pedestal", EARLIEST_PEDESTAL)
-            plan.hit("calibration", CALIBRATION_ELECTRONS)
-            if gain == NOMINAL_GAIN:
-                plan.hit("signal", ELECTRONS)
-            waves = self.simulate(f"gain{gain}", refs, plan, gain)
-            return gain, read_conversions(waves, plan, self.vddd)
+        """Pedestal and 20,000 e- codes at every gain code, 15,000 e- at the nominal one.
 
+        Each transient steps through a group of gain codes, changing the code in the wide
+        step of the reset that ends the previous code's calibration conversion.
+        """
+        def one(group):
+            plan = Plan(release)
+            labels = {}
+            for gain in group:
+                if gain != group[0]:
+                    plan.set_gain(gain)
+                labels[gain] = (f"pedestal_gain{gain}", f"calibration_gain{gain}", f"signal_gain{gain}")
+                plan.pedestal(labels[gain][0], EARLIEST_PEDESTAL)
+                plan.hit(labels[gain][1], CALIBRATION_ELECTRONS)
+                if gain == NOMINAL_GAIN:
+                    plan.hit(labels[gain][2], ELECTRONS)
+            waves = self.simulate(f"gains{group[0]}to{group[-1]}", refs, plan, group[0])
+            found = read_conversions(waves, plan, self.vddd)
+            return {gain: {kind: found[label] for kind, label in zip(("pedestal", "calibration", "signal"), names)
+                           if label in found}
+                    for gain, names in labels.items()}
+
+        readings = {}
         with ThreadPoolExecutor(JOBS) as pool:
-            return dict(pool.map(one, GAIN_CODES))
+            for found in pool.map(one, GAIN_GROUPS):
+                readings.update(found)
+        return readings
 
     def measure(self, refs, release, gain, fire_delay):
-        """Quiet conversions at both clock phases, the pedestal spread and the recovery."""
+        """Quiet conversions at both clock phases with the pedestal spread, and the recovery."""
         quiet = Plan(release)
         quiet.pedestal("pedestal", EARLIEST_PEDESTAL)
         quiet.hit("after_edge", ELECTRONS)
         late = rising_edge(quiet.release + HIT_AFTER_RELEASE + 1) - fire_delay - FIRE_BEFORE_EDGE
         quiet.hit("before_edge", ELECTRONS, moment=late)
-
-        spread = Plan(release)
-        for cycles in (EARLIEST_PEDESTAL, 8, 40):
-            spread.pedestal(f"pedestal_{cycles}", cycles)
+        quiet.hit("late", ELECTRONS, after=overload_after())
+        for cycles in SPREAD_CYCLES[1:]:
+            quiet.pedestal(f"pedestal_{cycles}", cycles)
 
         recovery = Plan(release)
         recovery.hit("full_scale", FULL_SCALE_ELECTRONS)
         recovery.pedestal("pedestal", EARLIEST_PEDESTAL)
         recovery.hit("signal", ELECTRONS)
+        recovery.hit("overload", OVERLOAD_ELECTRONS)
+        recovery.hit("after_overload", ELECTRONS, after=overload_after())
 
-        plans = {"quiet": quiet, "spread": spread, "recovery": recovery}
+        plans = {"quiet": quiet, "recovery": recovery}
 
         def one(name):
             waves = self.simulate(name, refs, plans[name], gain)
@@ -271,8 +312,7 @@ def main():
         report("cycles", entry.get("cycles"))
         report(f"sample_delay_{phase}_ns", entry.get("sample_delay") and entry["sample_delay"] * 1e9, "{:.1f}")
 
-    spread = runs["spread"][0]
-    pedestals = [spread[f"pedestal_{cycles}"]["code"] for cycles in (EARLIEST_PEDESTAL, 8, 40)]
+    pedestals = [quiet["pedestal"]["code"]] + [quiet[f"pedestal_{cycles}"]["code"] for cycles in SPREAD_CYCLES[1:]]
     print(f"pedestal codes {pedestals}", file=sys.stderr)
     report("baseline_spread_lsb", None if None in pedestals else max(pedestals) - min(pedestals))
 
@@ -280,6 +320,12 @@ def main():
     report("full_scale_code", recovery["full_scale"]["code"])
     report("recovery_lsb", recovery_error((quiet["pedestal"]["code"], quiet["after_edge"]["code"]),
                                           (recovery["pedestal"]["code"], recovery["signal"]["code"])))
+
+    # A strobe between the overload's conversion and the next hit lands in that hit's window
+    report("overload_code", recovery["overload"]["code"])
+    print(f"overload_strobes = {recovery['overload']['strobes']}")
+    print(f"after_overload_strobes = {recovery['after_overload']['strobes']}")
+    report("overload_recovery_lsb", recovery_error((quiet["late"]["code"],), (recovery["after_overload"]["code"],)))
 
 
 if __name__ == "__main__":

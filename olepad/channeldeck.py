@@ -25,13 +25,14 @@ def channel_top(folder):
 
 
 def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain=(), trim=16,
-         initial_gain=3, ramp=0.0, saved=(), options=()):
+         initial_gain=3, ramp=0.0, supply=(), saved=(), options=()):
     """A channel transient deck.
 
     refs holds vthr, vped, vrefh and vcm. rst_n, enable, ext and gain are lists of
     (time, level) changes; every level starts low but gain, which starts at initial_gain.
-    With a ramp time, both supplies rise from zero over it. saved adds vectors to the
-    waveform file, and options adds .option lines.
+    With a ramp time, both supplies rise from zero over it. supply lists (time, fraction)
+    points that scale both supplies after that. saved adds vectors to the waveform file,
+    and options adds .option lines.
     """
     header, netlist = stimulus.signoff_paths()
     vdd = stimulus.supply("vdd")
@@ -42,8 +43,11 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
              f".include {channel_top(folder)}", ""]
 
     # supplies and bias reference
-    if ramp > 0:
-        lines += [f"vdda vdda 0 pwl(0 0 {ramp:.6g} {vdd})", f"vddd vddd 0 pwl(0 0 {ramp:.6g} {vddd})"]
+    if ramp > 0 or supply:
+        points = ([(0, 0), (ramp, 1)] if ramp > 0 else [(0, 1)]) + list(supply)
+        for name, level in (("vdda", vdd), ("vddd", vddd)):
+            lines.append(f"{name} {name} 0 pwl(" + " ".join(f"{moment:.6g} {fraction * level:.6g}"
+                                                             for moment, fraction in points) + ")")
     else:
         lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}"]
     lines += ["iiref vdda iref 1u", ""]

@@ -133,6 +133,7 @@ def main():
     print(f"code = {code}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"baseline_shift_mv = {(search.baseline - vnominal) * 1e3:.4f}")
+    print(f"hold_baseline_mv = {search.baseline * 1e3:.4f}")
     print(f"ramps = {search.ramps}")
     print(f"cpu_s = {cpu:.2f}")
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from olepad import calibration, conversion
-from olepad.channel import Plan, recovery_error, refs_for
+from olepad.channel import OVERLOAD_ELECTRONS, OVERLOAD_GAP, Plan, overload_after, recovery_error, refs_for
+from olepad.stimulus import rising_edge
 from olepad.waveform import WaveformError, read_wrdata
 
 VDDD = 1.8
@@ -112,3 +113,24 @@ def test_plan_waits_for_the_repeated_reset_after_a_large_hit():
     large.hit("full_scale", 118000)
     small.hit("signal", 15000)
     assert large.release - small.release == 2
+
+
+def test_gain_changes_inside_the_wide_step_of_each_reset():
+    print("a 20,000 e- hit just after edge 30 is released at edge 43, its wide step in cycle 42")
+    plan = Plan(14)
+    plan.pedestal("pedestal", 3)
+    plan.hit("calibration", 20000)
+    assert plan.windows[-1]["charge"] == pytest.approx(rising_edge(30) + 5e-9)
+    plan.set_gain(5)
+    moment, code = plan.gain[0]
+    assert code == 5
+    assert rising_edge(42) < moment < rising_edge(42) + 100e-9
+
+
+def test_hit_after_an_overload_lands_thirty_cycles_after_it():
+    plan = Plan(14)
+    plan.hit("overload", OVERLOAD_ELECTRONS)
+    plan.hit("after_overload", 15000, after=overload_after())
+    first, second = (window["charge"] for window in plan.windows)
+    assert (second - first) / 200e-9 == pytest.approx(OVERLOAD_GAP)
+    assert plan.windows[1]["start"] == plan.windows[0]["stop"]

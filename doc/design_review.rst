@@ -97,3 +97,98 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - minor
      - The input device's current (top source minus folded branch) stays within 10 nA after the soft step.
      - ``channel`` bench, ``baseline_spread_lsb`` row at every corner.
+
+Review of the built channel
+---------------------------
+
+With every row of the specification met, the built channel was run in cases that no bench had been tuned to (a supply ramp and dip, overload, a disabled channel, pile-up, hit rate, linearity over the range), on the extracted CSA, disc and trim DAC, and its circuits, benches and logic were read by three reviewers. A fourth reviewer read the plan as changed for these faults and for the tile (DR32 to DR36, of which DR33 and DR34 belong to the channel). The faults below are the ones that the channel repairs. The tile's faults (DR19, DR32, DR35, DR36) are covered with the tile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - After a 1,000,000 e- hit the reset drives ``out`` to 0 V and lifts the pad 84 mV, the recovery fires the disc with no charge, and a 15,000 e- hit 30 cycles later reads 41 or 30 against 45 at tt and is lost at ss_cold.
+     - major
+     - The CSA and its bias remove the input node's excess charge in the reset and keep every bias node at its operating point.
+     - ``channel`` bench, rows ``overload_recovery_lsb`` and ``overload_next_strobes`` at every corner.
+   * - DR19
+     - The hold baseline moves -0.56 to -0.78 mV/K against a fixed ``vthr``, so a channel trimmed at 27 C self-triggers at 0 C.
+     - critical
+     - ``vthr`` comes from a replica of the CSA's reset level in the tile's reference generator.
+     - Not built yet: pending key ``threshold_drift_mv``.
+   * - DR20
+     - The kit's poly resistors make no noise in ngspice, so the signed ENC left out the bias filter resistors (524 e- with them at ss and 85 C, against 439 e-).
+     - major
+     - Every .noise deck gives each poly resistor a noise twin, and the bias filters are redesigned.
+     - ``noise`` bench: the twin case row and the ``enc`` rows with every poly resistor twinned.
+   * - DR21
+     - With ``enable`` low the start-up kick and bypass stay on: 280.5 uW, and ``out`` 78 mV high. A request before enable converts.
+     - major
+     - The start-up aid is one bounded pulse, a disabled channel is biased as in hold, and a request waits for arm.
+     - ``power`` bench, row ``disabled_power_uw``; ``logic`` bench (requests while disabled and while settling).
+   * - DR22
+     - ``iref`` sits 0.29 V under vdda at ss_cold and 1.62 V, too little for an on-chip mirror.
+     - major
+     - ``iref`` enters a diode one gate-source voltage above vssa.
+     - Row ``iref_headroom_v`` at ss_cold.
+   * - DR23
+     - The CSA's bias loop starts only through the logic's start-up aids, so after a supply dip with ``enable`` high ``out`` sits at 0 V for 13 us and codes are off for up to 37 us.
+     - major
+     - Every self-biased loop starts by a local analog start-up.
+     - ``brownout`` bench, row ``brownout_recovery_lsb`` at every corner.
+   * - DR24
+     - The start-up row counts triggers only, so a channel whose CSA never started passes.
+     - major
+     - Each start-up run ends with a 15,000 e- hit that must convert once within 1 LSB of a quiet run, after ``out`` holds within 5 mV of the quiet baseline, and a run that ends early fails.
+     - ``startup`` bench at every corner; ``tests/test_sequence_benches.py`` (a dead run and a truncated run fail).
+   * - DR25
+     - pm_reset leaves out the start-up reset's wide and soft steps.
+     - major
+     - The stability bench adds the start-up states, and pm_reset is the minimum over every reset state.
+     - ``stability`` bench, ``pm_reset`` row at every corner.
+   * - DR26
+     - The layout fault is caught only through a second slip that lengthens a wire.
+     - minor
+     - A layout fault whose own slip moves a row.
+     - The layout fault's entry in ``signoff/``.
+   * - DR27
+     - 11,000 e- 5 ns into a soft step is lost and adds about 11 LSB to the next hit.
+     - major
+     - The repeated reset runs when the first synchroniser flop takes the disc high at an edge after the wide step.
+     - ``sequence`` bench, row ``soft_step_residue_lsb``; ``logic`` bench.
+   * - DR28
+     - ``csa_settle`` can rise inside a conversion when ``enable`` falls just before a hit.
+     - minor
+     - ``csa_settle`` never rises while a conversion or a request is under way.
+     - ``logic`` bench (``csa_settle`` checked from trigger to ``valid``).
+   * - DR29
+     - ``busy`` is combinational and pulses without a conversion, and a disc held high resets every three cycles.
+     - minor
+     - ``busy`` is a flop, and a disabled channel stops resetting.
+     - ``logic`` bench.
+   * - DR30
+     - The weak path's 3 MOhm floor is not judged over mismatch, and the latency bench does not check its overdrive.
+     - minor
+     - The weak path is sized for mismatch and its row runs fixed-seed samples. The latency bench fails unless its overdrive is within 2 mV of 20 mV.
+     - ``stability`` bench, ``weak_path`` row with samples; ``latency`` bench.
+   * - DR31
+     - CI took 60 minutes and 437 CPU-minutes on 8 cores.
+     - major
+     - Each bench runs only distinct analog cases, the gain calibration steps its codes inside two transients, and one ngspice process runs a bench.
+     - CI wall time recorded in ``doc/ci_time.rst``.
+   * - DR33
+     - A request made while disarmed stops every periodic reset, and after enable the channel gets no reset at all.
+     - critical
+     - A pending request cancels a periodic reset only while armed, and never the reset after enable.
+     - ``logic`` bench (a request held over two disabled periods, then enable, gives one strobe after arm).
+   * - DR34
+     - With ``enable`` held high through a supply dip, nothing restarts the filter bypass, and the baseline drifts for tens of microseconds.
+     - major
+     - Every filtered bias line settles again by itself, with a local bypass where its time constant needs one.
+     - ``brownout`` bench, row ``brownout_recovery_lsb``, with its pair taken 50 cycles after a reset release.

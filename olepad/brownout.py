@@ -4,9 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-from olepad import channeldeck, stimulus
+from olepad import channeldeck, conversion, stimulus
 from olepad.channel import (ELECTRONS, NOMINAL_GAIN, Bench, ChannelError, Plan, read_conversions, recovery_error,
-                            refs_for, release_cycles, sample_time, startup)
+                            refs_for, release_cycles, report, sample_time, startup)
 from olepad.stimulus import rising_edge
 from olepad.waveform import WaveformError, require_stop
 
@@ -22,10 +22,6 @@ RECOVERY = 20e-6
 # A request this long before then places a reset release early enough for the first sample
 FLUSH_LEAD = 11e-6
 SAVED = ["v(vdda)", "v(vddd)"]
-
-
-class BrownoutError(RuntimeError):
-    pass
 
 
 def dip(release):
@@ -54,26 +50,31 @@ def make_plan(release):
     return plan, points, back
 
 
-def check_settled(waves, plan, vddd, labels, earliest=None):
-    """Fail unless each labelled conversion samples 50 cycles after the reset release before it."""
+def settling_faults(waves, plan, vddd, labels, earliest=None):
+    """Labelled conversions not sampled 50 cycles after the reset release before them, or
+    before `earliest`, each as a message."""
     releases = [rising_edge(cycle) for cycle in release_cycles(waves, vddd)]
+    faults = []
     for window in plan.windows:
         if window["label"] not in labels:
             continue
         sample = sample_time(waves, vddd, window["start"])
         if sample is None or sample > window["stop"]:
-            raise BrownoutError(f"{window['label']}: the top plate never opened")
+            faults.append(f"{window['label']}: the top plate never opened")
+            continue
         before = [moment for moment in releases if moment < sample]
         if not before:
-            raise BrownoutError(f"{window['label']}: no reset release before it")
+            faults.append(f"{window['label']}: no reset release before it")
+            continue
         cycles = (sample - before[-1]) / stimulus.PERIOD
         print(f"{window['label']}: sampled {cycles:.1f} cycles after a reset release", file=sys.stderr)
         if cycles < SETTLED_CYCLES:
-            raise BrownoutError(f"{window['label']}: sampled {cycles:.1f} cycles after a reset release, "
-                                f"not {SETTLED_CYCLES}")
+            faults.append(f"{window['label']}: sampled {cycles:.1f} cycles after a reset release, "
+                          f"not {SETTLED_CYCLES}")
         if earliest is not None and sample < earliest:
-            raise BrownoutError(f"{window['label']}: taken before the supplies had been back for "
-                                f"{RECOVERY * 1e6:g} us")
+            faults.append(f"{window['label']}: taken before the supplies had been back for "
+                          f"{RECOVERY * 1e6:g} us")
+    return faults
 
 
 def main():
@@ -94,23 +95,36 @@ def main():
     waves = channeldeck.simulate(folder, "dip", text)
     require_stop(waves, plan.stop)
     found = read_conversions(waves, plan, vddd)
-    check_settled(waves, plan, vddd, ("quiet_pedestal", "quiet_signal"))
-    check_settled(waves, plan, vddd, ("dip_pedestal", "dip_signal"), earliest=back + RECOVERY)
 
+    # Count what spoils the measured pairs: a late or unsettled sample, a missing or extra strobe
+    faults = settling_faults(waves, plan, vddd, ("quiet_pedestal", "quiet_signal"))
+    faults += settling_faults(waves, plan, vddd, ("dip_pedestal", "dip_signal"), earliest=back + RECOVERY)
     codes = {}
-    for label in ("quiet_pedestal", "quiet_signal", "dip_pedestal", "dip_signal"):
-        if found[label]["strobes"] != 1:
-            raise BrownoutError(f"{label}: {found[label]['strobes']} valid strobes, not one")
+    for label in ("quiet_pedestal", "quiet_signal", "flush", "dip_pedestal", "dip_signal"):
         codes[label] = found[label]["code"]
-        print(f"{label}_code = {codes[label]}")
-    error = recovery_error((codes["quiet_pedestal"], codes["quiet_signal"]),
-                           (codes["dip_pedestal"], codes["dip_signal"]))
-    print(f"brownout_recovery_lsb = {error}")
+        print(f"{label}: {found[label]['strobes']} valid strobes, code {codes[label]}", file=sys.stderr)
+    for label in ("quiet_pedestal", "quiet_signal"):
+        if found[label]["strobes"] != 1:
+            faults.append(f"{label}: {found[label]['strobes']} valid strobes, not one")
+
+    # The recovery time may hold strobes, but from its end only the measured pair may strobe
+    last = next(window["stop"] for window in plan.windows if window["label"] == "dip_signal")
+    late = conversion.conversions(waves, vddd, start=back + RECOVERY, stop=last)
+    if len(late) != 2:
+        faults.append(f"{len(late)} valid strobes from {RECOVERY * 1e6:g} us after the supplies are back, "
+                      "not the measured two")
+    for fault in faults:
+        print(fault, file=sys.stderr)
+    print(f"brownout_faults = {len(faults)}")
+    for label in ("quiet_pedestal", "quiet_signal", "dip_pedestal", "dip_signal"):
+        report(f"{label}_code", codes[label])
+    report("brownout_recovery_lsb", recovery_error((codes["quiet_pedestal"], codes["quiet_signal"]),
+                                                   (codes["dip_pedestal"], codes["dip_signal"])))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BrownoutError, ChannelError, WaveformError) as error:
+    except (ChannelError, WaveformError) as error:
         print(f"brownout: {error}", file=sys.stderr)
         sys.exit(1)

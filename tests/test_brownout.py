@@ -44,19 +44,19 @@ def window(start_edge, stop_edge):
 
 def test_sample_fifty_cycles_after_a_release_passes():
     waves = switch_waves([10], [61], rising_edge(80))
-    brownout.check_settled(waves, window(55, 70), VDDD, ("dip_pedestal",))
+    assert brownout.settling_faults(waves, window(55, 70), VDDD, ("dip_pedestal",)) == []
 
 
 def test_sample_too_soon_after_the_latest_release_fails():
     waves = switch_waves([10, 30], [61], rising_edge(80))
-    with pytest.raises(brownout.BrownoutError, match="cycles after a reset release"):
-        brownout.check_settled(waves, window(55, 70), VDDD, ("dip_pedestal",))
+    faults = brownout.settling_faults(waves, window(55, 70), VDDD, ("dip_pedestal",))
+    assert len(faults) == 1 and "31.0 cycles after a reset release" in faults[0]
 
 
 def test_sample_before_recovery_or_missing_fails():
     waves = switch_waves([10], [61], rising_edge(80))
-    with pytest.raises(brownout.BrownoutError, match="supplies"):
-        brownout.check_settled(waves, window(55, 70), VDDD, ("dip_pedestal",), earliest=rising_edge(70))
+    faults = brownout.settling_faults(waves, window(55, 70), VDDD, ("dip_pedestal",), earliest=rising_edge(70))
+    assert len(faults) == 1 and "supplies" in faults[0]
     waves = switch_waves([10], [], rising_edge(80))
-    with pytest.raises(brownout.BrownoutError, match="never opened"):
-        brownout.check_settled(waves, window(55, 70), VDDD, ("dip_pedestal",))
+    faults = brownout.settling_faults(waves, window(55, 70), VDDD, ("dip_pedestal",))
+    assert len(faults) == 1 and "never opened" in faults[0]

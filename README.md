@@ -19,7 +19,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-The first command installs the Python packages that the benches and tests import. The second netlists the xschem leaves, draws the layouts, builds the control logic for ngspice's d_cosim, runs the pytest cases, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make sim` runs the channel at the typical corner and plots it into `doc/channel_tt.png`.
+The first command installs the Python packages that the benches and tests import. The second netlists the xschem leaves, draws the layouts, builds the control logic for ngspice's d_cosim, runs the pytest cases, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make sim` converts a pedestal and a 15,000 e- hit at the typical corner in one transient of about a minute, prints their codes and plots the run into `build/channel_tt.png`. `make doc/channel_tt.png` redraws the datasheet's picture from the whole channel bench.
 
 The project needs these tools on the PATH: ngspice (with d_cosim and vlnggen), Verilator, Icarus Verilog, Magic, Netgen, KLayout, xschem with the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`.
 
@@ -71,6 +71,7 @@ Each patch in `tests/faults/` is a deliberate test bug that `signoff run` applie
 | `olepad/` | Python package of the command benches and their measurements |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `sim/` | Configuration of `make sim`'s one conversion, kept out of CI's sign-off runs |
 | `layout/` | Magic scripts of the drawn blocks, and the script that pictures them |
 | `crossings/` | Configuration of the corner crossings |
 | `doc/` | Design review, design failures, results, crossings, CI time and plots |

@@ -21,6 +21,7 @@ GAIN_CODES = 8
 OVERDRIVE = TARGET_MV * 1e-3
 SAVED = discbench.SAVED + ["v(tp)", "v(tn)"]
 TIMING_STEP = 0.5e-9
+OVERDRIVE_TOLERANCE = 2e-3
 
 
 class LatencyError(ValueError):
@@ -49,6 +50,16 @@ def latency(time, inp, vthr, hit, vddd, after=0.0):
     if fire < cross:
         raise LatencyError(f"hit rose {1e9 * (cross - fire):.1f} ns before the input crossed vthr")
     return fire - cross
+
+
+def check_overdrive(overdrive, target=OVERDRIVE, tolerance=OVERDRIVE_TOLERANCE):
+    """Fail unless the settled overdrive at the disc input lies within tolerance of target."""
+    if not np.isfinite(overdrive):
+        raise LatencyError(f"overdrive is not a number ({overdrive})")
+    if abs(overdrive - target) > tolerance:
+        raise LatencyError(f"overdrive {overdrive * 1e3:.2f} mV is more than {tolerance * 1e3:g} mV "
+                           f"from {target * 1e3:g} mV, so the latency is not at the specified overdrive")
+    return overdrive
 
 
 def settling_tau(time, signal, start, stop):
@@ -154,6 +165,8 @@ def main():
     tau = settling_tau(time, out, CHARGE_TIME + stimulus.PULSE_WIDTH, stop)
     overdrive = out[-1] - vthr[-1]
     note(f"latency {through_csa * 1e9:.2f} ns, CSA tau {tau * 1e9:.1f} ns")
+    print(f"final_overdrive_mv = {overdrive * 1e3:.3f}", flush=True)
+    check_overdrive(overdrive)
 
     # Step the disc alone from 20 mV under to 20 mV over vthr
     moment = RAMP_START
@@ -169,7 +182,6 @@ def main():
     print(f"latency_ns = {through_csa * 1e9:.3f}")
     print(f"csa_tau_ns = {tau * 1e9:.2f}")
     print(f"disc_step_latency_ns = {disc_only * 1e9:.3f}")
-    print(f"final_overdrive_mv = {overdrive * 1e3:.3f}")
     print(f"stage_one_swing_mv = {swing * 1e3:.2f}")
     print(f"gain_code = {gain}")
     print(f"trim_code = {code}")

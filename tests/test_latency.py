@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from olepad.latency import LatencyError, latency, settling_tau, stage_swing
+from olepad.latency import LatencyError, check_overdrive, latency, settling_tau, stage_swing
 
 VDDD = 1.8
 
@@ -75,3 +75,16 @@ def test_stage_swing_takes_the_larger_node():
     assert stage_swing(time, [large, small], 0.9e-6, 2e-6) == pytest.approx(0.07)
     with pytest.raises(LatencyError):
         stage_swing(time, [small], 3e-6, 4e-6)
+
+
+@pytest.mark.parametrize("overdrive", [18.1e-3, 20.0e-3, 21.9e-3])
+def test_overdrive_within_two_millivolts_passes(overdrive):
+    print(f"overdrive {overdrive * 1e3:.1f} mV")
+    assert check_overdrive(overdrive) == overdrive
+
+
+@pytest.mark.parametrize("overdrive", [17.8e-3, 22.2e-3, 10e-3, 40e-3, float("nan")])
+def test_overdrive_off_target_fails(overdrive):
+    print(f"overdrive {overdrive * 1e3:.1f} mV")
+    with pytest.raises(LatencyError):
+        check_overdrive(overdrive)

@@ -259,21 +259,22 @@ def check_hold_point(hold_vin, reset_vin, hold_vout, baseline, in_tolerance=5e-3
 
 
 def csa_with_loads(vdd, vddd, cell="xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 vssa vdda csa",
-                   code=GAIN_CODE):
+                   code=GAIN_CODE, bias_enable="vdda"):
     """Supplies, the bias cell, the CSA with its channel loads and a gain code.
 
-    The start-up boost and filter bypass are held off, as after the channel's settling reset.
+    The start-up boost and filter bypass are held off, as after the channel's settling reset,
+    unless the cell line and bias_enable name the start-up nets.
     """
     lines = supplies(vdd, vddd)
-    lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim vdda bias", cell, ""]
+    lines += [f"xbias vdda vssa iref ib_csa ib_disc ib_trim {bias_enable} bias", cell, ""]
     return lines + loads(vdd) + gain_code(vdd, code)
 
 
-def held_controls(rst, soft, vddd, hold):
+def held_controls(rst, soft, vddd, hold, enable=1):
     """rst, soft and en held through 1 kOhm, with the bench's DC path from out to in in hold."""
     lines = [f"vrst rst_source 0 {rst * vddd}", "rrst rst_source rst 1k",
              f"vsoft soft_source 0 {soft * vddd}", "rsoft soft_source soft 1k",
-             f"ven en_source 0 {vddd}", "rven en_source en 1k", ""]
+             f"ven en_source 0 {enable * vddd}", "rven en_source en 1k", ""]
     if hold:
         lines += ["* bias aid, bench only: a noiseless DC path from out to in",
                   "laid out in 1e9", ""]

@@ -31,8 +31,15 @@ SOURCES = {
 BOOST = {"boost_top": "xcsa.xmpx[0]", "boost_sink": "xcsa.xmnx[0]", "boost_reference": "xcsa.xmnxr",
          "boost_sink_reference": "xcsa.xmnbx"}
 
-# The wide state holds the boost window open; settle is the wide step after the window
-STATES = {"wide": (1, 1), "settle": (1, 1), "soft": (0, 1), "hold": (0, 0)}
+# The wide states hold the boost window open; settle is the wide step after the window.
+# With the disc disabled come the start-up reset, with the CSA's settle input high (filters
+# bypassed), and a disabled channel's periodic reset, with settle low. A low disc enable
+# also shorts MPAC and turns on the bias cell's kick.
+STATES = {"wide": (1, 1), "settle": (1, 1), "soft": (0, 1), "hold": (0, 0),
+          "startup_wide": (1, 1), "startup_settle": (1, 1), "startup_soft": (0, 1),
+          "disabled_wide": (1, 1), "disabled_settle": (1, 1), "disabled_soft": (0, 1)}
+BOOSTED = {"wide", "startup_wide", "disabled_wide"}
+SETTLE_DISABLED = {"startup": 1, "disabled": 0}
 SAVED = ["v(in)", "v(out)", "v(xcsa.ibf)", "v(xcsa.vbnf)"]
 
 
@@ -58,11 +65,20 @@ def transient_deck(paths, vdd, vddd, saved=SAVED, stop=STOP):
 
 def state_deck(paths, probe_path, vdd, vddd, state):
     rst, soft = STATES[state]
+    mode = state.split("_")[0]
     lines = header(f"olepad CSA loop gain, {state}", paths + [probe_path])
-    cell = "csa_boost" if state == "wide" else "csa_probe"
-    lines += csabench.csa_with_loads(
-        vdd, vddd, f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 vssa vdda gate {cell}")
-    lines += csabench.held_controls(rst, soft, vddd, state == "hold")
+    cell = "csa_boost" if state in BOOSTED else "csa_probe"
+    if mode in SETTLE_DISABLED:
+        lines += csabench.csa_with_loads(
+            vdd, vddd, f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 settle en gate {cell}",
+            bias_enable="en")
+        lines += csabench.held_controls(rst, soft, vddd, False, enable=0)
+        lines += ["* disc disabled, settle as in this reset",
+                  f"vsettle settle_source 0 {SETTLE_DISABLED[mode] * vddd}", "rsettle settle_source settle 1k", ""]
+    else:
+        lines += csabench.csa_with_loads(
+            vdd, vddd, f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 vssa vdda gate {cell}")
+        lines += csabench.held_controls(rst, soft, vddd, state == "hold")
     lines += ["* Tian probe between in and the input gates",
               "vprobe gate in dc 0 ac 0",
               "iprobe 0 gate dc 0 ac 0", ""]
@@ -149,7 +165,9 @@ def main():
 
     weak = find(states["soft"]["devices"], where("xcsa.xmw"))
     figures["weak_path_mohm"] = 1e-6 / weak["gds"]
-    figures["pm_reset_deg"] = min(figures["pm_wide_deg"], figures["pm_settle_deg"], figures["pm_soft_deg"])
+    resets = {state: figures[f"pm_{state}_deg"] for state in STATES if state != "hold"}
+    figures["pm_reset_deg"] = min(resets.values())
+    print(f"least reset phase margin in the {min(resets, key=resets.get)} state", file=sys.stderr)
     figures["in_step_mv"] = abs(states["wide"]["vin"] - states["soft"]["vin"]) * 1e3
 
     # Saturation margins in hold, and of the boost units in the wide step

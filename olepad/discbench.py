@@ -34,7 +34,8 @@ def deck(title, charge=0, step=None, lumped_dac=False):
 
     The CSA starts in its wide reset step and releases at SOFT_END. From tstart, vthr
     falls from vbase + head to vbase + knee at `fast`, then at `rate` to vbase + head - span.
-    A charge of `charge` electrons enters the pad at tq, and the CSA's gain code is g0 to g2.
+    A charge of `charge` electrons, times qscale, enters the pad at tq, and the CSA's gain code
+    is g0 to g2.
     With step = (time, low, high), a bench source steps the disc input in place of the CSA.
     With lumped_dac, one MIM capacitor of the SAR DAC's total stands for its tracking load.
     """
@@ -48,7 +49,7 @@ def deck(title, charge=0, step=None, lumped_dac=False):
     # Set the ramp and code parameters
     lines += [f".param vbase=0.45 head={RAMP_HEADROOM:g} span={RAMP_SPAN:g} rate={RAMP_RATE:g}",
               f".param knee={RAMP_HEADROOM - 1e-3:g} fast={FAST_RATE:g} tstart={RAMP_START:g}",
-              ".param b0=0 b1=0 b2=0 b3=0 b4=1", ".param tq=1 " + " ".join(
+              ".param b0=0 b1=0 b2=0 b3=0 b4=1", ".param tq=1 qscale=1 " + " ".join(
                   f"g{bit}={(GAIN_CODE >> bit) & 1}" for bit in range(3)), ""]
 
     # Feed the supplies and the bias reference
@@ -60,8 +61,8 @@ def deck(title, charge=0, step=None, lumped_dac=False):
     if charge:
         current = charge * stimulus.ELECTRON / stimulus.PULSE_WIDTH
         edge, width = stimulus.EDGE, stimulus.PULSE_WIDTH
-        lines.append(f"icharge pad 0 pwl(0 0 {{tq}} 0 {{tq+{edge:g}}} {current:.6g} "
-                     f"{{tq+{width:g}}} {current:.6g} {{tq+{width + edge:g}}} 0)")
+        lines.append(f"icharge pad 0 pwl(0 0 {{tq}} 0 {{tq+{edge:g}}} {{{current:.6g}*qscale}} "
+                     f"{{tq+{width:g}}} {{{current:.6g}*qscale}} {{tq+{width + edge:g}}} 0)")
     lines.append("")
 
     # Drive reset, arm and enable through kit buffers, as in the channel
@@ -204,7 +205,7 @@ def ramp_threshold(session, code, vbase, vddd, vthr_set=None, expected=None, rat
 def defaults():
     """Deck parameters at rest: no ramp, no charge, mid trim code."""
     return dict(code_params(16), vbase=0.45, head=RAMP_HEADROOM, span=RAMP_SPAN, rate=RAMP_RATE,
-                knee=RAMP_HEADROOM - 1e-3, fast=FAST_RATE, tstart=RAMP_START, tq=1.0)
+                knee=RAMP_HEADROOM - 1e-3, fast=FAST_RATE, tstart=RAMP_START, tq=1.0, qscale=1.0)
 
 
 def code_params(code, gain=GAIN_CODE):

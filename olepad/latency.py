@@ -52,6 +52,17 @@ def latency(time, inp, vthr, hit, vddd, after=0.0):
     return fire - cross
 
 
+def charge_scale(step, target=OVERDRIVE):
+    """Charge multiplier that brings a CSA step for CHARGE electrons to twice the overdrive."""
+    if not np.isfinite(step) or step <= 0:
+        raise LatencyError(f"the CSA step for {CHARGE} e- is {step * 1e3:.2f} mV")
+    scale = 2 * target / step
+    if not 0.5 <= scale <= 2:
+        raise LatencyError(f"the CSA step for {CHARGE} e- is {step * 1e3:.2f} mV, too far from "
+                           f"{2 * target * 1e3:g} mV to scale the charge")
+    return scale
+
+
 def check_overdrive(overdrive, target=OVERDRIVE, tolerance=OVERDRIVE_TOLERANCE):
     """Fail unless the settled overdrive at the disc input lies within tolerance of target."""
     if not np.isfinite(overdrive):
@@ -111,17 +122,17 @@ class Channel:
         params = dict(discbench.code_params(code, gain), tq=1.0, tstart=1.0)
         return float(self.session.transient(RAMP_START, f"baseline_{self.runs}.txt", params)["v(out)"][-1])
 
-    def charge(self, gain, code=MID_CODE, step=discbench.MAX_STEP):
+    def charge(self, gain, code=MID_CODE, step=discbench.MAX_STEP, scale=1.0):
         """Hold baseline and the waveforms of the charge, vthr held 20 mV over the baseline."""
         baseline = self.baseline(gain, code)
         self.runs += 1
         params = dict(discbench.code_params(code, gain), vbase=baseline, head=OVERDRIVE,
-                      tq=CHARGE_TIME, tstart=1.0)
+                      tq=CHARGE_TIME, tstart=1.0, qscale=scale)
         return baseline, self.session.transient(CHARGE_TIME + SETTLE, f"charge_{self.runs}.txt", params,
                                                 step=step)
 
     def calibrate(self):
-        """Gain code whose step for CHARGE electrons lies nearest twice the overdrive.
+        """Gain code whose step for CHARGE electrons lies nearest twice the overdrive, and its step.
 
         The step falls as the code rises, so a search by halves finds both codes
         around the target.
@@ -137,7 +148,8 @@ class Channel:
                 low = gain + 1
             else:
                 high = gain - 1
-        return min(steps, key=lambda gain: (abs(steps[gain] - 2 * OVERDRIVE), gain))
+        gain = min(steps, key=lambda gain: (abs(steps[gain] - 2 * OVERDRIVE), gain))
+        return gain, steps[gain]
 
 
 def main():
@@ -150,13 +162,18 @@ def main():
     try:
         # Calibrate the gain and trim the nominal channel, as at test
         channel = Channel(session, vddd)
-        gain = channel.calibrate()
+        gain, step = channel.calibrate()
         search = Search(session, vddd, channel.baseline(gain), gain)
         code, _ = search.run()
         note(f"gain code {gain}, trim code {code}")
 
+        # Scale the charge to the calibrated step, because at cap-high corners no gain code
+        # reaches twice the overdrive with CHARGE electrons
+        scale = charge_scale(step)
+        print(f"charge_e = {CHARGE * scale:.0f}")
+
         # Time the charge through the CSA, on a fine step since the default one quantises the latency
-        baseline, waves = channel.charge(gain, code, step=TIMING_STEP)
+        baseline, waves = channel.charge(gain, code, step=TIMING_STEP, scale=scale)
     finally:
         session.close()
     time, out, vthr, hit = waves_columns(waves)

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from olepad.latency import LatencyError, check_overdrive, latency, settling_tau, stage_swing
+from olepad.latency import (LatencyError, charge_scale, check_overdrive, latency, settling_tau,
+                            stage_swing)
 
 VDDD = 1.8
 
@@ -88,3 +89,16 @@ def test_overdrive_off_target_fails(overdrive):
     print(f"overdrive {overdrive * 1e3:.1f} mV")
     with pytest.raises(LatencyError):
         check_overdrive(overdrive)
+
+
+def test_charge_scale_brings_the_step_to_twice_the_overdrive():
+    print("steps of 34 and 44 mV")
+    assert charge_scale(34e-3) == pytest.approx(40 / 34)
+    assert charge_scale(44e-3) == pytest.approx(40 / 44)
+    assert 34e-3 * charge_scale(34e-3) == pytest.approx(40e-3)
+
+
+@pytest.mark.parametrize("step", [0.0, -40e-3, float("nan"), 10e-3, 200e-3])
+def test_charge_scale_fails_on_a_step_it_cannot_use(step):
+    with pytest.raises(LatencyError):
+        charge_scale(step)

@@ -25,21 +25,27 @@ def channel_top(folder):
 
 
 def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain=(), trim=16,
-         initial_gain=3, ramp=0.0, saved=(), options=()):
+         initial_gain=3, ramp=0.0, saved=(), options=(), vdda=None, vddd=None):
     """A channel transient deck.
 
     refs holds vthr, vped, vrefh and vcm. rst_n, enable, ext and gain are lists of
     (time, level) changes; every level starts low but gain, which starts at initial_gain.
     With a ramp time, both supplies rise from zero over it. saved adds vectors to the
-    waveform file, and options adds .option lines.
+    waveform file, and options adds .option lines. vdda and vddd default to the corner's.
     """
     header, netlist = stimulus.signoff_paths()
-    vdd = stimulus.supply("vdd")
-    vddd = stimulus.supply("vddd")
+    vdd = stimulus.supply("vdd") if vdda is None else vdda
+    corner_vddd = stimulus.supply("vddd")
+    vddd = corner_vddd if vddd is None else vddd
     lines = [f"olepad channel, {title}",
              f".include {header}",
              f".include {netlist}",
              f".include {channel_top(folder)}", ""]
+
+    # The bridges into and out of the logic take their levels from the vddd parameter, so
+    # give it the digital supply of this deck when that differs from the corner's
+    if vddd != corner_vddd:
+        lines += [f".param vddd={vddd:.6g}", ""]
 
     # supplies and bias reference
     if ramp > 0:

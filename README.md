@@ -56,7 +56,9 @@ Each patch in `tests/faults/` is a deliberate test bug that `signoff run` applie
 | `dac_bit_short.patch` | bit 6 of the SAR DAC one unit short (63 units), from a bus range typed one short | missing_codes (signoff/olepad.toml, from the model's linearity ramp) |
 | `periodic_reset_cancel.patch` | a hit in the first synchroniser flop no longer cancels the periodic reset | logic_bench (signoff/olepad.toml) |
 | `trim_unit_size.patch` | MSB trim units at half width in the schematic and the layout alike, so LVS matches | trim_range_above (signoff/olepad.toml) |
-| `disc_pair_uncrossed.patch` | disc input pair drawn uncrossed, with the o1 wire run the height of the block | latency of the disc alone (signoff/disc.toml) |
+| `disc_inverter_apart.patch` | disc output inverter's PMOS placed in the top row, away from its NMOS; the wires to it couple o1 and hb by 9 fF (0.15 fF as drawn), across the inverter's gain, and LVS still matches | latency of the disc alone (signoff/disc.toml): 77 to 85 ns over the corners on the extracted disc, against 26 to 31 ns as drawn |
+
+Extraction gives capacitance only, and the mismatch rows draw the kit's random mismatch, which does not depend on where a device is placed. No row therefore sees how well a drawn pair matches: a disc input pair drawn uncrossed, or a trim unit moved out of its common centroid, passes DRC and LVS, and the offset that a gradient would give it is never simulated.
 
 ## Layout of the repository
 

@@ -39,7 +39,7 @@ STATES = {"wide": (1, 1), "settle": (1, 1), "soft": (0, 1), "hold": (0, 0),
           "startup_wide": (1, 1), "startup_settle": (1, 1), "startup_soft": (0, 1),
           "disabled_wide": (1, 1), "disabled_settle": (1, 1), "disabled_soft": (0, 1)}
 BOOSTED = {"wide", "startup_wide", "disabled_wide"}
-SETTLE_DISABLED = {"startup": 1, "disabled": 0}
+SETTLE_LEVEL = {"startup": 1, "disabled": 0}
 SAVED = ["v(in)", "v(out)", "v(xcsa.ibf)", "v(xcsa.vbnf)"]
 
 
@@ -68,13 +68,14 @@ def state_deck(paths, probe_path, vdd, vddd, state):
     mode = state.split("_")[0]
     lines = header(f"olepad CSA loop gain, {state}", paths + [probe_path])
     cell = "csa_boost" if state in BOOSTED else "csa_probe"
-    if mode in SETTLE_DISABLED:
+    if mode in SETTLE_LEVEL:
         lines += csabench.csa_with_loads(
             vdd, vddd, f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 settle en gate {cell}",
             bias_enable="en")
         lines += csabench.held_controls(rst, soft, vddd, False, enable=0)
         lines += ["* disc disabled, settle as in this reset",
-                  f"vsettle settle_source 0 {SETTLE_DISABLED[mode] * vddd}", "rsettle settle_source settle 1k", ""]
+                  f"vsettle settle_source 0 {SETTLE_LEVEL[mode] * vddd}",
+                  "rsettle settle_source settle 1k", ""]
     else:
         lines += csabench.csa_with_loads(
             vdd, vddd, f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 vssa vdda gate {cell}")

@@ -196,7 +196,7 @@ Sink margin with fast devices at low supply
    The corner crossings found the CSA's output sink 7 mV short of its 0.1 V margin at ff, 85 C and 1.62 V. Lengthening the cascode bias diode MNCB alone did not hold in the wide step, because the boost cascode shares the sink node from its own diode MNCBX. Both diodes are now 7 um long.
 
 Reset phase margin with the disc disabled
-   The stability bench once judged the armed reset states only. With the start-up reset and a disabled channel's periodic reset added (disc enable low, the CSA's settle input high or low), the wide step after the boost window kept 35.6 deg at ss_cold, 48.7 deg at tt and 48.5 deg at ff_hot, against 57 deg or more in every armed state (the stability bench through ``signoff sim``, extracted CSA, disc and trim DAC with the schematic bias cell). A low disc enable turns on the bias cell's kick, which lifts the CSA's input device from v(in) = 0.48 to 0.56 V at ss_cold and the loop's unity-gain frequency from 20 to 79 MHz. Neither the filter bypass nor the MPAC short moves the margin. The kick must be off, or far smaller, whenever the wide switch can close with the disc disabled. A diagnostic run at ss_cold with the kick cut from 8 to 4, 2 and 1 uA (XMKO 4, 2 and 1 um wide) gave 45.6, 53.1 and 58.0 deg, but the kick also sets how fast the CSA bias starts, so it is left as it is until the start-up is redesigned. Until then pm_reset stays on the pending list.
+   The stability bench once judged the armed reset states only. With the start-up reset and a disabled channel's periodic reset added (disc enable low, the CSA's settle input high or low), the wide step after the boost window kept 35.6 deg at ss_cold, 48.7 deg at tt and 48.5 deg at ff_hot, against 57 deg or more in every armed state (the stability bench through ``signoff sim``, extracted CSA, disc and trim DAC with the schematic bias cell). A low disc enable turns on the bias cell's kick, which lifts the CSA's input device from v(in) = 0.48 to 0.56 V at ss_cold and the loop's unity-gain frequency from 20 to 79 MHz. Neither the filter bypass nor the MPAC short moves the margin. The kick must be off, or far smaller, whenever the wide switch can close with the disc disabled. A diagnostic run at ss_cold with the kick cut from about 8 uA to about 4, 2 and 1 uA (XMKO 4, 2 and 1 um wide instead of 8 um) gave 45.6, 53.1 and 58.0 deg, but the kick also sets how fast the CSA bias starts, so it is left as it is until the start-up is redesigned. Until then pm_reset stays on the pending list.
 
 Latency overdrive at the cap-high corner
    With the overdrive checked, the latency bench failed at ss_cold (extracted CSA, disc and trim DAC): 10,000 e- gave a 37 mV step even at gain code 0, so the disc input ended 17.0 mV over vthr instead of 20 mV. The bench now scales the charge by the ratio of 40 mV to the calibrated step, and fails unless the settled overdrive is within 2 mV of 20 mV. It then read 10,792 e-, 19.96 mV of overdrive and 53.8 ns at ss_cold.

@@ -119,7 +119,7 @@ class Plan:
 
 
 def read_conversions(waves, plan, vddd):
-    """Code, strobe count and busy length of every planned conversion.
+    """Code, strobe count and cycles of every planned conversion.
 
     A conversion that never strobes is kept with no code, so that the figures that
     depend on it are left out and their rows fail, while the others are still read.
@@ -127,18 +127,21 @@ def read_conversions(waves, plan, vddd):
     found = conversion.conversions(waves, vddd)
     results = {}
     for window in plan.windows:
-        inside = [code for moment, code in found if window["start"] < moment < window["stop"]]
-        entry = {"code": inside[0] if inside else None, "strobes": len(inside)}
+        inside = [(moment, code) for moment, code in found if window["start"] < moment < window["stop"]]
+        # A hit's code is the first strobe after its charge, so that a conversion with no
+        # charge before it is counted as a strobe but not read as the hit
+        own = [code for moment, code in inside if window["charge"] is None or moment > window["charge"]]
+        entry = {"code": own[0] if own else None, "strobes": len(inside)}
         results[window["label"]] = entry
         if not inside:
             print(f"no conversion for {window['label']}", file=sys.stderr)
             continue
-        try:
-            entry["cycles"] = conversion.busy_cycles(waves, vddd, stimulus.PERIOD,
-                                                     window["start"], window["stop"])
-        except WaveformError as error:
-            print(f"{window['label']}: {error}", file=sys.stderr)
         if window["charge"] is not None:
+            try:
+                entry["cycles"] = conversion.hit_cycles(waves, vddd, stimulus.PERIOD, window["charge"],
+                                                        window["stop"])
+            except WaveformError as error:
+                print(f"{window['label']}: {error}", file=sys.stderr)
             fired = crossing(waves["time"], waves["v(hit)"], vddd / 2, after=window["charge"])
             if fired is None or fired > window["stop"]:
                 raise ChannelError(f"{window['label']} converted, but the disc never fired")

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from olepad import calibration, conversion
-from olepad.channel import OVERLOAD_ELECTRONS, OVERLOAD_GAP, Plan, overload_after, recovery_error, refs_for
+from olepad.channel import (OVERLOAD_ELECTRONS, OVERLOAD_GAP, Plan, overload_after, read_conversions, recovery_error,
+                            refs_for)
 from olepad.stimulus import rising_edge
 from olepad.waveform import WaveformError, read_wrdata
 
@@ -32,20 +33,6 @@ def test_conversions_read_codes_in_order():
     found = conversion.conversions(strobe_waves([31, 200, 1]), VDDD)
     assert [code for _, code in found] == [31, 200, 1]
     assert found[0][0] == pytest.approx(200e-9, abs=2e-9)
-
-
-def test_busy_cycles_of_known_length():
-    time = np.arange(0, 4e-6, 1e-9)
-    busy = np.where((time >= 0.5e-6) & (time < 0.5e-6 + 11 * 200e-9), VDDD, 0.0)
-    assert conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 200e-9, 0) == 11
-    assert conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 100e-9, 0) == 22
-
-
-def test_busy_between_edges_fails():
-    time = np.arange(0, 4e-6, 1e-9)
-    busy = np.where((time >= 0.5e-6) & (time < 0.5e-6 + 10.5 * 200e-9), VDDD, 0.0)
-    with pytest.raises(WaveformError):
-        conversion.busy_cycles({"time": time, "v(busy)": busy}, VDDD, 200e-9, 0)
 
 
 def test_unfinished_strobe_fails():
@@ -134,3 +121,15 @@ def test_hit_after_an_overload_lands_thirty_cycles_after_it():
     first, second = (window["charge"] for window in plan.windows)
     assert (second - first) / 200e-9 == pytest.approx(OVERLOAD_GAP)
     assert plan.windows[1]["start"] == plan.windows[0]["stop"]
+
+
+def test_hit_reads_the_strobe_after_its_charge():
+    print("a conversion with no charge, then the hit's own, in one window")
+    waves = strobe_waves([29, 45])
+    waves["v(hit)"] = np.zeros_like(waves["time"])
+    waves["v(xch.smpt)"] = np.zeros_like(waves["time"])
+    waves["v(hit)"][(waves["time"] > 500e-9) & (waves["time"] < 520e-9)] = VDDD
+    plan = Plan(0)
+    plan.windows.append({"label": "after_overload", "start": 0.0, "stop": 1.5e-6, "charge": 450e-9, "edge": 2})
+    entry = read_conversions(waves, plan, VDDD)["after_overload"]
+    assert (entry["code"], entry["strobes"]) == (45, 2)

@@ -12,7 +12,7 @@ PYTHON ?= python3
 # signoff counts every core of the machine, so pass it the cores that this process may use
 CORES ?= $(shell nproc)
 
-.PHONY: all netlist rtl layout sim crossings scans results test pytest signoff pending clean doc/channel_tt.png
+.PHONY: all netlist rtl layout sim sweeps crossings scans results test pytest signoff pending clean doc/channel_tt.png
 
 all: netlist rtl layout
 
@@ -66,6 +66,10 @@ doc/channel_tt.png: all
 # Block benches at the crossings of the corner ranges, outside CI
 crossings: all
 	$(PYTHON) -m olepad.crossings --out doc/crossings.rst
+
+# Start-up at every clock phase and the gain calibration one code a run, outside CI
+sweeps: all
+	$(PYTHON) -m olepad.sweeps --out doc/sweeps.rst
 
 # Threshold scans and the full linearity record from the model, outside CI
 scans: all

@@ -1,5 +1,6 @@
 """Channel conversions on transistors."""
 
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -220,7 +221,7 @@ class Bench:
             raise ChannelError("the baseline run ends before its hold window")
         return float(np.mean(waves["v(xch.out)"][window])), release
 
-    def calibrate(self, refs, release):
+    def calibrate(self, refs, release, groups=GAIN_GROUPS):
         """Pedestal and 20,000 e- codes at every gain code, 15,000 e- at the nominal one.
 
         Each transient steps through a group of gain codes, changing the code in the wide
@@ -245,7 +246,7 @@ class Bench:
 
         readings = {}
         with ThreadPoolExecutor(JOBS) as pool:
-            for found in pool.map(one, GAIN_GROUPS):
+            for found in pool.map(one, groups):
                 readings.update(found)
         return readings
 
@@ -278,6 +279,10 @@ class Bench:
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gain-runs", action="store_true",
+                        help="calibrate each gain code in its own transient and stop there")
+    args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     bench = Bench(folder)
 
@@ -289,7 +294,8 @@ def main():
           file=sys.stderr)
 
     # Calibrate the gain at test
-    readings = bench.calibrate(refs, release)
+    groups = tuple((gain,) for gain in GAIN_CODES) if args.gain_runs else GAIN_GROUPS
+    readings = bench.calibrate(refs, release, groups)
     codes = {}
     for gain, result in readings.items():
         reading = difference(result["calibration"], result["pedestal"])
@@ -300,6 +306,8 @@ def main():
     nominal = readings[NOMINAL_GAIN]
     print(f"gain_code = {gain}")
     report("uncalibrated_code_15k", difference(nominal["signal"], nominal["pedestal"]))
+    if args.gain_runs:
+        return
 
     # Convert at the chosen gain
     fire_delay = readings[gain]["calibration"]["fire_delay"]

@@ -1,5 +1,6 @@
 """False triggers at power-on and at enable."""
 
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -36,11 +37,18 @@ class StartupError(ValueError):
     pass
 
 
-def plans():
-    """Each run: (name, trim, rst_n changes, enable changes, stop)."""
+def plans(phases=None):
+    """Each run: (name, trim, rst_n changes, enable changes).
+
+    By default the later change lands on each side of a clock edge. With `phases`, it lands
+    at that many evenly spaced phases of the clock instead, for the sweep outside CI.
+    """
+    offsets = EDGE_OFFSETS
+    if phases:
+        offsets = {f"phase{phase}": phase * stimulus.PERIOD / phases for phase in range(phases)}
     found = []
     for trim in TRIMS:
-        for side, offset in EDGE_OFFSETS.items():
+        for side, offset in offsets.items():
             change = rising_edge(LATER_CHANGE) + offset
 
             # enable rises with the logic running
@@ -134,6 +142,9 @@ def quiet_reference(waves, vddd, stop, charge):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--phases", type=int, help="sweep the later change over this many clock phases")
+    args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd, vddd = stimulus.supply("vdd"), stimulus.supply("vddd")
     stop, charge = stop_time(), hit_time()
@@ -159,7 +170,7 @@ def main():
 
     # Run each trim end, reset order and edge side
     with ThreadPoolExecutor(JOBS) as pool:
-        results = list(pool.map(one, plans()))
+        results = list(pool.map(one, plans(args.phases)))
 
     # Count every excursion and strobe before the closing charge
     false_triggers = 0

@@ -149,8 +149,8 @@ def by_corner(folder, config_path):
     return lines
 
 
-def write_datasheet(path, table, label):
-    """Replace the results block of the datasheet with a new table."""
+def write_block(path, table, label):
+    """Replace the results block of a document (the datasheet or the README) with a new table."""
     text = Path(path).read_text()
     if DATASHEET_START not in text or DATASHEET_END not in text:
         raise ResultsError(f"{path} has no results block")
@@ -167,6 +167,7 @@ def main():
     parser.add_argument("--out", default="doc/results.md")
     parser.add_argument("--label", default="the last run in build/signoff", help="which run made the tables")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--readme", default="README.md")
     args = parser.parse_args()
 
     lines = ["# Results", "",
@@ -180,12 +181,13 @@ def main():
         for name in CONFIGS:
             lines += section(name, Path(args.runs) / name, Path("signoff") / f"{name}.toml")
         table = by_corner(Path(args.runs) / "olepad", Path("signoff") / "olepad.toml")
-        write_datasheet(args.datasheet, table, args.label)
+        for path in (args.datasheet, args.readme):
+            write_block(path, table, args.label)
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text("\n".join(lines))
-    print(f"results: wrote {args.out} and the results block of {args.datasheet}")
+    print(f"results: wrote {args.out} and the results blocks of {args.datasheet} and {args.readme}")
     return 0
 
 

@@ -48,7 +48,7 @@ def test_by_corner_garbled_value_fails(tmp_path):
 def test_datasheet_block_replaced(tmp_path):
     sheet = tmp_path / "datasheet.md"
     sheet.write_text(f"# Sheet\n\n{results.DATASHEET_START} written by make -->\nold\n{results.DATASHEET_END}\n\nTail\n")
-    results.write_datasheet(sheet, ["| new |"], "run X")
+    results.write_block(sheet, ["| new |"], "run X")
     text = sheet.read_text()
     assert "old" not in text and "| new |" in text and "Run: run X." in text
     assert text.startswith("# Sheet") and text.endswith("Tail\n")
@@ -58,7 +58,7 @@ def test_datasheet_without_block_fails(tmp_path):
     sheet = tmp_path / "datasheet.md"
     sheet.write_text("# Sheet\n")
     with pytest.raises(results.ResultsError):
-        results.write_datasheet(sheet, ["| new |"], "run X")
+        results.write_block(sheet, ["| new |"], "run X")
 
 
 def test_model_and_logic_rows_name_their_source():

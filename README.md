@@ -12,6 +12,11 @@ olepad is a self-triggered readout channel for one pad of a pixelated gas time-p
  iref ──► bias ──► every block's bias current          code[7:0], valid ◄┘
 ```
 
+The worst figure of every row at each corner (tt: typical, 1.8 V, 27 C; ss_cold: slow, 1.62 V, 0 C; ff_hot: fast, 1.98 V, 85 C, each row at the conditions that it names):
+
+<!-- results by corner: written by `make results` (olepad/results.py); do not edit by hand -->
+<!-- end of results by corner -->
+
 ## Quick start
 
 ```

@@ -1,16 +1,18 @@
 """CSA noise, an estimate from .noise in hold and in both reset steps."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from olepad import csabench, stimulus
+from olepad import csabench, stimulus, twins
 from olepad.csabench import BenchError
 from olepad.enc import (ELECTRON, NoiseError, decay_tau, integrate, ktc_electrons,
                         reset_charge)
 from olepad.operating import OperatingError, find, read_show
+from olepad.twins import TwinError
 from olepad.waveform import WaveformError, read_wrdata
 
 GAIN_CODE = 3
@@ -26,7 +28,6 @@ RESET_BAND = (1e3, 1e10)
 PAD = 1e-12
 INPUT_WIRE = 10e-15
 INPUT_UNITS = 10
-POLY = ("res_high_po", "res_xhigh_po", "res_generic_po")
 
 STATES = {"wide": (1, 1), "weak": (0, 1), "hold": (0, 0)}
 
@@ -90,21 +91,53 @@ def mim(netlist_text, log_text, net):
                for name in csabench.capacitors_between(netlist_text, "in", net))
 
 
-def poly_resistors(netlist_text, log_text):
-    """Number of the kit's poly resistors, after checking that each one makes noise."""
-    names = []
-    for line in netlist_text.splitlines():
-        fields = line.split()
-        if fields and fields[0][0] in "xXrR" and any(kind in line for kind in POLY):
-            names.append(fields[0].lower())
-    contributions = {line.split("=")[0].strip().lower(): line.split("=")[1]
-                     for line in log_text.splitlines() if line.strip().lower().startswith("onoise_")
-                     and "=" in line}
-    for name in names:
-        matches = [float(value) for key, value in contributions.items() if name in key]
-        if not matches or max(matches) <= 0:
-            raise NoiseError(f"poly resistor {name} makes no noise in .noise")
-    return len(names)
+def twin_values(folder, header, netlist_text, temperature):
+    """Each poly resistor's twin value at the corner, None where the resistor makes its own noise."""
+    pairs = twins.specs(twins.poly_instances(netlist_text))
+    if not pairs:
+        raise TwinError("the netlist has no poly resistor")
+    texts = twins.model_files(header)
+    tcs = [twins.coefficients(texts, model) for model, _ in pairs]
+    _, log = csabench.run(folder, "poly_values", twins.value_deck(header, pairs, tcs), stepping=True)
+    values, simulated = {}, {}
+    for index, pair in enumerate(pairs):
+        resistance = csabench.printed(log, f"a{index}") / twins.TEST_CURRENT
+        coefficients = None
+        if tcs[index] is not None:
+            coefficients = {"tc1": csabench.printed(log, f"tca{index}"),
+                            "tc2": csabench.printed(log, f"tcb{index}"), "tnom": tcs[index]["tnom"]}
+        simulated[pair] = (resistance, coefficients)
+        values[pair] = twins.kit_value(resistance, coefficients, temperature) if coefficients else None
+        print(f"{pair[0]} {pair[1]}: {resistance / 1e6:.4g} MOhm in ngspice, "
+              f"twin {'none' if values[pair] is None else f'{values[pair] / 1e6:.4g} MOhm'}", flush=True)
+    return values, simulated
+
+
+def twin_case(folder, header, values, simulated, temperature):
+    """Current noise of each twinned resistor kind, with and without its twin, against 4kT/R."""
+    with_twin, without = [], []
+    for index, (pair, value) in enumerate(values.items()):
+        if value is None:
+            continue
+        run_folder, _ = csabench.run(folder, f"twin_case{index}", twins.case_deck(header, *pair, value),
+                                     stepping=True)
+        resistance = simulated[pair][0]
+        for node, ratios in (("twinned", with_twin), ("bare", without)):
+            density = read_wrdata(run_folder / f"{node}.txt")["onoise_spectrum"]
+            ratios.append(twins.current_ratio(density, resistance, value, temperature))
+    if not with_twin:
+        raise TwinError("no poly resistor needs a twin, so the twin case cannot run")
+    return twins.worst_ratio(with_twin), max(without)
+
+
+def twin_noise(log_text, count):
+    """Check that every twin makes noise in a .noise run."""
+    found = [float(value) for key, value in re.findall(r"^onoise_total_(\S+?)\s*=\s*(\S+)", log_text,
+                                                       re.MULTILINE)
+             if "rtwin_" in key.split(".")[-1] and not key.endswith(("_1overf", "_thermal"))]
+    if len(found) < count or min(found, default=0) <= 0:
+        raise NoiseError(f"{len(found)} of {count} noise twins make noise in .noise")
+    return len(found)
 
 
 def spectrum(path):
@@ -121,6 +154,18 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist_text = paths[1].read_text()
     figures = {"gain_code": GAIN_CODE}
+
+    # Twin every poly resistor that ngspice leaves silent
+    values, simulated = twin_values(folder, paths[0], netlist_text, temperature)
+    twinned_text, twin_count = twins.twinned_netlist(netlist_text, values)
+    twinned = folder / "twinned.spice"
+    twinned.write_text(twinned_text)
+    noise_paths = [paths[0], twinned]
+    ratio, bare = twin_case(folder, paths[0], values, simulated, temperature)
+    figures["noise_twin_ratio"] = ratio
+    figures["noise_bare_ratio"] = bare
+    print("A kit poly resistor alone gives this share of its 4kT/R, hence the twins: "
+          f"{bare:.3g}", flush=True)
 
     # Charge gain and soft step time constant, against a run without charge
     outputs = {}
@@ -146,7 +191,7 @@ def main():
 
     # Hold noise at out, with the bias aid
     run_folder, log = csabench.run_from_start(
-        folder, "hold", *state_deck(list(paths), vdd, vddd, "hold", "v(out)", HOLD_BAND))
+        folder, "hold", *state_deck(noise_paths, vdd, vddd, "hold", "v(out)", HOLD_BAND))
     hold = {"vin": csabench.printed(log, "v(in)"), "vout": csabench.printed(log, "v(out)")}
     devices = read_show(log)
     input_device = find(devices, csabench.resolve(netlist_text, "xcsa.xmi[0]"))
@@ -161,7 +206,7 @@ def main():
     hold_rms = integrate(*spectrum(run_folder / "spectrum.txt"), *HOLD_BAND)
     figures["hold_noise_uv"] = hold_rms * 1e6
     figures["enc_hold_e"] = hold_rms / gain
-    figures["poly_resistors"] = poly_resistors(netlist_text, log)
+    figures["noise_twins"] = twin_noise(log, twin_count)
 
     # Charge on the input node in each reset step
     weight = ["* input node charge in fC, bench only",
@@ -170,7 +215,7 @@ def main():
     charges = {}
     for state in ("wide", "weak"):
         run_folder, log = csabench.run_from_start(
-            folder, state, *state_deck(list(paths), vdd, vddd, state, "v(q)", RESET_BAND, weight))
+            folder, state, *state_deck(noise_paths, vdd, vddd, state, "v(q)", RESET_BAND, weight))
         charges[state] = integrate(*spectrum(run_folder / "spectrum.txt"), *RESET_BAND) \
             * 1e-15 / ELECTRON
         figures[f"q_{state}_e"] = charges[state]
@@ -195,6 +240,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, NoiseError, OperatingError, WaveformError, KeyError) as error:
+    except (BenchError, NoiseError, OperatingError, TwinError, WaveformError, KeyError) as error:
         print(f"noise: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,4 @@
+* corner header
+.param sw_rs = 2000
+.include twins_models.spice
+.include missing_models.spice

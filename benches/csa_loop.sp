@@ -12,7 +12,7 @@ vssa vssa 0 0
 iib ib vssa 1u
 cib ib vssa 1p
 
-xcsa vdda vssa ib in out rst soft g0 g1 g2 vssa vdda csa
+xcsa vdda vssa ib in out rst soft g0 g1 g2 vssa csa
 
 * hold state, gain code 7, controls through 1 kOhm, bench only
 vrst rst_source 0 0

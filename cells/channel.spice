@@ -6,8 +6,8 @@
 + hit valid busy code7 code6 code5 code4 code3 code2 code1 code0
 
 * analog core
-xbias vdda vssa iref ib_csa ib_disc ib_trim disc_en bias
-xcsa vdda vssa ib_csa pad out rst soft gain0 gain1 gain2 settle disc_en csa
+xbias vdda vssa iref ib_csa ib_disc ib_trim bias
+xcsa vdda vssa ib_csa pad out rst soft gain0 gain1 gain2 settle csa
 xdisc vdda vssa ib_disc disc_en arm out vthr tp tn hit_raw disc
 xtrim vdda vssa ib_trim disc_en trim0 trim1 trim2 trim3 trim4 tp tn trim_dac
 xdac vdda vssa out top vcm vrefh vped trk smpt d7 d6 d5 d4 d3 d2 d1 d0 sar_dac

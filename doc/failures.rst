@@ -194,3 +194,18 @@ Start-up switches on the filter tracks
 
 Sink margin with fast devices at low supply
    The corner crossings found the CSA's output sink 7 mV short of its 0.1 V margin at ff, 85 C and 1.62 V. Lengthening the cascode bias diode MNCB alone did not hold in the wide step, because the boost cascode shares the sink node from its own diode MNCBX. Both diodes are now 7 um long.
+
+Poly resistors silent in .noise
+   The kit's poly resistors model their body as a voltage-dependent resistance, which ngspice treats as a behavioural element: it makes no thermal noise and ignores the temperature coefficients. The noise bench's resistor check passed on the small linear head resistors inside each one. Every .noise deck now gives each poly resistor a noise twin, a linear resistor of the kit value at the corner and temperature whose current a CCCS mirrors across the kit resistor, and the noise bench shows on one resistor that the twin gives 4kT/R and the bare resistor nothing. ENC at 85 C rose from 391 to 496 e- at tt.
+
+iref without compliance
+   The cascode gate of the disc and trim DAC branch came from a low-Vt diode stacked on the iref diode, so ``iref`` sat two gate-source voltages above vssa and left 0.29 V for the source that feeds it at ss, 0 C and 1.62 V. ``iref`` now enters the diode MD alone, and the cascode gate comes from its own 0.5 uA branch, a copy of MD turned to vdda by a PMOS mirror into a stacked replica.
+
+Start-up kick and MPAC short in the one settle pulse
+   With the bias kick, the MPAC short and the filter bypass all ending at the fall of ``csa_settle``, the kick left ``ibf`` at about nine times its current and the short left ``vbnf`` far above its value, and both then settled through their filters after the bypass had opened. At tt the output ran to 0 V after the settling reset and the disc fired after arm. The kick and the short were removed: a local start-up (MSU, MSUN and MSUP) pulls ``vcp`` down while ``vbnf`` is low, and the pulse now only bypasses the filters and holds the weak path closed.
+
+Bias filters too slow after a supply dip
+   The top-gate filter was 2.2 MOhm against about 6 pF of gates and decap, a 13 us time constant, and the sink-gate filter was as slow, so after a supply dip the hold baseline drifted for tens of microseconds with nothing to bypass the filters. RIB and RBN are now 0.28 MOhm and their decaps 4 pF, about 2 us each. In a block run at tt with both supplies dipping to 0 and back over 10 us, every CSA bias line was within 1 mV 9 us after the supplies returned, and the baseline after a reset 20 us after them was within 0.1 mV of its settled value.
+
+Weak path under 3 MOhm with mismatch
+   The weak path was 3.29 to 3.70 MOhm over the corners, and one minimum-width device against an 82-unit replica spreads it by about 11.5 % (sigma of ln R), so about one channel in five fell under the 3 MOhm that the reset phase margin needs. Its bias current from MPW was lowered, which raises the weak path to about 4.4 MOhm. At 5.6 MOhm the wide step and the soft step left v(in) 0.106 mV apart at ss_cold, over the 0.1 mV row, because of leakage through the longer weak path.

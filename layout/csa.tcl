@@ -121,9 +121,9 @@ lappend rows [concat \
 
 # Half units, narrow diodes and pfet decaps
 lappend rows {
-    {MPB p 4 4 1 ibf vdda vcn} {MPW p 4 4 1 ibf vdda vgw} {MPBX p 4 4 1 ibf vdda vcnx}
+    {MPB p 4 4 1 ibf vdda vcn} {MPW p 3 4 1 ibf vdda vgw} {MPBX p 4 4 1 ibf vdda vcnx}
     {MPCB pl 0.42 8 1 vcp vdda vcp} {MPCBX pl 0.42 8 1 vcpx vdda vcpx}
-    {MCIB p 10 10 1 ibf vdda vdda} {MCIBX p 8 8 1 ibx vdda vdda}
+    {MCIB p 20 20 1 ibf vdda vdda} {MCIBX p 8 8 1 ibx vdda vdda}
     {MCCP p 10 10 1 vcp vdda vdda} {MCCPX p 10 10 1 vcpx vdda vdda}
 }
 
@@ -157,25 +157,25 @@ lappend rows [concat \
 
 # Nfet decaps, away from the logic
 lappend rows {
-    {MCBN n 10 10 1 vbnf vssa vssa} {MCBNX n 8 8 1 vbnx vssa vssa}
+    {MCBN n 20 20 1 vbnf vssa vssa} {MCBNX n 8 8 1 vbnx vssa vssa}
     {MCCN n 5 5 1 vcn vssa vssa} {MCCNX n 5 5 1 vcnx vssa vssa} {MCGW n 5 5 1 vgw vssa vssa}
 }
 
 # Bias filter resistors as serpentines; segment length leaves the total with its bends
 lappend rows {
-    {RIB r 0.35 24.78 12 - ib ibf} {RBN r 0.35 24.78 12 - vbn vbnf}
+    {RIB r 0.35 18 2 - ib ibf} {RBN r 0.35 18 2 - vbn vbnf}
 }
 
 # Start-up switches beside the filters, in rows of their own so that no switching net
 # crosses the filter tracks there
 lappend rows {
     {MSBP p 0.42 0.15 1 settle_b ib ibf} {MSIP p 0.84 0.15 1 settle vdda settle_b}
-    {MEIP p 0.84 0.15 1 en vdda en_b}
+    {MSUP p 0.42 8 1 ibf vdda st}
 }
 lappend rows {
     {MSBN n 0.42 0.15 1 settle ib ibf} {MSNN n 0.42 0.15 1 settle vbn vbnf}
-    {MSC n 0.42 0.15 1 en_b pa vbn} {MSIN n 0.42 0.15 1 settle vssa settle_b}
-    {MEIN n 0.42 0.15 1 en vssa en_b}
+    {MSIN n 0.42 0.15 1 settle vssa settle_b} {MSUN n 4 1 1 vbnf vssa st}
+    {MSU n 0.42 1 1 st vssa vcp}
 }
 
 # Weak path diode stack, 82 fingers in three rows
@@ -390,7 +390,7 @@ foreach drop $drops {
 # Trunks: every net on more than one track, and every port. The capacitor array's nets
 # run in a zone right of the rows; every other trunk stands over its own drops, in the
 # nearest free column, to keep the tracks short.
-set ports {vdda vssa ib in out rst soft g0 g1 g2 settle en}
+set ports {vdda vssa ib in out rst soft g0 g1 g2 settle}
 set zone {x0 x1 x2 out vssa in}
 set track_count [dict create]
 set track_y [dict create]

@@ -258,14 +258,14 @@ def check_hold_point(hold_vin, reset_vin, hold_vout, baseline, in_tolerance=5e-3
                          f"point, v(out) {out_error * 1e3:.1f} mV from the hold baseline")
 
 
-def csa_with_loads(vdd, vddd, cell="xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 vssa vdda csa",
+def csa_with_loads(vdd, vddd, cell="xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 vssa csa",
                    code=GAIN_CODE):
     """Supplies, the bias cell, the CSA with its channel loads and a gain code.
 
-    The start-up boost and filter bypass are held off, as after the channel's settling reset.
+    The filter bypass is held off, as after the channel's settling reset.
     """
     lines = supplies(vdd, vddd)
-    lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim vdda bias", cell, ""]
+    lines += ["xbias vdda vssa iref ib_csa ib_disc ib_trim bias", cell, ""]
     return lines + loads(vdd) + gain_code(vdd, code)
 
 

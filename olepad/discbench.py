@@ -53,7 +53,7 @@ def deck(title, charge=0, step=None, lumped_dac=False):
 
     # Feed the supplies and the bias reference
     lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}", "iiref vdda iref 1u",
-              "xbias vdda 0 iref ib_csa ib_disc ib_trim vdda bias", ""]
+              "xbias vdda 0 iref ib_csa ib_disc ib_trim bias", ""]
 
     # Add the pad model and its charge
     lines += ["cpad pad 0 1p", "ileak pad 0 80f"]
@@ -90,7 +90,7 @@ def deck(title, charge=0, step=None, lumped_dac=False):
 
     # Load the CSA with its SAR DAC in tracking, or step the input from the bench
     if step is None:
-        lines += ["xcsa vdda 0 ib_csa pad out rst soft gain0 gain1 gain2 0 vdda csa",
+        lines += ["xcsa vdda 0 ib_csa pad out rst soft gain0 gain1 gain2 0 csa",
                   "vvcm vcm_source 0 0.8", "rvcm vcm_source vcm 1k"]
         if lumped_dac:
             lines += ["* bench only: the SAR DAC's 256 units in tracking, lumped to save time",

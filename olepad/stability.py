@@ -61,7 +61,7 @@ def state_deck(paths, probe_path, vdd, vddd, state):
     lines = header(f"olepad CSA loop gain, {state}", paths + [probe_path])
     cell = "csa_boost" if state == "wide" else "csa_probe"
     lines += csabench.csa_with_loads(
-        vdd, vddd, f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 vssa vdda gate {cell}")
+        vdd, vddd, f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 vssa gate {cell}")
     lines += csabench.held_controls(rst, soft, vddd, state == "hold")
     lines += ["* Tian probe between in and the input gates",
               "vprobe gate in dc 0 ac 0",

@@ -15,7 +15,6 @@ C {ipin.sym} -600 -120 0 0 {name=p7 lab=g0}
 C {ipin.sym} -600 -80 0 0 {name=p8 lab=g1}
 C {ipin.sym} -600 -40 0 0 {name=p9 lab=g2}
 C {ipin.sym} -600 0 0 0 {name=p10 lab=settle}
-C {ipin.sym} -600 40 0 0 {name=p11 lab=en}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPR W=8 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {reference diode, 1 uA from the bias cell} 40 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 1 {name=l1 lab=vdda}
@@ -220,8 +219,8 @@ C {lab_pin.sym} 420 1970 0 1 {name=l133 lab=vdda}
 C {lab_pin.sym} 380 2000 0 1 {name=l134 lab=vcpx}
 C {lab_pin.sym} 420 2030 0 1 {name=l135 lab=vcpx}
 C {lab_pin.sym} 420 2000 0 1 {name=l136 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MPW W=4 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {half top unit} 840 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MPW W=3 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {three eighths of a top unit, sets the weak path near 4.4 MOhm so that 3 MOhm holds at 3 sigma of mismatch} 840 1930 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1970 0 1 {name=l137 lab=vdda}
 C {lab_pin.sym} 780 2000 0 1 {name=l138 lab=ibf}
 C {lab_pin.sym} 820 2030 0 1 {name=l139 lab=vgw}
@@ -298,8 +297,8 @@ C {lab_pin.sym} 2420 2370 0 1 {name=l185 lab=vdda}
 C {lab_pin.sym} 2380 2400 0 1 {name=l186 lab=rst}
 C {lab_pin.sym} 2420 2430 0 1 {name=l187 lab=rst_b}
 C {lab_pin.sym} 2420 2400 0 1 {name=l188 lab=vdda}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 2400 0 0 {name=RIB L=300 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {1.7 MOhm, filters the reference noise with the top gates} 2820 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 2400 0 0 {name=RIB L=37.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {0.28 MOhm, a 2 us filter with the top gates and MCIB, so that ibf settles by itself after a supply dip} 2820 2330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2800 2370 0 1 {name=l189 lab=ib}
 C {lab_pin.sym} 2800 2430 0 1 {name=l190 lab=ibf}
 C {lab_pin.sym} 2780 2400 0 1 {name=l191 lab=vssa}
@@ -327,19 +326,19 @@ C {lab_pin.sym} 1220 2770 0 1 {name=l204 lab=vssa}
 C {lab_pin.sym} 1180 2800 0 1 {name=l205 lab=vcnx}
 C {lab_pin.sym} 1220 2830 0 1 {name=l206 lab=vssa}
 C {lab_pin.sym} 1220 2800 0 1 {name=l207 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2800 0 0 {name=MCIB W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {decap, about 1 pF on the top gates} 1640 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2800 0 0 {name=MCIB W=20 L=20 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {decap, about 4 pF on the top gates} 1640 2730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 2770 0 1 {name=l208 lab=vdda}
 C {lab_pin.sym} 1580 2800 0 1 {name=l209 lab=ibf}
 C {lab_pin.sym} 1620 2830 0 1 {name=l210 lab=vdda}
 C {lab_pin.sym} 1620 2800 0 1 {name=l211 lab=vdda}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 2800 0 0 {name=RBN L=300 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {1.7 MOhm, filters the sink reference noise} 2020 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 2800 0 0 {name=RBN L=37.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {0.28 MOhm, a 2 us filter with the sink gates and MCBN, so that vbnf settles by itself after a supply dip} 2020 2730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 2770 0 1 {name=l212 lab=vbn}
 C {lab_pin.sym} 2000 2830 0 1 {name=l213 lab=vbnf}
 C {lab_pin.sym} 1980 2800 0 1 {name=l214 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2800 0 0 {name=MCBN W=10 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {decap, about 1 pF on the sink gates} 2440 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2800 0 0 {name=MCBN W=20 L=20 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {decap, about 4 pF on the sink gates} 2440 2730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 2770 0 1 {name=l215 lab=vssa}
 C {lab_pin.sym} 2380 2800 0 1 {name=l216 lab=vbnf}
 C {lab_pin.sym} 2420 2830 0 1 {name=l217 lab=vssa}
@@ -567,21 +566,21 @@ C {lab_pin.sym} 20 5170 0 1 {name=l366 lab=vdda}
 C {lab_pin.sym} -20 5200 0 1 {name=l367 lab=settle}
 C {lab_pin.sym} 20 5230 0 1 {name=l368 lab=settle_b}
 C {lab_pin.sym} 20 5200 0 1 {name=l369 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 400 5200 0 0 {name=MSC W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {shorts MPAC while the disc is off, so that vbn starts without vcp} 440 5130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 5170 0 1 {name=l370 lab=pa}
-C {lab_pin.sym} 380 5200 0 1 {name=l371 lab=en_b}
-C {lab_pin.sym} 420 5230 0 1 {name=l372 lab=vbn}
-C {lab_pin.sym} 420 5200 0 1 {name=l373 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 5200 0 0 {name=MEIN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum inverter} 840 5130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 5170 0 1 {name=l374 lab=en_b}
-C {lab_pin.sym} 780 5200 0 1 {name=l375 lab=en}
-C {lab_pin.sym} 820 5230 0 1 {name=l376 lab=vssa}
-C {lab_pin.sym} 820 5200 0 1 {name=l377 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 5200 0 0 {name=MEIP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum inverter} 1240 5130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 5170 0 1 {name=l378 lab=vdda}
-C {lab_pin.sym} 1180 5200 0 1 {name=l379 lab=en}
-C {lab_pin.sym} 1220 5230 0 1 {name=l380 lab=en_b}
-C {lab_pin.sym} 1220 5200 0 1 {name=l381 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 5200 0 0 {name=MSUP W=0.42 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {start-up sense load, about 30 nA from ibf} 1640 5130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 5170 0 1 {name=l400 lab=st}
+C {lab_pin.sym} 1580 5200 0 1 {name=l401 lab=ibf}
+C {lab_pin.sym} 1620 5230 0 1 {name=l402 lab=vdda}
+C {lab_pin.sym} 1620 5200 0 1 {name=l403 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 5200 0 0 {name=MSUN W=4 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {start-up sense, holds st low once vbnf is up} 2040 5130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 5170 0 1 {name=l404 lab=st}
+C {lab_pin.sym} 1980 5200 0 1 {name=l405 lab=vbnf}
+C {lab_pin.sym} 2020 5230 0 1 {name=l406 lab=vssa}
+C {lab_pin.sym} 2020 5200 0 1 {name=l407 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 5200 0 0 {name=MSU W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {start-up, pulls vcp down while vbnf is low so that MPAC starts vbn} 2440 5130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 5170 0 1 {name=l408 lab=vcp}
+C {lab_pin.sym} 2380 5200 0 1 {name=l409 lab=st}
+C {lab_pin.sym} 2420 5230 0 1 {name=l410 lab=vssa}
+C {lab_pin.sym} 2420 5200 0 1 {name=l411 lab=vssa}

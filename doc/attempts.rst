@@ -50,3 +50,30 @@ Attempt 1
 
 Attempt 2
    Change: MNCB and MNCBX both from L = 6 to 7 um, in the schematic and the layout. Figure: 0.114 V at ff_hot 1.62 V and 0.136 V least margin at ss_cold, stability bench on the extracted CSA. pm_reset, pm_hold, the hold baseline and the ENC moved by less than 0.1 deg, 0.1 mV and 0.3 e-. Adopted. The sink cascodes MNC and MNC2 keep 0.095 V and 0.087 V at ff_hot at the bench's operating point (out equal to in), 0.112 V at the real hold baseline. They are not current sources, and they stay saturated.
+
+enc_stretch
+-----------
+
+The stretch row asks for an ENC of 500 e- or less at 85 C at the worst corner, with every poly resistor's thermal noise by its noise twin. With the twins in place and no other change, the noise bench gave 496 e- at tt, 536 e- at ss_cold and 470 e- at ff_hot, all at 85 C, on the extracted CSA and the bias cell's schematic. The twin of RIB alone gave 620 uV of the 1,137 uV of hold noise at tt.
+
+Attempt 1
+   Change: RIB and RBN from 2.2 to 0.55 MOhm and the decaps MCIB and MCBN from 10 x 10 to 20 x 20 um, a quarter of the resistance and four times the decap. Figure: 481 e- at tt, 85 C, hold noise 1,090 uV. Why: the 18 top gates carry about 5 pF of their own, so the capacitance on ``ibf`` grew from about 6 to 9 pF, not four times, and the filtered resistor noise is close to kT/C of that node. Kept for the faster filter.
+
+Attempt 2
+   Change: RIB and RBN 0.28 MOhm, for a 2 us filter that settles by itself after a supply dip, and the bias cell's MD and MOCSA from 8 x 16 to 10 x 20 um for less 1/f noise in the CSA's copy of iref. Figure: hold noise 1,147 uV at tt, 85 C. Why: the wider filter band passes more of the reference's noise, which the larger MD and MOCSA only partly offset. Kept for the supply-dip recovery.
+
+Attempt 3
+   Change: none to the filters; the weak path was raised from 3.3 to about 4.5 MOhm for its mismatch spread (weak_path row). Figure: 534 e- at tt, 578 e- at ss_cold and 504 e- at ff_hot, all at 85 C (noise bench, extracted CSA, schematic bias). Why: the soft step's time constant grew to 173 ns at tt and 249 ns at ss_cold, so the 100 ns soft step leaves more of the wide step's charge. With the ss_cold figures (hold 312 e-, weak step 260 e-, wide step 666 e-, 249 ns), 500 e- needs a soft step of about 190 ns, a whole clock cycle; tt needs about 130 ns and ff_hot about 105 ns. The soft step's length is set by the logic and was not changed.
+
+overload_recovery_lsb
+---------------------
+
+A 1,000,000 e- hit, then a 15,000 e- hit 30 cycles later, in a channel deck of ``olepad.channeldeck`` at tt (quiet 15,000 e- code 43 on the extracted CSA). Before any change, the overload drove ``out`` to 1.76 V and the folded node to vdda, the top sources left saturation and ``ibf`` was kicked 20 mV. The reset after the overload's conversion left ``ibf`` 15 mV low, the baseline then fell 170 mV in 15 cycles, and the later hit gave no strobe.
+
+Attempt 1
+   Change: MFC, an NMOS from vdda with its gate on vdda that sources the folded node when the input device pulls it far down. Figure: the supply-dip block run recovers in one reset (baseline within 0.1 mV at the first reset 20 us after the supplies return, tt), but the overload still gave no strobe for the later hit. Why: the kick on ``ibf`` comes while ``out`` sits at the rail, before the reset.
+
+Attempt 2
+   Change: MOC, a low-Vt PMOS from ``out`` to vssa with its gate on ``vcn``, which conducts as ``out`` nears the fold cascodes' limit. Figure: with its body on ``out`` (schematic CSA) the overload held ``out`` at 1.53 V, the pad was back within 0.6 mV after the first reset, and the later hit converted, but at code 34 against 51 quiet, because ``ibf`` was still 1.7 mV low at the reset and the baseline fell 24 mV over the next 15 cycles. The drawn clamp has its body on vdda, which raises its onset. Why: the top gates still see the folded node's swing through their gate-drain capacitance, and a 0.1 mV error on ``ibf`` at the reset moves the held baseline by about 1 LSB.
+
+A hit of the wrong polarity is not cleared before the next periodic reset: with -1,000,000 e- the output sat at 0 V and the pad 84 mV high until the periodic reset 36 cycles later, and the 15,000 e- hit 30 cycles after the overload was absorbed. No circuit change can clear it earlier, because the disc never fires.

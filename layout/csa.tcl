@@ -133,7 +133,8 @@ lappend rows [concat \
     [repeat 8 {MPC2 pl 2 0.5 1 vcpx fold boostc}] \
     [repeat 8 {MPX p 2 0.5 1 ibx vdda boostp}] \
     [list {MPAC pl 2 0.5 1 vcp pa vbn} {MPXD p 2 0.5 1 ibx vdda ibx} \
-          {MPAX p 2 0.5 1 ibx vdda pax} {MPACX pl 2 0.5 1 vcpx paxs vbnx}]]
+          {MPAX p 2 0.5 1 ibx vdda pax} {MPACX pl 2 0.5 1 vcpx paxs vbnx} \
+          {MOC pl 2 0.5 1 vcn out vssa}]]
 
 # Input device between the sink units, dummies at the ends
 lappend rows [concat \
@@ -143,7 +144,7 @@ lappend rows [concat \
     [repeat 10 {MI nl 10 0.5 1 in vssa fold}] \
     [list {DI1 nl 10 0.5 1 vssa vssa vssa} {MNXR n 12 4 1 vbnf vssa ibx} \
           {MNS_2 n 12 4 1 vbnf vssa sink} {MNS_3 n 12 4 1 vbnf vssa sink} \
-          {DN1 n 12 4 1 vssa vssa vssa}]]
+          {DN1 n 12 4 1 vssa vssa vssa} {MFC n 1 0.5 1 vdda fold vdda}]]
 
 # Sink cascodes, boost sinks and bias diodes
 lappend rows [concat \

@@ -226,7 +226,7 @@ C {lab_pin.sym} 780 2000 0 1 {name=l138 lab=ibf}
 C {lab_pin.sym} 820 2030 0 1 {name=l139 lab=vgw}
 C {lab_pin.sym} 820 2000 0 1 {name=l140 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=MWD[81:0] W=0.42 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {82 weak path units, 3.2 MOhm when cold} 1240 1930 0 0 0.2 0.2 {}
+T {82 weak path units, about 4.5 MOhm with MPW} 1240 1930 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1970 0 1 {name=l141 lab=vgw}
 C {lab_pin.sym} 1180 2000 0 1 {name=l142 lab=vgw}
 C {lab_pin.sym} 1220 2030 0 1 {name=l143 lab=vrep}
@@ -584,3 +584,15 @@ C {lab_pin.sym} 2420 5170 0 1 {name=l408 lab=vcp}
 C {lab_pin.sym} 2380 5200 0 1 {name=l409 lab=st}
 C {lab_pin.sym} 2420 5230 0 1 {name=l410 lab=vssa}
 C {lab_pin.sym} 2420 5200 0 1 {name=l411 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 5200 0 0 {name=MFC W=1 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fold clamp, sources fold when the input device pulls it far down, so that the loop recovers within the wide step; off in hold} 2840 5130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 5170 0 1 {name=l420 lab=vdda}
+C {lab_pin.sym} 2780 5200 0 1 {name=l421 lab=vdda}
+C {lab_pin.sym} 2820 5230 0 1 {name=l422 lab=fold}
+C {lab_pin.sym} 2820 5200 0 1 {name=l423 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5600 0 0 {name=MOC W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {output clamp from the sink cascode gate, conducts as out nears the fold cascodes' limit in an overload, so that the top sources stay saturated and the top gates are not kicked; off over the ADC range} 40 5530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 5570 0 1 {name=l424 lab=vssa}
+C {lab_pin.sym} -20 5600 0 1 {name=l425 lab=vcn}
+C {lab_pin.sym} 20 5630 0 1 {name=l426 lab=out}
+C {lab_pin.sym} 20 5600 0 1 {name=l427 lab=vdda}

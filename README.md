@@ -43,7 +43,7 @@ The CSA, the discriminator and the trim DAC are drawn, each by one Magic script 
 
 | Block | Matching | Own row | Picture |
 |---|---|---|---|
-| csa | Current-source pairs interdigitated around the input device, feedback and gain bank as 1 x 1 um MIM units in a ring of dummy units | phase margin in hold, loop gain from the closed-loop response | [csa](doc/csa_layout.png) |
+| csa | The 18 top sources in one row, nine each side of the reference diode and MPA, the four sink units two each side of the input device, dummies at the row ends, feedback and gain bank as 1 x 1 um MIM units in a ring of dummy units | phase margin in hold, loop gain from the closed-loop response | [csa](doc/csa_layout.png) |
 | disc | PMOS input pair as a cross-coupled quad with dummy rows, tail and loads in matched rows | latency of the disc alone for a 20 mV step | [disc](doc/disc_layout.png) |
 | trim_dac | 31 units and a dummy in a common-centroid array, diode units interleaved, a ring of dummy units | DNL of the output current over the 32 codes | [trim_dac](doc/trim_dac_layout.png) |
 

@@ -1,6 +1,6 @@
 # olepad channel datasheet
 
-olepad is a self-triggered readout channel for one pad of a pixelated gas time-projection-chamber chip, in SKY130 1.8 V devices. A pulsed-reset charge-sensitive amplifier (CSA) integrates the pad charge at 4 uV per electron, a continuous-time discriminator with a 5-bit trim fires 20 mV (5,000 e-) above the CSA's hold baseline, and an 8-bit SAR ADC converts the held CSA output at 2 mV per LSB. A 15,000 e- pad signal gives a pedestal-subtracted code of 30 LSB, eleven 5 MHz clock cycles after the trigger. Without a hit the CSA is reset every 64 cycles. The channel draws 65 uW from its analog supply when idle.
+olepad is a self-triggered readout channel for one pad of a pixelated gas time-projection-chamber chip, in SKY130 1.8 V devices. A pulsed-reset charge-sensitive amplifier (CSA) integrates the pad charge at 4 uV per electron, a continuous-time discriminator with a 5-bit trim fires 20 mV (5,000 e-) above the CSA's hold baseline, and an 8-bit SAR ADC converts the held CSA output at 2 mV per LSB. A 15,000 e- pad signal gives a pedestal-subtracted code of 30 LSB, eleven 5 MHz clock cycles after the trigger. Without a hit the CSA is reset every 64 cycles. The channel draws 66 uW from its analog supply when idle.
 
 ![Block diagram](block_diagram.png)
 
@@ -24,7 +24,7 @@ The CSA, the discriminator (disc) and the trim DAC are drawn and extracted. The 
 | pad | analog in | 1 pF, 80 fA leakage | charge input (electrons make the CSA output rise) |
 | vdda, vssa | supply | 1.62 to 1.98 V | CSA, disc, trim DAC, bias and StrongARM |
 | vddd, vssd | supply | 1.62 to 1.98 V | logic, switch drivers and kit cells |
-| iref | analog in | 1 uA | the only bias reference |
+| iref | analog in | 1 uA, about 0.7 V above vssa | the only bias reference, into a diode, so that the source feeding it keeps at least 0.6 V |
 | vthr | analog in | hold baseline + 20 mV | global threshold |
 | vped | analog in | hold baseline - 40 mV | ADC low reference (pedestal) |
 | vrefh | analog in | vped + 0.512 V | ADC high reference |
@@ -45,9 +45,13 @@ The hold baseline is the CSA output after a reset with no charge. A chip's test 
 
 The disc output is synchronised by two flops. Counting the clock edge at which the second flop takes the hit as the first, the cycles are trigger (1), sample (2), eight decisions (3 to 10) and CSA reset (11). The SAR DAC's bottom plates track the CSA output between hits, and the top plate opens at the end of the sample cycle, 600 to 800 ns after the disc fires. Each decision sets a DAC bit on a rising edge, clocks the StrongARM on the falling edge and takes its result on the next rising edge. `code` and `valid` are updated at the last decision.
 
-Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. In the soft step the weak path alone leaves the input node, which lowers the charge frozen on it from about 450 e- to about 220 e- at 85 C. The cycle after each reset is blanked, and a disc level that is still high when the blank ends starts another reset instead of a conversion. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
+Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. In the soft step the weak path (about 4.5 MOhm at tt) alone leaves the input node. Its time constant, 173 ns at tt and 249 ns at ss_cold (85 C), is longer than the 100 ns step, so the rms charge frozen on the input node falls only from about 665 e- to about 435 e- at tt and 486 e- at ss_cold, 85 C (noise bench estimates on the extracted CSA). The cycle after each reset is blanked, and a disc level that is still high when the blank ends starts another reset instead of a conversion. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
 
-With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 16 cycles for that bias to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. While the disc is disabled, and for the first 12 cycles of the count, the logic also bypasses the CSA's bias filters, boosts its bias and keeps the weak path closed, so that the CSA's bias has settled at that reset even when `enable` rises a microsecond after the supplies. `ext_trigger` is synchronised like a hit and held as a request until a conversion serves it.
+With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 16 cycles for that bias to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. While `rst_n` is low, and for the first 12 cycles of the count, the logic also bypasses the CSA's bias filters and keeps the weak path closed, so that the CSA's bias has settled at that reset even when `enable` rises a microsecond after the supplies. At every other time, including the whole time that the channel is disabled, the CSA and its bias are as in hold. The CSA's bias loop needs no help from the logic: a local start-up pulls the fold cascode gate down while the sink bias is low, and the bias filters (about 2 us each) settle again by themselves after a supply dip. `ext_trigger` is synchronised like a hit and held as a request until a conversion serves it.
+
+### Overload
+
+A hit far beyond the ADC range drives `out` into its upper clamp (about 1.5 to 1.6 V at tt), which keeps the top sources saturated, and the pad holds the charge that Cf cannot take. The conversion reads 255 and its reset clears the pad. The CSA's top-gate bias is still disturbed by about 2 mV, so the hold baseline drifts by tens of millivolts over the following 15 cycles, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit reads low or is missed. A hit of the wrong polarity drives `out` to 0 V, never fires the disc and stays on the pad until the next periodic reset, up to 64 cycles, and any hit before that reset is absorbed.
 
 ### Dead time
 
@@ -137,7 +141,7 @@ Threshold against trim code from the model at tt. The mean step is 2.805 mV, and
 
 | Block | Area | Matching | Picture |
 |---|---|---|---|
-| csa | 58,168 um2 | current-source pairs interdigitated around the input device, feedback and gain bank as 1 x 1 um MIM units in a ring of dummies | [csa](csa_layout.png) |
+| csa | 60,903 um2 | the 18 top sources in one row, nine each side of the reference diode and MPA, the four sink units two each side of the input device, dummies at the row ends, feedback and gain bank as 1 x 1 um MIM units in a ring of dummies | [csa](csa_layout.png) |
 | disc | 5,101 um2 | input pair as a cross-coupled quad with dummy rows | [disc](disc_layout.png) |
 | trim_dac | 11,312 um2 | 31 units and a dummy in a common-centroid array with a ring of dummies | [trim_dac](trim_dac_layout.png) |
 

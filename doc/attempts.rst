@@ -74,6 +74,6 @@ Attempt 1
    Change: MFC, an NMOS from vdda with its gate on vdda that sources the folded node when the input device pulls it far down. Figure: the supply-dip block run recovers in one reset (baseline within 0.1 mV at the first reset 20 us after the supplies return, tt), but the overload still gave no strobe for the later hit. Why: the kick on ``ibf`` comes while ``out`` sits at the rail, before the reset.
 
 Attempt 2
-   Change: MOC, a low-Vt PMOS from ``out`` to vssa with its gate on ``vcn``, which conducts as ``out`` nears the fold cascodes' limit. Figure: with its body on ``out`` (schematic CSA) the overload held ``out`` at 1.53 V, the pad was back within 0.6 mV after the first reset, and the later hit converted, but at code 34 against 51 quiet, because ``ibf`` was still 1.7 mV low at the reset and the baseline fell 24 mV over the next 15 cycles. The drawn clamp has its body on vdda, which raises its onset. Why: the top gates still see the folded node's swing through their gate-drain capacitance, and a 0.1 mV error on ``ibf`` at the reset moves the held baseline by about 1 LSB.
+   Change: MOC, a low-Vt PMOS from ``out`` to vssa with its gate on ``vcn``, which conducts as ``out`` nears the fold cascodes' limit. Figure: as drawn (body on vdda, extracted CSA) the overload held ``out`` at 1.56 V and the folded node at 1.65 V, ``ibf`` moved 3 mV instead of 20 mV, the pad was back within 0.6 mV after the first reset, and the later hit converted once with no strobe before it, at code 39 against 43 quiet (4 LSB). Why: ``ibf`` was still 2.8 mV low at the reset, and the baseline fell 15 mV over the next 14 cycles as it recovered. A 0.1 mV error on ``ibf`` at the reset moves the held baseline by about 1 LSB, so the top gates must be isolated further from the folded node's swing, for example by a cascode on the top sources, which the 0.24 V of margin above them does not allow as built.
 
 A hit of the wrong polarity is not cleared before the next periodic reset: with -1,000,000 e- the output sat at 0 V and the pad 84 mV high until the periodic reset 36 cycles later, and the 15,000 e- hit 30 cycles after the overload was absorbed. No circuit change can clear it earlier, because the disc never fires.

@@ -51,7 +51,7 @@ With `rst_n` low the CSA is held in reset and no conversion starts. The disc pow
 
 ### Overload
 
-A hit far beyond the ADC range drives `out` into its upper clamp (about 1.5 to 1.6 V at tt), which keeps the top sources saturated, and the pad holds the charge that Cf cannot take. The conversion reads 255 and its reset clears the pad. The CSA's top-gate bias is still disturbed by about 2 mV, so the hold baseline drifts by tens of millivolts over the following 15 cycles, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit reads low or is missed. A hit of the wrong polarity drives `out` to 0 V, never fires the disc and stays on the pad until the next periodic reset, up to 64 cycles, and any hit before that reset is absorbed.
+A hit far beyond the ADC range drives `out` into its upper clamp (1.56 V at tt), which keeps the top sources saturated, and the pad holds the charge that Cf cannot take. The conversion reads 255 and its reset clears the pad. The CSA's top-gate bias is still about 3 mV low after that reset, so the hold baseline drifts by about 15 mV over the following 15 cycles, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit reads about 4 LSB low (channel deck at tt on the extracted CSA). No other strobe comes between the overload's conversion and that hit. A hit of the wrong polarity drives `out` to 0 V, never fires the disc and stays on the pad until the next periodic reset, up to 64 cycles, and any hit before that reset is absorbed.
 
 ### Dead time
 

@@ -208,7 +208,7 @@ Bias filters too slow after a supply dip
    The top-gate filter was 2.2 MOhm against about 6 pF of gates and decap, a 13 us time constant, and the sink-gate filter was as slow, so after a supply dip the hold baseline drifted for tens of microseconds with nothing to bypass the filters. RIB and RBN are now 0.28 MOhm and their decaps 4 pF, about 2 us each. In a block run at tt with both supplies dipping to 0 and back over 10 us, every CSA bias line was within 1 mV 9 us after the supplies returned, and the baseline after a reset 20 us after them was within 0.1 mV of its settled value.
 
 Weak path under 3 MOhm with mismatch
-   The weak path was 3.29 to 3.70 MOhm over the corners, and one minimum-width device against an 82-unit replica spreads it by about 11.5 % (sigma of ln R), so about one channel in five fell under the 3 MOhm that the reset phase margin needs. MPW's current was lowered from a half to three eighths of a top unit, which sets the weak path to about 4.5 MOhm. Ten fixed-seed mismatch samples of the weak bench then gave 3.72 to 5.90 MOhm at tt, 3.62 to 5.91 at ss_cold and 4.39 to 6.57 at ff_hot.
+   The weak path was 3.29 to 3.70 MOhm over the corners, and one minimum-width device against an 82-unit replica spreads it by about 11.5 % (sigma of ln R), so about one channel in five fell under the 3 MOhm that the reset phase margin needs. MPW's current was lowered from a half to three eighths of a top unit, which sets the weak path to about 4.5 MOhm. Ten fixed-seed mismatch samples of the weak bench on the extracted CSA then gave 3.97 to 5.38 MOhm at tt, 3.87 to 5.35 at ss_cold and 4.66 to 6.08 at ff_hot.
 
 Start-up sense that never settled
    In the first local start-up, the sense node ``st`` was pulled up by about 30 nA and pulled down by a 1 x 1 um device on ``vbnf``. At ss_cold that device was too weak to hold ``st`` at 0 V, so MSU drew current from ``vcp`` and moved v(in) between the wide and the soft step by 0.106 mV, over the 0.1 mV row. MSUN is now 4 um wide, and the step is 0.049 mV.

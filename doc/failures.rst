@@ -1,5 +1,5 @@
 Design failures
-===============
+========
 
 Each failure met while designing the channel is kept here with its cause and its fix.
 
@@ -200,3 +200,24 @@ Reset phase margin with the disc disabled
 
 Latency overdrive at the cap-high corner
    With the overdrive checked, the latency bench failed at ss_cold (extracted CSA, disc and trim DAC): 10,000 e- gave a 37 mV step even at gain code 0, so the disc input ended 17.0 mV over vthr instead of 20 mV. The bench now scales the charge by the ratio of 40 mV to the calibrated step, and fails unless the settled overdrive is within 2 mV of 20 mV. It then read 10,792 e-, 19.96 mV of overdrive and 53.8 ns at ss_cold.
+
+Poly resistors silent in .noise
+   The kit's poly resistors model their body as a voltage-dependent resistance, which ngspice treats as a behavioural element: it makes no thermal noise and ignores the temperature coefficients. The noise bench's resistor check passed on the small linear head resistors inside each one. Every .noise deck now gives each poly resistor a noise twin, a linear resistor of the kit value at the corner and temperature whose current a CCCS mirrors across the kit resistor, and the noise bench shows on one resistor that the twin gives 4kT/R and the bare resistor nothing. ENC at 85 C rose from 391 to 496 e- at tt.
+
+iref without compliance
+   The cascode gate of the disc and trim DAC branch came from a low-Vt diode stacked on the iref diode, so ``iref`` sat two gate-source voltages above vssa and left 0.29 V for the source that feeds it at ss, 0 C and 1.62 V. ``iref`` now enters the diode MD alone, and the cascode gate comes from its own 0.5 uA branch, a copy of MD turned to vdda by a PMOS mirror into a stacked replica.
+
+Start-up kick and MPAC short in the one settle pulse
+   With the bias kick, the MPAC short and the filter bypass all ending at the fall of ``csa_settle``, the kick left ``ibf`` at about nine times its current and the short left ``vbnf`` far above its value, and both then settled through their filters after the bypass had opened. At tt the output ran to 0 V after the settling reset and the disc fired after arm. The kick and the short were removed: a local start-up (MSU, MSUN and MSUP) pulls ``vcp`` down while ``vbnf`` is low, and the pulse now only bypasses the filters and holds the weak path closed.
+
+Bias filters too slow after a supply dip
+   The top-gate filter was 2.2 MOhm against about 6 pF of gates and decap, a 13 us time constant, and the sink-gate filter was as slow, so after a supply dip the hold baseline drifted for tens of microseconds with nothing to bypass the filters. RIB and RBN are now 0.28 MOhm and their decaps 4 pF, about 2 us each. In a block run at tt with both supplies dipping to 0 and back over 10 us, every CSA bias line was within 1 mV 9 us after the supplies returned, and the baseline after a reset 20 us after them was within 0.1 mV of its settled value.
+
+Weak path under 3 MOhm with mismatch
+   The weak path was 3.29 to 3.70 MOhm over the corners, and one minimum-width device against an 82-unit replica spreads it by about 11.5 % (sigma of ln R), so about one channel in five fell under the 3 MOhm that the reset phase margin needs. MPW's current was lowered from a half to three eighths of a top unit, which sets the weak path to about 4.5 MOhm. Ten fixed-seed mismatch samples of the weak bench on the extracted CSA then gave 3.97 to 5.38 MOhm at tt, 3.87 to 5.35 at ss_cold and 4.66 to 6.08 at ff_hot.
+
+Start-up sense that never settled
+   In the first local start-up, the sense node ``st`` was pulled up by about 30 nA and pulled down by a 1 x 1 um device on ``vbnf``. At ss_cold that device was too weak to hold ``st`` at 0 V, so MSU drew current from ``vcp`` and moved v(in) between the wide and the soft step by 0.106 mV, over the 0.1 mV row. MSUN is now 4 um wide, and the step is 0.049 mV.
+
+Reset from a high output left the input node low
+   In a supply-dip block run the output came back above 1 V, and each reset from there left v(in) 23 mV under its operating point: the charge that the wide switch shares from ``out`` to the pad drove the folded node to 0 V, and the loop had not recovered from it when the wide step ended. Three or four periodic resets were needed. The clamp MFC, an NMOS from vdda with its gate on vdda, now sources the folded node as it falls, and the same run recovers in one reset (tt, block run on the extracted CSA).

@@ -33,8 +33,8 @@ BOOST = {"boost_top": "xcsa.xmpx[0]", "boost_sink": "xcsa.xmnx[0]", "boost_refer
 
 # The wide states hold the boost window open; settle is the wide step after the window.
 # With the disc disabled come the start-up reset, with the CSA's settle input high (filters
-# bypassed), and a disabled channel's periodic reset, with settle low. A low disc enable
-# also shorts MPAC and turns on the bias cell's kick.
+# bypassed), and a disabled channel's periodic reset, with settle low. The disc enable
+# reaches only the disc and the trim DAC, which load the CSA's output.
 STATES = {"wide": (1, 1), "settle": (1, 1), "soft": (0, 1), "hold": (0, 0),
           "startup_wide": (1, 1), "startup_settle": (1, 1), "startup_soft": (0, 1),
           "disabled_wide": (1, 1), "disabled_settle": (1, 1), "disabled_soft": (0, 1)}
@@ -68,17 +68,15 @@ def state_deck(paths, probe_path, vdd, vddd, state):
     mode = state.split("_")[0]
     lines = header(f"olepad CSA loop gain, {state}", paths + [probe_path])
     cell = "csa_boost" if state in BOOSTED else "csa_probe"
+    settle = "settle" if mode in SETTLE_LEVEL else "vssa"
+    lines += csabench.csa_with_loads(
+        vdd, vddd, f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 {settle} gate {cell}")
     if mode in SETTLE_LEVEL:
-        lines += csabench.csa_with_loads(
-            vdd, vddd, f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 settle en gate {cell}",
-            bias_enable="en")
         lines += csabench.held_controls(rst, soft, vddd, False, enable=0)
         lines += ["* disc disabled, settle as in this reset",
                   f"vsettle settle_source 0 {SETTLE_LEVEL[mode] * vddd}",
                   "rsettle settle_source settle 1k", ""]
     else:
-        lines += csabench.csa_with_loads(
-            vdd, vddd, f"xcsa vdda vssa ib_csa in out rst soft g0 g1 g2 vssa vdda gate {cell}")
         lines += csabench.held_controls(rst, soft, vddd, state == "hold")
     lines += ["* Tian probe between in and the input gates",
               "vprobe gate in dc 0 ac 0",

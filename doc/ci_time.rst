@@ -41,6 +41,11 @@ The runs below are clean clones run by ``.ci/run`` on this machine, timed by ``/
      - 76.4 min
      - 437 min
      - SIGNOFF PASS for every configuration
+   * - Commit b60044b, one process a bench, under ``taskset -c 0,1,6,7`` (4 cores) while other simulations used the rest
+     - CSA, disc and trim DAC extracted
+     - 71.2 min
+     - 219.5 min
+     - SIGNOFF FAIL for the channel: the start-up bench stopped at ss_cold on a CSA that never started (doc/failures.rst); PASS for csa, disc and trim_dac
 
 In the run of aeb2020 the channel configuration's rows took 55 minutes and its planted fault 3.4 minutes. The benches took the wall times below, from the first to the last file of each run folder. The start-up bench and the channel bench run two ngspice processes at a time, so their CPU time is about twice their wall time.
 
@@ -84,6 +89,51 @@ Two cores
 A clean clone of commit cff0aa7 ran ``.ci/run`` under ``taskset -c 6,7`` from 03:51 while other simulations used the other six cores. signoff then still counted eight cores, because the Makefile did not pass it a job count, and ran eight benches at a time on the two cores. The run was stopped after 3 hours 18 minutes, to free the cores for the landing's own run. By then the channel, start-up, trim, trim_lsb, latency, noise and stability benches had finished at every corner without a time-out (the channel corners took 34 to 46 minutes and the start-up corners 43 to 58 minutes). The sequence, sar and power benches were running, and the baseline bench, the planted fault and the trim DAC's configuration had not started. So CI takes more than 3.3 hours on two cores, against the 90 minutes that the plan allows there. The 2-core run did not finish, and its verdict is unknown.
 
 Since commit 990b3bd the Makefile passes ``-j $(nproc)`` to signoff and the channel benches take their thread count from the cores that the process may use, so a run under ``taskset`` sees its own core count. The CPU time of the whole run (332 to 394 minutes before the model, logic and flow benches were added, 437 minutes with them) puts a 2-core run at 3.6 hours or more, whatever the job count.
+
+Budget
+------
+
+CI runs every bench as one ngspice process, and ``make signoff`` passes signoff the machine's core count as its job count, so the processes never outnumber the cores. ``OLEPAD_JOBS`` lets a designer who runs one bench alone give it more processes. A channel transient costs about 4 s of CPU a simulated microsecond on an idle core, and 7 to 8 s with every core busy. A conversion costs about a minute of CPU with every core busy, so a bench's cost follows its conversions as much as its length. The table below gives each bench's simulated time a corner and the sum of its run folders' wall times in the clean-clone run of commit b60044b on 4 cores (``taskset -c 0,1,6,7``), in which every process had a core of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs a corner
+     - Simulated time a corner
+     - CPU time, all corners
+   * - channel
+     - 5 transients (start-up baseline, two calibration transients of four gain codes each, the quiet conversions with the baseline spread, the recovery and overload)
+     - 124 us, 29 conversions
+     - 50.5 min
+   * - startup
+     - 10 transients (baseline, quiet run, each trim end, reset order and edge side)
+     - 89 us, 9 conversions
+     - 31 min (ss_cold stopped early)
+   * - trim
+     - 50 mismatch samples at ss_cold and ff_hot, about five ramps each
+     - 17 s of CPU a sample
+     - 29 min
+   * - brownout
+     - 2 transients (baseline, the dip with its quiet pair)
+     - 82 us, 5 conversions
+     - 28.5 min
+   * - sequence
+     - 5 transients, tt only
+     - 98 us
+     - 18.6 min
+   * - model, sar, trim_lsb, split_supply, stability, linearity, latency, power, noise
+     - block runs, and one channel conversion in the model bench
+     - 336 us in all
+     - 50 min
+   * - flow, logic, reset
+     - no corner
+     -
+     - 2.5 min
+
+The planted faults rerun their rows at every corner, about 14 CPU-minutes. The baseline and swing benches have no row, so signoff does not run them.
+
+Sweeps that CI does not run are make targets: ``make sweeps`` runs the start-up bench at eight clock phases and the gain calibration with each code in its own transient, and writes doc/sweeps.rst.
 
 Open
 ----

@@ -221,3 +221,6 @@ Start-up sense that never settled
 
 Reset from a high output left the input node low
    In a supply-dip block run the output came back above 1 V, and each reset from there left v(in) 23 mV under its operating point: the charge that the wide switch shares from ``out`` to the pad drove the folded node to 0 V, and the loop had not recovered from it when the wide step ended. Three or four periodic resets were needed. The clamp MFC, an NMOS from vdda with its gate on vdda, now sources the folded node as it falls, and the same run recovers in one reset (tt, block run on the extracted CSA).
+
+A start-up run that never started, at ss_cold
+   Once each start-up run had to convert a closing 15,000 e- hit, the clean-clone run of the channel configuration before the CSA's local start-up failed the start-up bench at ss_cold: ``out`` held at 0 V before the closing charge, against 0.497 V in the quiet run, so the CSA's sinks had never come on after the supply ramp (extracted CSA, disc and trim DAC). The old count of false triggers had passed this case, because a dead output sits below the threshold. The local start-up of the CSA's bias loop (MSU, MSUN and MSUP) is the fix, and the bench keeps the closing hit so that a channel that did not start fails the power-on row.

@@ -21,6 +21,10 @@ module logic_bench;
     localparam int  VALID_EDGES = 11;
     localparam int  OBSERVE_CYCLES = 30;
     localparam int  ARM_CYCLES = 40;
+    localparam int  SETTLE_OPEN = 12;
+    localparam int  CONVERSION_CYCLES = 11;
+    localparam real SUBTHRESHOLD_ELECTRONS = 4000.0;
+    localparam real HELD_BELOW_V = 0.005;
 
     // Event kinds
     localparam int VALID = 0;
@@ -31,6 +35,7 @@ module logic_bench;
     localparam int ENABLE_FALL = 5;
     localparam int SOFT_END = 6;
     localparam int TOP_OPEN = 7;
+    localparam int SETTLE_RISE = 8;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -63,6 +68,7 @@ module logic_bench;
     int  pedestal_code;
     int  only_group = -1;
     real last_wide = -1.0e9;
+    real lost_charges [5] = '{SUBTHRESHOLD_ELECTRONS, 6000.0, 9000.0, 11000.0, ELECTRONS};
     real wide_gap = 0.0;
 
     // Events of the run, as times and codes
@@ -75,6 +81,14 @@ module logic_bench;
     real enable_fall_times [$];
     real soft_end_times [$];
     real top_open_times [$];
+    real settle_rise_times [$];
+
+    // State of the settle and busy monitors
+    real settle_rose = -1.0;
+    real settle_changed = -1.0e9;
+    bit  enabled_before = 1'b0;
+    real busy_rose = -1.0;
+    int  busy_strobes = 0;
 
     channel_model dut (.*);
 
@@ -105,6 +119,52 @@ module logic_bench;
     always @(negedge disc_enable) enable_fall_times.push_back($realtime);
     always @(negedge csa_soft) soft_end_times.push_back($realtime);
     always @(negedge dac_top) top_open_times.push_back($realtime);
+    always @(posedge csa_settle) settle_rise_times.push_back($realtime);
+
+    // Hold csa_settle to its contract: high in reset, one pulse of 12 cycles after enable,
+    // never while disabled, and steady from trigger to valid
+    always @(csa_settle) begin
+        if (rst_n === 1'b1) begin
+            if (busy) fail($sformatf("settle_%0.0fns", $realtime), "csa_settle moved in a conversion");
+            if (csa_settle) begin
+                settle_rose = $realtime;
+            end else if (settle_rose >= 0.0 && disc_enable
+                         && !same($realtime - settle_rose, SETTLE_OPEN * PERIOD)) begin
+                fail($sformatf("settle_%0.0fns", $realtime),
+                     $sformatf("bypass pulse of %0.1f ns", $realtime - settle_rose));
+            end
+            if (!csa_settle) settle_rose = -1.0;
+        end
+        settle_changed = $realtime;
+    end
+    always @(negedge rst_n) settle_rose = -1.0;
+    always @(posedge clk) begin
+        #1;
+        if (rst_n === 1'b0 && csa_settle !== 1'b1)
+            fail($sformatf("settle_%0.0fns", $realtime), "csa_settle low in reset");
+        if (rst_n === 1'b1 && csa_settle && !disc_enable && !enabled_before)
+            fail($sformatf("settle_%0.0fns", $realtime), "csa_settle high while disabled");
+        enabled_before = disc_enable;
+    end
+
+    // Every busy interval holds exactly one conversion, unless rst_n cuts it short
+    always @(posedge busy) begin
+        busy_rose = $realtime;
+        busy_strobes = 0;
+        if ($realtime - settle_changed < PERIOD / 2 + 1.0)
+            fail($sformatf("settle_%0.0fns", $realtime), "csa_settle moved at the trigger edge");
+    end
+    always @(posedge valid) begin
+        if (!busy) fail($sformatf("busy_%0.0fns", $realtime), "valid strobe outside busy");
+        busy_strobes++;
+    end
+    always @(negedge busy) begin
+        if (rst_n === 1'b1 && (busy_strobes != 1
+                               || !same($realtime - busy_rose, CONVERSION_CYCLES * PERIOD)))
+            fail($sformatf("busy_%0.0fns", $realtime),
+                 $sformatf("busy for %0.1f ns with %0d strobes", $realtime - busy_rose,
+                           busy_strobes));
+    end
 
     function automatic real next_edge(input real time_ns);
         return FIRST_EDGE + PERIOD * ($floor((time_ns - FIRST_EDGE) / PERIOD) + 1.0);
@@ -136,6 +196,7 @@ module logic_bench;
             ENABLE_FALL: return enable_fall_times.size();
             SOFT_END: return soft_end_times.size();
             TOP_OPEN: return top_open_times.size();
+            SETTLE_RISE: return settle_rise_times.size();
             default: return 0;
         endcase
     endfunction
@@ -150,6 +211,7 @@ module logic_bench;
             ENABLE_FALL: return enable_fall_times[index];
             SOFT_END: return soft_end_times[index];
             TOP_OPEN: return top_open_times[index];
+            SETTLE_RISE: return settle_rise_times[index];
             default: return -1.0;
         endcase
     endfunction
@@ -185,6 +247,7 @@ module logic_bench;
         enable_fall_times.delete();
         soft_end_times.delete();
         top_open_times.delete();
+        settle_rise_times.delete();
     endtask
 
     task automatic fail(input string name, input string message);
@@ -648,6 +711,224 @@ module logic_bench;
         cases++;
     endtask
 
+    // Check that the periodic resets in an interval keep their spacing, and count them
+    task automatic check_periodic(input string name, input real start, input real stop,
+                                  input int least);
+        real previous;
+        int  count;
+        previous = -1.0;
+        count = 0;
+        foreach (wide_times[index])
+            if (wide_times[index] > start && wide_times[index] < stop) begin
+                if (previous >= 0.0 && !same(wide_times[index] - previous, PERIODIC_CYCLES * PERIOD))
+                    fail(name, $sformatf("reset %0.1f ns after the one before",
+                                         wide_times[index] - previous));
+                previous = wide_times[index];
+                count++;
+            end
+        if (count < least)
+            fail(name, $sformatf("%0d periodic resets where %0d are due", count, least));
+    endtask
+
+    // Check one pedestal strobe after a moment, and none before it
+    task automatic check_pedestal(input string name, input real start, input real after,
+                                  input real stop);
+        real served;
+        if (count_between(VALID, start, after) != 0)
+            fail(name, $sformatf("%0d strobes before arm", count_between(VALID, start, after)));
+        if (count_between(VALID, after, stop) != 1) begin
+            fail(name, $sformatf("%0d strobes for the request after arm",
+                                 count_between(VALID, after, stop)));
+            return;
+        end
+        served = first_after(VALID, after);
+        foreach (valid_times[index])
+            if (valid_times[index] == served
+                && (valid_codes[index] < pedestal_code - CODE_TOLERANCE
+                    || valid_codes[index] > pedestal_code + CODE_TOLERANCE))
+                fail(name, $sformatf("pedestal code %0d, expected %0d", valid_codes[index],
+                                     pedestal_code));
+    endtask
+
+    // Check the reset after enable, arm, and the one bypass pulse between them
+    task automatic check_arming(input string name, input real rise, output real armed);
+        real enabled;
+        real resetting;
+        armed = first_after(ARM_RISE, rise);
+        if (armed < 0.0) begin
+            fail(name, "never armed");
+            return;
+        end
+        enabled = edges_after(rise, 2);
+        resetting = last_before(WIDE, armed) + PERIOD / 2;
+        if (resetting < enabled + SETTLE_CYCLES * PERIOD - 1.0)
+            fail(name, $sformatf("armed after a reset %0.1f ns after the disc was enabled",
+                                 resetting - enabled));
+        if (!same(armed, resetting + 2 * PERIOD))
+            fail(name, "not armed at the end of the reset's blanked cycle");
+        if (count_between(SETTLE_RISE, rise, armed) != 1)
+            fail(name, $sformatf("%0d bypass pulses between enable and arm",
+                                 count_between(SETTLE_RISE, rise, armed)));
+    endtask
+
+    // Request while disabled, held over two periodic periods, then enable
+    task automatic disabled_request_case(input int number, input real offset);
+        string name;
+        real   deciding;
+        real   start;
+        real   rise;
+        real   armed;
+        name = $sformatf("disabled_request%0d_%0.1fns", number, offset);
+        forget();
+        enable = 1'b0;
+        periodic_reference(name, deciding);
+        start = deciding + offset;
+        wait_until(start);
+        request();
+        wait_until(deciding + (3 * PERIODIC_CYCLES + 2) * PERIOD + GRID);
+        check_periodic(name, deciding, $realtime, 3);
+        if (csa_settle) fail(name, "csa_settle high while disabled");
+        rise = $realtime;
+        enable = 1'b1;
+        wait_until(rise + (ARM_CYCLES + OBSERVE_CYCLES) * PERIOD);
+        check_arming(name, rise, armed);
+        if (armed >= 0.0) check_pedestal(name, start, armed, $realtime);
+        check_hold(name, start, $realtime);
+        cases++;
+    endtask
+
+    // Request at every step from before enable to after arm
+    task automatic settling_request_case(input int number, input real offset);
+        string name;
+        real   rise;
+        real   start;
+        real   armed;
+        name = $sformatf("settling_request%0d_%0.1fns", number, offset);
+        forget();
+        enable = 1'b0;
+        #(4 * PERIOD);
+        rise = next_edge($realtime) + GRID;
+        start = rise + offset;
+        fork
+            begin
+                wait_until(rise);
+                enable = 1'b1;
+            end
+            begin
+                wait_until(start);
+                request();
+            end
+        join
+        wait_until((start > rise ? start : rise) + (ARM_CYCLES + OBSERVE_CYCLES) * PERIOD);
+        check_arming(name, rise, armed);
+        if (armed >= 0.0) check_pedestal(name, start, armed, $realtime);
+        check_hold(name, start, $realtime);
+        cases++;
+    endtask
+
+    // Reference hit after a hit that is lost, once the lost charge has been reset
+    task automatic lost_hit_case(input int number, input real electrons, input real offset);
+        string name;
+        real   deciding;
+        real   strobe;
+        real   reference;
+        real   served;
+        bit    taken;
+        name = $sformatf("lost%0d_%0.0fe_%0.1fns", number, electrons, offset);
+        forget();
+        periodic_reference(name, deciding);
+        strobe = deciding + offset;
+        wait_until(strobe);
+        inject(electrons);
+        taken = 1'b0;
+        for (int edge_count = 1; edge_count <= 4; edge_count++) begin
+            wait_until(edges_after(strobe, edge_count) - 0.01);
+            if (hit) taken = 1'b1;
+        end
+
+        // Charge that no clock edge saw on the disc stays on Cf until the next periodic reset
+        if (taken) begin
+            reference = deciding + 20 * PERIOD + GRID;
+        end else begin
+            periodic_reference(name, deciding);
+            reference = deciding + 10 * PERIOD + GRID;
+        end
+        wait_until(reference);
+        inject(ELECTRONS);
+        wait_until(reference + OBSERVE_CYCLES * PERIOD);
+        if (count_between(VALID, reference, $realtime) != 1) begin
+            fail(name, $sformatf("%0d strobes for the reference hit",
+                                 count_between(VALID, reference, $realtime)));
+        end else begin
+            served = first_after(VALID, reference);
+            foreach (valid_times[index])
+                if (valid_times[index] == served
+                    && (valid_codes[index] < reference_code - CODE_TOLERANCE
+                        || valid_codes[index] > reference_code + CODE_TOLERANCE))
+                    fail(name, $sformatf("reference code %0d, expected %0d", valid_codes[index],
+                                         reference_code));
+        end
+        check_hold(name, strobe, $realtime);
+        cases++;
+    endtask
+
+    // Disc held high by a threshold under the baseline, a request, then disable
+    task automatic held_disc_case(input int number, input real offset);
+        string name;
+        real   deciding;
+        real   lowered;
+        real   start;
+        real   fall;
+        real   rise;
+        real   armed;
+        real   threshold;
+        real   strobe;
+        name = $sformatf("held_disc%0d_%0.1fns", number, offset);
+        forget();
+        threshold = dut.vthr_v;
+        periodic_reference(name, deciding);
+        lowered = deciding + offset;
+        wait_until(lowered);
+        dut.vthr_v = dut.csa.baseline_v - HELD_BELOW_V;
+
+        // One conversion of the baseline, then resets every three cycles and no strobe
+        wait_until(lowered + 16 * PERIOD);
+        start = $realtime;
+        request();
+        wait_until(start + OBSERVE_CYCLES * PERIOD);
+        if (count_between(VALID, lowered, start) > 1)
+            fail(name, $sformatf("%0d strobes when the disc rose",
+                                 count_between(VALID, lowered, start)));
+        if (count_between(VALID, start, $realtime) != 0)
+            fail(name, "strobe with the disc held high");
+        if (count_between(WIDE, start, $realtime) < OBSERVE_CYCLES / 3 - 1)
+            fail(name, $sformatf("%0d resets with the disc held high",
+                                 count_between(WIDE, start, $realtime)));
+        if (hit !== 1'b1 || count_between(HIT, start, $realtime) != 0)
+            fail(name, "hit does not stay high");
+
+        // Disabled, it keeps its periodic resets only
+        fall = $realtime;
+        enable = 1'b0;
+        wait_until(fall + (2 * PERIODIC_CYCLES + 4) * PERIOD);
+        if (hit !== 1'b0) fail(name, "hit high while disabled");
+        check_periodic(name, fall + 4 * PERIOD, $realtime, 2);
+        if (count_between(VALID, fall, $realtime) != 0) fail(name, "strobe while disabled");
+
+        // Restore the threshold, serve the held request once and convert a reference hit
+        dut.vthr_v = threshold;
+        rise = $realtime;
+        enable = 1'b1;
+        wait_until(rise + (ARM_CYCLES + OBSERVE_CYCLES) * PERIOD);
+        check_arming(name, rise, armed);
+        if (armed >= 0.0) check_pedestal(name, fall, armed, $realtime);
+        strobe = $realtime;
+        inject(ELECTRONS);
+        #(OBSERVE_CYCLES * PERIOD);
+        check_conversion(name, strobe, $realtime, first_after(HIT, strobe), 1'b1, reference_code);
+        cases++;
+    endtask
+
     // Reference pedestal and charge, away from any reset
     task automatic references;
         real deciding;
@@ -758,6 +1039,32 @@ module logic_bench;
             $display("request across the repeated reset after a hit above half scale");
             for (int step = 0; step < 6 * PERIOD / STEP; step++)
                 overload_case(step, step * STEP + GRID);
+            $display("  %0d cases, %0d failures", cases, failures);
+        end
+
+        if (only_group < 0 || only_group == 6) begin
+            $display("requests while disabled and while settling");
+            for (int step = 0; step < PERIODIC_CYCLES * PERIOD / (10 * STEP); step++)
+                disabled_request_case(step, step * 10 * STEP + GRID);
+            for (int step = 0; step < 26 * PERIOD / (2 * STEP); step++)
+                settling_request_case(step, step * 2 * STEP - PERIOD);
+            arm("settling request");
+            $display("  %0d cases, %0d failures", cases, failures);
+        end
+
+        if (only_group < 0 || only_group == 7) begin
+            $display("reference hits after lost hits");
+            number = 0;
+            foreach (lost_charges[charge])
+                for (int step = 0; step < 7 * PERIOD / STEP; step++)
+                    lost_hit_case(number++, lost_charges[charge], step * STEP / 2 + GRID);
+            for (int step = 0; step < PERIODIC_CYCLES / 2; step++)
+                lost_hit_case(number++, SUBTHRESHOLD_ELECTRONS, step * 2 * PERIOD + 7 * STEP + GRID);
+            $display("  %0d cases, %0d failures", cases, failures);
+
+            $display("disc held high, then disabled");
+            for (int step = 0; step < 4 * PERIOD / (5 * STEP); step++)
+                held_disc_case(step, step * 5 * STEP + GRID);
             $display("  %0d cases, %0d failures", cases, failures);
         end
 

@@ -80,6 +80,7 @@ module channel_model (
     csa_model csa (
         .wide_step        (wide_step),
         .soft_step        (csa_soft),
+        .settle           (csa_settle),
         .charge_strobe    (charge_strobe),
         .charge_electrons (charge_electrons),
         .out              (out)

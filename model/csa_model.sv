@@ -9,10 +9,12 @@ module csa_model #(
     parameter real TAU_RESET_NS = 5.0,
     parameter real TAU_SOFT_NS = 130.0,
     parameter real ENC_E = 0.0,
+    parameter real SETTLE_SHIFT_V = 0.078,
     parameter real STEP_NS = 1.0
 ) (
     input  logic wide_step,
     input  logic soft_step,
+    input  logic settle,
     input  logic charge_strobe,
     input  real  charge_electrons,
     output real  out
@@ -24,6 +26,8 @@ module csa_model #(
     real tau_reset_ns;
     real tau_soft_ns;
     real enc_e;
+    real settle_shift_v;
+    real level;
     int unsigned seed;
 
     // Charge held on the feedback capacitor, as the settled output above the baseline
@@ -38,6 +42,7 @@ module csa_model #(
         tau_reset_ns = TAU_RESET_NS;
         tau_soft_ns = TAU_SOFT_NS;
         enc_e = ENC_E;
+        settle_shift_v = SETTLE_SHIFT_V;
         seed = 32'd1;
         void'($value$plusargs("csa_gain_uv_per_e=%f", gain_uv_per_e));
         void'($value$plusargs("csa_baseline_v=%f", baseline_v));
@@ -45,6 +50,7 @@ module csa_model #(
         void'($value$plusargs("csa_tau_reset_ns=%f", tau_reset_ns));
         void'($value$plusargs("csa_tau_soft_ns=%f", tau_soft_ns));
         void'($value$plusargs("csa_enc_e=%f", enc_e));
+        void'($value$plusargs("csa_settle_shift_v=%f", settle_shift_v));
         void'($value$plusargs("seed=%d", seed));
         if (seed == 0) seed = 32'd1;
         stored = 0.0;
@@ -82,7 +88,10 @@ module csa_model #(
         end
     end
 
-    always @(posedge wide_step or posedge soft_step) moving = 1'b1;
+    always @(posedge wide_step or posedge soft_step or settle) moving = 1'b1;
+
+    // The start-up bypass and bias kick lift the output while settle is high
+    always @* level = baseline_v + (settle ? settle_shift_v : 0.0);
 
     // Drain through the reset paths and settle the output, while anything moves
     always begin
@@ -90,10 +99,10 @@ module csa_model #(
         #(STEP_NS);
         if (wide_step) stored = stored * $exp(-STEP_NS / tau_reset_ns);
         else if (soft_step) stored = stored * $exp(-STEP_NS / tau_soft_ns);
-        if (wide_step) out = baseline_v + stored;
-        else out = out + (baseline_v + stored - out) * (1.0 - $exp(-STEP_NS / tau_hold_ns));
+        if (wide_step) out = level + stored;
+        else out = out + (level + stored - out) * (1.0 - $exp(-STEP_NS / tau_hold_ns));
         moving = ((wide_step || soft_step) && (stored > 1e-9 || stored < -1e-9))
-                 || (out - baseline_v - stored) > 1e-7 || (out - baseline_v - stored) < -1e-7;
+                 || (out - level - stored) > 1e-7 || (out - level - stored) < -1e-7;
     end
 
 endmodule

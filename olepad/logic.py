@@ -11,8 +11,9 @@ SOURCES = ["rtl/channel_control.sv", "model/channel_model.sv", "model/csa_model.
            "model/disc_model.sv", "model/sar_dac_model.sv", "model/sar_comparator_model.sv",
            "benches/logic_bench.sv"]
 # Hits and requests over the 64-cycle window, enable rising, charge before arm,
-# enable falling, reset, second hit and request across a conversion
-CASES = 1280 + 1280 + 200 + 480 + 320 + 280 + 320 + 280 + 120
+# enable falling, reset, second hit and request across a conversion, the repeated reset,
+# requests while disabled and settling, lost hits and a disc held high
+CASES = 1280 + 1280 + 200 + 480 + 320 + 280 + 320 + 280 + 120 + 128 + 260 + 732 + 16
 FAILURE = re.compile(r"fail (\S+): (.+)$")
 SUMMARY = re.compile(r"logic bench: (\d+) cases, (\d+) failures, (\d+) conversions due, "
                      r"(\d+) none due, (\d+) disc edges on a clock edge, "

@@ -41,6 +41,7 @@ module channel_control (
     logic       hit_first;
     logic       hit_second;
     logic       hit_armed;
+    logic       soft_hit;
     logic [2:0] ext_sync;
     logic       pending;
     logic       periodic_due;
@@ -49,7 +50,10 @@ module channel_control (
     logic       overload;
     logic       run;
     logic       ext_rise;
+    logic       requested;
+    logic       in_use;
     logic       start;
+    logic       trigger;
     logic       reset_wanted;
 
     // Synchronise reset release
@@ -75,6 +79,9 @@ module channel_control (
 
     assign ext_rise = ext_sync[1] & ~ext_sync[2];
 
+    // A hit or a conversion holds the settle count, so that the bypass never rises inside it
+    assign in_use = hit_first || hit_second || start || converting;
+
     // Enable the disc, let its bias settle, reset the CSA, then arm
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -94,7 +101,7 @@ module channel_control (
                 if (settle_count == SETTLE_CYCLES) begin
                     settle_due      <= 1'b1;
                     arm_after_reset <= 1'b1;
-                end else begin
+                end else if (!in_use) begin
                     settle_count <= settle_count + 5'd1;
                 end
             end else begin
@@ -110,28 +117,27 @@ module channel_control (
 
     assign disc_enable = enable_sync[1];
 
-    // Bypass the CSA bias filters while the disc is not armed, until a few cycles before the
-    // settling reset. Arm falls a cycle after the disc is disabled, so a hit that the disc
-    // gave before then is already in the synchroniser and converts with the weak path open.
-    // The first term only closes the bypass a cycle earlier when the disc is disabled
-    // in the last cycles of the settle count.
-    assign settle_next = (!enable_sync[1] && !disc_arm && state == IDLE && !hit_first && !hit_second)
-                         || (!disc_arm && !arm_after_reset && settle_count < SETTLE_OPEN);
+    // Bypass the CSA bias filters for the first cycles of the settle count only. A disabled
+    // channel keeps its CSA biased as in hold, with the bypass open.
+    assign settle_next = enable_sync[1] && !disc_arm && !arm_after_reset && !in_use
+                         && settle_count < SETTLE_OPEN;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) csa_settle <= 1'b1;
         else        csa_settle <= settle_next;
 
-    // Hold an external request until a conversion serves it
+    // Hold an external request until a conversion serves it, which waits for arm
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)        pending <= 1'b0;
         else if (!run)     pending <= 1'b0;
         else if (start)    pending <= 1'b0;
         else if (ext_rise) pending <= 1'b1;
 
+    assign requested = disc_arm && (pending || ext_rise);
+
     // A disc level seen in the first idle cycle after a blank is stale charge
-    assign start = run && state == IDLE && !wide_gate
-                   && ((hit_second && !unblanked) || pending || ext_rise);
+    assign trigger = (hit_second && !unblanked) || requested;
+    assign start = run && state == IDLE && !wide_gate && trigger;
 
     // Next state
     always_comb begin
@@ -165,6 +171,7 @@ module channel_control (
             unblanked    <= 1'b0;
             converting   <= 1'b0;
             overload     <= 1'b0;
+            soft_hit     <= 1'b0;
         end else begin
             state        <= next_state;
             valid        <= 1'b0;
@@ -184,6 +191,11 @@ module channel_control (
             if (state == DECIDE && bit_index == 3'd0) overload <= dac_bits[7];
             else if (state == BLANK) overload <= 1'b0;
 
+            // Keep the disc level taken at the end of the soft step for the first idle cycle.
+            // The level taken as the wide switch closes is the conversion's own, so it is left out.
+            if (state == BLANK) soft_hit <= hit_first;
+            else if (state != IDLE) soft_hit <= 1'b0;
+
             if (state == SAMPLE) begin
                 bit_index <= 3'd7;
                 dac_bits  <= 8'b1000_0000;
@@ -200,12 +212,13 @@ module channel_control (
             end
         end
 
-    // Decide a reset at the falling edge, from the first flop's newest value
+    // Decide a reset at the falling edge, from the first flop's newest value. Only an armed
+    // request cancels a periodic reset, and nothing cancels the reset after enable.
     assign reset_wanted = (state == DECIDE && bit_index == 3'd0)
                           || (state == BLANK && overload)
-                          || (state == IDLE && (periodic_due || settle_due)
-                              && !hit_first && !pending && !ext_rise)
-                          || (state == IDLE && unblanked && hit_first);
+                          || (state == IDLE && settle_due)
+                          || (state == IDLE && periodic_due && !hit_first && !requested)
+                          || (state == IDLE && unblanked && (hit_first || soft_hit));
 
     // The wide step is this gate through a kit clock gate on clk, so that it
     // closes for the high half of the next cycle without a glitch.
@@ -228,6 +241,12 @@ module channel_control (
             compare_gate <= next_state == DECIDE;
         end
 
-    assign busy = start || converting;
+    // Raise busy at the falling edge that commits the trigger cycle to a conversion, and
+    // drop it eleven cycles later in the blanked cycle, so that it never pulses for a
+    // trigger that a reset overrides at the same edge.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) busy <= 1'b0;
+        else        busy <= run && ((state == IDLE && !reset_wanted && trigger)
+                                    || (busy && state != BLANK));
 
 endmodule

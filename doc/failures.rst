@@ -194,3 +194,18 @@ Start-up switches on the filter tracks
 
 Sink margin with fast devices at low supply
    The corner crossings found the CSA's output sink 7 mV short of its 0.1 V margin at ff, 85 C and 1.62 V. Lengthening the cascode bias diode MNCB alone did not hold in the wide step, because the boost cascode shares the sink node from its own diode MNCBX. Both diodes are now 7 um long.
+
+Requests served before arm
+   A request made while the channel was disabled, or while it settled after ``enable``, started a conversion at once, with the disc disarmed and the CSA's start-up aid on. In the logic bench 190 of 260 requests made across the settle count, and every request made while disabled, were served before arm. A request now starts a conversion only while the disc is armed, and waits for arm otherwise.
+
+Pending request stopped the resets
+   A pending request cancelled the periodic reset whether or not the disc was armed, and the reset after ``enable`` shared that term. A request held while disabled therefore stopped every periodic reset, and after ``enable`` the channel got no reset and no arm until ``rst_n`` (126 of 128 requests held over two disabled periods broke the 64-cycle spacing in the logic bench). A request now cancels a periodic reset only while the disc is armed, and nothing cancels the reset after ``enable``.
+
+Start-up aid held by a low enable
+   ``csa_settle`` was held high for as long as the disc was disabled, which kept a masked channel in its start-up state, and it could rise in the middle of a conversion that was taken just before ``enable`` fell. It is now high only while ``rst_n`` is low and for the first 12 cycles of the settle count, and the count waits for any hit or conversion under way. The logic bench checks that every bypass pulse lasts 12 cycles, that none is high while the channel is disabled, and that ``csa_settle`` never moves between a trigger and its ``valid`` strobe.
+
+Soft-step hit left on the feedback capacitor
+   The repeated reset looked only at the disc level taken at the end of the blanked cycle. A hit that fired the disc in the soft step and had drained below the threshold by the end of the blank was neither converted nor reset, and its charge added to the next hit. In the model, 9,000 and 11,000 e- landing 2 ns before and 3 ns after the end of the wide step made the next 15,000 e- hit read 56 to 60 against 49. A flop now keeps the disc level taken at the end of the soft step, and either that level or the one at the end of the blank starts the repeated reset.
+
+busy from a gate
+   ``busy`` was the OR of the start term and the converting flop. The start term rose at a trigger cycle's rising edge and fell at its falling edge when a repeated reset overrode a pending request, so ``busy`` pulsed for 100 ns with no conversion (164 times in the logic bench's cases of a disc held high with a request pending). ``busy`` is now a flop on the falling edge that commits the trigger cycle, and it lasts 11 cycles.

@@ -5,15 +5,27 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from olepad import channeldeck, conversion, stimulus
-from olepad.channel import (ELECTRONS, JOBS, Bench, ChannelError, Plan, read_conversions, refs_for,
-                            startup)
+from olepad.channel import (CHARGE_AFTER_EDGE, ELECTRONS, JOBS, Bench, ChannelError, Plan,
+                            read_conversions, refs_for, startup)
 from olepad.stimulus import rising_edge
 from olepad.waveform import WaveformError, crossing
 
 BEFORE_DECIDING_EDGE = 50e-9
 EARLY_CYCLES = 3
 INTO_SOFT_STEP = (5e-9, 50e-9)
+# A charge drained under the threshold in a soft step, and the hit that must not see it
+RESIDUE_ELECTRONS = 11000
+RESIDUE_INTO_STEP = 5e-9
+RESIDUE_TOLERANCE = 2e-9
+# The soft-step hit's repeated reset opens its wide switch three cycles after the first,
+# and the residue's own repeated reset releases seven cycles after that
+RESIDUE_CASE = "soft_50ns"
+REPEAT_OPENS = 3
+RESIDUE_HIT_EDGE = 11
+RESIDUE_WATCH = 27
 # Cycles to watch after the periodic reset is due, and after a soft-step hit
 PERIODIC_WATCH = 70
 AFTER_WATCH = 18
@@ -50,6 +62,23 @@ def soft_step(time, wide, vddd, after):
 def strobes_after(waves, vddd, start, stop):
     """Codes strobed between start and stop."""
     return [code for _, code in conversion.conversions(waves, vddd, start, stop)]
+
+
+def into_soft_step(time, wide, soft, vddd, moment):
+    """How long before a moment the wide switch last opened, or None outside a soft step."""
+    opened = crossing(time, wide, vddd / 2, rising=False, after=moment - stimulus.PERIOD)
+    if opened is None or opened > moment:
+        return None
+    if np.interp(moment, time, soft) < vddd / 2:
+        return None
+    return moment - opened
+
+
+def residue_lsb(codes, quiet):
+    """Code error of the one hit after a residue, or None unless exactly one strobe came."""
+    if len(codes) != 1 or quiet is None:
+        return None
+    return abs(codes[0] - quiet)
 
 
 def main():
@@ -99,13 +128,30 @@ def main():
         cases[f"soft_{delay * 1e9:.0f}ns"] = (soft_start + delay, soft_start,
                                              soft_start + AFTER_WATCH * stimulus.PERIOD)
 
+    # Append to one soft-step run an 11,000 e- charge 5 ns into its repeated reset's soft
+    # step, then a hit at the quiet hit's phase and hold time
+    opens = int(round((soft_start - stimulus.FIRST_EDGE) / stimulus.PERIOD - 0.5))
+    residue = soft_start + REPEAT_OPENS * stimulus.PERIOD + RESIDUE_INTO_STEP
+    residue_hit = rising_edge(opens + RESIDUE_HIT_EDGE) + CHARGE_AFTER_EDGE
+    residue_stop = rising_edge(opens + RESIDUE_WATCH)
+    extra = {RESIDUE_CASE: [(residue, RESIDUE_ELECTRONS), (residue_hit, ELECTRONS)]}
+
     def one(name):
         moment, start, stop = cases[name]
-        waves = run(name, plan, [first, (moment, ELECTRONS)], stop + stimulus.PERIOD)
-        return name, strobes_after(waves, vddd, start, stop)
+        charges = [first, (moment, ELECTRONS)] + extra.get(name, [])
+        end = residue_stop if name in extra else stop
+        waves = run(name, plan, charges, end + stimulus.PERIOD)
+        result = {"codes": strobes_after(waves, vddd, start, stop)}
+        if name in extra:
+            time = waves["time"]
+            result["into"] = into_soft_step(time, waves["v(xch.rst)"], waves["v(xch.soft)"], vddd,
+                                            residue)
+            result["residue_codes"] = strobes_after(waves, vddd, residue, residue_stop)
+        return name, result
 
     with ThreadPoolExecutor(min(JOBS, 2)) as pool:
-        found = dict(pool.map(one, cases))
+        runs = dict(pool.map(one, cases))
+    found = {name: result["codes"] for name, result in runs.items()}
 
     # Count the conversions and print their codes
     print(f"quiet_code = {quiet['code']}")
@@ -129,6 +175,25 @@ def main():
         print(f"{name}_strobes = {len(found[name])}")
         print(f"{name} codes: {' '.join(str(code) for code in found[name]) or 'none'}", file=sys.stderr)
     print(f"soft_step_conversions = {total}")
+
+    # Judge the hit after the residue only if the charge landed where it was aimed
+    after = runs[RESIDUE_CASE]
+    codes = after["residue_codes"]
+    print(f"after the {RESIDUE_ELECTRONS} e- residue: {' '.join(str(code) for code in codes) or 'none'}",
+          file=sys.stderr)
+    if after["into"] is None or abs(after["into"] - RESIDUE_INTO_STEP) > RESIDUE_TOLERANCE:
+        into = "outside a soft step" if after["into"] is None else f"{after['into'] * 1e9:.1f} ns into a soft step"
+        print(f"the {RESIDUE_ELECTRONS} e- charge landed {into}, so soft_step_residue_lsb is not measured",
+              file=sys.stderr)
+        return
+    print(f"residue_into_step_ns = {after['into'] * 1e9:.1f}")
+    error = residue_lsb(codes, quiet["code"])
+    if error is None:
+        print(f"{len(codes)} strobes after the residue where one is due, "
+              "so soft_step_residue_lsb is not measured", file=sys.stderr)
+        return
+    print(f"residue_code = {codes[0]}")
+    print(f"soft_step_residue_lsb = {error}")
 
 
 if __name__ == "__main__":

@@ -98,3 +98,23 @@ def test_unfinished_strobe_fails():
         waves[f"v(code{bit})"] = np.zeros_like(time)
     with pytest.raises(WaveformError):
         sequence.strobes_after(waves, VDD, 0, 2e-6)
+
+
+def test_residue_charge_is_placed_in_the_soft_step():
+    print("a charge 5 ns into the soft step, one in hold and one in the wide step")
+    time, wide = wide_waves([rising_edge(41)])
+    soft = pulse(time, [rising_edge(41)], PERIOD)
+    opened = rising_edge(41) + PERIOD / 2
+    assert sequence.into_soft_step(time, wide, soft, VDD, opened + 5e-9) == pytest.approx(5e-9, abs=1e-9)
+    assert sequence.into_soft_step(time, wide, soft, VDD, opened + 60e-9) == pytest.approx(60e-9, abs=1e-9)
+    assert sequence.into_soft_step(time, wide, soft, VDD, rising_edge(42) + 5e-9) is None
+    assert sequence.into_soft_step(time, wide, soft, VDD, rising_edge(41) + 20e-9) is None
+
+
+def test_residue_error_needs_exactly_one_strobe():
+    print("codes above and below the quiet code, none, two, and no quiet code")
+    assert sequence.residue_lsb([53], 49) == 4
+    assert sequence.residue_lsb([47], 49) == 2
+    assert sequence.residue_lsb([], 49) is None
+    assert sequence.residue_lsb([49, 60], 49) is None
+    assert sequence.residue_lsb([49], None) is None

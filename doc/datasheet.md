@@ -37,23 +37,31 @@ The CSA, the discriminator (disc) and the trim DAC are drawn and extracted. The 
 | gain[2:0] | digital in | static | feedback capacitance trim, about 5 % a step |
 | hit | digital out | | buffered discriminator output |
 | code[7:0], valid | digital out | | conversion result and its one-cycle strobe |
-| busy | digital out | | high from the trigger to the end of the conversion |
+| busy | digital out | | high for the 11 cycles of a conversion, from the falling edge of its trigger cycle |
 
 The hold baseline is the CSA output after a reset with no charge. A chip's test program finds it once per chip and sets vthr and vped from it, so the ADC keeps about 470 mV of range above the baseline at every corner.
 
 ## Operation
 
-The disc output is synchronised by two flops. Counting the clock edge at which the second flop takes the hit as the first, the cycles are trigger (1), sample (2), eight decisions (3 to 10) and CSA reset (11). The SAR DAC's bottom plates track the CSA output between hits, and the top plate opens at the end of the sample cycle, 600 to 800 ns after the disc fires. Each decision sets a DAC bit on a rising edge, clocks the StrongARM on the falling edge and takes its result on the next rising edge. `code` and `valid` are updated at the last decision.
+The disc output is synchronised by two flops. Counting the clock edge at which the second flop takes the hit as the first, the cycles are trigger (1), sample (2), eight decisions (3 to 10) and CSA reset (11). The SAR DAC's bottom plates track the CSA output between hits, and the top plate opens at the end of the sample cycle, 600 to 800 ns after the disc fires. Each decision sets a DAC bit on a rising edge, clocks the StrongARM on the falling edge and takes its result on the next rising edge. `code` and `valid` are updated at the last decision. `busy` is a flop that rises at the falling edge of the trigger cycle, where the logic commits that cycle to a conversion rather than a reset, and falls 11 cycles later, in the blanked cycle after the reset.
 
-Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. In the soft step the weak path alone leaves the input node, which lowers the charge frozen on it from about 450 e- to about 220 e- at 85 C. The cycle after each reset is blanked, and a disc level that is still high when the blank ends starts another reset instead of a conversion. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
+Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. In the soft step the weak path alone leaves the input node, which lowers the charge frozen on it from about 450 e- to about 220 e- at 85 C. The cycle after each reset is blanked. If the first synchroniser flop takes the disc output high at the end of the soft step or at the end of the blanked cycle, the logic runs another reset instead of a conversion, because a hit that lands in the soft step has lost part of its charge to the weak path. The disc level taken at the edge that closes the wide switch is the conversion's own and does not count, so a hit costs one reset. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
 
-With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 16 cycles for that bias to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. While the disc is disabled, and for the first 12 cycles of the count, the logic also bypasses the CSA's bias filters, boosts its bias and keeps the weak path closed, so that the CSA's bias has settled at that reset even when `enable` rises a microsecond after the supplies. `ext_trigger` is synchronised like a hit and held as a request until a conversion serves it.
+With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 16 cycles for that bias to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. Nothing cancels that reset. The CSA's start-up aid (`csa_settle`, which bypasses the CSA's bias filters) is high while `rst_n` is low and for the first 12 cycles of the count, and the weak path is held closed meanwhile, so that the CSA's bias has settled at that reset even when `enable` rises a microsecond after the supplies. `csa_settle` is low at every other time. If `enable` rises while a hit or a conversion is under way, the count waits for it to end, so the aid never changes between a trigger and its `valid` strobe.
+
+`ext_trigger` is synchronised like a hit and held as a request until a conversion serves it. A request is served only while the disc is armed, so every conversion samples the CSA in hold. A pending request cancels a periodic reset only while the disc is armed.
+
+### Disabled channel
+
+With `enable` low the disc is off and disarmed, `hit` stays low, and the CSA is biased as in hold, with `csa_settle` low. The logic keeps the periodic reset every 64 cycles and starts no conversion. A request made while the channel is disabled, or while it settles after `enable` rises, is held. It does not delay the periodic resets or the reset after enable, and it is served once, in the first idle cycle after arm. Several requests made in that time give one conversion.
+
+A disc that stays high through a reset, for example with `vthr` set below the hold baseline, makes the logic reset the CSA every three cycles, and no request is served meanwhile. `hit` stays high and shows the state. Disabling the channel stops these resets, and the periodic ones remain.
 
 ### Dead time
 
-A hit is lost when its disc output rises between the edge that decides a periodic reset and the end of the blanked cycle that follows the reset. The logic bench sweeps a hit across the 64-cycle window in 10 ns steps on the RTL and the model, and finds 600 ns (3 cycles) of such arrival times in every 64 cycles, 4.7 % of the time. After a hit the channel takes no other hit from its trigger cycle to the end of the blanked cycle after cycle 11, that is 12 cycles (2.4 us) plus the one or two cycles that the synchroniser needs. A hit with a code of 128 or more adds the two cycles of its repeated reset. Once per enable the first armed cycle adds one more.
+A hit is lost when its disc output rises between the edge that decides a periodic reset and the end of the blanked cycle that follows the reset. The logic bench sweeps a hit across the 64-cycle window in 10 ns steps on the RTL and the model, and finds 600 ns (3 cycles) of such arrival times in every 64 cycles, 4.7 % of the time. After a hit the channel takes no other hit from its trigger cycle to the end of the blanked cycle after cycle 11, that is 12 cycles (2.4 us) plus the one or two cycles that the synchroniser needs. A hit with a code of 128 or more adds the two cycles of its repeated reset. Once per enable the first armed cycle adds one more. A hit that the disc reports at the end of a soft step or of a blanked cycle costs one more reset and its blanked cycle (3 cycles), and gives no conversion.
 
-A hit that arrives in the last few nanoseconds of a wide step is only partly drained. What is left stays below the threshold and adds to the next hit until the next reset. In the model, a hit about 7 ns before the end of the wide step added 4 LSB to the next one.
+Charge that never fires the disc stays on the feedback capacitor until the next reset and adds to the next hit. This holds for a pulse under the threshold at any time, and for a hit that arrives in the last few nanoseconds of a wide step or early in a soft step and is drained under the threshold before the disc fires. In the model, a hit about 7 ns before the end of the wide step added 4 LSB to the next one. The logic bench converts a 15,000 e- reference hit after every such lost hit (4,000 to 15,000 e- across the reset window in 5 ns steps, and 4,000 e- across the hold), once the lost charge has been reset, and each reads within 1 LSB of its quiet code. On transistors at tt (the sequence bench, with the CSA, disc and trim DAC extracted and the bias cell, SAR DAC and comparator as schematics), 11,000 e- landing 5 ns into a soft step gave no conversion, and the next 15,000 e- hit read 47, its quiet code (row soft_step_residue_lsb). That case was run at tt only.
 
 ## Results
 

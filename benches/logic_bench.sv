@@ -15,13 +15,13 @@ module logic_bench;
     localparam real GAIN_TOLERANCE = 0.12;
     localparam int  CODE_TOLERANCE = 1;
     localparam int  PERIODIC_CYCLES = 64;
-    localparam int  SETTLE_CYCLES = 16;
+    localparam int  SETTLE_CYCLES = 31;
     localparam int  BLANK_EDGES = 3;
     localparam int  TOP_EDGES = 3;
     localparam int  VALID_EDGES = 11;
     localparam int  OBSERVE_CYCLES = 30;
     localparam int  ARM_CYCLES = 40;
-    localparam int  SETTLE_OPEN = 12;
+    localparam int  SETTLE_OPEN = 27;
     localparam int  CONVERSION_CYCLES = 11;
     localparam real SUBTHRESHOLD_ELECTRONS = 4000.0;
     localparam real HELD_BELOW_V = 0.005;
@@ -456,7 +456,8 @@ module logic_bench;
         strobe = rise + offset;
         wait_until(strobe);
         inject(ELECTRONS);
-        wait_until(strobe + OBSERVE_CYCLES * PERIOD);
+        wait_until(strobe > rise + ARM_CYCLES * PERIOD ? strobe + OBSERVE_CYCLES * PERIOD
+                                                       : rise + (ARM_CYCLES + OBSERVE_CYCLES) * PERIOD);
         armed = first_after(ARM_RISE, rise);
         fired = first_after(HIT, strobe);
         if (armed < 0.0) begin

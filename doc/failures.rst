@@ -239,3 +239,6 @@ Soft-step hit left on the feedback capacitor
 
 busy from a gate
    ``busy`` was the OR of the start term and the converting flop. The start term rose at a trigger cycle's rising edge and fell at its falling edge when a repeated reset overrode a pending request, so ``busy`` pulsed for 100 ns with no conversion (164 times in the logic bench's cases of a disc held high with a request pending). ``busy`` is now a flop on the falling edge that commits the trigger cycle, and it lasts 11 cycles.
+
+Start-up after a supply ramp with the settle pulse alone
+   With the bias kick and the MPAC short removed, the start-up bench failed at every corner (extracted CSA, disc and trim DAC): ``out`` held at 0 to 0.03 V before the closing charge. During the settle pulse only the weak path was closed, and while the CSA's bias decaps charged at about their bias current the output ran to 1.5 V. The arming reset then shared that charge onto the input node, which was left at 0.56 to 0.7 V with the loop railed, until the next periodic reset. At ss_cold the sink bias also reached its value only about 6 us after the supply ramp, after the 16-cycle count. The logic now closes the wide step in every cycle of the settle pulse, and the count is 31 cycles with the pulse over its first 27. In the same runs the output then held within 1 mV of the quiet run's baseline after the arming reset at tt, ss_cold and ff_hot.

@@ -32,7 +32,7 @@ WINDOW = 0.2e-6
 BEFORE_EDGE = 5e-9
 COARSE_RATE = 50e3
 STEP_SETTLE = 0.5e-6
-START_STOP = 6e-6
+START_STOP = 9e-6
 CSA_SAVED = ["v(in)", "v(out)"]
 
 

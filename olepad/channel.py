@@ -41,6 +41,9 @@ EXT_AFTER_EDGE = 10e-9
 CONVERSION_CYCLES = 13
 # The earliest sample after a release: the request lands in the reset cycle
 EARLIEST_PEDESTAL = 3
+# End of the baseline run: the 31-cycle settle count after enable, the arming reset and a
+# hold window of eight cycles
+BASELINE_STOP = 9e-6
 # Pedestals of the baseline spread, in cycles after a release
 SPREAD_CYCLES = (EARLIEST_PEDESTAL, 8, 40)
 # Cycles from a release to the next charge, past the blanked cycle
@@ -210,7 +213,7 @@ class Bench:
         """Hold baseline and release cycle of the start-up reset, with the disc held off."""
         refs = {"vthr": 1.0, "vped": 0.3, "vrefh": 0.812, "vcm": VCM}
         plan = Plan(0)
-        waves = self.simulate("baseline", refs, plan, NOMINAL_GAIN, stop=5e-6)
+        waves = self.simulate("baseline", refs, plan, NOMINAL_GAIN, stop=BASELINE_STOP)
         releases = release_cycles(waves, self.vddd)
         armed = crossing(waves["time"], waves["v(xch.arm)"], self.vddd / 2)
         if armed is None or not releases:

@@ -22,7 +22,7 @@ LATER_CHANGE = 5
 # of an edge stands for every phase of the clock
 EDGE_OFFSETS = {"before": -10e-9, "after": 10e-9}
 # Cycles watched after the last input change, past the arm that follows the settling reset
-WATCH_CYCLES = 26
+WATCH_CYCLES = 40
 HIT_EDGE = LATER_CHANGE + WATCH_CYCLES
 SAVED = ["v(xch.hit_raw)"]
 TRIM_CENTRE = 15.5

@@ -23,8 +23,10 @@ module channel_control (
 
     // Periodic reset every 64 cycles, disc bias settling time, end of the CSA filter bypass
     localparam logic [5:0] PERIODIC_DUE = 6'd62;
-    localparam logic [4:0] SETTLE_CYCLES = 5'd16;
-    localparam logic [4:0] SETTLE_OPEN = 5'd12;
+    // The CSA's bias decaps charge at about their bias current, so after a supply ramp at
+    // ss_cold they need about 6 us; the count leaves them that time before the arming reset
+    localparam logic [4:0] SETTLE_CYCLES = 5'd31;
+    localparam logic [4:0] SETTLE_OPEN = 5'd27;
 
     typedef enum logic [2:0] {IDLE, SAMPLE, DECIDE, RESET, BLANK} state_t;
 
@@ -221,10 +223,12 @@ module channel_control (
                           || (state == IDLE && unblanked && (hit_first || soft_hit));
 
     // The wide step is this gate through a kit clock gate on clk, so that it
-    // closes for the high half of the next cycle without a glitch.
+    // closes for the high half of the next cycle without a glitch. While the CSA's bias
+    // settles, the wide step closes every cycle, so that the output cannot run into a rail
+    // and leave the input node off its operating point at the arming reset.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) wide_gate <= 1'b1;
-        else        wide_gate <= !run || reset_wanted;
+        else        wide_gate <= !run || reset_wanted || (settle_next && state == IDLE);
 
     // Switch controls, each a flop. While the bias settles, the weak path stays closed, so
     // that the held output cannot run into a rail and push the sinks into triode.

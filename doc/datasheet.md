@@ -49,7 +49,7 @@ Every reset has two steps of half a cycle each. In the wide step the reset switc
 
 Charge below the threshold is not converted and stays on Cf until the next reset, so it adds to the next hit in the same reset period. A hit that lands in a soft step (the half cycle after each wide step) fires the disc, is taken by the logic and is cleared by the repeated reset, so it is lost but leaves nothing behind (row soft_step_residue_lsb).
 
-With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 16 cycles for that bias to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. Nothing cancels that reset. The CSA's start-up aid (`csa_settle`, which bypasses the CSA's bias filters) is high while `rst_n` is low and for the first 12 cycles of the count, and the weak path is held closed meanwhile, so that the CSA's bias has settled at that reset even when `enable` rises a microsecond after the supplies. `csa_settle` is low at every other time. If `enable` rises while a hit or a conversion is under way, the count waits for it to end, so the aid never changes between a trigger and its `valid` strobe. The CSA's bias loop needs no help from the logic: a local start-up pulls the fold cascode gate down while the sink bias is low, and the bias filters (about 2 us each) settle again by themselves after a supply dip. At ss_cold this is not yet enough after a supply ramp (see Open items).
+With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 31 cycles (6.2 us) for that bias and the CSA's to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. Nothing cancels that reset. The CSA's start-up aid (`csa_settle`, which bypasses the CSA's bias filters) is high while `rst_n` is low and for the first 27 cycles of the count, and the wide step closes in every cycle meanwhile, so that the output cannot run into a rail, so that the CSA's bias has settled at that reset even when `enable` rises a microsecond after the supplies. `csa_settle` is low at every other time. If `enable` rises while a hit or a conversion is under way, the count waits for it to end, so the aid never changes between a trigger and its `valid` strobe. The CSA's bias loop needs no help from the logic: a local start-up pulls the fold cascode gate down while the sink bias is low, and the bias filters (about 2 us each) settle again by themselves after a supply dip. The CSA's bias decaps charge at about their bias current, so after a supply ramp they need about 6 us at ss_cold, which sets the length of the count.
 
 `ext_trigger` is synchronised like a hit and held as a request until a conversion serves it. A request is served only while the disc is armed, so every conversion samples the CSA in hold. A pending request cancels a periodic reset only while the disc is armed.
 

@@ -126,17 +126,17 @@ With every row of the specification met, the built channel was run in cases that
      - The kit's poly resistors make no noise in ngspice, so the signed ENC left out the bias filter resistors (524 e- with them at ss and 85 C, against 439 e-).
      - major
      - Every .noise deck gives each poly resistor a noise twin, and the bias filters are redesigned.
-     - ``noise`` bench: the twin case row and the ``enc`` rows with every poly resistor twinned.
+     - ``noise`` bench: row ``noise_twin_ratio`` (a kit poly resistor with its twin against 4kT/R) and the ``enc`` rows with every poly resistor twinned.
    * - DR21
      - With ``enable`` low the start-up kick and bypass stay on: 280.5 uW, and ``out`` 78 mV high. A request before enable converts.
      - major
      - The start-up aid is one bounded pulse, a disabled channel is biased as in hold, and a request waits for arm.
-     - ``power`` bench, row ``disabled_power_uw``; ``logic`` bench (requests while disabled and while settling).
+     - ``power`` bench, row ``disabled_power_uw`` at tt; ``logic`` bench (requests while disabled and while settling).
    * - DR22
      - ``iref`` sits 0.29 V under vdda at ss_cold and 1.62 V, too little for an on-chip mirror.
      - major
      - ``iref`` enters a diode one gate-source voltage above vssa.
-     - Row ``iref_headroom_v`` at ss_cold.
+     - ``power`` bench, row ``iref_headroom_v`` at ss_cold.
    * - DR23
      - The CSA's bias loop starts only through the logic's start-up aids, so after a supply dip with ``enable`` high ``out`` sits at 0 V for 13 us and codes are off for up to 37 us.
      - major
@@ -156,7 +156,7 @@ With every row of the specification met, the built channel was run in cases that
      - The layout fault is caught only through a second slip that lengthens a wire.
      - minor
      - A layout fault whose own slip moves a row.
-     - The layout fault's entry in ``signoff/``.
+     - ``tests/faults/disc_inverter_apart.patch`` in ``signoff/disc.toml``: the disc's output inverter drawn with its PMOS away from its NMOS, caught by the disc's own latency row.
    * - DR27
      - 11,000 e- 5 ns into a soft step is lost and adds about 11 LSB to the next hit.
      - major
@@ -176,7 +176,7 @@ With every row of the specification met, the built channel was run in cases that
      - The weak path's 3 MOhm floor is not judged over mismatch, and the latency bench does not check its overdrive.
      - minor
      - The weak path is sized for mismatch and its row runs fixed-seed samples. The latency bench fails unless its overdrive is within 2 mV of 20 mV.
-     - ``stability`` bench, ``weak_path`` row with samples; ``latency`` bench.
+     - ``weak`` bench, ``weak_path`` row over ten fixed-seed mismatch samples at every corner; ``latency`` bench (its overdrive check).
    * - DR31
      - CI took 60 minutes and 437 CPU-minutes on 8 cores.
      - major

@@ -46,6 +46,11 @@ The runs below are clean clones run by ``.ci/run`` on this machine, timed by ``/
      - 71.2 min
      - 219.5 min
      - SIGNOFF FAIL for the channel: the start-up bench stopped at ss_cold on a CSA that never started (doc/failures.rst); PASS for csa, disc and trim_dac
+   * - Commit b0ae820, the CI of that submission after the session (8 cores, as CI runs it)
+     - CSA, disc and trim DAC extracted
+     - 60.3 min (3,617 s)
+     - not recorded
+     - SIGNOFF FAIL for the channel, whose spec check took 53 minutes: brownout_faults stood in signoff/pending with nothing failing under it. PASS for disc and trim_dac. The submission did not land.
 
 In the run of aeb2020 the channel configuration's rows took 55 minutes and its planted fault 3.4 minutes. The benches took the wall times below, from the first to the last file of each run folder. The start-up bench and the channel bench run two ngspice processes at a time, so their CPU time is about twice their wall time.
 

@@ -65,6 +65,16 @@ Attempt 2
 Attempt 3
    Change: none to the filters; the weak path was raised from 3.3 to about 4.5 MOhm for its mismatch spread (weak_path row). Figure: 534 e- at tt, 578 e- at ss_cold and 504 e- at ff_hot, all at 85 C (noise bench, extracted CSA, schematic bias). Why: the soft step's time constant grew to 173 ns at tt and 249 ns at ss_cold, so the 100 ns soft step leaves more of the wide step's charge. With the ss_cold figures (hold 312 e-, weak step 260 e-, wide step 666 e-, 249 ns), 500 e- needs a soft step of about 190 ns, a whole clock cycle; tt needs about 130 ns and ff_hot about 105 ns. The soft step's length is set by the logic and was not changed.
 
+brownout_recovery_lsb
+---------------------
+
+The brown-out bench takes a pedestal and a 15,000 e- hit 50 cycles after a reset release, dips both supplies to 0 and back over 10 us, and takes the pair again from 20 us after the supplies return. In the CI run of b0ae820 it read 2 LSB at tt, ss_cold and ff_hot with no fault. A copy of the bench's deck at tt with the CSA's and the bias cell's internal nodes saved (extracted CSA, disc and trim DAC) showed that the dip is not the cause. Every bias line (``ibf``, ``vbnf``, ``vgw``, ``vcp``, ``vcn``, ``ibx``) and the bias cell's nodes were back within 0.02 mV long before the measured pair, and the flush pedestal after the dip read the same as the quiet one. The pedestal moved and the signal did not. The quiet pedestal follows the arming reset, while the dip pedestal follows the flush conversion's reset, and the arming reset releases ``out`` 3.4 mV lower than any other reset (0.4350 V against 0.4384 V in a run with no dip, periodic and conversion resets alike).
+
+The arming reset comes 4 cycles (0.8 us) after ``csa_settle`` falls and opens the filter bypass. The falling ``settle`` couples about 2 fC onto ``ibf``, mostly through the drawn tracks (1.32 fF extracted from ``settle`` to ``ibf``), and ``ibf`` stepped 0.27 mV low and was still 0.18 mV low at the arming reset, against a 2 us filter. The top sources' current was then high when the reset froze the input node's charge, and as ``ibf`` recovered the held baseline fell by 3.4 mV and stayed there until the next reset. With that coupling removed from the extracted netlist the arming reset released 1.2 mV high, and with 1 fF from ``ibf`` to ``settle_b`` added it released within 0.1 mV of the other resets.
+
+Attempt 1
+   Change: MSBD, an NMOS dummy of W = 0.42 um and L = 0.5 um on ``ibf`` with its gate on ``settle_b``, in the CSA's schematic and layout, so that its gate charge on the rising ``settle_b`` takes back what the falling ``settle`` puts on ``ibf``. The layout adds it beside MSBN in the start-up switch row. Figure: 0 LSB at tt (pedestal 20 and signal 48, quiet and after the dip), 0 LSB at ss_cold (20 and 42), 1 LSB at ff_hot (20 and 56 quiet, 21 and 56 after the dip), brownout bench on the extracted CSA, disc and trim DAC, no fault. The arming reset still releases ``out`` 1.0 mV (tt), 1.25 mV (ss_cold) and 1.46 mV (ff_hot) below the other resets, so the dummy takes back a little less than the coupling, and ff_hot sits at the limit after rounding. Adopted.
+
 overload_recovery_lsb
 ---------------------
 

@@ -73,7 +73,7 @@ The brown-out bench takes a pedestal and a 15,000 e- hit 50 cycles after a reset
 The arming reset comes 4 cycles (0.8 us) after ``csa_settle`` falls and opens the filter bypass. The falling ``settle`` couples about 2 fC onto ``ibf``, mostly through the drawn tracks (1.32 fF extracted from ``settle`` to ``ibf``), and ``ibf`` stepped 0.27 mV low and was still 0.18 mV low at the arming reset, against a 2 us filter. The top sources' current was then high when the reset froze the input node's charge, and as ``ibf`` recovered the held baseline fell by 3.4 mV and stayed there until the next reset. With that coupling removed from the extracted netlist the arming reset released 1.2 mV high, and with 1 fF from ``ibf`` to ``settle_b`` added it released within 0.1 mV of the other resets.
 
 Attempt 1
-   Change: MSBD, an NMOS dummy of W = 0.42 um and L = 0.5 um on ``ibf`` with its gate on ``settle_b``, in the CSA's schematic and layout, so that its gate charge on the rising ``settle_b`` takes back what the falling ``settle`` puts on ``ibf``. The layout adds it beside MSBN in the start-up switch row. Figure: 0 LSB at tt (pedestal 20 and signal 48, quiet and after the dip), 0 LSB at ss_cold (20 and 42), 1 LSB at ff_hot (20 and 56 quiet, 21 and 56 after the dip), brownout bench on the extracted CSA, disc and trim DAC, no fault. The arming reset still releases ``out`` 1.0 mV (tt), 1.25 mV (ss_cold) and 1.46 mV (ff_hot) below the other resets, so the dummy takes back a little less than the coupling, and ff_hot sits at the limit after rounding. Adopted.
+   Change: MSBD, an NMOS dummy of W = 0.42 um and L = 0.5 um on ``ibf`` with its gate on ``settle_b``, in the CSA's schematic and layout, so that its gate charge on the rising ``settle_b`` takes back what the falling ``settle`` puts on ``ibf``. The layout adds it beside MSBN in the start-up switch row. Figure: 0 LSB at tt (pedestal 20 and signal 48, quiet and after the dip), 0 LSB at ss_cold (20 and 42), 1 LSB at ff_hot (20 and 56 quiet, 21 and 56 after the dip), brownout bench on the extracted CSA, disc and trim DAC, no fault. The arming reset still releases ``out`` 1.0 mV (tt), 1.25 mV (ss_cold) and 1.46 mV (ff_hot) below the other resets, so the dummy takes back a little less than the coupling, and ff_hot sits at the limit after rounding. Adopted. With MSBD at tt the start-up bench gave 0 false triggers, pm_reset 60.3 deg, pm_hold 90.4 deg, csa_bias_drift 3.39 nA (85 C), ENC 534 e- (85 C) and idle power 66.3 uW, all on the extracted CSA.
 
 overload_recovery_lsb
 ---------------------

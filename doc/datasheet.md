@@ -131,7 +131,7 @@ Run: the clean-clone .ci/run of commit bbd3775 (empty HOME, 6 cores for its firs
 
 ![A conversion at tt](channel_tt.png)
 
-The channel at tt, from `make sim` (the channel bench's quiet run) on the extracted CSA, disc and trim DAC. After start-up, `ext_trigger` converts the pedestal (code 20 at 6.7 us), and a 15,000 e- hit then reads 50, 30 LSB above it. The panels show the CSA output, `hit` and `valid`, the two reset steps and the output code.
+The channel at tt, from `make doc/channel_tt.png` (the channel bench's measuring transient, at the calibrated gain code 2) on the extracted CSA, disc and trim DAC. After start-up, `ext_trigger` converts the pedestal (code 20), and 15,000 e- hits at both clock phases then read 30 and 31 LSB above it. Pedestals follow 8 and 40 cycles after a reset release. A 118,000 e- hit then reads 255, with the pedestal and a 15,000 e- hit after it, and last comes a 1,000,000 e- overload with the 15,000 e- hit 30 cycles after it. The panels show the CSA output, `hit` and `valid`, the two reset steps and the output code.
 
 The curves below come from the real-number model (model/), whose parameters the model bench takes from block simulations at the same corner. `make scans` redraws them, and [scans.rst](scans.rst) and [linearity.rst](linearity.rst) record their runs. The model's 15,000 e- code is within 1 LSB of the transistors' at tt, ss_cold and ff_hot (row model_agreement).
 

@@ -75,6 +75,9 @@ The arming reset comes 4 cycles (0.8 us) after ``csa_settle`` falls and opens th
 Attempt 1
    Change: MSBD, an NMOS dummy of W = 0.42 um and L = 0.5 um on ``ibf`` with its gate on ``settle_b``, in the CSA's schematic and layout, so that its gate charge on the rising ``settle_b`` takes back what the falling ``settle`` puts on ``ibf``. The layout adds it beside MSBN in the start-up switch row. Figure: 0 LSB at tt (pedestal 20 and signal 48, quiet and after the dip), 0 LSB at ss_cold (20 and 42), 1 LSB at ff_hot (20 and 56 quiet, 21 and 56 after the dip), brownout bench on the extracted CSA, disc and trim DAC, no fault. The arming reset still releases ``out`` 1.0 mV (tt), 1.25 mV (ss_cold) and 1.46 mV (ff_hot) below the other resets, so the dummy takes back a little less than the coupling, and ff_hot sits at the limit after rounding. Adopted. With MSBD at tt the start-up bench gave 0 false triggers, pm_reset 60.3 deg, pm_hold 90.4 deg, csa_bias_drift 3.39 nA (85 C), ENC 534 e- (85 C) and idle power 66.3 uW, all on the extracted CSA.
 
+Attempt 2
+   Change: MSBD lengthened from 0.5 to 0.7 um in the schematic and the layout, for about 40 % more gate charge. Figure: 0 LSB at tt (20 and 48), 0 LSB at ss_cold (20 and 42) and 1 LSB at ff_hot (20 and 56 quiet, 21 and 56 after the dip), no fault, brownout bench on the extracted CSA, disc and trim DAC. The arming reset now releases ``out`` 0.2 mV (tt) and 0.35 mV (ff_hot) below the next periodic reset, against 1.0 and 1.46 mV with attempt 1, read from the same runs as the mean of ``out`` 2 to 8 cycles after each release. The ff_hot pedestal still reads one code apart because the baseline lies near a code edge. Adopted.
+
 overload_recovery_lsb
 ---------------------
 

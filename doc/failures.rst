@@ -242,3 +242,6 @@ busy from a gate
 
 Start-up after a supply ramp with the settle pulse alone
    With the bias kick and the MPAC short removed, the start-up bench failed at every corner (extracted CSA, disc and trim DAC): ``out`` held at 0 to 0.03 V before the closing charge. During the settle pulse only the weak path was closed, and while the CSA's bias decaps charged at about their bias current the output ran to 1.5 V. The arming reset then shared that charge onto the input node, which was left at 0.56 to 0.7 V with the loop railed, until the next periodic reset. At ss_cold the sink bias also reached its value only about 6 us after the supply ramp, after the 16-cycle count. The logic now closes the wide step in every cycle of the settle pulse, and the count is 31 cycles with the pulse over its first 27. In the same runs the output then held within 1 mV of the quiet run's baseline after the arming reset at tt, ss_cold and ff_hot.
+
+Overload clamp that did not follow the supply
+   MOC, from ``out`` to vssa with its gate on ``vcn``, held ``out`` at 1.54 V at ss_cold, where vdda is 1.62 V, so the folded node rose to 55 mV under vdda and the top sources sat in triode through the overload's conversion. ``ibf`` was 8 mV off its settled value at the next release, the hold baseline fell 77 mV, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit never fired the disc. MOC now returns the charge to ``in`` with its gate on ``vcp``, so the loop leaves the overload within the hit and the clamp's level follows the folded node.

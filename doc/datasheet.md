@@ -61,7 +61,7 @@ A disc that stays high through a reset, for example with `vthr` set below the ho
 
 ### Overload
 
-A hit far beyond the ADC range drives `out` up until MOC, a clamp from `out` to `in` gated by the fold cascode bias, returns the excess charge to the input node. The loop is back in its hold state about 300 ns after the hit, so the top sources and their bias are left at their operating point, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit reads its quiet code (channel bench on the extracted CSA at ss_cold and tt). No other strobe comes between the overload's conversion and that hit. Note that the clamp returns more charge than the hit leaves in the ADC range, so the overload's own conversion does not read full scale: it read 132 at ss_cold and 63 at tt in the channel bench. A code is therefore no proof that a hit was within range. A hit of the wrong polarity drives `out` to 0 V, never fires the disc and stays on the pad until the next periodic reset, up to 64 cycles, and any hit before that reset is absorbed.
+A hit far beyond the ADC range drives `out` up until MOC, a clamp from `out` to `in` gated by the fold cascode bias, returns the excess charge to the input node. The loop is back in its hold state about 300 ns after the hit, so the top sources and their bias are left at their operating point, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit reads within 1 LSB of its quiet code (0 LSB at ss_cold and tt, 1 LSB at ff_hot, channel bench on the extracted CSA). No other strobe comes between the overload's conversion and that hit. Note that the clamp returns more charge than the hit leaves in the ADC range, so the overload's own conversion does not read full scale: it read 132 at ss_cold, 63 at tt and 123 at ff_hot in the channel bench. A code is therefore no proof that a hit was within range. A hit of the wrong polarity drives `out` to 0 V, never fires the disc and stays on the pad until the next periodic reset, up to 64 cycles, and any hit before that reset is absorbed.
 
 ### Dead time
 

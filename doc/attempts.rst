@@ -81,7 +81,7 @@ Attempt 3
 
    Change: MOC now runs from ``out`` to ``in`` with its gate on ``vcp``, 0.42 x 0.5 um, in the schematic and the layout. It returns the overload's charge to the input node while the hit arrives, so the loop is back in its hold state about 300 ns after the hit, and the folded node with it. Its gate on the fold cascode bias places its turn-on a fixed distance under the folded node at every corner (about 1.1 V at ss_cold, 1.25 V at tt and 1.34 V at ff_hot for 4 nA), above the ADC range, so that it is off in hold.
 
-   Figure: channel bench on the extracted CSA, overload_recovery_lsb 0 LSB at ss_cold and at tt and 1 LSB at ff_hot, each with one strobe before the later hit. Every other row of the channel bench held at the three corners (recovery_lsb 1, 0 and 0 LSB, baseline_spread_lsb 1 LSB). The stability bench at ss_cold (pm_reset 61.3 deg, pm_hold 95.8 deg, least margin 0.136 V) and the noise bench at ss_cold and 85 C (579 e-, against 578 e- before the change) moved by no more than that. In the deck at ss_cold, ``ibf`` moved 2.4 mV for about 200 ns and was within 0.1 mV of its settled value 300 ns after the hit.
+   Figure: channel bench on the extracted CSA, overload_recovery_lsb 0 LSB at ss_cold and at tt and 1 LSB at ff_hot, each with one strobe before the later hit. Every other row of the channel bench held at the three corners (recovery_lsb 1, 0 and 0 LSB, baseline_spread_lsb 1 LSB). The stability bench at ss_cold (pm_reset 61.3 deg, pm_hold 95.8 deg, least margin 0.136 V) and the noise bench at ss_cold and 85 C (579 e-, against 578 e- before the change) moved by no more than that, and the start-up bench at ss_cold counted 0 false triggers in its 8 runs. In the deck at ss_cold, ``ibf`` moved 2.4 mV for about 200 ns and was within 0.1 mV of its settled value 300 ns after the hit.
 
    Why it is not the whole answer: the clamp returns more charge than the hit leaves over the ADC range, because ``out`` can fall only as fast as the sink's 4 uA slews it, and the overload's own conversion now reads 132 at ss_cold, 63 at tt and 123 at ff_hot instead of 255. A longer MOC keeps the reading higher and costs recovery: in the deck at gain code 3, L = 0.75 um read 255 at ss_cold and 247 at ff_hot with the later hit 1 LSB low at ss_cold, L = 1 um read 255 and 1 LSB low, and L = 2 um held ``out`` near the rail for about 300 ns and read 4 LSB low. With ``out`` above about 1 V for the rest of the conversion the folded node sits 20 to 26 mV high, through the fold cascodes' output conductance, and ``ibf`` follows by 0.2 mV.
 

@@ -98,4 +98,6 @@ Attempt 3
 
    Why it is not the whole answer: the clamp returns more charge than the hit leaves over the ADC range, because ``out`` can fall only as fast as the sink's 4 uA slews it, and the overload's own conversion now reads 132 at ss_cold, 63 at tt and 123 at ff_hot instead of 255. A longer MOC keeps the reading higher and costs recovery: in the deck at gain code 3, L = 0.75 um read 255 at ss_cold and 247 at ff_hot with the later hit 1 LSB low at ss_cold, L = 1 um read 255 and 1 LSB low, and L = 2 um held ``out`` near the rail for about 300 ns and read 4 LSB low. With ``out`` above about 1 V for the rest of the conversion the folded node sits 20 to 26 mV high, through the fold cascodes' output conductance, and ``ibf`` follows by 0.2 mV.
 
+   A longer MOC was then run through the whole channel bench, with MSBD in place (extracted CSA, disc and trim DAC). With L = 1 um the overload read 255 at tt, ss_cold and ff_hot, but overload_recovery_lsb read 1, 2 and 1 LSB, so ss_cold missed the row. MOC stays at L = 0.5 um, with the rows met and the overload's own code below full scale, as the datasheet states.
+
 A hit of the wrong polarity is not cleared before the next periodic reset: with -1,000,000 e- the output sat at 0 V and the pad 84 mV high until the periodic reset 36 cycles later, and the 15,000 e- hit 30 cycles after the overload was absorbed. No circuit change can clear it earlier, because the disc never fires.

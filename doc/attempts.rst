@@ -100,4 +100,6 @@ Attempt 3
 
    A longer MOC was then run through the whole channel bench, with MSBD in place (extracted CSA, disc and trim DAC). With L = 1 um the overload read 255 at tt, ss_cold and ff_hot, but overload_recovery_lsb read 1, 2 and 1 LSB, so ss_cold missed the row. MOC stays at L = 0.5 um, with the rows met and the overload's own code below full scale, as the datasheet states.
 
+   Whole CI run of 4e9e77b, with MOC at L = 0.5 um and MSBD (clean clone, empty HOME, 8 cores, extracted CSA, disc and trim DAC): overload_recovery_lsb 1 LSB at tt and ff_hot and 2 LSB at ss_cold, and code_15k at ss_cold 26 LSB at the calibrated gain's highest code (27 after an edge, 26 before it), under the locked 26.4 LSB. The overload read 61 at tt, 131 at ss_cold and 121 at ff_hot. Not adopted: the CSA is back to the MOC of attempt 2, with MSBD, and the two overload rows are pending again.
+
 A hit of the wrong polarity is not cleared before the next periodic reset: with -1,000,000 e- the output sat at 0 V and the pad 84 mV high until the periodic reset 36 cycles later, and the 15,000 e- hit 30 cycles after the overload was absorbed. No circuit change can clear it earlier, because the disc never fires.

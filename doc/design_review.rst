@@ -115,7 +115,7 @@ With every row of the specification met, the built channel was run in cases that
    * - DR18
      - After a 1,000,000 e- hit the reset drives ``out`` to 0 V and lifts the pad 84 mV, the recovery fires the disc with no charge, and a 15,000 e- hit 30 cycles later reads 41 or 30 against 45 at tt and is lost at ss_cold.
      - major
-     - MOC, a clamp from ``out`` to ``in`` gated by the fold cascode bias, returns the input node's excess charge during the hit, so the loop and every bias node stay at their operating point.
+     - The CSA and its bias remove the input node's excess charge in the reset and keep every bias node at its operating point.
      - ``channel`` bench, rows ``overload_recovery_lsb`` and ``overload_next_strobes`` at every corner.
    * - DR19
      - The hold baseline moves -0.56 to -0.78 mV/K against a fixed ``vthr``, so a channel trimmed at 27 C self-triggers at 0 C.

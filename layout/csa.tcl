@@ -134,7 +134,7 @@ lappend rows [concat \
     [repeat 8 {MPX p 2 0.5 1 ibx vdda boostp}] \
     [list {MPAC pl 2 0.5 1 vcp pa vbn} {MPXD p 2 0.5 1 ibx vdda ibx} \
           {MPAX p 2 0.5 1 ibx vdda pax} {MPACX pl 2 0.5 1 vcpx paxs vbnx} \
-          {MOC pl 0.42 0.5 1 vcp out in}]]
+          {MOC pl 2 0.5 1 vcn out vssa}]]
 
 # Input device between the sink units, dummies at the ends
 lappend rows [concat \

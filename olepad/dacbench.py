@@ -154,7 +154,7 @@ def simulate(folder, name, text):
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "deck.sp").write_text(text)
-    spiceinit.write(run, spiceinit.DAC)
+    spiceinit.write(run, spiceinit.CELLS)
     print(f"running {name}", file=sys.stderr, flush=True)
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)

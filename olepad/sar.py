@@ -297,7 +297,7 @@ def main():
 
     # Run the deck
     (folder / "sar.sp").write_text(deck(vdd, vddd, inputs, header, netlist))
-    spiceinit.write(folder)
+    spiceinit.write(folder, spiceinit.CELLS)
     print(f"running {len(inputs)} conversions in {folder}", file=sys.stderr, flush=True)
     with open(folder / "sar.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "sar.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

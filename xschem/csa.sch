@@ -590,10 +590,10 @@ C {lab_pin.sym} 2820 5170 0 1 {name=l420 lab=vdda}
 C {lab_pin.sym} 2780 5200 0 1 {name=l421 lab=vdda}
 C {lab_pin.sym} 2820 5230 0 1 {name=l422 lab=fold}
 C {lab_pin.sym} 2820 5200 0 1 {name=l423 lab=vssa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5600 0 0 {name=MOC W=0.42 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {overload clamp from out to in, gate on the fold cascode bias so that it conducts before the fold cascodes leave saturation; it returns an overload's charge to in within the hit, so the input device and the top sources stay in their hold state; minimum width for under 20 pA over the ADC range at ss_cold} 40 5530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 5570 0 1 {name=l424 lab=in}
-C {lab_pin.sym} -20 5600 0 1 {name=l425 lab=vcp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5600 0 0 {name=MOC W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {output clamp from the sink cascode gate, conducts as out nears the fold cascodes' limit in an overload, so that the top sources stay saturated and the top gates are not kicked; off over the ADC range} 40 5530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 5570 0 1 {name=l424 lab=vssa}
+C {lab_pin.sym} -20 5600 0 1 {name=l425 lab=vcn}
 C {lab_pin.sym} 20 5630 0 1 {name=l426 lab=out}
 C {lab_pin.sym} 20 5600 0 1 {name=l427 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 400 5600 0 0 {name=MSBD W=0.42 L=0.7 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -61,7 +61,7 @@ sim: all
 # The datasheet's channel picture, from the whole channel bench at the typical corner
 doc/channel_tt.png: all
 	signoff sim signoff/olepad.toml channel --corner tt --samples 0 --out build/channel_tt
-	$(PYTHON) -m olepad.plot build/channel_tt/spec/channel/tt/measure/waves.txt $@
+	$(PYTHON) -m olepad.plot build/channel_tt/spec/channel/tt/quiet/waves.txt $@
 
 # Block benches at the crossings of the corner ranges, outside CI
 crossings: all

@@ -65,19 +65,6 @@ Attempt 2
 Attempt 3
    Change: none to the filters; the weak path was raised from 3.3 to about 4.5 MOhm for its mismatch spread (weak_path row). Figure: 534 e- at tt, 578 e- at ss_cold and 504 e- at ff_hot, all at 85 C (noise bench, extracted CSA, schematic bias). Why: the soft step's time constant grew to 173 ns at tt and 249 ns at ss_cold, so the 100 ns soft step leaves more of the wide step's charge. With the ss_cold figures (hold 312 e-, weak step 260 e-, wide step 666 e-, 249 ns), 500 e- needs a soft step of about 190 ns, a whole clock cycle; tt needs about 130 ns and ff_hot about 105 ns. The soft step's length is set by the logic and was not changed.
 
-brownout_recovery_lsb
----------------------
-
-The brown-out bench takes a pedestal and a 15,000 e- hit 50 cycles after a reset release, dips both supplies to 0 and back over 10 us, and takes the pair again from 20 us after the supplies return. In the CI run of b0ae820 it read 2 LSB at tt, ss_cold and ff_hot with no fault. A copy of the bench's deck at tt with the CSA's and the bias cell's internal nodes saved (extracted CSA, disc and trim DAC) showed that the dip is not the cause. Every bias line (``ibf``, ``vbnf``, ``vgw``, ``vcp``, ``vcn``, ``ibx``) and the bias cell's nodes were back within 0.02 mV long before the measured pair, and the flush pedestal after the dip read the same as the quiet one. The pedestal moved and the signal did not. The quiet pedestal follows the arming reset, while the dip pedestal follows the flush conversion's reset, and the arming reset releases ``out`` 3.4 mV lower than any other reset (0.4350 V against 0.4384 V in a run with no dip, periodic and conversion resets alike).
-
-The arming reset comes 4 cycles (0.8 us) after ``csa_settle`` falls and opens the filter bypass. The falling ``settle`` couples about 2 fC onto ``ibf``, mostly through the drawn tracks (1.32 fF extracted from ``settle`` to ``ibf``), and ``ibf`` stepped 0.27 mV low and was still 0.18 mV low at the arming reset, against a 2 us filter. The top sources' current was then high when the reset froze the input node's charge, and as ``ibf`` recovered the held baseline fell by 3.4 mV and stayed there until the next reset. With that coupling removed from the extracted netlist the arming reset released 1.2 mV high, and with 1 fF from ``ibf`` to ``settle_b`` added it released within 0.1 mV of the other resets.
-
-Attempt 1
-   Change: MSBD, an NMOS dummy of W = 0.42 um and L = 0.5 um on ``ibf`` with its gate on ``settle_b``, in the CSA's schematic and layout, so that its gate charge on the rising ``settle_b`` takes back what the falling ``settle`` puts on ``ibf``. The layout adds it beside MSBN in the start-up switch row. Figure: 0 LSB at tt (pedestal 20 and signal 48, quiet and after the dip), 0 LSB at ss_cold (20 and 42), 1 LSB at ff_hot (20 and 56 quiet, 21 and 56 after the dip), brownout bench on the extracted CSA, disc and trim DAC, no fault. The arming reset still releases ``out`` 1.0 mV (tt), 1.25 mV (ss_cold) and 1.46 mV (ff_hot) below the other resets, so the dummy takes back a little less than the coupling, and ff_hot sits at the limit after rounding. Adopted. With MSBD at tt the start-up bench gave 0 false triggers, pm_reset 60.3 deg, pm_hold 90.4 deg, csa_bias_drift 3.39 nA (85 C), ENC 534 e- (85 C) and idle power 66.3 uW, all on the extracted CSA.
-
-Attempt 2
-   Change: MSBD lengthened from 0.5 to 0.7 um in the schematic and the layout, for about 40 % more gate charge. Figure: 0 LSB at tt (20 and 48), 0 LSB at ss_cold (20 and 42) and 1 LSB at ff_hot (20 and 56 quiet, 21 and 56 after the dip), no fault, brownout bench on the extracted CSA, disc and trim DAC. The arming reset now releases ``out`` 0.2 mV (tt) and 0.35 mV (ff_hot) below the next periodic reset, against 1.0 and 1.46 mV with attempt 1, read from the same runs as the mean of ``out`` 2 to 8 cycles after each release. The ff_hot pedestal still reads one code apart because the baseline lies near a code edge. Adopted.
-
 overload_recovery_lsb
 ---------------------
 
@@ -89,17 +76,16 @@ Attempt 1
 Attempt 2
    Change: MOC, a low-Vt PMOS from ``out`` to vssa with its gate on ``vcn``, which conducts as ``out`` nears the fold cascodes' limit. Figure: as drawn (body on vdda, extracted CSA) the overload held ``out`` at 1.56 V and the folded node at 1.65 V, ``ibf`` moved 3 mV instead of 20 mV, the pad was back within 0.6 mV after the first reset, and the later hit converted once with no strobe before it, at code 39 against 43 quiet (4 LSB). Why: ``ibf`` was still 2.8 mV low at the reset, and the baseline fell 15 mV over the next 14 cycles as it recovered. A 0.1 mV error on ``ibf`` at the reset moves the held baseline by about 1 LSB, so the top gates must be isolated further from the folded node's swing, for example by a cascode on the top sources, which the 0.24 V of margin above them does not allow as built.
 
-Attempt 3
-   Diagnosis: a channel deck of ``olepad.channeldeck`` at ss_cold with the CSA's bias nodes saved (extracted CSA). MOC's level follows ``vcn``, not the supply, so at 1.62 V it held ``out`` at 1.54 V and the folded node at 1.565 V, 55 mV under vdda, and the top sources stayed deep in triode for the whole conversion. ``ibf`` rose 15 mV during the overload and fell 22 mV when the reset brought the folded node back, so it was 8 mV under its settled value at the release. The hold baseline then fell from 0.490 V to 0.413 V by the time of the later hit, whose peak of 0.450 V stayed under vthr (0.512 V), so the disc never fired.
-
-   Change: MOC now runs from ``out`` to ``in`` with its gate on ``vcp``, 0.42 x 0.5 um, in the schematic and the layout. It returns the overload's charge to the input node while the hit arrives, so the loop is back in its hold state about 300 ns after the hit, and the folded node with it. Its gate on the fold cascode bias places its turn-on a fixed distance under the folded node at every corner (about 1.1 V at ss_cold, 1.25 V at tt and 1.34 V at ff_hot for 4 nA), above the ADC range, so that it is off in hold.
-
-   Figure: channel bench on the extracted CSA, overload_recovery_lsb 0 LSB at ss_cold and at tt and 1 LSB at ff_hot, each with one strobe before the later hit. Every other row of the channel bench held at the three corners (recovery_lsb 1, 0 and 0 LSB, baseline_spread_lsb 1 LSB). The stability bench at ss_cold (pm_reset 61.3 deg, pm_hold 95.8 deg, least margin 0.136 V) and the noise bench at ss_cold and 85 C (579 e-, against 578 e- before the change) moved by no more than that, and the start-up bench at ss_cold counted 0 false triggers in its 8 runs. In the deck at ss_cold, ``ibf`` moved 2.4 mV for about 200 ns and was within 0.1 mV of its settled value 300 ns after the hit.
-
-   Why it is not the whole answer: the clamp returns more charge than the hit leaves over the ADC range, because ``out`` can fall only as fast as the sink's 4 uA slews it, and the overload's own conversion now reads 132 at ss_cold, 63 at tt and 123 at ff_hot instead of 255. A longer MOC keeps the reading higher and costs recovery: in the deck at gain code 3, L = 0.75 um read 255 at ss_cold and 247 at ff_hot with the later hit 1 LSB low at ss_cold, L = 1 um read 255 and 1 LSB low, and L = 2 um held ``out`` near the rail for about 300 ns and read 4 LSB low. With ``out`` above about 1 V for the rest of the conversion the folded node sits 20 to 26 mV high, through the fold cascodes' output conductance, and ``ibf`` follows by 0.2 mV.
-
-   A longer MOC was then run through the whole channel bench, with MSBD in place (extracted CSA, disc and trim DAC). With L = 1 um the overload read 255 at tt, ss_cold and ff_hot, but overload_recovery_lsb read 1, 2 and 1 LSB, so ss_cold missed the row. MOC stays at L = 0.5 um, with the rows met and the overload's own code below full scale, as the datasheet states.
-
-   Whole CI run of 4e9e77b, with MOC at L = 0.5 um and MSBD (clean clone, empty HOME, 8 cores, extracted CSA, disc and trim DAC): overload_recovery_lsb 1 LSB at tt and ff_hot and 2 LSB at ss_cold, and code_15k at ss_cold 26 LSB at the calibrated gain's highest code (27 after an edge, 26 before it), under the locked 26.4 LSB. The overload read 61 at tt, 131 at ss_cold and 121 at ff_hot. Not adopted: the CSA is back to the MOC of attempt 2, with MSBD, and the two overload rows are pending again.
-
 A hit of the wrong polarity is not cleared before the next periodic reset: with -1,000,000 e- the output sat at 0 V and the pad 84 mV high until the periodic reset 36 cycles later, and the 15,000 e- hit 30 cycles after the overload was absorbed. No circuit change can clear it earlier, because the disc never fires.
+
+Attempts not in this tree
+-------------------------
+
+The commits from c20bc44 to 897c053 hold two repairs that are not in the tree, because the whole CI run of 4e9e77b put the locked code_15k row under its limit at ss_cold (doc/ci_time.rst).
+
+brownout_recovery_lsb, attempt 1 and 2
+   The brown-out bench read 2 LSB at every corner in the run of b0ae820 with no fault. A copy of its deck at tt with the CSA's and bias cell's nodes saved showed every bias line back within 0.02 mV long before the measured pair. The quiet pedestal follows the arming reset, which releases ``out`` 3.4 mV lower than any later reset, because the falling ``csa_settle`` couples about 2 fC onto ``ibf`` (1.32 fF extracted from ``settle`` to ``ibf``) 0.8 us before that reset. MSBD, an NMOS dummy on ``ibf`` with its gate on ``settle_b``, W = 0.42 um, gave 0, 0 and 1 LSB at tt, ss_cold and ff_hot at L = 0.5 um and again at L = 0.7 um (brownout bench on the extracted CSA, disc and trim DAC, no fault). At L = 0.7 um the arming reset released within 0.35 mV of the later resets.
+
+overload_recovery_lsb, attempt 3
+   At ss_cold the clamp of attempt 2 held ``out`` at 1.54 V and the folded node 55 mV under vdda, ``ibf`` was 8 mV low at the release and the later hit never fired the disc. MOC from ``out`` to ``in`` with its gate on ``vcp`` (0.42 x 0.5 um) gave overload_recovery_lsb 0, 0 and 1 LSB at ss_cold, tt and ff_hot in single-corner channel benches without MSBD, but the overload's own conversion read 63 to 132 instead of 255. In the whole CI run of 4e9e77b, with MSBD, it read 1, 2 and 1 LSB at tt, ss_cold and ff_hot. At L = 1 um the overload read 255 at every corner and the row read 1, 2 and 1 LSB. The row stays pending after three attempts.
+

@@ -51,11 +51,11 @@ The runs below are clean clones run by ``.ci/run`` on this machine, timed by ``/
      - 60.3 min (3,617 s)
      - not recorded
      - SIGNOFF FAIL for the channel, whose spec check took 53 minutes: brownout_faults stood in signoff/pending with nothing failing under it. PASS for disc and trim_dac. The submission did not land.
-   * - Commit 4e9e77b, channel decks solved with KLU, three channel transients a corner, the trim search stopping within half a step
+   * - Commit 4e9e77b, channel decks solved with KLU, three channel transients a corner, the trim search stopping within half a step, the settle charge dummy MSBD and an out-to-in overload clamp
      - CSA, disc and trim DAC extracted
      - 53.7 min (spec check 47 min, planted faults 6 min)
      - 323 min
-     - SIGNOFF FAIL for the channel: code_15k 26 LSB at ss_cold and overload_recovery_lsb 2 LSB at ss_cold with the overload clamp of attempt 3, which was then taken out, and the sar bench stopped at ss_cold on the kit's model check, which its deck now skips as the channel decks do. PASS for csa, disc and trim_dac.
+     - SIGNOFF FAIL for the channel: code_15k 26 LSB at ss_cold (limit 26.4), overload_recovery_lsb 2 LSB at ss_cold, and the sar bench stopped at ss_cold on the kit's model check. PASS for csa, disc and trim_dac.
 
 In the run of aeb2020 the channel configuration's rows took 55 minutes and its planted fault 3.4 minutes. The benches took the wall times below, from the first to the last file of each run folder. The start-up bench and the channel bench run two ngspice processes at a time, so their CPU time is about twice their wall time.
 
@@ -103,59 +103,55 @@ Since commit 990b3bd the Makefile passes ``-j $(nproc)`` to signoff and the chan
 Budget
 ------
 
-CI runs every bench as one single-threaded ngspice process, and ``make signoff`` passes signoff the machine's core count as its job count, so the processes never outnumber the cores. ``OLEPAD_JOBS`` lets a designer who runs one bench alone give it more processes. The channel decks are solved with KLU, which gives the same waveforms as Sparse (within 0.02 mV on a conversion at tt) and ran a conversion transient 36 % faster on an idle core. A channel transient still costs about 6 s of CPU a simulated microsecond on an idle core and 8 to 11 s with every core busy, because about 50 steps of every clock cycle fall on its two edges and the 5 ns step limit sets about 40 more. A maximum step of 10 ns ran 12 % faster but moved the hold baseline by 2.6 mV, and 2 ns moved it 1.5 mV the other way, so the step limit is kept. ngspice's device bypass halved the time but moved ``out`` by 13 mV, and is not used.
-
-The table gives each bench's simulated channel time a corner and the sum of its run folders' wall times in the clean-clone run of 4e9e77b on 8 cores, in which every core was busy for most of the run.
+CI runs every bench as one ngspice process, and ``make signoff`` passes signoff the machine's core count as its job count, so the processes never outnumber the cores. ``OLEPAD_JOBS`` lets a designer who runs one bench alone give it more processes. A channel transient costs about 4 s of CPU a simulated microsecond on an idle core, and 7 to 8 s with every core busy. A conversion costs about a minute of CPU with every core busy, so a bench's cost follows its conversions as much as its length. The table below gives each bench's simulated time a corner and the sum of its run folders' wall times in the clean-clone run of commit b60044b on 4 cores (``taskset -c 0,1,6,7``), in which every process had a core of its own.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs a corner
-     - Simulated channel time a corner
-     - Wall time, all corners
+     - Simulated time a corner
+     - CPU time, all corners
    * - channel
-     - 3 transients: the start-up baseline, the calibration of all eight gain codes, and the quiet conversions with the pedestal spread followed by the recovery and the overload
-     - 124.4 us, 28 conversions
-     - 76.7 min
+     - 5 transients (start-up baseline, two calibration transients of four gain codes each, the quiet conversions with the baseline spread, the recovery and overload)
+     - 124 us, 29 conversions
+     - 50.5 min
    * - startup
-     - 10 transients: the baseline, the quiet run, and each trim end, reset order and edge side
-     - 117.9 us, 9 conversions
-     - 69.2 min
-   * - brownout
-     - 2 transients: the baseline, and the dip with its quiet pair, flush and recovered pair
-     - 88.9 us, 5 conversions
-     - 37.9 min
+     - 10 transients (baseline, quiet run, each trim end, reset order and edge side)
+     - 89 us, 9 conversions
+     - 31 min (ss_cold stopped early)
    * - trim
-     - 50 mismatch samples at ss_cold and ff_hot, 3 to 4 ramps each
-     - block decks, 16 to 20 s of CPU a sample
-     - 28.2 min
+     - 50 mismatch samples at ss_cold and ff_hot, about five ramps each
+     - 17 s of CPU a sample
+     - 29 min
+   * - brownout
+     - 2 transients (baseline, the dip with its quiet pair)
+     - 82 us, 5 conversions
+     - 28.5 min
    * - sequence
-     - 6 transients, tt only
-     - 118.6 us
-     - 18.4 min
-   * - power
-     - 2 transients at tt and at ss_cold
-     - 70.1 us
-     - 17.5 min
-   * - split_supply
-     - 4 transients, tt only
-     - 50.7 us
-     - 10.8 min
-   * - model
-     - one channel conversion and the block runs
-     - 13.9 us
-     - 13.0 min
-   * - stability, trim_lsb, noise, sar, linearity, latency, flow, weak, logic, reset
-     - block runs
+     - 5 transients, tt only
+     - 98 us
+     - 18.6 min
+   * - model, sar, trim_lsb, split_supply, stability, linearity, latency, power, noise
+     - block runs, and one channel conversion in the model bench
+     - 336 us in all
+     - 50 min
+   * - flow, logic, reset
+     - no corner
      -
-     - 43.8 min
+     - 2.5 min
 
-The planted faults rerun their rows after the rows, 6 minutes of wall time, most of it the trim DAC's 34 ramps at each corner for the trim unit fault. signoff starts the benches of the locked rows first, so the brown-out and sequence benches, whose rows are the project's own, start about 30 minutes into the run and set its tail.
+The planted faults rerun their rows at every corner, about 14 CPU-minutes. The baseline and swing benches have no row, so signoff does not run them.
 
 Sweeps that CI does not run are make targets: ``make sweeps`` runs the start-up bench at eight clock phases and the gain calibration with each code in its own transient, and writes doc/sweeps.rst.
 
 Open
 ----
 
-CI aims at 30 minutes on 8 cores and about 200 CPU-minutes. The run of 4e9e77b took 53.7 minutes and 323 CPU-minutes, against 60.3 minutes for b0ae820. The channel, start-up and brown-out benches take 58 % of the wall time of all runs. Each of their transients repeats the 31-cycle start-up count, about 8 us of its length, and each bench measures its own hold baseline in a 9 us transient at every corner. A reference set once for the tile (the next issue's reference generator) removes those baseline runs. The sequence bench's four cases can be appended to two transients. On 2 cores the 323 CPU-minutes would take more than the 120 minutes that CI allows.
+CI aims at 30 minutes and takes 51 to 59 minutes on 8 cores, and 76 minutes for the landing with the model, logic and flow benches, whose first half hour ran on 6 cores. On 2 cores it takes more than 3.3 hours. The start-up bench (32 transients a corner) and the channel bench (12 transients a corner) take more than half of the CPU time, and the trim search (100 samples) most of the rest.
+
+
+Work not in this tree
+---------------------
+
+The commits from c20bc44 to 897c053 cut the run to 53.7 minutes and 323 CPU-minutes (row above): KLU for the channel decks, which gives the same waveforms as Sparse within 0.02 mV and ran a conversion transient 36 % faster on an idle core; the eight gain codes calibrated in one transient; the recovery and overload appended to the quiet run; the trim search stopping once a code lies within half a step; one thread for every deck; and the default reltol in the sequence bench. In that run, and again with the overload clamp taken out (channel bench at ss_cold on the extracted CSA, disc and trim DAC), the 15,000 e- code at ss_cold read 26 and 27 LSB at the highest gain code, against 28 in the run of b0ae820 and a limit of 26.4 LSB, and the pedestal spread read 2 LSB. The calibration's own reading at that code (37 LSB for 20,000 e-, so 27.75 LSB for 15,000 e-) leaves about 1.3 LSB above the limit, so small changes move the row across it. The tree therefore holds the netlists and benches of c13e2ee, whose run is the b0ae820 row above with only the pending list changed, and the cuts come back once the gain range at ss_cold has margin. On 2 cores the 323 CPU-minutes would take more than the 120 minutes that CI allows.

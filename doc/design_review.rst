@@ -180,7 +180,7 @@ With every row of the specification met, the built channel was run in cases that
    * - DR31
      - CI took 60 minutes and 437 CPU-minutes on 8 cores.
      - major
-     - Each bench runs only distinct analog cases, the gain calibration steps its eight codes inside one transient, the recovery and overload follow the quiet conversions in the same transient, the channel decks are solved with KLU, and one single-threaded ngspice process runs a bench.
+     - Each bench runs only distinct analog cases, the gain calibration steps its codes inside two transients, and one ngspice process runs a bench.
      - CI wall time recorded in ``doc/ci_time.rst``.
    * - DR33
      - A request made while disarmed stops every periodic reset, and after enable the channel gets no reset at all.

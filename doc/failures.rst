@@ -242,9 +242,3 @@ busy from a gate
 
 Start-up after a supply ramp with the settle pulse alone
    With the bias kick and the MPAC short removed, the start-up bench failed at every corner (extracted CSA, disc and trim DAC): ``out`` held at 0 to 0.03 V before the closing charge. During the settle pulse only the weak path was closed, and while the CSA's bias decaps charged at about their bias current the output ran to 1.5 V. The arming reset then shared that charge onto the input node, which was left at 0.56 to 0.7 V with the loop railed, until the next periodic reset. At ss_cold the sink bias also reached its value only about 6 us after the supply ramp, after the 16-cycle count. The logic now closes the wide step in every cycle of the settle pulse, and the count is 31 cycles with the pulse over its first 27. In the same runs the output then held within 1 mV of the quiet run's baseline after the arming reset at tt, ss_cold and ff_hot.
-
-Arming reset kicked by the filter bypass
-   The bypass of the CSA's bias filters opens 0.8 us before the arming reset. The falling ``settle`` coupled about 2 fC onto ``ibf`` through MSBN and its drawn tracks, and ``ibf`` was still 0.18 mV low at that reset, so the first baseline after ``enable`` sat 3.4 mV (1.7 LSB) below the baseline after any later reset at tt, until the next reset. The brown-out row read this as 2 LSB, because its quiet pedestal follows the arming reset and its later pedestal a conversion's reset. MSBD, a dummy on ``ibf`` whose gate is ``settle_b``, takes the charge back, and with MSBD at 0.7 um the arming reset releases within 0.35 mV of the periodic resets at tt and ff_hot (extracted CSA).
-
-Overload clamp that did not follow the supply
-   MOC, from ``out`` to vssa with its gate on ``vcn``, held ``out`` at 1.54 V at ss_cold, where vdda is 1.62 V, so the folded node rose to 55 mV under vdda and the top sources sat in triode through the overload's conversion. ``ibf`` was 8 mV off its settled value at the next release, the hold baseline fell 77 mV, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit never fired the disc. MOC returning the charge to ``in`` with its gate on ``vcp`` met the overload rows in single-corner runs, but in the whole CI run of 4e9e77b the 15,000 e- code at ss_cold fell to 26 LSB, under the locked 26.4 LSB, and the overload read a mid-range code, so it was taken out again (doc/attempts.rst). The fault stays open.

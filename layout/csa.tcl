@@ -174,8 +174,7 @@ lappend rows {
     {MSUP p 0.42 8 1 ibf vdda st}
 }
 lappend rows {
-    {MSBN n 0.42 0.15 1 settle ib ibf} {MSBD n 0.42 0.7 1 settle_b ibf ibf}
-    {MSNN n 0.42 0.15 1 settle vbn vbnf}
+    {MSBN n 0.42 0.15 1 settle ib ibf} {MSNN n 0.42 0.15 1 settle vbn vbnf}
     {MSIN n 0.42 0.15 1 settle vssa settle_b} {MSUN n 4 1 1 vbnf vssa st}
     {MSU n 0.42 1 1 st vssa vcp}
 }

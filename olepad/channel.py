@@ -20,8 +20,8 @@ OVERLOAD_ELECTRONS = 1000000
 OVERLOAD_GAP = 30
 NOMINAL_GAIN = 3
 GAIN_CODES = range(8)
-# Gain codes stepped through the calibration transient
-GAIN_GROUPS = (tuple(GAIN_CODES),)
+# Gain codes stepped through each calibration transient
+GAIN_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
 THRESHOLD_MV = 20.0
 PEDESTAL_BELOW_MV = 40.0
 SPAN = 0.512
@@ -254,29 +254,31 @@ class Bench:
         return readings
 
     def measure(self, refs, release, gain, fire_delay):
-        """Quiet conversions at both clock phases with the pedestal spread, then the recovery.
-
-        The recovery's hits follow the quiet conversions in the same transient, so its
-        labels start with recovery_.
-        """
-        plan = Plan(release)
-        plan.pedestal("pedestal", EARLIEST_PEDESTAL)
-        plan.hit("after_edge", ELECTRONS)
-        late = rising_edge(plan.release + HIT_AFTER_RELEASE + 1) - fire_delay - FIRE_BEFORE_EDGE
-        plan.hit("before_edge", ELECTRONS, moment=late)
-        plan.hit("late", ELECTRONS, after=overload_after())
+        """Quiet conversions at both clock phases with the pedestal spread, and the recovery."""
+        quiet = Plan(release)
+        quiet.pedestal("pedestal", EARLIEST_PEDESTAL)
+        quiet.hit("after_edge", ELECTRONS)
+        late = rising_edge(quiet.release + HIT_AFTER_RELEASE + 1) - fire_delay - FIRE_BEFORE_EDGE
+        quiet.hit("before_edge", ELECTRONS, moment=late)
+        quiet.hit("late", ELECTRONS, after=overload_after())
         for cycles in SPREAD_CYCLES[1:]:
-            plan.pedestal(f"pedestal_{cycles}", cycles)
+            quiet.pedestal(f"pedestal_{cycles}", cycles)
 
-        # Recover from a full-scale hit, then from an overload
-        plan.hit("recovery_full_scale", FULL_SCALE_ELECTRONS)
-        plan.pedestal("recovery_pedestal", EARLIEST_PEDESTAL)
-        plan.hit("recovery_signal", ELECTRONS)
-        plan.hit("recovery_overload", OVERLOAD_ELECTRONS)
-        plan.hit("recovery_after_overload", ELECTRONS, after=overload_after())
+        recovery = Plan(release)
+        recovery.hit("full_scale", FULL_SCALE_ELECTRONS)
+        recovery.pedestal("pedestal", EARLIEST_PEDESTAL)
+        recovery.hit("signal", ELECTRONS)
+        recovery.hit("overload", OVERLOAD_ELECTRONS)
+        recovery.hit("after_overload", ELECTRONS, after=overload_after())
 
-        waves = self.simulate("measure", refs, plan, gain)
-        return read_conversions(waves, plan, self.vddd), waves
+        plans = {"quiet": quiet, "recovery": recovery}
+
+        def one(name):
+            waves = self.simulate(name, refs, plans[name], gain)
+            return name, (read_conversions(waves, plans[name], self.vddd), waves)
+
+        with ThreadPoolExecutor(JOBS) as pool:
+            return dict(pool.map(one, plans))
 
 
 def main():
@@ -312,7 +314,8 @@ def main():
 
     # Convert at the chosen gain
     fire_delay = readings[gain]["calibration"]["fire_delay"]
-    quiet, _ = bench.measure(refs, release, gain, fire_delay)
+    runs = bench.measure(refs, release, gain, fire_delay)
+    quiet = runs["quiet"][0]
     report("pedestal_code", quiet["pedestal"]["code"])
     for phase in ("after_edge", "before_edge"):
         entry = quiet[phase]
@@ -327,16 +330,16 @@ def main():
     print(f"pedestal codes {pedestals}", file=sys.stderr)
     report("baseline_spread_lsb", None if None in pedestals else max(pedestals) - min(pedestals))
 
-    report("full_scale_code", quiet["recovery_full_scale"]["code"])
+    recovery = runs["recovery"][0]
+    report("full_scale_code", recovery["full_scale"]["code"])
     report("recovery_lsb", recovery_error((quiet["pedestal"]["code"], quiet["after_edge"]["code"]),
-                                          (quiet["recovery_pedestal"]["code"], quiet["recovery_signal"]["code"])))
+                                          (recovery["pedestal"]["code"], recovery["signal"]["code"])))
 
     # A strobe between the overload's conversion and the next hit lands in that hit's window
-    report("overload_code", quiet["recovery_overload"]["code"])
-    print(f"overload_strobes = {quiet['recovery_overload']['strobes']}")
-    print(f"after_overload_strobes = {quiet['recovery_after_overload']['strobes']}")
-    report("overload_recovery_lsb", recovery_error((quiet["late"]["code"],),
-                                                   (quiet["recovery_after_overload"]["code"],)))
+    report("overload_code", recovery["overload"]["code"])
+    print(f"overload_strobes = {recovery['overload']['strobes']}")
+    print(f"after_overload_strobes = {recovery['after_overload']['strobes']}")
+    report("overload_recovery_lsb", recovery_error((quiet["late"]["code"],), (recovery["after_overload"]["code"],)))
 
 
 if __name__ == "__main__":

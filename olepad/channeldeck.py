@@ -3,11 +3,14 @@
 import subprocess
 from pathlib import Path
 
-from olepad import spiceinit, stimulus
+from olepad import stimulus
 from olepad.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# One thread a run; HSPICE-compatible parsing expands the kit's subcircuits about eight
+# times faster
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 SAVED = ["v(xch.out)", "v(hit)", "v(valid)", "v(busy)", "v(clk)", "v(xch.rst)", "v(xch.soft)",
          "v(xch.arm)", "v(xch.smpt)"] + [f"v(code{bit})" for bit in range(8)]
@@ -110,7 +113,7 @@ def simulate(folder, name, text):
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "deck.sp").write_text(text)
-    spiceinit.write(run, spiceinit.CHANNEL)
+    (run / ".spiceinit").write_text(SPICEINIT)
     print(f"running {name}", flush=True)
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log,

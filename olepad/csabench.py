@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from olepad import spiceinit, stimulus
+from olepad import stimulus
 from olepad.waveform import crossing
 
 GAIN_CODE = 7
@@ -180,7 +180,6 @@ def run(folder, name, text, stepping=False):
     run_folder = Path(folder) / name
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / "deck.sp").write_text(text)
-    spiceinit.write(run_folder)
     print(f"running {name}", flush=True)
     with open(run_folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, stdout=log,

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from olepad import sar, spiceinit, stimulus
+from olepad import sar, stimulus
 from olepad.waveform import read_wrdata
 
 BITS = 8
@@ -154,7 +154,7 @@ def simulate(folder, name, text):
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "deck.sp").write_text(text)
-    spiceinit.write(run, spiceinit.CELLS)
+    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     print(f"running {name}", file=sys.stderr, flush=True)
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)

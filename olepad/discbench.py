@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from olepad import spiceinit, stimulus
+from olepad import stimulus
 from olepad.trip import TARGET_MV, ramp_trip
 from olepad.waveform import read_wrdata
 
@@ -124,7 +124,7 @@ class Session:
     def __init__(self, folder, text, name="deck.sp", saved=SAVED):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        spiceinit.write(self.folder)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\n")
         (self.folder / name).write_text(text)
         self.log = open(self.folder / "ngspice.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", name], cwd=self.folder, text=True,

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from olepad import spiceinit, stimulus
+from olepad import stimulus
 from olepad.waveform import WaveformError, crossing, read_wrdata
 
 PERIOD = 200e-9
@@ -297,7 +297,6 @@ def main():
 
     # Run the deck
     (folder / "sar.sp").write_text(deck(vdd, vddd, inputs, header, netlist))
-    spiceinit.write(folder, spiceinit.CELLS)
     print(f"running {len(inputs)} conversions in {folder}", file=sys.stderr, flush=True)
     with open(folder / "sar.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "sar.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

@@ -29,6 +29,7 @@ RESIDUE_WATCH = 27
 # Cycles to watch after the periodic reset is due, and after a soft-step hit
 PERIODIC_WATCH = 70
 AFTER_WATCH = 18
+OPTIONS = ("reltol=1e-4",)
 
 
 class SequenceError(ValueError):
@@ -86,7 +87,8 @@ def main():
     vddd = stimulus.supply("vddd")
 
     def run(name, plan, charge, stop):
-        text = channeldeck.deck(folder, name, refs, stop, charge=charge, **startup())
+        text = channeldeck.deck(folder, name, refs, stop, charge=charge, options=OPTIONS,
+                                **startup())
         return channeldeck.simulate(folder, name, text)
 
     # Set the references from the hold baseline

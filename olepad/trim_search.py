@@ -67,11 +67,6 @@ def best_code(trips):
     return min(trips, key=lambda code: (abs(trips[code] - TARGET), code))
 
 
-def trimmed(trips, lsb):
-    """Whether two codes are ramped and the best lies within half a step of the target."""
-    return len(trips) >= 2 and abs(trips[best_code(trips)] - TARGET) <= lsb / 2
-
-
 class Search:
     def __init__(self, session, vddd, vnominal, gain=discbench.GAIN_CODE):
         self.session = session
@@ -98,16 +93,14 @@ class Search:
         coarse, _ = self.ramp(MID_CODE, None, COARSE_RATE)
         self.trips[MID_CODE], self.baseline = self.ramp(MID_CODE, coarse)
 
-        # Step to the code that the step predicts, halving where it misses. Stop once a code
-        # lies within half a step of the target, as a neighbour can beat it only by a step
-        # error of more than the residual left.
+        # Step to the code that the step predicts, halving where it misses
         lsb = LSB_GUESS
         code = next_code(self.trips, lsb)
         while code is not None:
             expected = self.trips[MID_CODE] + (code - MID_CODE) * lsb
             self.trips[code], _ = self.ramp(code, expected)
             lsb = local_lsb(self.trips)
-            code = None if trimmed(self.trips, lsb) else next_code(self.trips, lsb)
+            code = next_code(self.trips, lsb)
         return best_code(self.trips), lsb
 
 

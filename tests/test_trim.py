@@ -7,7 +7,7 @@ import pytest
 
 from olepad import trim_search
 from olepad.trip import TripError, ramp_trip, rate_check, trim_table
-from olepad.trim_search import SearchError, best_code, local_lsb, mismatch_switch, next_code, trimmed
+from olepad.trim_search import SearchError, best_code, local_lsb, mismatch_switch, next_code
 from olepad.waveform import WaveformError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -123,13 +123,6 @@ def test_search_steps_down_then_halves():
     trips[15] = 0.0221
     assert next_code(trips, 2.8e-3) is None
     assert next_code({16: 0.025, 10: 0.0087}, 2.8e-3) == 13
-
-
-def test_search_stops_within_half_a_step():
-    print("code 17 lands 0.26 mV under the target, with a 3 mV step")
-    assert trimmed({16: 0.016736, 17: 0.019740}, 3.0e-3)
-    assert not trimmed({16: 0.016736, 17: 0.018}, 3.0e-3)
-    assert not trimmed({16: 0.0199}, 3.0e-3)
 
 
 def test_search_stops_at_the_range_ends():

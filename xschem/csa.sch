@@ -596,9 +596,3 @@ C {lab_pin.sym} 20 5570 0 1 {name=l424 lab=vssa}
 C {lab_pin.sym} -20 5600 0 1 {name=l425 lab=vcn}
 C {lab_pin.sym} 20 5630 0 1 {name=l426 lab=out}
 C {lab_pin.sym} 20 5600 0 1 {name=l427 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 400 5600 0 0 {name=MSBD W=0.42 L=0.7 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {dummy on ibf, its gate charge on the rising settle_b takes back the about 2 fC that settle, falling, couples onto ibf through MSBN and its drawn tracks; without it the arming reset releases out 3.4 mV low at tt} 440 5530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 5570 0 1 {name=l428 lab=ibf}
-C {lab_pin.sym} 380 5600 0 1 {name=l429 lab=settle_b}
-C {lab_pin.sym} 420 5630 0 1 {name=l430 lab=ibf}
-C {lab_pin.sym} 420 5600 0 1 {name=l431 lab=vssa}

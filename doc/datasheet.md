@@ -49,7 +49,7 @@ Every reset has two steps of half a cycle each. In the wide step the reset switc
 
 Charge below the threshold is not converted and stays on Cf until the next reset, so it adds to the next hit in the same reset period. A hit that lands in a soft step (the half cycle after each wide step) fires the disc, is taken by the logic and is cleared by the repeated reset, so it is lost but leaves nothing behind (row soft_step_residue_lsb).
 
-With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 31 cycles (6.2 us) for that bias and the CSA's to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. Nothing cancels that reset. The CSA's start-up aid (`csa_settle`, which bypasses the CSA's bias filters) is high while `rst_n` is low and for the first 27 cycles of the count, and the wide step closes in every cycle meanwhile, so that the output cannot run into a rail, so that the CSA's bias has settled at that reset even when `enable` rises a microsecond after the supplies. `csa_settle` is low at every other time. If `enable` rises while a hit or a conversion is under way, the count waits for it to end, so the aid never changes between a trigger and its `valid` strobe. The CSA's bias loop needs no help from the logic: a local start-up pulls the fold cascode gate down while the sink bias is low, and the bias filters (about 2 us each) settle again by themselves after a supply dip. After both supplies dip to 0 V and return over 10 us, with `rst_n` and `enable` held high, the pedestal and a 15,000 e- hit taken 50 cycles after a reset release from 20 us after the return read within 0 LSB at tt and ss_cold and 1 LSB at ff_hot of their values before the dip (brownout bench on the extracted CSA, disc and trim DAC). MSBD, a dummy on the filtered bias, takes back the charge that the falling `csa_settle` couples onto it, so the reset that arms the disc releases within 0.35 mV of every later reset. The CSA's bias decaps charge at about their bias current, so after a supply ramp they need about 6 us at ss_cold, which sets the length of the count.
+With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 31 cycles (6.2 us) for that bias and the CSA's to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. Nothing cancels that reset. The CSA's start-up aid (`csa_settle`, which bypasses the CSA's bias filters) is high while `rst_n` is low and for the first 27 cycles of the count, and the wide step closes in every cycle meanwhile, so that the output cannot run into a rail, so that the CSA's bias has settled at that reset even when `enable` rises a microsecond after the supplies. `csa_settle` is low at every other time. If `enable` rises while a hit or a conversion is under way, the count waits for it to end, so the aid never changes between a trigger and its `valid` strobe. The CSA's bias loop needs no help from the logic: a local start-up pulls the fold cascode gate down while the sink bias is low, and the bias filters (about 2 us each) settle again by themselves after a supply dip. The CSA's bias decaps charge at about their bias current, so after a supply ramp they need about 6 us at ss_cold, which sets the length of the count.
 
 `ext_trigger` is synchronised like a hit and held as a request until a conversion serves it. A request is served only while the disc is armed, so every conversion samples the CSA in hold. A pending request cancels a periodic reset only while the disc is armed.
 
@@ -61,7 +61,7 @@ A disc that stays high through a reset, for example with `vthr` set below the ho
 
 ### Overload
 
-A hit far beyond the ADC range drives `out` into its upper clamp (1.56 V at tt), which keeps the top sources saturated, and the pad holds the charge that Cf cannot take. The conversion reads 255 and its reset clears the pad. The CSA's top-gate bias is still about 3 mV low after that reset, so the hold baseline drifts by about 15 mV over the following 15 cycles, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit reads 3 LSB low at tt and 4 LSB low at ff_hot (channel bench on the extracted CSA). No other strobe comes between the overload's conversion and that hit. At ss_cold the baseline falls further and that hit is lost. This is open (overload_recovery_lsb in signoff/pending). A hit of the wrong polarity drives `out` to 0 V, never fires the disc and stays on the pad until the next periodic reset, up to 64 cycles, and any hit before that reset is absorbed.
+A hit far beyond the ADC range drives `out` into its upper clamp (1.56 V at tt), which keeps the top sources saturated, and the pad holds the charge that Cf cannot take. The conversion reads 255 and its reset clears the pad. The CSA's top-gate bias is still about 3 mV low after that reset, so the hold baseline drifts by about 15 mV over the following 15 cycles, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit reads 4 to 5 LSB low (channel bench at tt and ff_hot on the extracted CSA). No other strobe comes between the overload's conversion and that hit. A hit of the wrong polarity drives `out` to 0 V, never fires the disc and stays on the pad until the next periodic reset, up to 64 cycles, and any hit before that reset is absorbed.
 
 ### Dead time
 
@@ -131,7 +131,7 @@ Run: the clean-clone .ci/run of commit bbd3775 (empty HOME, 6 cores for its firs
 
 ![A conversion at tt](channel_tt.png)
 
-The channel at tt, from `make doc/channel_tt.png` (the channel bench's measuring transient, at the calibrated gain code 2) on the extracted CSA, disc and trim DAC. After start-up, `ext_trigger` converts the pedestal (code 20), and 15,000 e- hits at both clock phases then read 30 and 31 LSB above it. Pedestals follow 8 and 40 cycles after a reset release. A 118,000 e- hit then reads 255, with the pedestal and a 15,000 e- hit after it, and last comes a 1,000,000 e- overload with the 15,000 e- hit 30 cycles after it. The panels show the CSA output, `hit` and `valid`, the two reset steps and the output code.
+The channel at tt, from `make sim` (the channel bench's quiet run) on the extracted CSA, disc and trim DAC. After start-up, `ext_trigger` converts the pedestal (code 20 at 6.7 us), and a 15,000 e- hit then reads 50, 30 LSB above it. The panels show the CSA output, `hit` and `valid`, the two reset steps and the output code.
 
 The curves below come from the real-number model (model/), whose parameters the model bench takes from block simulations at the same corner. `make scans` redraws them, and [scans.rst](scans.rst) and [linearity.rst](linearity.rst) record their runs. The model's 15,000 e- code is within 1 LSB of the transistors' at tt, ss_cold and ff_hot (row model_agreement).
 

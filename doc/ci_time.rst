@@ -148,8 +148,7 @@ Sweeps that CI does not run are make targets: ``make sweeps`` runs the start-up 
 Open
 ----
 
-CI aims at 30 minutes and takes 51 to 59 minutes on 8 cores, and 76 minutes for the landing with the model, logic and flow benches, whose first half hour ran on 6 cores. On 2 cores it takes more than 3.3 hours. The start-up bench (32 transients a corner) and the channel bench (12 transients a corner) take more than half of the CPU time, and the trim search (100 samples) most of the rest.
-
+CI aims at 30 minutes on 8 cores. The netlists and benches of this tree took 60.3 minutes in the CI run of b0ae820. In the run of 4e9e77b the channel bench (5 transients a corner in this tree, 3 there), the start-up bench (10 transients a corner) and the brown-out bench (2 transients a corner) took 58 % of the wall time of all benches, and the trim search (100 samples) 9 %.
 
 Work not in this tree
 ---------------------

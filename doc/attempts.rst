@@ -76,7 +76,7 @@ Attempt 1
 Attempt 2
    Change: MOC, a low-Vt PMOS from ``out`` to vssa with its gate on ``vcn``, which conducts as ``out`` nears the fold cascodes' limit. Figure: as drawn (body on vdda, extracted CSA) the overload held ``out`` at 1.56 V and the folded node at 1.65 V, ``ibf`` moved 3 mV instead of 20 mV, the pad was back within 0.6 mV after the first reset, and the later hit converted once with no strobe before it, at code 39 against 43 quiet (4 LSB). Why: ``ibf`` was still 2.8 mV low at the reset, and the baseline fell 15 mV over the next 14 cycles as it recovered. A 0.1 mV error on ``ibf`` at the reset moves the held baseline by about 1 LSB, so the top gates must be isolated further from the folded node's swing, for example by a cascode on the top sources, which the 0.24 V of margin above them does not allow as built.
 
-A hit of the wrong polarity is not cleared before the next periodic reset: with -1,000,000 e- the output sat at 0 V and the pad 84 mV high until the periodic reset 36 cycles later, and the 15,000 e- hit 30 cycles after the overload was absorbed. No circuit change can clear it earlier, because the disc never fires.
+A hit of the wrong polarity is not cleared before the next periodic reset: with -1,000,000 e- the output sat at 0 V and the pad 84 mV high until the periodic reset 36 cycles later, and the 15,000 e- hit 30 cycles after the overload was absorbed. No circuit change can clear it earlier, because the disc never fires. That run was followed only up to the periodic reset. The datasheet, under Overload, says what a large charge of that polarity does after it.
 
 Attempts not in this tree
 -------------------------

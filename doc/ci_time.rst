@@ -56,6 +56,11 @@ The runs below are clean clones run by ``.ci/run`` on this machine, timed by ``/
      - 53.7 min (spec check 47 min, planted faults 6 min)
      - 323 min
      - SIGNOFF FAIL for the channel: code_15k 26 LSB at ss_cold (limit 26.4), overload_recovery_lsb 2 LSB at ss_cold, and the sar bench stopped at ss_cold on the kit's model check. PASS for csa, disc and trim_dac.
+   * - Commit 31d1667, the netlists and benches of c13e2ee, on a slower machine: the channel bench's 9 us baseline deck took 245 s alone on an idle core (27 s a simulated microsecond, against about 4 s on the machines above)
+     - CSA, disc and trim DAC extracted
+     - 171 min (spec check 166 min, planted faults 16 min, run in part together)
+     - not recorded
+     - SIGNOFF FAIL for the channel: the sequence bench had not finished after its 90 minutes (each of its transients took 15 to 20 minutes), and every other failure stood in signoff/pending. PASS for csa, disc and trim_dac.
 
 In the run of aeb2020 the channel configuration's rows took 55 minutes and its planted fault 3.4 minutes. The benches took the wall times below, from the first to the last file of each run folder. The start-up bench and the channel bench run two ngspice processes at a time, so their CPU time is about twice their wall time.
 

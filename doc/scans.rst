@@ -1,7 +1,7 @@
 Threshold scans
 ===============
 
-The threshold scans run the channel's real-number model around the control logic, with its parameters taken from the model bench at tt at commit 41aa46c, with the CSA, disc and trim DAC extracted and the other blocks on their schematics. The ENC (390 e- rms) is the noise bench's estimate at tt, 85 C, the conditions of the specification's ENC row. The model applies it as a Gaussian draw frozen at each reset release (fixed seeds from 11). Each point injects 50 charges, and a charge counts when it gives a conversion. You can rerun the scans with ``make scans``.
+The threshold scans run the channel's real-number model around the control logic, with its parameters taken from the model bench at tt at commit 41aa46c, with the CSA, disc and trim DAC extracted and the other blocks on their schematics. The ENC (390 e- rms) is the noise bench's estimate at tt, 85 C, the conditions of the specification's ENC row. It is below the present ENC figure (534 e- at tt, 85 C, in the run named in the datasheet's Results), so the scans' S-curves are somewhat steeper than the channel's. The model applies it as a Gaussian draw frozen at each reset release (fixed seeds from 11). Each point injects 50 charges, and a charge counts when it gives a conversion. You can rerun the scans with ``make scans``.
 
 .. image:: scurves.png
 

@@ -34,24 +34,38 @@ The CSA, the discriminator (disc) and the trim DAC are drawn and extracted. The 
 | enable | digital in | low at power-up | discriminator enable |
 | ext_trigger | digital in | one clock cycle wide | forced conversion, for pedestals |
 | trim[4:0] | digital in | static | threshold trim, offset binary, codes 15 and 16 straddle zero |
-| gain[2:0] | digital in | static | feedback capacitance trim, about 5 % a step |
+| gain[2:0] | digital in | static | feedback capacitance trim, a larger gain step at low codes (see Gain calibration) |
 | hit | digital out | | buffered discriminator output |
 | code[7:0], valid | digital out | | conversion result and its one-cycle strobe |
 | busy | digital out | | high for the 11 cycles of a conversion, from the falling edge of its trigger cycle |
 
-The hold baseline is the CSA output after a reset with no charge. A chip's test program finds it once per chip and sets vthr and vped from it, so the ADC keeps about 470 mV of range above the baseline at every corner.
+The hold baseline is the CSA output after a reset with no charge. A chip's test program finds it, and each channel's trim code, at the temperature and supply at which the chip will run, because both move with them (the hold baseline by -0.56 to -0.78 mV/K). A channel trimmed at 27 C can self-trigger at 0 C. The test program sets vthr and vped from that baseline, so the ADC keeps about 470 mV of range above it at every corner.
 
 ## Operation
 
+The trigger latency is timed from the CSA output crossing vthr to `hit` at vddd/2, for a charge whose output settles 20 mV over vthr. The CSA's own rise to vthr comes before it. The output rises with the CSA time constant, which the latency bench gives as 137 ns at tt, 147 ns at ss_cold and 125 ns at ff_hot, and vthr lies half way up its step, so the output crosses it about 0.69 time constants after the charge: about 95, 102 and 87 ns. A hit therefore comes about 150 ns after the charge at tt.
+
 The disc output is synchronised by two flops. Counting the clock edge at which the second flop takes the hit as the first, the cycles are trigger (1), sample (2), eight decisions (3 to 10) and CSA reset (11). The SAR DAC's bottom plates track the CSA output between hits, and the top plate opens at the end of the sample cycle, 600 to 800 ns after the disc fires. Each decision sets a DAC bit on a rising edge, clocks the StrongARM on the falling edge and takes its result on the next rising edge. `code` and `valid` are updated at the last decision. `busy` is a flop that rises at the falling edge of the trigger cycle, where the logic commits that cycle to a conversion rather than a reset, and falls 11 cycles later, in the blanked cycle after the reset.
 
-Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. In the soft step the weak path (about 4.5 MOhm at tt) alone leaves the input node. Its time constant, 173 ns at tt and 249 ns at ss_cold (85 C), is longer than the 100 ns step, so the rms charge frozen on the input node falls only from about 665 e- to about 435 e- at tt and 486 e- at ss_cold, 85 C (noise bench estimates on the extracted CSA). The cycle after each reset is blanked. If the first synchroniser flop takes the disc output high at the end of the soft step or at the end of the blanked cycle, the logic runs another reset instead of a conversion, because a hit that lands in the soft step has lost part of its charge to the weak path. The disc level taken at the edge that closes the wide switch is the conversion's own and does not count, so a hit costs one reset. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
+Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. In the soft step the weak path (4.0 to 5.4 MOhm over the weak bench's mismatch samples at tt) alone leaves the input node. Its time constant, 173 ns at tt and 249 ns at ss_cold (85 C), is longer than the 100 ns step, so the rms charge frozen on the input node falls only from about 665 e- to about 435 e- at tt and 486 e- at ss_cold, 85 C (noise bench estimates on the extracted CSA, in the run named under Results). The cycle after each reset is blanked. If the first synchroniser flop takes the disc output high at the end of the soft step or at the end of the blanked cycle, the logic runs another reset instead of a conversion, because a hit that lands in the soft step has lost part of its charge to the weak path. The disc level taken at the edge that closes the wide switch is the conversion's own and does not count, so a hit costs one reset. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
 
 Charge below the threshold is not converted and stays on Cf until the next reset, so it adds to the next hit in the same reset period. A hit that lands in a soft step (the half cycle after each wide step) fires the disc, is taken by the logic and is cleared by the repeated reset, so it is lost but leaves nothing behind (row soft_step_residue_lsb).
 
 With `rst_n` low the CSA is held in reset and no conversion starts. The disc powers up disabled. When the logic sees `enable` high, it switches the disc's bias on, counts 31 cycles (6.2 us) for that bias and the CSA's to settle, runs one CSA reset and arms the disc at the end of that reset's blanked cycle, so no channel self-triggers at power-on. Nothing cancels that reset. The CSA's start-up aid (`csa_settle`, which bypasses the CSA's bias filters) is high while `rst_n` is low and for the first 27 cycles of the count, and the wide step closes in every cycle meanwhile, so that the output cannot run into a rail, so that the CSA's bias has settled at that reset even when `enable` rises a microsecond after the supplies. `csa_settle` is low at every other time. If `enable` rises while a hit or a conversion is under way, the count waits for it to end, so the aid never changes between a trigger and its `valid` strobe. The CSA's bias loop needs no help from the logic: a local start-up pulls the fold cascode gate down while the sink bias is low, and the bias filters (about 2 us each) settle again by themselves after a supply dip. The CSA's bias decaps charge at about their bias current, so after a supply ramp they need about 6 us at ss_cold, which sets the length of the count.
 
 `ext_trigger` is synchronised like a hit and held as a request until a conversion serves it. A request is served only while the disc is armed, so every conversion samples the CSA in hold. A pending request cancels a periodic reset only while the disc is armed.
+
+### Gain calibration
+
+The feedback capacitance is 34 fF plus a bank of binary-weighted MIM units set by `gain[2:0]`, so each code adds the same capacitance and the relative gain step falls as the code rises. The test program converts a 20,000 e- charge and a pedestal at each code and keeps the code whose pedestal-subtracted reading lies nearest 40 LSB. The channel bench's calibration readings, in LSB, in the run named under Results:
+
+| Corner | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Code kept |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 48 | 43 | 41 | 38 | 35 | 33 | 31 | 29 | 2 |
+| ss_cold | 37 | 33 | 32 | 29 | 28 | 27 | 24 | 23 | 0 |
+| ff_hot | 60 | 55 | 51 | 48 | 46 | 42 | 40 | 38 | 6 |
+
+The step from code 0 to code 1 lowers the reading by 8 to 11 %, and the step from code 6 to code 7 by 4 to 7 %, each reading being whole LSB. Codes 0 to 7 span a gain ratio of about 0.6 at every corner.
 
 ### Disabled channel
 
@@ -61,7 +75,7 @@ A disc that stays high through a reset, for example with `vthr` set below the ho
 
 ### Overload
 
-A hit far beyond the ADC range drives `out` into its upper clamp (1.56 V at tt), which keeps the top sources saturated, and the pad holds the charge that Cf cannot take. The conversion reads 255 and its reset clears the pad. The CSA's top-gate bias is still about 3 mV low after that reset, so the hold baseline drifts by about 15 mV over the following 15 cycles, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit reads 4 to 5 LSB low (channel bench at tt and ff_hot on the extracted CSA). No other strobe comes between the overload's conversion and that hit. A hit of the wrong polarity drives `out` to 0 V, never fires the disc and stays on the pad until the next periodic reset, up to 64 cycles, and any hit before that reset is absorbed.
+A hit far beyond the ADC range drives `out` into its upper clamp (1.56 V at tt), which keeps the top sources saturated, and the pad holds the charge that Cf cannot take. The conversion reads 255 and its reset clears the pad. The CSA's top-gate bias is still about 3 mV low after that reset, so the hold baseline drifts by about 15 mV over the following 15 cycles, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit reads 4 to 5 LSB low (channel bench at tt and ff_hot on the extracted CSA). No other strobe comes between the overload's conversion and that hit. A hit of the wrong polarity drives `out` to 0 V and stays on the pad until the next periodic reset, up to 64 cycles, and any hit before that reset is absorbed. A large one is not cleared by that reset: after -100,000 e- at tt and ff_hot the baseline rises through the threshold after the reset, the disc fires with no charge and one false conversion follows.
 
 ### Dead time
 
@@ -75,57 +89,70 @@ The table below gives the worst figure of each row of the specification at each 
 
 <!-- results by corner: written by `make results` (olepad/results.py); do not edit by hand -->
 
-Run: the clean-clone .ci/run of commit bbd3775 (empty HOME, 6 cores for its first 31 minutes and 8 after), which ended SIGNOFF PASS for every configuration.
+Run: the clean-clone .ci/run of commit 31d1667 (empty HOME, 8 cores), in 171 minutes on a machine nearly seven times slower a simulated microsecond than the runs of the CI time record. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF FAIL for olepad. The olepad configuration's only failures outside signoff/pending are the four rows of the sequence bench, which had not finished after its 90 minutes, so they are not measured in this run. Its other misses are the rows of signoff/pending (overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes and brownout_recovery_lsb).
 
 | Row | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Pedestal-subtracted code for 15,000 e-, typical | LSB | 30 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Pedestal-subtracted code for 15,000 e- | LSB | 30 | 28 to 29 | 29 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal-subtracted code for 15,000 e-, typical | LSB | 30 to 31 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal-subtracted code for 15,000 e- | LSB | 30 to 31 | 28 | 30 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Self-triggered conversions for one 15,000 e- pulse | hits | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Clock cycles from trigger to the end of CSA reset | cycles | 11 | 11 | 11 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Triggers during supply ramp with enable low, and after enable with no charge | hits | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Threshold error after trim, 50 mismatch samples | LSB |  | 0.0377 to 0.593 | 0.0023 to 0.526 | extracted csa, disc, trim_dac; schematic bias |
-| Untrimmed threshold spread, sigma | mV |  | 7.12 | 6.937 | extracted csa, disc, trim_dac; schematic bias |
-| Trim DAC LSB, mean step | mV | 2.804 | 2.764 | 2.992 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| ENC estimate from .noise in hold plus reset kT/C, 85 C | e- | 390.5 | 438.9 | 361.6 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| ENC estimate, stretch | e- | 390.5 | 438.9 | 361.6 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Trigger latency at 20 mV overdrive | ns | 51.54 | 54.67 | 54.59 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| CSA phase margin in reset | deg | 61.85 | 62.65 | 57.24 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| CSA phase margin in hold | deg | 90.98 | 96.32 | 91.53 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Idle analog power | uW | 64.8 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Threshold error after trim, 50 mismatch samples | LSB |  | 0.0026 to 0.5632 | 0.0064 to 0.4956 | extracted csa, disc, trim_dac; schematic bias |
+| Untrimmed threshold spread, sigma | mV |  | 7.275 | 7.057 | extracted csa, disc, trim_dac; schematic bias |
+| Trim DAC LSB, mean step | mV | 2.801 | 2.761 | 2.989 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| ENC estimate from .noise in hold plus reset kT/C, 85 C | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| ENC estimate, stretch | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trigger latency at 20 mV overdrive | ns | 51.98 | 53.66 | 54.33 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| CSA phase margin in reset | deg | 60.28 | 61.08 | 59.2 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| CSA phase margin in hold | deg | 90.37 | 95.8 | 90.75 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Idle analog power | uW | 66.34 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Model code against transistor code, 15,000 e- | LSB | 1 | 1 | 1 | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | ADC INL from the model, DAC weights from mismatch samples | LSB | 0.0622 to 0.125 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Self-checking logic bench failures | failures | 0 |  |  | control logic and model |
 | Outputs unknown after reset | outputs | 0 |  |  | control logic |
-| Worst setup slack, slow corner, 5% derate | ns | 58.49 |  |  | routed control logic |
-| Worst hold slack, slow corner, 5% derate | ns | 0.7193 |  |  | routed control logic |
-| Worst setup slack, fast corner, 5% derate | ns | 59.49 |  |  | routed control logic |
-| Worst hold slack, fast corner, 5% derate | ns | 0.0997 |  |  | routed control logic |
+| Worst setup slack, slow corner, 5% derate | ns | 58.71 |  |  | routed control logic |
+| Worst hold slack, slow corner, 5% derate | ns | 0.7712 |  |  | routed control logic |
+| Worst setup slack, fast corner, 5% derate | ns | 59.52 |  |  | routed control logic |
+| Worst hold slack, fast corner, 5% derate | ns | 0.0915 |  |  | routed control logic |
 | Routing, DRC and antenna violations after the flow | violations | 0 |  |  | routed control logic |
 | On-chip variation derate used in the flow's timing | % | 5 |  |  | routed control logic |
-| Pedestal codes 2, 8 and 40 cycles after a reset release, largest minus smallest | LSB | 1 | 1 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | LSB | 0 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Conversions of a hit whose disc fires 50 ns before the edge that decides a periodic reset | hits | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Code of that conversion against one of the same charge whose disc fires three cycles earlier | LSB | 0 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Valid strobes from 15,000 e- hits 5 ns and 50 ns into a soft reset step | strobes | 0 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal codes 2, 8 and 40 cycles after a reset release, largest minus smallest | LSB | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | LSB | 0 | 1 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| 15,000 e- code 30 cycles after a 1,000,000 e- hit against the same hit as far from a quiet reset | LSB | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Valid strobes from the end of the overload's conversion to that of the 15,000 e- hit after it | strobes | 1 | 0 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal and 15,000 e- codes from 20 us after both supplies dip to 0 and return over 10 us, against quiet, each 50 cycles after a reset release | LSB | 2 | 2 | 2 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Measured conversions of the brown-out run sampled too soon after a reset release or the supplies' return, missing or joined by another strobe | faults | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal-subtracted 15,000 e- code with vdda and vddd at 1.62 and 1.98 V either way round, worse change from the nominal supplies | LSB | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Conversions of a hit whose disc fires 50 ns before the edge that decides a periodic reset | hits | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Code of that conversion against one of the same charge whose disc fires three cycles earlier | LSB | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Valid strobes from 15,000 e- hits 5 ns and 50 ns into a soft reset step | strobes | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| 15,000 e- code after 11,000 e- lands 5 ns into a soft reset step, against the quiet code | LSB | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Analog power with enable lowered after start-up, mean over two periodic-reset periods | uW | 50.57 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| vdda less v(iref) in idle, left for the on-chip mirror that feeds iref | V |  | 0.9443 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Wrong comparator decisions for inputs 0.25 LSB from a DAC level | decisions | 0 | 0 | 0 | schematic sar_dac, sar_comparator |
 | Comparator clock to latch decision, worst over every decision of the SAR bench | ns | 1.384 | 1.923 | 1.17 | schematic sar_dac, sar_comparator |
 | Comparator offset at the DAC top plate, from a rising and a falling ramp | mV | 0.1536 | 0.04321 | 0.1481 | schematic sar_dac, sar_comparator |
 | Top plate within 0.25 LSB of its final value after a bit edge | ns | 7.621 | 34.25 | 3.646 | schematic sar_dac, sar_comparator |
-| v(in) with the reset boost on against the soft step | mV | 0.0436 | 0.04888 | 0.0245 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| v(in) with the reset boost on against the soft step | mV | 0.04359 | 0.04888 | 0.02447 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Least vds - vdsat of the CSA and bias current sources | V |  | 0.1356 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Least vds - vdsat of the CSA and bias current sources, fast devices at low supply | V |  |  | 0.1141 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Input device current (top less folded branch) after the soft step, disc enabled before release | nA |  | 3.472 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Weak reset path resistance in the soft step | MOhm | 3.3 | 3.285 | 3.704 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| CSA output in hold after a reset release | V | 0.4476 | 0.4928 | 0.379 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Hold baseline after one reset, sigma over mismatch samples | mV |  | 5.869 | 2.034 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Trim reach under the 20 mV target, from the code 0 threshold | mV | 45.6 | 42.12 | 51.67 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Trim reach over the 20 mV target, from the code 31 threshold | mV | 41.33 | 43.58 | 41.1 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Largest excursion of the disc's first-stage nodes during the latency charge | mV | 16.3 | 15 | 16.46 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Input device current (top less folded branch) after the soft step, disc enabled before release | nA |  | 3.493 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| CSA output in hold after a reset release | V | 0.4466 | 0.4923 | 0.3771 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Weak reset path resistance in the soft step, every fixed-seed mismatch sample | MOhm | 3.968 to 5.375 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Hold baseline after the reset release, sigma over the trim search's mismatch samples | mV |  | 1.227 | 1.427 | extracted csa, disc, trim_dac; schematic bias |
+| Current noise of one kit poly resistor with its noise twin, against 4kT/R of the kit value at the corner | 4kT/R | 1.001 | 1.001 | 1.001 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trim reach under the 20 mV target, from the code 0 threshold | mV | 45.57 | 42.08 | 51.64 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trim reach over the 20 mV target, from the code 31 threshold | mV | 41.28 | 43.51 | 41.02 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Largest excursion of the disc's first-stage nodes during the latency charge | mV | 16.3 | 16.24 | 16.53 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Codes that the model never gives on a ramp of 16 steps a code, DAC weights from sar_dac | codes | 0 | 0 | 0 | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Missing codes as above, DAC weights from each mismatch sample of sar_dac | codes | 0 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
 
 <!-- end of results by corner -->
+
+The ENC stretch row (at most 500 e-) is missed at every corner: the run above gives 534 e- at tt, 578 e- at ss_cold and 504 e- at ff_hot, each at 85 C. The binding ENC row (at most 800 e-) is met.
+
+The row of wrong comparator decisions is the SAR deck's, whose DAC and comparator controls are bench sources and whose references have no line capacitance. In the channel at ff_hot, an input 0.25 LSB above a level that one of the last two comparisons decides reads one code low.
 
 ## Curves
 
@@ -141,7 +168,7 @@ INL and DNL of the ADC from the model, with the SAR DAC's bit weights from a tra
 
 ![S-curves from the model](scurves.png)
 
-Threshold S-curves from the model at tt for trim codes 12, 16 and 20, with the ENC (390 e- rms, the noise bench's estimate at 85 C) as Gaussian noise at a fixed seed and 50 injections a point. At code 16 the threshold sits at 5,098 e- (19.1 mV above the baseline).
+Threshold S-curves from the model at tt for trim codes 12, 16 and 20, with 390 e- rms of Gaussian noise at a fixed seed and 50 injections a point. The 390 e- rms is the noise estimate of commit 41aa46c, below the present ENC row (534 e- at tt, 85 C, in the run named under Results), so the curves are somewhat steeper than the channel's. At code 16 the threshold sits at 5,098 e- (19.1 mV above the baseline).
 
 ![Trim scan from the model](trim_scan.png)
 

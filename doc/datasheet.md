@@ -150,6 +150,8 @@ Run: the clean-clone .ci/run of commit 31d1667 (empty HOME, 8 cores), in 171 min
 
 <!-- end of results by corner -->
 
+The four sequence rows, which that run did not measure, come from `signoff sim signoff/olepad.toml sequence --corner tt` of the same commit, run alone with two processes: one conversion of the hit whose disc fires 50 ns before the deciding edge, 0 LSB against the earlier hit, no strobe from hits 5 ns and 50 ns into a soft step, and 1 LSB after the soft-step residue case (limit 1 LSB).
+
 The ENC stretch row (at most 500 e-) is missed at every corner: the run above gives 534 e- at tt, 578 e- at ss_cold and 504 e- at ff_hot, each at 85 C. The binding ENC row (at most 800 e-) is met.
 
 The row of wrong comparator decisions is the SAR deck's, whose DAC and comparator controls are bench sources and whose references have no line capacitance. In the channel at ff_hot, an input 0.25 LSB above a level that one of the last two comparisons decides reads one code low.

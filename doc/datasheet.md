@@ -39,11 +39,11 @@ The CSA, the discriminator (disc) and the trim DAC are drawn and extracted. The 
 | code[7:0], valid | digital out | | conversion result and its one-cycle strobe |
 | busy | digital out | | high for the 11 cycles of a conversion, from the falling edge of its trigger cycle |
 
-The hold baseline is the CSA output after a reset with no charge. A chip's test program finds it, and each channel's trim code, at the temperature and supply at which the chip will run, because both move with them (the hold baseline by -0.56 to -0.78 mV/K). A channel trimmed at 27 C can self-trigger at 0 C. The test program sets vthr and vped from that baseline, so the ADC keeps about 470 mV of range above it at every corner.
+The hold baseline is the CSA output after a reset with no charge. A chip's test program finds it, and each channel's trim code, at the temperature and supply at which the chip will run, because both move with them (the hold baseline by -0.56 to -0.78 mV/K, design review DR19). A channel trimmed at 27 C can self-trigger at 0 C. The test program sets vthr and vped from that baseline, so the ADC keeps about 470 mV of range above it at every corner.
 
 ## Operation
 
-The trigger latency is timed from the CSA output crossing vthr to `hit` at vddd/2, for a charge whose output settles 20 mV over vthr. The CSA's own rise to vthr comes before it. The output rises with the CSA time constant, which the latency bench gives as 137 ns at tt, 147 ns at ss_cold and 125 ns at ff_hot, and vthr lies half way up its step, so the output crosses it about 0.69 time constants after the charge: about 95, 102 and 87 ns. A hit therefore comes about 150 ns after the charge at tt.
+The trigger latency is timed from the CSA output crossing vthr to `hit` at vddd/2, for a charge whose output settles 20 mV over vthr. The CSA's own rise to vthr comes before it. The output rises with the CSA time constant, which the latency bench gives as 137 ns at tt, 147 ns at ss_cold and 125 ns at ff_hot (run named under Results, extracted CSA, disc and trim DAC), and vthr lies half way up its step, so the output crosses it about 0.69 time constants after the charge: about 95, 102 and 87 ns. A hit therefore comes about 150 ns after the charge at tt.
 
 The disc output is synchronised by two flops. Counting the clock edge at which the second flop takes the hit as the first, the cycles are trigger (1), sample (2), eight decisions (3 to 10) and CSA reset (11). The SAR DAC's bottom plates track the CSA output between hits, and the top plate opens at the end of the sample cycle, 600 to 800 ns after the disc fires. Each decision sets a DAC bit on a rising edge, clocks the StrongARM on the falling edge and takes its result on the next rising edge. `code` and `valid` are updated at the last decision. `busy` is a flop that rises at the falling edge of the trigger cycle, where the logic commits that cycle to a conversion rather than a reset, and falls 11 cycles later, in the blanked cycle after the reset.
 
@@ -57,7 +57,7 @@ With `rst_n` low the CSA is held in reset and no conversion starts. The disc pow
 
 ### Gain calibration
 
-The feedback capacitance is 34 fF plus a bank of binary-weighted MIM units set by `gain[2:0]`, so each code adds the same capacitance and the relative gain step falls as the code rises. The test program converts a 20,000 e- charge and a pedestal at each code and keeps the code whose pedestal-subtracted reading lies nearest 40 LSB. The channel bench's calibration readings, in LSB, in the run named under Results:
+The feedback capacitance is 34 fF plus a bank of binary-weighted MIM units set by `gain[2:0]`, so each code adds the same capacitance and the relative gain step falls as the code rises. The test program converts a 20,000 e- charge and a pedestal at each code and keeps the code whose pedestal-subtracted reading lies nearest 40 LSB. The channel bench's calibration readings, in LSB, in the run named under Results (extracted CSA, disc and trim DAC, schematic bias cell, SAR DAC and comparator):
 
 | Corner | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Code kept |
 |---|---|---|---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ Run: the clean-clone .ci/run of commit 31d1667 (empty HOME, 8 cores), in 171 min
 
 <!-- end of results by corner -->
 
-The four sequence rows, which that run did not measure, come from `signoff sim signoff/olepad.toml sequence --corner tt` of the same commit, run alone with two processes: one conversion of the hit whose disc fires 50 ns before the deciding edge, 0 LSB against the earlier hit, no strobe from hits 5 ns and 50 ns into a soft step, and 1 LSB after the soft-step residue case (limit 1 LSB).
+The four sequence rows, which that run did not measure, come from `signoff sim signoff/olepad.toml sequence --corner tt` of the same commit, run alone with two processes on the extracted CSA, disc and trim DAC and the schematic bias cell, SAR DAC and comparator: one conversion of the hit whose disc fires 50 ns before the deciding edge, 0 LSB against the earlier hit, no strobe from hits 5 ns and 50 ns into a soft step, and 1 LSB after the soft-step residue case (limit 1 LSB).
 
 The ENC stretch row (at most 500 e-) is missed at every corner: the run above gives 534 e- at tt, 578 e- at ss_cold and 504 e- at ff_hot, each at 85 C. The binding ENC row (at most 800 e-) is met.
 

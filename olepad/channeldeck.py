@@ -9,8 +9,10 @@ from olepad.waveform import read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 
 # One thread a run; HSPICE-compatible parsing expands the kit's subcircuits about eight
-# times faster
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+# times faster. On the whole channel KLU solves each step about 30 % faster than Sparse,
+# and the first 2 us of the baseline deck ended within 0.1 uV of Sparse; block decks gain
+# nothing from it.
+SPICEINIT = "set num_threads=1\noption klu\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 SAVED = ["v(xch.out)", "v(hit)", "v(valid)", "v(busy)", "v(clk)", "v(xch.rst)", "v(xch.soft)",
          "v(xch.arm)", "v(xch.smpt)"] + [f"v(code{bit})" for bit in range(8)]

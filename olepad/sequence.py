@@ -149,7 +149,9 @@ def main():
             result["residue_codes"] = strobes_after(waves, vddd, residue, residue_stop)
         return name, result
 
-    with ThreadPoolExecutor(min(JOBS, 2)) as pool:
+    # signoff starts this bench after those of the specification's own rows, near the end of
+    # the run, so its cases run side by side rather than one after another
+    with ThreadPoolExecutor(max(JOBS, len(cases))) as pool:
         runs = dict(pool.map(one, cases))
     found = {name: result["codes"] for name, result in runs.items()}
 

@@ -3,6 +3,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from olepad import discbench, stimulus
@@ -11,6 +12,10 @@ from olepad.trip import CODES, TARGET_MV, TripError, rate_check, trim_table
 from olepad.waveform import WaveformError
 
 RATE_CHECK_CODE = 16
+# Codes ramped in each ngspice process. The processes run side by side, since a planted
+# fault reruns this bench alone at the end of the run; each part ramps its first two
+# codes in full and each later code from its own last two trips.
+PARTS = (range(0, 8), range(8, 16), range(16, 24), range(24, 32))
 
 
 def hold_baseline(session, params=None):
@@ -19,35 +24,48 @@ def hold_baseline(session, params=None):
     return float(waves["v(out)"][-1])
 
 
+def ramp_codes(session, codes, vbase, vddd):
+    """Thresholds of a run of codes, each ramp starting near the trip that its last two predict."""
+    trips = []
+    for code in codes:
+        expected = None
+        if len(trips) >= 2:
+            expected = 2 * trips[-1] - trips[-2]
+        threshold, _, _ = ramp_threshold(session, code, vbase, vddd, expected=expected,
+                                         file=f"trip_{code:02d}.txt")
+        trips.append(threshold)
+        note(f"code {code}: {threshold * 1e3:.3f} mV")
+    return trips
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddd = stimulus.supply("vddd")
     started = time.process_time()
-    session = discbench.Session(folder, discbench.deck("trim DAC trip points"))
+    text = discbench.deck("trim DAC trip points")
+    sessions = [discbench.Session(folder / f"part{index}", text) for index in range(len(PARTS))]
     try:
         # Find the hold baseline at mid code
-        vbase = hold_baseline(session, discbench.code_params(RATE_CHECK_CODE))
+        vbase = hold_baseline(sessions[0], discbench.code_params(RATE_CHECK_CODE))
         note(f"hold baseline {vbase:.4f} V")
 
-        # Ramp every code, each from near the last trip
-        trips = []
-        for code in range(CODES):
-            expected = None
-            if code >= 2:
-                expected = 2 * trips[-1] - trips[-2]
-            threshold, _, _ = ramp_threshold(session, code, vbase, vddd, expected=expected,
-                                             file=f"trip_{code:02d}.txt")
-            trips.append(threshold)
-            note(f"code {code}: {threshold * 1e3:.3f} mV")
+        # Ramp every code, the parts at once
+        with ThreadPoolExecutor(len(PARTS)) as pool:
+            parts = list(pool.map(lambda pair: ramp_codes(pair[0], pair[1], vbase, vddd),
+                                  zip(sessions, PARTS)))
+        trips = [trip for part in parts for trip in part]
+        if len(trips) != CODES:
+            raise TripError(f"{len(trips)} codes ramped, not {CODES}")
         table = trim_table(trips)
 
         # Repeat mid code at twice the rate
-        fast, _, _ = ramp_threshold(session, RATE_CHECK_CODE, vbase, vddd,
+        fast, _, _ = ramp_threshold(sessions[0], RATE_CHECK_CODE, vbase, vddd,
                                     expected=trips[RATE_CHECK_CODE], rate=2 * RAMP_RATE,
                                     file="trip_fast.txt")
         error = rate_check(trips[RATE_CHECK_CODE], fast, table["lsb"])
     finally:
-        session.close()
+        for session in sessions:
+            session.close()
 
     print(f"baseline_v = {vbase:.5f}")
     print(f"lsb_mv = {table['lsb'] * 1e3:.4f}")

@@ -61,6 +61,11 @@ The runs below are clean clones run by ``.ci/run`` on this machine, timed by ``/
      - 171 min (spec check 166 min, planted faults 16 min, run in part together)
      - not recorded
      - SIGNOFF FAIL for the channel: the sequence bench had not finished after its 90 minutes (each of its transients took 15 to 20 minutes), and every other failure stood in signoff/pending. PASS for csa, disc and trim_dac.
+   * - Commit 167d6b2, on the machine of the row above: KLU for the channel decks, the sequence bench's four cases side by side and that bench started before the brown-out bench, and the trim DAC step bench's codes in four processes
+     - CSA, disc and trim DAC extracted
+     - 91 min (5,455 s; spec check 85 min, planted faults 5 min)
+     - 669 min
+     - SIGNOFF OPEN for the channel, whose only misses are the rows of signoff/pending. PASS for csa, disc and trim_dac.
 
 In the run of aeb2020 the channel configuration's rows took 55 minutes and its planted fault 3.4 minutes. The benches took the wall times below, from the first to the last file of each run folder. The start-up bench and the channel bench run two ngspice processes at a time, so their CPU time is about twice their wall time.
 
@@ -108,7 +113,7 @@ Since commit 990b3bd the Makefile passes ``-j $(nproc)`` to signoff and the chan
 Budget
 ------
 
-CI runs every bench as one ngspice process, and ``make signoff`` passes signoff the machine's core count as its job count, so the processes never outnumber the cores. ``OLEPAD_JOBS`` lets a designer who runs one bench alone give it more processes. A channel transient costs about 4 s of CPU a simulated microsecond on an idle core, and 7 to 8 s with every core busy. A conversion costs about a minute of CPU with every core busy, so a bench's cost follows its conversions as much as its length. The table below gives each bench's simulated time a corner and the sum of its run folders' wall times in the clean-clone run of commit b60044b on 4 cores (``taskset -c 0,1,6,7``), in which every process had a core of its own.
+``make signoff`` passes signoff the machine's core count as its job count, and most benches run one ngspice process at a time. Since commit 167d6b2 two benches run more: the sequence bench runs its four cases side by side once its quiet run has placed them, since signoff starts it late in the run, and the trim DAC step bench ramps its 32 codes in four processes, since its planted fault reruns it alone after every other row. While they run, the processes can outnumber the cores. ``OLEPAD_JOBS`` lets a designer who runs one bench alone give the other channel benches more processes. On the machines of the first rows of the table above a channel transient cost about 4 s of CPU a simulated microsecond on an idle core, and 7 to 8 s with every core busy. On the machine of the last rows, the first 2 us of the channel bench's baseline deck took 42 s after 13 s of set-up on an idle core with Sparse (21 s a simulated microsecond), and 27 s with KLU. A conversion costs about a minute of CPU with every core busy, so a bench's cost follows its conversions as much as its length. The table below gives each bench's simulated time a corner and the sum of its run folders' wall times in the clean-clone run of commit b60044b on 4 cores (``taskset -c 0,1,6,7``), in which every process had a core of its own.
 
 .. list-table::
    :header-rows: 1
@@ -153,9 +158,9 @@ Sweeps that CI does not run are make targets: ``make sweeps`` runs the start-up 
 Open
 ----
 
-CI aims at 30 minutes on 8 cores. The netlists and benches of this tree took 60.3 minutes in the CI run of b0ae820. In the run of 4e9e77b the channel bench (5 transients a corner in this tree, 3 there), the start-up bench (10 transients a corner) and the brown-out bench (2 transients a corner) took 58 % of the wall time of all benches, and the trim search (100 samples) 9 %.
+CI aims at 30 minutes on 8 cores, and a run that has not ended after 120 minutes does not land. On the slower machine of the last two rows the run of 167d6b2 took 91 minutes. There the channel bench took 51 to 57 minutes a corner (5 transients, one after another), the start-up bench 42 to 46 (10 transients), the brown-out bench 23 to 25 (2 transients), the sequence bench 30 (a baseline and a quiet run, then its four cases side by side) and the power bench 16. signoff started the brown-out, split-supply and sequence benches only after 56 minutes, behind every bench of the specification's rows, and the sequence bench ended last, 86 minutes into the run; the planted faults then took 5 minutes. The run used 669 CPU-minutes, so on 2 cores it would take more than 5.5 hours, against the 120 minutes that CI allows.
 
 Work not in this tree
 ---------------------
 
-The commits from c20bc44 to 897c053 cut the run to 53.7 minutes and 323 CPU-minutes (row above): KLU for the channel decks, which gives the same waveforms as Sparse within 0.02 mV and ran a conversion transient 36 % faster on an idle core; the eight gain codes calibrated in one transient; the recovery and overload appended to the quiet run; the trim search stopping once a code lies within half a step; one thread for every deck; and the default reltol in the sequence bench. In that run, and again with the overload clamp taken out (channel bench at ss_cold on the extracted CSA, disc and trim DAC), the 15,000 e- code at ss_cold read 26 and 27 LSB at the highest gain code, against 28 in the run of b0ae820 and a limit of 26.4 LSB, and the pedestal spread read 2 LSB. The calibration's own reading at that code (37 LSB for 20,000 e-, so 27.75 LSB for 15,000 e-) leaves about 1.3 LSB above the limit, so small changes move the row across it. The tree therefore holds the netlists and benches of c13e2ee, whose run is the b0ae820 row above with only the pending list changed, and the cuts come back once the gain range at ss_cold has margin. On 2 cores the 323 CPU-minutes would take more than the 120 minutes that CI allows.
+The commits from c20bc44 to 897c053 cut the run to 53.7 minutes and 323 CPU-minutes (row of 4e9e77b above): KLU for the channel decks, which gives the same waveforms as Sparse within 0.02 mV and ran a conversion transient 36 % faster on an idle core; the eight gain codes calibrated in one transient; the recovery and overload appended to the quiet run; the trim search stopping once a code lies within half a step; one thread for every deck; and the default reltol in the sequence bench. In that run, and again with the overload clamp taken out (channel bench at ss_cold on the extracted CSA, disc and trim DAC), the 15,000 e- code at ss_cold read 26 and 27 LSB at the highest gain code, against 28 in the run of b0ae820 and a limit of 26.4 LSB, and the pedestal spread read 2 LSB. That state also held the bypass and settle-charge dummies, which move the baseline that each reset leaves. The calibration's own reading at that code (37 LSB for 20,000 e-, so 27.75 LSB for 15,000 e-) leaves about 1.3 LSB above the limit, so small changes move the row across it. The tree therefore held the netlists and benches of c13e2ee. Commit 167d6b2 brings back KLU for the channel decks alone, with no change to any netlist, stimulus or tolerance; the other cuts stay out until the gain range at ss_cold has margin.

@@ -242,3 +242,6 @@ busy from a gate
 
 Start-up after a supply ramp with the settle pulse alone
    With the bias kick and the MPAC short removed, the start-up bench failed at every corner (extracted CSA, disc and trim DAC): ``out`` held at 0 to 0.03 V before the closing charge. During the settle pulse only the weak path was closed, and while the CSA's bias decaps charged at about their bias current the output ran to 1.5 V. The arming reset then shared that charge onto the input node, which was left at 0.56 to 0.7 V with the loop railed, until the next periodic reset. At ss_cold the sink bias also reached its value only about 6 us after the supply ramp, after the 16-cycle count. The logic now closes the wide step in every cycle of the settle pulse, and the count is 31 cycles with the pulse over its first 27. In the same runs the output then held within 1 mV of the quiet run's baseline after the arming reset at tt, ss_cold and ff_hot.
+
+CI over its time on a slower machine
+   The clean-clone run of 31d1667 took 171 minutes on a machine five to seven times slower a simulated microsecond than the earlier ones, and CI, which stops a run at 120 minutes, did not finish it. signoff starts the benches in the order of their first rows, so the sequence bench, whose rows stand in the channel's own configuration, started 75 minutes into the run and then ran its six transients one after another, 15 to 20 minutes each. The channel decks are now solved with KLU (about 30 % less CPU a transient), the sequence bench runs its four cases side by side and starts before the brown-out bench, and the trim DAC step bench, which its planted fault reruns alone at the end, ramps its codes in four processes. The run of 167d6b2 on the same machine took 91 minutes.

@@ -16,7 +16,7 @@ The worst figure of every row at each corner (tt: typical, 1.8 V, 27 C; ss_cold:
 
 <!-- results by corner: written by `make results` (olepad/results.py); do not edit by hand -->
 
-Run: the clean-clone .ci/run of commit 31d1667 (empty HOME, 8 cores), in 171 minutes on a machine nearly seven times slower a simulated microsecond than the runs of the CI time record. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF FAIL for olepad. The olepad configuration's only failures outside signoff/pending are the four rows of the sequence bench, which had not finished after its 90 minutes, so they are not measured in this run. Its other misses are the rows of signoff/pending (overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes and brownout_recovery_lsb).
+Run: the clean-clone .ci/run of commit 167d6b2 (empty HOME, 8 cores), in 91 minutes on the same machine as the run of 31d1667 in the CI time record. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes and brownout_recovery_lsb).
 
 | Row | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -27,14 +27,14 @@ Run: the clean-clone .ci/run of commit 31d1667 (empty HOME, 8 cores), in 171 min
 | Triggers during supply ramp with enable low, and after enable with no charge | hits | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Threshold error after trim, 50 mismatch samples | LSB |  | 0.0026 to 0.5632 | 0.0064 to 0.4956 | extracted csa, disc, trim_dac; schematic bias |
 | Untrimmed threshold spread, sigma | mV |  | 7.275 | 7.057 | extracted csa, disc, trim_dac; schematic bias |
-| Trim DAC LSB, mean step | mV | 2.801 | 2.761 | 2.989 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trim DAC LSB, mean step | mV | 2.802 | 2.76 | 2.989 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | ENC estimate from .noise in hold plus reset kT/C, 85 C | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | ENC estimate, stretch | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trigger latency at 20 mV overdrive | ns | 51.98 | 53.66 | 54.33 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA phase margin in reset | deg | 60.28 | 61.08 | 59.2 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA phase margin in hold | deg | 90.37 | 95.8 | 90.75 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Idle analog power | uW | 66.34 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Model code against transistor code, 15,000 e- | LSB | 1 | 1 | 1 | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Model code against transistor code, 15,000 e- | LSB | 1 | 0 | 1 | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | ADC INL from the model, DAC weights from mismatch samples | LSB | 0.0622 to 0.125 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Self-checking logic bench failures | failures | 0 |  |  | control logic and model |
 | Outputs unknown after reset | outputs | 0 |  |  | control logic |
@@ -45,16 +45,16 @@ Run: the clean-clone .ci/run of commit 31d1667 (empty HOME, 8 cores), in 171 min
 | Routing, DRC and antenna violations after the flow | violations | 0 |  |  | routed control logic |
 | On-chip variation derate used in the flow's timing | % | 5 |  |  | routed control logic |
 | Pedestal codes 2, 8 and 40 cycles after a reset release, largest minus smallest | LSB | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | LSB | 0 | 1 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | LSB | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | 15,000 e- code 30 cycles after a 1,000,000 e- hit against the same hit as far from a quiet reset | LSB | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Valid strobes from the end of the overload's conversion to that of the 15,000 e- hit after it | strobes | 1 | 0 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Conversions of a hit whose disc fires 50 ns before the edge that decides a periodic reset | hits | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Code of that conversion against one of the same charge whose disc fires three cycles earlier | LSB | 0 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Valid strobes from 15,000 e- hits 5 ns and 50 ns into a soft reset step | strobes | 0 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| 15,000 e- code after 11,000 e- lands 5 ns into a soft reset step, against the quiet code | LSB | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Pedestal and 15,000 e- codes from 20 us after both supplies dip to 0 and return over 10 us, against quiet, each 50 cycles after a reset release | LSB | 2 | 2 | 2 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Measured conversions of the brown-out run sampled too soon after a reset release or the supplies' return, missing or joined by another strobe | faults | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Pedestal-subtracted 15,000 e- code with vdda and vddd at 1.62 and 1.98 V either way round, worse change from the nominal supplies | LSB | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Conversions of a hit whose disc fires 50 ns before the edge that decides a periodic reset | hits | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Code of that conversion against one of the same charge whose disc fires three cycles earlier | LSB | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Valid strobes from 15,000 e- hits 5 ns and 50 ns into a soft reset step | strobes | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| 15,000 e- code after 11,000 e- lands 5 ns into a soft reset step, against the quiet code | LSB | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Analog power with enable lowered after start-up, mean over two periodic-reset periods | uW | 50.57 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | vdda less v(iref) in idle, left for the on-chip mirror that feeds iref | V |  | 0.9443 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Wrong comparator decisions for inputs 0.25 LSB from a DAC level | decisions | 0 | 0 | 0 | schematic sar_dac, sar_comparator |
@@ -70,7 +70,7 @@ Run: the clean-clone .ci/run of commit 31d1667 (empty HOME, 8 cores), in 171 min
 | Hold baseline after the reset release, sigma over the trim search's mismatch samples | mV |  | 1.227 | 1.427 | extracted csa, disc, trim_dac; schematic bias |
 | Current noise of one kit poly resistor with its noise twin, against 4kT/R of the kit value at the corner | 4kT/R | 1.001 | 1.001 | 1.001 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trim reach under the 20 mV target, from the code 0 threshold | mV | 45.57 | 42.08 | 51.64 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Trim reach over the 20 mV target, from the code 31 threshold | mV | 41.28 | 43.51 | 41.02 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trim reach over the 20 mV target, from the code 31 threshold | mV | 41.31 | 43.49 | 41.03 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Largest excursion of the disc's first-stage nodes during the latency charge | mV | 16.3 | 16.24 | 16.53 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Codes that the model never gives on a ramp of 16 steps a code, DAC weights from sar_dac | codes | 0 | 0 | 0 | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Missing codes as above, DAC weights from each mismatch sample of sar_dac | codes | 0 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |

@@ -6,11 +6,11 @@ bench simulated, from the run's own netlist folder: the extracted layout of the 
 blocks and the schematic of the others. signoff's Status column says "on the schematic"
 whenever any cell of a bench is a schematic.
 
-Run: the clean-clone .ci/run of commit 31d1667 (empty HOME, 8 cores), in 171 minutes on a machine nearly seven times slower a simulated microsecond than the runs of the CI time record. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF FAIL for olepad. The olepad configuration's only failures outside signoff/pending are the four rows of the sequence bench, which had not finished after its 90 minutes, so they are not measured in this run. Its other misses are the rows of signoff/pending (overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes and brownout_recovery_lsb).
+Run: the clean-clone .ci/run of commit 167d6b2 (empty HOME, 8 cores), in 91 minutes on the same machine as the run of 31d1667 in the CI time record. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes and brownout_recovery_lsb).
 
 ## Channel (every locked row)
 
-`signoff run signoff/olepad.toml` ended FAIL.
+`signoff run signoff/olepad.toml` ended OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -21,14 +21,14 @@ Run: the clean-clone .ci/run of commit 31d1667 (empty HOME, 8 cores), in 171 min
 | Triggers during supply ramp with enable low, and after enable with no charge | at most 0 | 0 | hits | tt | 0 | 0 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Threshold error after trim, 50 mismatch samples | at most 1 | 0.5632 | LSB | ss_cold vdd=1.62 vddd=1.62 sample 25 | 0.0026 | 0.5632 | met on the schematic | extracted csa, disc, trim_dac; schematic bias |
 | Untrimmed threshold spread, sigma | no limit | 7.2749 | mV | ss_cold vdd=1.62 vddd=1.62, sigma of 50 samples | 7.0567 | 7.2749 | measured on the schematic (stretch) | extracted csa, disc, trim_dac; schematic bias |
-| Trim DAC LSB, mean step | at most 4 | 2.9892 | mV | ff_hot | 2.761 | 2.9892 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trim DAC LSB, mean step | at most 4 | 2.9894 | mV | ff_hot | 2.7602 | 2.9894 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | ENC estimate from .noise in hold plus reset kT/C, 85 C | at most 800 | 577.94 | e- | ss_cold temp=85 | 504.44 | 577.94 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | ENC estimate, stretch | at most 500 | 577.94 | e- | ss_cold temp=85 | 504.44 | 577.94 | missed on the schematic (stretch) | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trigger latency at 20 mV overdrive | at most 60 | 54.328 | ns | ff_hot | 51.981 | 54.328 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA phase margin in reset | at least 50 | 59.201 | deg | ff_hot | 59.201 | 61.079 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA phase margin in hold | at least 50 | 90.372 | deg | tt | 90.372 | 95.803 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Idle analog power | at most 70 | 66.34 | uW | tt | 66.34 | 66.34 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Model code against transistor code, 15,000 e- | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Model code against transistor code, 15,000 e- | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | ADC INL from the model, DAC weights from mismatch samples | at most 0.5 | 0.125 | LSB | tt sample 17 | 0.0622 | 0.125 | met on the schematic (stretch) | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Self-checking logic bench failures | at most 0 | 0 | failures | tt | 0 | 0 | met | control logic and model |
 | Outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | control logic |
@@ -39,16 +39,16 @@ Run: the clean-clone .ci/run of commit 31d1667 (empty HOME, 8 cores), in 171 min
 | Routing, DRC and antenna violations after the flow | at most 0 | 0 | violations | tt | 0 | 0 | met | routed control logic |
 | On-chip variation derate used in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met | routed control logic |
 | Pedestal codes 2, 8 and 40 cycles after a reset release, largest minus smallest | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | at most 1 | 1 | LSB | ss_cold | 0 | 1 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | 15,000 e- code 30 cycles after a 1,000,000 e- hit against the same hit as far from a quiet reset | at most 1 |  | LSB |  |  |  | not measured | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Valid strobes from the end of the overload's conversion to that of the 15,000 e- hit after it | at least 1, at most 1 | 0 | strobes | ss_cold | 0 | 1 | missed on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Conversions of a hit whose disc fires 50 ns before the edge that decides a periodic reset | at least 1, at most 1 | 1 | hits | tt | 1 | 1 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Code of that conversion against one of the same charge whose disc fires three cycles earlier | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Valid strobes from 15,000 e- hits 5 ns and 50 ns into a soft reset step | at most 0 | 0 | strobes | tt | 0 | 0 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| 15,000 e- code after 11,000 e- lands 5 ns into a soft reset step, against the quiet code | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Pedestal and 15,000 e- codes from 20 us after both supplies dip to 0 and return over 10 us, against quiet, each 50 cycles after a reset release | at most 1 | 2 | LSB | tt | 2 | 2 | missed on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Measured conversions of the brown-out run sampled too soon after a reset release or the supplies' return, missing or joined by another strobe | at most 0 | 0 | faults | tt | 0 | 0 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Pedestal-subtracted 15,000 e- code with vdda and vddd at 1.62 and 1.98 V either way round, worse change from the nominal supplies | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Conversions of a hit whose disc fires 50 ns before the edge that decides a periodic reset | at least 1, at most 1 |  | hits |  |  |  | not measured | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Code of that conversion against one of the same charge whose disc fires three cycles earlier | at most 1 |  | LSB |  |  |  | not measured | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Valid strobes from 15,000 e- hits 5 ns and 50 ns into a soft reset step | at most 0 |  | strobes |  |  |  | not measured | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| 15,000 e- code after 11,000 e- lands 5 ns into a soft reset step, against the quiet code | at most 1 |  | LSB |  |  |  | not measured | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Analog power with enable lowered after start-up, mean over two periodic-reset periods | at most 70 | 50.57 | uW | tt | 50.57 | 50.57 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | vdda less v(iref) in idle, left for the on-chip mirror that feeds iref | at least 0.6 | 0.9443 | V | ss_cold | 0.9443 | 0.9443 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Wrong comparator decisions for inputs 0.25 LSB from a DAC level | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic | schematic sar_dac, sar_comparator |
@@ -64,7 +64,7 @@ Run: the clean-clone .ci/run of commit 31d1667 (empty HOME, 8 cores), in 171 min
 | Hold baseline after the reset release, sigma over the trim search's mismatch samples | at most 8 | 1.4269 | mV | ff_hot vdd=1.62 vddd=1.62, sigma of 50 samples | 1.2271 | 1.4269 | met on the schematic | extracted csa, disc, trim_dac; schematic bias |
 | Current noise of one kit poly resistor with its noise twin, against 4kT/R of the kit value at the corner | at least 0.9, at most 1.1 | 1.0007 | 4kT/R | ff_hot temp=85 | 1.0006 | 1.0007 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trim reach under the 20 mV target, from the code 0 threshold | at least 39 | 42.082 | mV | ss_cold | 42.082 | 51.642 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Trim reach over the 20 mV target, from the code 31 threshold | at least 39 | 41.022 | mV | ff_hot | 41.022 | 43.508 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trim reach over the 20 mV target, from the code 31 threshold | at least 39 | 41.03 | mV | ff_hot | 41.03 | 43.486 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Largest excursion of the disc's first-stage nodes during the latency charge | at most 100 | 16.53 | mV | ff_hot | 16.24 | 16.53 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Codes that the model never gives on a ramp of 16 steps a code, DAC weights from sar_dac | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Missing codes as above, DAC weights from each mismatch sample of sar_dac | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic | model, with DAC weights from schematic sar_dac, sar_comparator |

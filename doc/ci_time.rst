@@ -66,6 +66,11 @@ The runs below are clean clones run by ``.ci/run`` on this machine, timed by ``/
      - 91 min (5,455 s; spec check 85 min, planted faults 5 min)
      - 669 min
      - SIGNOFF OPEN for the channel, whose only misses are the rows of signoff/pending. PASS for csa, disc and trim_dac.
+   * - Commit 12022e4, the netlists and benches of 167d6b2 with the documents written from its run, on the same machine
+     - CSA, disc and trim DAC extracted
+     - 91 min (5,442 s; spec check 84 min)
+     - 665 min
+     - SIGNOFF OPEN for the channel with the same misses and the same calibration readings and 15,000 e- codes as the run of 167d6b2. PASS for csa, disc and trim_dac.
 
 In the run of aeb2020 the channel configuration's rows took 55 minutes and its planted fault 3.4 minutes. The benches took the wall times below, from the first to the last file of each run folder. The start-up bench and the channel bench run two ngspice processes at a time, so their CPU time is about twice their wall time.
 

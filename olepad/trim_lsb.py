@@ -12,10 +12,12 @@ from olepad.trip import CODES, TARGET_MV, TripError, rate_check, trim_table
 from olepad.waveform import WaveformError
 
 RATE_CHECK_CODE = 16
-# Codes ramped in each ngspice process. The processes run side by side, since a planted
-# fault reruns this bench alone at the end of the run; each part ramps its first two
-# codes in full and each later code from its own last two trips.
-PARTS = (range(0, 8), range(8, 16), range(16, 24), range(24, 32))
+# ngspice processes that ramp the codes, each a run of neighbouring codes. They run side by
+# side, since a planted fault reruns this bench alone at the end of the run; each part ramps
+# its first two codes in full and each later code from its own last two trips.
+PROCESSES = 4
+PART_CODES = -(-CODES // PROCESSES)
+PARTS = tuple(range(start, min(start + PART_CODES, CODES)) for start in range(0, CODES, PART_CODES))
 
 
 def hold_baseline(session, params=None):
@@ -54,8 +56,6 @@ def main():
             parts = list(pool.map(lambda pair: ramp_codes(pair[0], pair[1], vbase, vddd),
                                   zip(sessions, PARTS)))
         trips = [trip for part in parts for trip in part]
-        if len(trips) != CODES:
-            raise TripError(f"{len(trips)} codes ramped, not {CODES}")
         table = trim_table(trips)
 
         # Repeat mid code at twice the rate

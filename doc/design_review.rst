@@ -192,3 +192,8 @@ With every row of the specification met, the built channel was run in cases that
      - major
      - Every filtered bias line settles again by itself, with a local bypass where its time constant needs one.
      - ``brownout`` bench, row ``brownout_recovery_lsb``, with its pair taken 50 cycles after a reset release.
+   * - DR37
+     - The trim search took its baseline from a release at the operating point, which no channel reset leaves.
+     - major
+     - Ramp every code in hold after the channel's reset sequence.
+     - ``trim`` bench, row ``hold_baseline_spread``.

@@ -245,3 +245,6 @@ Start-up after a supply ramp with the settle pulse alone
 
 CI over its time on a slower machine
    The clean-clone run of 31d1667 took 171 minutes on a machine five to seven times slower a simulated microsecond than the earlier ones, and CI, which stops a run at 120 minutes, did not finish it. signoff starts the benches in the order of their first rows, so the sequence bench, whose rows stand in the channel's own configuration, started 75 minutes into the run and then ran its six transients one after another, 15 to 20 minutes each. The channel decks are now solved with KLU (about 30 % less CPU a transient), the sequence bench runs its four cases side by side and starts before the brown-out bench, and the trim DAC step bench, which its planted fault reruns alone at the end, ramps its codes in four processes. The run of 167d6b2 on the same machine took 91 minutes.
+
+Trim search on a baseline that the channel never has
+   The trim search took each sample's hold baseline and trip points after the deck's one release from its operating point. No reset in the channel starts there: the arming reset and every periodic reset follow hold, and the soft step is shorter than the weak path's time constant, so what a reset leaves depends on the sample. The hold-baseline sigma read 1.23 mV at ss_cold in the run of 167d6b2 and the untrimmed spread 7.27 mV, against 11.8 mV of hold baseline over 24 whole-channel samples with the logic (``channel_baseline`` bench, reltol 1e-4). Two more faults stood behind the first. At the default reltol the baseline that a reset from hold left in the block deck followed the time step (458, 526, 493 and 499 mV at steps of 10, 5, 2 and 1 ns, nominal ss_cold), and at 1e-4 it was still up to 5 mV off at 10 ns; at 1e-5 it lies within 0.7 mV of a 1 ns run. And the one capacitor that stood for the SAR DAC's tracking load doubled the spread after a reset from hold: 17.1 mV sigma over 50 samples at ss_cold, against 8.1 mV with the DAC in full (same seeds), and one sample sat 64 mV over the nominal, beyond the trim's reach. The trim search now takes each sample through the end of the start-up count, the arming reset and a periodic reset, with the SAR DAC in full and reltol 1e-5, and ramps every code in hold after that reset, in one transient.

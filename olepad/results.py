@@ -149,6 +149,28 @@ def by_corner(folder, config_path):
     return lines
 
 
+def trim_margin(folder):
+    """The trim reach against the untrimmed spread and the largest untrimmed error, as a sentence."""
+    values_path = folder / "spec" / "values.csv"
+    found = {}
+    with open(values_path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0] if record["where"] else ""
+            found.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    needed = ("trim_range_below", "trim_range_above", "untrimmed_spread", "untrimmed_error")
+    missing = [name for name in needed if not found.get(name)]
+    if missing:
+        raise ResultsError(f"{values_path} has no {', '.join(missing)}")
+    reach = min(min(values) for name in needed[:2] for values in found[name].values())
+    sigmas = found["untrimmed_spread"]
+    errors = [value for values in found["untrimmed_error"].values() for value in values]
+    largest = max(errors, key=abs)
+    parts = [f"{reach / sigmas[corner][0]:.2f} sigma at {corner}" for corner in CORNERS if corner in sigmas]
+    return (f"Trim margin: the least reach of the trim DAC step bench, {reach:.4g} mV (rows trim_range_below "
+            f"and trim_range_above, every corner), is {' and '.join(parts)} of the untrimmed spread, and the "
+            f"largest untrimmed error of the {len(errors)} samples is {largest:+.4g} mV (row untrimmed_error).")
+
+
 def write_block(path, table, label):
     """Replace the results block of a document (the datasheet or the README) with a new table."""
     text = Path(path).read_text()
@@ -181,6 +203,8 @@ def main():
         for name in CONFIGS:
             lines += section(name, Path(args.runs) / name, Path("signoff") / f"{name}.toml")
         table = by_corner(Path(args.runs) / "olepad", Path("signoff") / "olepad.toml")
+        table += ["", trim_margin(Path(args.runs) / "olepad")]
+        lines += [table[-1], ""]
         for path in (args.datasheet, args.readme):
             write_block(path, table, args.label)
     except ResultsError as error:

@@ -1,4 +1,10 @@
-"""Threshold trim search for one mismatch sample."""
+"""Threshold trim search for one mismatch sample.
+
+The sample's CSA is taken through the channel's reset sequence to hold after a periodic
+reset, and the disc and trim DAC are ramped there code by code, so that the untrimmed
+spread, the trim and the hold baseline's spread are those of the baseline that a reset
+from hold leaves.
+"""
 
 import os
 import re
@@ -7,14 +13,14 @@ import time
 from pathlib import Path
 
 from olepad import discbench, stimulus
-from olepad.discbench import RAMP_RATE, RAMP_START, SpiceError, note, ramp_threshold
+from olepad.discbench import RAMP_RATE, SpiceError, note
 from olepad.trip import CODES, TARGET_MV, TripError
 from olepad.waveform import WaveformError
 
 MID_CODE = 16
 LSB_GUESS = 2.9e-3
 COARSE_RATE = 50e3
-MAX_RAMPS = 8
+MAX_RAMPS = discbench.MAX_RAMPS
 TARGET = TARGET_MV * 1e-3
 
 
@@ -76,29 +82,27 @@ class Search:
         self.vthr_set = vnominal + TARGET
         self.trips = {}
         self.ramps = 0
-        self.baseline = None
 
     def ramp(self, code, expected, rate=RAMP_RATE):
         if self.ramps >= MAX_RAMPS:
             raise SearchError(f"no trim code after {MAX_RAMPS} ramps")
-        threshold, baseline, runs = ramp_threshold(
-            self.session, code, self.vnominal, self.vddd, vthr_set=self.vthr_set,
-            expected=expected, rate=rate, file=f"ramp_{self.ramps + 1}.txt", gain=self.gain)
+        threshold, runs = self.session.ramp(code, self.vddd, self.vthr_set, expected=expected, rate=rate,
+                                            file=f"ramp_{self.ramps + 1}.txt", gain=self.gain)
         self.ramps += runs
         note(f"ramp {self.ramps}: code {code} at {rate * 1e-3:g} mV/us, {threshold * 1e3:.3f} mV")
-        return threshold, baseline
+        return threshold
 
     def run(self):
         # Locate mid code coarsely, then measure it
-        coarse, _ = self.ramp(MID_CODE, None, COARSE_RATE)
-        self.trips[MID_CODE], self.baseline = self.ramp(MID_CODE, coarse)
+        coarse = self.ramp(MID_CODE, None, COARSE_RATE)
+        self.trips[MID_CODE] = self.ramp(MID_CODE, coarse)
 
         # Step to the code that the step predicts, halving where it misses
         lsb = LSB_GUESS
         code = next_code(self.trips, lsb)
         while code is not None:
             expected = self.trips[MID_CODE] + (code - MID_CODE) * lsb
-            self.trips[code], _ = self.ramp(code, expected)
+            self.trips[code] = self.ramp(code, expected)
             lsb = local_lsb(self.trips)
             code = next_code(self.trips, lsb)
         return best_code(self.trips), lsb
@@ -110,16 +114,19 @@ def main():
     vddd = stimulus.supply("vddd")
     switch = mismatch_switch(header)
     started = time.process_time()
-    session = discbench.Session(folder, discbench.deck("threshold trim search", lumped_dac=True))
+    # The SAR DAC in full: with its tracking load lumped into one capacitor, the baseline that
+    # a reset from hold leaves spread 17.1 mV sigma over the 50 samples at ss_cold, against 8.1 mV
+    session = discbench.HoldSession(folder, discbench.deck("threshold trim search", sequence=True))
     try:
         # Find the nominal hold baseline with mismatch off
-        waves = session.transient(RAMP_START, "nominal.txt",
-                                  dict(discbench.code_params(MID_CODE), mc_mm_switch=0))
-        vnominal = float(waves["v(out)"][-1])
+        vnominal = session.hold("nominal.txt", dict(discbench.code_params(MID_CODE), mc_mm_switch=0))
         note(f"nominal hold baseline {vnominal:.4f} V, mismatch switch {switch}")
 
-        # Trim the sample
-        session.command(f"alterparam mc_mm_switch={switch}")
+        # Take the sample to hold after its periodic reset, with vthr at its head over the
+        # nominal baseline, and trim it there
+        baseline = session.hold("hold.txt", dict(discbench.code_params(MID_CODE), mc_mm_switch=switch,
+                                                 vbase=vnominal))
+        note(f"hold baseline {baseline:.4f} V")
         search = Search(session, vddd, vnominal)
         code, lsb = search.run()
     finally:
@@ -132,8 +139,8 @@ def main():
     print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
     print(f"code = {code}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
-    print(f"baseline_shift_mv = {(search.baseline - vnominal) * 1e3:.4f}")
-    print(f"hold_baseline_mv = {search.baseline * 1e3:.4f}")
+    print(f"baseline_shift_mv = {(baseline - vnominal) * 1e3:.4f}")
+    print(f"hold_baseline_mv = {baseline * 1e3:.4f}")
     print(f"ramps = {search.ramps}")
     print(f"cpu_s = {cpu:.2f}")
 

@@ -67,3 +67,29 @@ def test_model_and_logic_rows_name_their_source():
     model = results.netlist_of({"figure": "model.code_error_lsb"}, config, {"csa"}, {"bias"})
     assert logic == "control logic and model"
     assert model == "model against extracted csa; schematic bias"
+
+
+def trim_values(tmp_path, records):
+    run = tmp_path / "olepad"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"{row},{where},{value},mV,extracted\n" for row, where, value in records))
+    return run
+
+
+def test_trim_margin_takes_the_least_reach_and_largest_error(tmp_path):
+    run = trim_values(tmp_path, [
+        ("trim_range_below", "tt", 42.0), ("trim_range_below", "ss_cold", 41.0),
+        ("trim_range_above", "ff_hot", 43.0), ("untrimmed_spread", '"ss_cold vdd=1.62, sigma of 2 samples"', 10.25),
+        ("untrimmed_spread", '"ff_hot vdd=1.62, sigma of 2 samples"', 8.2),
+        ("untrimmed_error", "ss_cold vdd=1.62 sample 1", 12.0), ("untrimmed_error", "ss_cold vdd=1.62 sample 2", -30.5),
+        ("untrimmed_error", "ff_hot vdd=1.62 sample 1", 20.0)])
+    text = results.trim_margin(run)
+    assert "41 mV" in text and "4.00 sigma at ss_cold and 5.00 sigma at ff_hot" in text
+    assert "largest untrimmed error of the 3 samples is -30.5 mV" in text
+
+
+def test_trim_margin_without_its_rows_fails(tmp_path):
+    run = trim_values(tmp_path, [("trim_range_below", "tt", 42.0), ("untrimmed_spread", "ss_cold", 10.0)])
+    with pytest.raises(results.ResultsError):
+        results.trim_margin(run)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from olepad import trim_search
+from olepad import discbench, stimulus, trim_search
 from olepad.trip import TripError, ramp_trip, rate_check, trim_table
 from olepad.trim_search import SearchError, best_code, local_lsb, mismatch_switch, next_code
 from olepad.waveform import WaveformError, read_wrdata
@@ -159,3 +159,25 @@ def test_rate_check_tolerance_is_absolute():
     assert rate_check(0.0200, 0.02045, 2.1e-3) == pytest.approx(0.45e-3 / 2.1e-3)
     with pytest.raises(TripError):
         rate_check(0.0200, 0.0206, 4.0e-3)
+
+
+def test_reset_sequence_follows_the_logic():
+    changes = discbench.reset_sequence()
+    edge, period = stimulus.rising_edge, stimulus.PERIOD
+    arming = discbench.SETTLE_CYCLES + discbench.SETTLE_HOLD
+    periodic = arming + discbench.PERIODIC_HOLD
+    # The wide step closes in the high half of each cycle of the count's end and of each reset
+    rises = [moment for moment, level in changes["rst"] if level == 1]
+    falls = [moment for moment, level in changes["rst"] if level == 0]
+    assert rises == pytest.approx([edge(cycle) for cycle in range(1, discbench.SETTLE_CYCLES)]
+                                  + [edge(arming), edge(periodic)])
+    assert falls == pytest.approx([moment + period / 2 for moment in [edge(0)] + rises])
+    # The soft step and the bypass end with the count; each reset's soft step lasts one cycle
+    assert changes["settle"] == [(edge(discbench.SETTLE_CYCLES), 0)]
+    soft = [(edge(discbench.SETTLE_CYCLES), 0), (edge(arming), 1), (edge(arming + 1), 0),
+            (edge(periodic), 1), (edge(periodic + 1), 0)]
+    assert [level for _, level in changes["soft"]] == [level for _, level in soft]
+    assert [moment for moment, _ in changes["soft"]] == pytest.approx([moment for moment, _ in soft])
+    # Arm rises as the arming reset's blanked cycle ends, and the baseline comes after the periodic reset
+    assert changes["arm"] == [(edge(arming + 2), 1)]
+    assert changes["baseline"] == pytest.approx(edge(periodic) + discbench.BASELINE_CYCLES * period)

@@ -229,6 +229,13 @@ class Session:
         note(f"{file}: {time.monotonic() - started:.1f} s")
         return read_wrdata(self.folder / file)
 
+    def ramp(self, code, vddd, vthr_set, vbase, expected=None, rate=RAMP_RATE, file="ramp.txt",
+             gain=GAIN_CODE):
+        """Threshold of one code, in V, and the runs taken, from the deck's own release."""
+        threshold, _, runs = ramp_threshold(self, code, vbase, vddd, vthr_set=vthr_set, expected=expected,
+                                            rate=rate, file=file, gain=gain)
+        return threshold, runs
+
     def close(self):
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
@@ -289,11 +296,12 @@ class HoldSession(Session):
         self.now += settle
         self.level = level
 
-    def ramp(self, code, vddd, vthr_set, expected=None, rate=RAMP_RATE, file="ramp.txt", gain=GAIN_CODE):
+    def ramp(self, code, vddd, vthr_set, vbase=None, expected=None, rate=RAMP_RATE, file="ramp.txt",
+             gain=GAIN_CODE):
         """Threshold of one code against the hold baseline, in V, and the ramps taken.
 
         The threshold is vthr_set less vthr at the trip, plus the move of out from the
-        baseline to the trip. With an expected threshold, vthr falls fast to KNEE_MARGIN above
+        baseline to the trip. vbase is not used: the ramps start from the head that hold() set. With an expected threshold, vthr falls fast to KNEE_MARGIN above
         the expected trip; a trip above that knee is ramped again in full.
         """
         full = self.top - 1e-3

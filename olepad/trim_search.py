@@ -86,7 +86,8 @@ class Search:
     def ramp(self, code, expected, rate=RAMP_RATE):
         if self.ramps >= MAX_RAMPS:
             raise SearchError(f"no trim code after {MAX_RAMPS} ramps")
-        threshold, runs = self.session.ramp(code, self.vddd, self.vthr_set, expected=expected, rate=rate,
+        threshold, runs = self.session.ramp(code, self.vddd, self.vthr_set, vbase=self.vnominal,
+                                            expected=expected, rate=rate,
                                             file=f"ramp_{self.ramps + 1}.txt", gain=self.gain)
         self.ramps += runs
         note(f"ramp {self.ramps}: code {code} at {rate * 1e-3:g} mV/us, {threshold * 1e3:.3f} mV")

@@ -71,6 +71,16 @@ The runs below are clean clones run by ``.ci/run`` on this machine, timed by ``/
      - 91 min (5,442 s; spec check 84 min)
      - 665 min
      - SIGNOFF OPEN for the channel with the same misses and the same calibration readings and 15,000 e- codes as the run of 167d6b2. PASS for csa, disc and trim_dac.
+   * - Commit e9b4e17, the trim search in hold after a periodic reset, with the SAR DAC in full and reltol 1e-5, on the same machine
+     - CSA, disc and trim DAC extracted
+     - stopped after about 52 minutes, once the spec check had ended (2,919 s)
+     - not recorded
+     - ERROR for the channel: the latency bench, which runs the same search on a plain session, stopped at every corner. Fixed in 9cb0175.
+   * - Commit 9cb0175, the same with the latency bench mended, on the same machine
+     - CSA, disc and trim DAC extracted
+     - 54 min (3,208 s; spec check 50 min, planted faults 3 min)
+     - not recorded
+     - SIGNOFF OPEN for the channel, whose only misses are the rows of signoff/pending, now with hold_baseline_spread. PASS for csa, disc and trim_dac. The trim bench's samples took about 55 s of CPU each, against about 44 s before.
 
 In the run of aeb2020 the channel configuration's rows took 55 minutes and its planted fault 3.4 minutes. The benches took the wall times below, from the first to the last file of each run folder. The start-up bench and the channel bench run two ngspice processes at a time, so their CPU time is about twice their wall time.
 
@@ -163,7 +173,7 @@ Sweeps that CI does not run are make targets: ``make sweeps`` runs the start-up 
 Open
 ----
 
-CI aims at 30 minutes on 8 cores, and a run that has not ended after 120 minutes does not land. On the slower machine of the last two rows the run of 167d6b2 took 91 minutes. There the channel bench took 51 to 57 minutes a corner (5 transients, one after another), the start-up bench 42 to 46 (10 transients), the brown-out bench 23 to 25 (2 transients), the sequence bench 30 (a baseline and a quiet run, then its four cases side by side) and the power bench 16. signoff started the brown-out, split-supply and sequence benches only after 56 minutes, behind every bench of the specification's rows, and the sequence bench ended last, 86 minutes into the run; the planted faults then took 5 minutes. The run used 669 CPU-minutes, so on 2 cores it would take more than 5.5 hours, against the 120 minutes that CI allows.
+CI aims at 30 minutes on 8 cores, and a run that has not ended after 120 minutes does not land. On the slower machine of the last two rows the run of 167d6b2 took 91 minutes. The same machine ran 9cb0175, whose trim search carries the SAR DAC and a reset sequence, in 54 minutes, so its speed varies from run to run by more than the benches' own changes. There the channel bench took 51 to 57 minutes a corner (5 transients, one after another), the start-up bench 42 to 46 (10 transients), the brown-out bench 23 to 25 (2 transients), the sequence bench 30 (a baseline and a quiet run, then its four cases side by side) and the power bench 16. signoff started the brown-out, split-supply and sequence benches only after 56 minutes, behind every bench of the specification's rows, and the sequence bench ended last, 86 minutes into the run; the planted faults then took 5 minutes. The run used 669 CPU-minutes, so on 2 cores it would take more than 5.5 hours, against the 120 minutes that CI allows.
 
 Work not in this tree
 ---------------------

@@ -301,8 +301,9 @@ class HoldSession(Session):
         """Threshold of one code against the hold baseline, in V, and the ramps taken.
 
         The threshold is vthr_set less vthr at the trip, plus the move of out from the
-        baseline to the trip. vbase is not used: the ramps start from the head that hold() set. With an expected threshold, vthr falls fast to KNEE_MARGIN above
-        the expected trip; a trip above that knee is ramped again in full.
+        baseline to the trip. vbase is not used: the ramps start from the head that hold()
+        set. With an expected threshold, vthr falls fast to KNEE_MARGIN above the expected
+        trip; a trip above that knee is ramped again in full.
         """
         full = self.top - 1e-3
         knee = full if expected is None else min(full, vthr_set - expected + KNEE_MARGIN)

@@ -118,13 +118,11 @@ def span(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def by_corner(folder, config_path):
-    """Rows of a run as a Markdown table with one column a corner, from its values.csv."""
+def read_values(folder):
+    """A run's values.csv as {row: {corner: [values]}}."""
     values_path = folder / "spec" / "values.csv"
     if not values_path.exists():
         raise ResultsError(f"no values.csv in {folder / 'spec'}")
-    config = load_config(config_path)
-    extracted, schematic = netlists(folder)
     found = {}
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -134,6 +132,14 @@ def by_corner(folder, config_path):
                 raise ResultsError(f"{values_path}: unreadable record {record}") from error
             corner = record["where"].split()[0] if record["where"] else ""
             found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+    return found
+
+
+def by_corner(folder, config_path):
+    """Rows of a run as a Markdown table with one column a corner, from its values.csv."""
+    found = read_values(folder)
+    config = load_config(config_path)
+    extracted, schematic = netlists(folder)
 
     # Keep the configuration's order, one line a row
     lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | Netlist |",
@@ -151,16 +157,11 @@ def by_corner(folder, config_path):
 
 def trim_margin(folder):
     """The trim reach against the untrimmed spread and the largest untrimmed error, as a sentence."""
-    values_path = folder / "spec" / "values.csv"
-    found = {}
-    with open(values_path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split()[0] if record["where"] else ""
-            found.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    found = read_values(folder)
     needed = ("trim_range_below", "trim_range_above", "untrimmed_spread", "untrimmed_error")
     missing = [name for name in needed if not found.get(name)]
     if missing:
-        raise ResultsError(f"{values_path} has no {', '.join(missing)}")
+        raise ResultsError(f"{folder / 'spec' / 'values.csv'} has no {', '.join(missing)}")
     reach = min(min(values) for name in needed[:2] for values in found[name].values())
     sigmas = found["untrimmed_spread"]
     errors = [value for values in found["untrimmed_error"].values() for value in values]

@@ -6,53 +6,43 @@ the trim search takes it, so that a run over mismatch samples checks that bench'
 hold-baseline spread against the channel's own sequence.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from olepad import channeldeck, stimulus
-from olepad.channel import PEDESTAL_BELOW_MV, SPAN, VCM, NOMINAL_GAIN
-from olepad.discbench import BASELINE_CYCLES
-from olepad.waveform import WaveformError, crossing, require_stop
+from olepad import channeldeck, coredeck, stimulus
+from olepad.coredeck import ENABLE, RAMP, RESET_RELEASE, reset_starts
+from olepad.trim_search import BASELINE_CYCLES, CALIBRATED_GAIN
+from olepad.waveform import WaveformError, require_stop
 
-RAMP = 2e-6
-RESET_RELEASE = 2.5e-6
-ENABLE = 3.0e-6
-# vthr far above any baseline, so that no hit comes; the pedestal about where the channel sets it
+# vthr far above any baseline, so that no hit comes
 VTHR = 0.60
-NOMINAL_BASELINE = 0.497
-# Wide steps further apart than this are resets from hold; the settle count's come every third cycle
-SETTLE_GAP = 5 * stimulus.PERIOD
 # The settle count after enable, the arming reset and one periodic-reset period
 STOP = ENABLE + (33 + 64 + BASELINE_CYCLES + 2) * stimulus.PERIOD
 SAVED = ["v(pad)"]
+PROBES = ["ibf", "vbnf", "vbn", "vgw", "vcp", "vcn", "fold", "sink", "vrep", "st"]
 # The baseline that a reset from hold leaves needs a tighter reltol than the channel benches'
 OPTIONS = ("reltol=1e-4",)
 
 
-def reset_starts(time, wide, vddd):
-    """Rising edges of the wide step that follow a hold, not the settle count's pulses."""
-    edges = []
-    after = None
-    while True:
-        edge = crossing(time, wide, vddd / 2, rising=True, after=after)
-        if edge is None:
-            break
-        edges.append(edge)
-        after = edge + stimulus.PERIOD / 4
-    return [later for earlier, later in zip(edges, edges[1:]) if later - earlier > SETTLE_GAP]
-
-
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gain", type=int, default=None,
+                        help="gain code, by default the one that the gain calibration keeps at the corner")
+    parser.add_argument("--vthr", type=float, default=VTHR)
+    parser.add_argument("--probe", action="store_true")
+    args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    gain = CALIBRATED_GAIN[os.environ.get("SIGNOFF_CORNER", "")] if args.gain is None else args.gain
     vddd = stimulus.supply("vddd")
-    vped = NOMINAL_BASELINE - PEDESTAL_BELOW_MV * 1e-3
-    refs = {"vthr": VTHR, "vped": vped, "vrefh": vped + SPAN, "vcm": VCM}
+    refs = dict(coredeck.references(), vthr=args.vthr)
     text = channeldeck.deck(folder, "hold baseline after the arming and periodic resets", refs, STOP,
                             rst_n=[(RESET_RELEASE, 1)], enable=[(ENABLE, 1)], ramp=RAMP,
-                            initial_gain=NOMINAL_GAIN, saved=SAVED, options=OPTIONS)
+                            initial_gain=gain,
+                            saved=SAVED + ([f"v(xch.xcore.xcsa.{name})" for name in PROBES] if args.probe else []), options=OPTIONS)
     waves = channeldeck.simulate(folder, "run", text)
     require_stop(waves, STOP)
     time, out = waves["time"], waves["v(xch.out)"]
@@ -66,6 +56,11 @@ def main():
             raise WaveformError(f"the {name} reset's baseline lies after the run's end")
         print(f"{name}_reset_us = {start * 1e6:.4f}")
         print(f"{name}_baseline_mv = {np.interp(moment, time, out) * 1e3:.4f}")
+        if args.probe:
+            for probe in PROBES:
+                vector = waves.get(f"v(xch.xcore.xcsa.{probe})")
+                if vector is not None:
+                    print(f"{name}_{probe}_mv = {np.interp(moment, time, vector) * 1e3:.4f}")
     print(f"hits = {hits}")
 
 

@@ -51,13 +51,7 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
         lines += [f".param vddd={vddd:.6g}", ""]
 
     # supplies and bias reference
-    if ramp > 0 or supply:
-        points = ([(0, 0), (ramp, 1)] if ramp > 0 else [(0, 1)]) + list(supply)
-        for name, level in (("vdda", vdd), ("vddd", vddd)):
-            lines.append(f"{name} {name} 0 pwl(" + " ".join(f"{moment:.6g} {fraction * level:.6g}"
-                                                             for moment, fraction in points) + ")")
-    else:
-        lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}"]
+    lines += supplies({"vdda": vdd, "vddd": vddd}, ramp, supply)
     lines += ["iiref vdda iref 1u", ""]
 
     # bench references through 1 kOhm
@@ -70,13 +64,7 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
     lines.append(f"icharge pad 0 pwl({stimulus.charge_pwl(charge)})")
     lines.append("")
 
-    # clock and control inputs through 100 Ohm
-    high_edge = stimulus.FIRST_EDGE
-    lines += [f"vclk clk_source 0 pulse(0 {vddd} {high_edge:.6g} 1n 1n 99n 200n)",
-              "rclk clk_source clk 100"]
-    for name, changes in (("rst_n", rst_n), ("enable", enable), ("ext_trigger", ext)):
-        lines += [f"v{name} {name}_source 0 pwl({stimulus.level_pwl(0, changes, vddd)})",
-                  f"r{name} {name}_source {name} 100"]
+    lines += pad_inputs(vddd, rst_n, enable, ext)
     for bit, level in enumerate(stimulus.bits(trim, 5)):
         lines.append(f"vtrim{bit} trim{bit} 0 {level * vddd}")
     for bit, level in enumerate(stimulus.bits(initial_gain, 3)):
@@ -107,6 +95,28 @@ def deck(folder, title, refs, stop, charge=(), rst_n=(), enable=(), ext=(), gain
               ".endc",
               ".end", ""]
     return "\n".join(lines)
+
+
+def supplies(levels, ramp=0.0, supply=()):
+    """Supply sources at their levels, rising from zero over ramp and then scaled by the
+    (time, fraction) points of supply."""
+    if ramp <= 0 and not supply:
+        return [f"{name} {name} 0 {level}" for name, level in levels.items()]
+    points = ([(0, 0), (ramp, 1)] if ramp > 0 else [(0, 1)]) + list(supply)
+    return [f"{name} {name} 0 pwl(" + " ".join(f"{moment:.6g} {fraction * level:.6g}"
+                                               for moment, fraction in points) + ")"
+            for name, level in levels.items()]
+
+
+def pad_inputs(vddd, rst_n=(), enable=(), ext=()):
+    """The clock and the control inputs, each through 100 Ohm."""
+    high_edge = stimulus.FIRST_EDGE
+    lines = [f"vclk clk_source 0 pulse(0 {vddd} {high_edge:.6g} 1n 1n 99n 200n)",
+             "rclk clk_source clk 100"]
+    for name, changes in (("rst_n", rst_n), ("enable", enable), ("ext_trigger", ext)):
+        lines += [f"v{name} {name}_source 0 pwl({stimulus.level_pwl(0, changes, vddd)})",
+                  f"r{name} {name}_source {name} 100"]
+    return lines
 
 
 def simulate(folder, name, text):

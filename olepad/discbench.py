@@ -15,18 +15,6 @@ WIDE_END = 100e-9
 SOFT_END = 200e-9
 ARM_TIME = 400e-9
 RAMP_START = 1.0e-6
-# The channel's reset sequence as its logic drives it, shortened where the baseline does
-# not see it. The last cycles of the start-up count, with the wide step closing in each and
-# the soft step and filter bypass held on: the arming reset after all 27 left nine of ten
-# samples within 0.1 mV of this, and the tenth 1.2 mV off.
-SETTLE_CYCLES = 3
-# Hold from the bypass's end to the arming reset, 31 less 27 cycles as in the logic
-SETTLE_HOLD = 4
-# Hold from the arming reset to a periodic reset: after the channel's 64 cycles the periodic
-# reset left each of ten samples 0.44 to 0.61 mV higher, alike to within 0.2 mV
-PERIODIC_HOLD = 12
-# Cycles from the opening of that reset's wide step to the hold baseline that the trim refers to
-BASELINE_CYCLES = 9
 # A trim code is set this long before its ramp starts, and vthr returns to its head this
 # long after a trip, before the next code
 CODE_SETTLE = 100e-9
@@ -47,7 +35,7 @@ class SpiceError(RuntimeError):
     pass
 
 
-def deck(title, charge=0, step=None, lumped_dac=False, sequence=False):
+def deck(title, charge=0, step=None, lumped_dac=False):
     """Bias cell, CSA with the pad model and its DAC load, disc and trim DAC.
 
     The CSA starts in its wide reset step and releases at SOFT_END. From tstart, vthr
@@ -56,8 +44,6 @@ def deck(title, charge=0, step=None, lumped_dac=False, sequence=False):
     is g0 to g2.
     With step = (time, low, high), a bench source steps the disc input in place of the CSA.
     With lumped_dac, one MIM capacitor of the SAR DAC's total stands for its tracking load.
-    With sequence, the CSA's controls and the disc's arm follow the channel's reset sequence
-    (reset_sequence) and vthr stands at vbase + head, for a HoldSession to ramp.
     """
     header, netlist = stimulus.signoff_paths()
     vdd = stimulus.supply("vdd")
@@ -86,15 +72,9 @@ def deck(title, charge=0, step=None, lumped_dac=False, sequence=False):
     lines.append("")
 
     # Drive reset, arm and enable through kit buffers, as in the channel
-    if sequence:
-        changes = reset_sequence()
-        controls = [(name, stimulus.level_pwl(1 if name != "arm" else 0, changes[name], vddd), cell)
-                    for name, cell in (("rst", "buf_4"), ("soft", "buf_2"), ("settle", "buf_2"),
-                                       ("arm", "buf_2"))]
-    else:
-        controls = [("rst", stimulus.level_pwl(1, [(WIDE_END, 0)], vddd), "buf_4"),
-                    ("soft", stimulus.level_pwl(1, [(SOFT_END, 0)], vddd), "buf_2"),
-                    ("arm", stimulus.level_pwl(0, [(ARM_TIME, 1)], vddd), "buf_2")]
+    controls = [("rst", stimulus.level_pwl(1, [(WIDE_END, 0)], vddd), "buf_4"),
+                ("soft", stimulus.level_pwl(1, [(SOFT_END, 0)], vddd), "buf_2"),
+                ("arm", stimulus.level_pwl(0, [(ARM_TIME, 1)], vddd), "buf_2")]
     for name, points, cell in controls:
         lines += [f"v{name} {name}_source 0 pwl({points})",
                   f"r{name} {name}_source {name}_in 100",
@@ -110,17 +90,13 @@ def deck(title, charge=0, step=None, lumped_dac=False, sequence=False):
     # Ramp the threshold through 1 kOhm, fast down to the knee, then at the measuring rate
     knee_time = "{tstart+(head-knee)/fast}"
     end_time = "{tstart+(head-knee)/fast+(knee-head+span)/rate}"
-    if sequence:
-        lines += ["vthr vthr_source 0 pwl(0 {vbase+head} 1 {vbase+head})"]
-    else:
-        lines += [f"vthr vthr_source 0 pwl(0 {{vbase+head}} {{tstart}} {{vbase+head}} {knee_time} {{vbase+knee}}",
-                  f"+ {end_time} {{vbase+head-span}})"]
+    lines += [f"vthr vthr_source 0 pwl(0 {{vbase+head}} {{tstart}} {{vbase+head}} {knee_time} {{vbase+knee}}",
+              f"+ {end_time} {{vbase+head-span}})"]
     lines += ["rthr vthr_source vthr 1k", ""]
 
     # Load the CSA with its SAR DAC in tracking, or step the input from the bench
     if step is None:
-        bypass = "settle" if sequence else "0"
-        lines += [f"xcsa vdda 0 ib_csa pad out rst soft gain0 gain1 gain2 {bypass} csa",
+        lines += ["xcsa vdda 0 ib_csa pad out rst soft gain0 gain1 gain2 0 csa",
                   "vvcm vcm_source 0 0.8", "rvcm vcm_source vcm 1k"]
         if lumped_dac:
             lines += ["* bench only: the SAR DAC's 256 units in tracking, lumped to save time",
@@ -143,47 +119,17 @@ def deck(title, charge=0, step=None, lumped_dac=False, sequence=False):
               "xb_hit hit_raw 0 0 vddd vddd hit sky130_fd_sc_hd__buf_2",
               "* bench only: input of the logic's bridge",
               "chit hit 0 1f", ""]
-    if sequence:
-        # The baseline that a reset from hold leaves moves by tens of millivolts with the
-        # largest step at the default reltol, and by up to 5 mV at 1e-4; at 1e-5 it lies
-        # within 0.7 mV of a run with a 1 ns step
-        lines += [".option reltol=1e-5", ""]
     lines += [".end", ""]
     return "\n".join(lines)
-
-
-def reset_sequence():
-    """Level changes of rst, soft, settle and arm in the channel's reset sequence, and the
-    time of the hold baseline after its periodic reset.
-
-    The run starts as the logic holds the CSA at power-up, in the wide step with the soft
-    step and the filter bypass on. The wide step then closes in the high half of each cycle
-    of the start-up count's end, the count's hold follows, then the arming reset, after whose
-    blanked cycle arm rises, a hold, and a periodic reset.
-    """
-    edge = stimulus.rising_edge
-    half = stimulus.PERIOD / 2
-    changes = {"rst": [(edge(0) + half, 0)], "soft": [(edge(SETTLE_CYCLES), 0)],
-               "settle": [(edge(SETTLE_CYCLES), 0)]}
-    for cycle in range(1, SETTLE_CYCLES):
-        changes["rst"] += [(edge(cycle), 1), (edge(cycle) + half, 0)]
-    arming = SETTLE_CYCLES + SETTLE_HOLD
-    periodic = arming + PERIODIC_HOLD
-    for cycle in (arming, periodic):
-        changes["rst"] += [(edge(cycle), 1), (edge(cycle) + half, 0)]
-        changes["soft"] += [(edge(cycle), 1), (edge(cycle + 1), 0)]
-    changes["arm"] = [(edge(arming + 2), 1)]
-    changes["baseline"] = edge(periodic) + BASELINE_CYCLES * stimulus.PERIOD
-    return changes
 
 
 class Session:
     """One ngspice process fed command by command, so that a search keeps its mismatch sample."""
 
-    def __init__(self, folder, text, name="deck.sp", saved=SAVED):
+    def __init__(self, folder, text, name="deck.sp", saved=SAVED, spiceinit="set num_threads=1\n"):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text("set num_threads=1\n")
+        (self.folder / ".spiceinit").write_text(spiceinit)
         (self.folder / name).write_text(text)
         self.log = open(self.folder / "ngspice.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", name], cwd=self.folder, text=True,
@@ -245,29 +191,33 @@ class Session:
 
 
 class HoldSession(Session):
-    """A Session on a sequence deck whose transient pauses in hold after the periodic reset.
+    """A Session on a core deck whose transient pauses in hold at the baseline time.
 
-    hold() runs from the operating point to the hold baseline; each ramp() then sets a trim
-    code while vthr stands at its head, ramps vthr from there until the disc fires, and
+    hold() runs from the start to the baseline time, `reference`; each ramp() then sets a
+    trim code while vthr stands at its head, ramps vthr from there until the disc fires, and
     returns vthr to its head, all in the same transient, so that every code is ramped
     against the baseline that the reset from hold left.
     """
 
-    def __init__(self, folder, text):
-        super().__init__(folder, text)
+    def __init__(self, folder, text, reference, saved=SAVED, spiceinit="set num_threads=1\n"):
+        super().__init__(folder, text, saved=saved, spiceinit=spiceinit)
+        self.reference = reference
+        self.waves = None
         self.now = None
         self.level = None
         self.top = None
         self.baseline = None
 
-    def hold(self, file, params=None):
+    def hold(self, file, params):
         """Start a transient with the given parameters and return out at the baseline time, in V.
+
+        params holds vbase, and may hold the trim and gain bits, head and mc_mm_switch.
 
         The ramps that follow start RAMP_HEADROOM over vbase or over the baseline, whichever
         is higher, so that the disc is low where each ramp starts.
         """
-        values = dict(defaults(), **(params or {}))
-        reference = reset_sequence()["baseline"]
+        values = dict(code_params(16), head=RAMP_HEADROOM, **(params or {}))
+        reference = self.reference
         end = reference + MAX_RAMPS * (ramp_stop() - RAMP_START + CODE_SETTLE + RECOVER)
         commands = ["delete all", "destroy all"]
         commands += [f"alterparam {name.lower()}={value:.9g}" for name, value in values.items()]
@@ -278,6 +228,7 @@ class HoldSession(Session):
         waves = self.write(file)
         note(f"{file}: {time.monotonic() - started:.1f} s")
         require_stop(waves, reference)
+        self.waves = waves
         self.now = float(waves["time"][-1])
         self.level = values["vbase"] + values["head"]
         self.baseline = float(np.interp(reference, waves["time"], waves["v(out)"]))

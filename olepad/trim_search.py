@@ -1,9 +1,9 @@
 """Threshold trim search for one mismatch sample.
 
-The sample's CSA is taken through the channel's reset sequence to hold after a periodic
-reset, and the disc and trim DAC are ramped there code by code, so that the untrimmed
-spread, the trim and the hold baseline's spread are those of the baseline that a reset
-from hold leaves.
+The sample's channel core goes through the channel's own start-up, driven by what its logic
+drives it with, to hold after the first periodic reset, and the disc and trim DAC are
+ramped there code by code, so that the untrimmed spread, the trim and the hold baseline's
+spread are those of the baseline that the channel's periodic reset leaves.
 """
 
 import os
@@ -12,12 +12,22 @@ import sys
 import time
 from pathlib import Path
 
-from olepad import discbench, stimulus
+from olepad import channeldeck, coredeck, discbench, stimulus
 from olepad.discbench import RAMP_RATE, SpiceError, note
 from olepad.trip import CODES, TARGET_MV, TripError
-from olepad.waveform import WaveformError
+from olepad.waveform import WaveformError, crossing
 
 MID_CODE = 16
+# The gain code that the gain calibration keeps at each corner (datasheet, Gain calibration):
+# a chip is trimmed at the gain that it runs with
+CALIBRATED_GAIN = {"tt": 2, "ss_cold": 0, "ff_hot": 6}
+# Cycles from the opening of the periodic reset's wide step to the hold baseline
+BASELINE_CYCLES = 9
+# The logic's recording runs past the first periodic reset: the settle count after enable,
+# the arming reset and 64 cycles of hold
+RECORD_STOP = coredeck.ENABLE + 112 * stimulus.PERIOD
+# vthr while the nominal core starts, far above its baseline
+NOMINAL_VTHR = 0.6
 LSB_GUESS = 2.9e-3
 COARSE_RATE = 50e3
 MAX_RAMPS = discbench.MAX_RAMPS
@@ -109,26 +119,55 @@ class Search:
         return best_code(self.trips), lsb
 
 
+def quiet(waves, vddd):
+    """Fail a start-up in which the disc fired after arm: the logic would have reset the CSA."""
+    armed = crossing(waves["time"], waves["v(arm)"], vddd / 2)
+    if armed is None:
+        raise SearchError("arm never rose in the recorded start-up")
+    fired = crossing(waves["time"], waves["v(hit)"], vddd / 2, after=armed)
+    if fired is not None:
+        raise SearchError(f"the disc fired at {fired * 1e6:.3f} us in hold, after arm, "
+                          "so the logic would have left the recorded sequence")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, _ = stimulus.signoff_paths()
     vddd = stimulus.supply("vddd")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in CALIBRATED_GAIN:
+        raise SearchError(f"no calibrated gain code for corner {corner!r}")
+    gain = CALIBRATED_GAIN[corner]
     switch = mismatch_switch(header)
     started = time.process_time()
-    # The SAR DAC in full: with its tracking load lumped into one capacitor, the baseline that
-    # a reset from hold leaves spread 17.1 mV sigma over the 50 samples at ss_cold, against 8.1 mV
-    session = discbench.HoldSession(folder, discbench.deck("threshold trim search", sequence=True))
+
+    # Record the logic through start-up and find the hold baseline after its periodic reset
+    recording = coredeck.record(folder, RECORD_STOP)
+    starts = coredeck.reset_starts(recording["time"], recording["rst_gated"], vddd)
+    if len(starts) < 2:
+        raise SearchError(f"expected the arming and a periodic reset, found {len(starts)} resets from hold")
+    reference = starts[1] + BASELINE_CYCLES * stimulus.PERIOD
+    if reference > recording["time"][-1]:
+        raise SearchError("the hold baseline lies after the recording's end")
+    note(f"periodic reset at {starts[1] * 1e6:.4f} us, baseline at {reference * 1e6:.4f} us, gain code {gain}")
+
+    text = coredeck.core_deck(folder, "threshold trim search", recording, gain, reference)
+    session = discbench.HoldSession(folder, text, reference, saved=discbench.SAVED + ["v(arm)"],
+                                    spiceinit=channeldeck.SPICEINIT)
+    bits = discbench.code_params(MID_CODE, gain)
     try:
         # Find the nominal hold baseline with mismatch off
-        vnominal = session.hold("nominal.txt", dict(discbench.code_params(MID_CODE), mc_mm_switch=0))
+        vnominal = session.hold("nominal.txt", dict(bits, mc_mm_switch=0,
+                                                    vbase=NOMINAL_VTHR - discbench.RAMP_HEADROOM))
+        quiet(session.waves, vddd)
         note(f"nominal hold baseline {vnominal:.4f} V, mismatch switch {switch}")
 
         # Take the sample to hold after its periodic reset, with vthr at its head over the
         # nominal baseline, and trim it there
-        baseline = session.hold("hold.txt", dict(discbench.code_params(MID_CODE), mc_mm_switch=switch,
-                                                 vbase=vnominal))
+        baseline = session.hold("hold.txt", dict(bits, mc_mm_switch=switch, vbase=vnominal))
+        quiet(session.waves, vddd)
         note(f"hold baseline {baseline:.4f} V")
-        search = Search(session, vddd, vnominal)
+        search = Search(session, vddd, vnominal, gain=gain)
         code, lsb = search.run()
     finally:
         session.close()
@@ -143,6 +182,7 @@ def main():
     print(f"baseline_shift_mv = {(baseline - vnominal) * 1e3:.4f}")
     print(f"hold_baseline_mv = {baseline * 1e3:.4f}")
     print(f"ramps = {search.ramps}")
+    print(f"vthr_head_mv = {(vnominal + discbench.RAMP_HEADROOM) * 1e3:.4f}")
     print(f"cpu_s = {cpu:.2f}")
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from olepad import discbench, stimulus, trim_search
+from olepad import coredeck, discbench, stimulus, trim_search
 from olepad.trip import TripError, ramp_trip, rate_check, trim_table
 from olepad.trim_search import SearchError, best_code, local_lsb, mismatch_switch, next_code
 from olepad.waveform import WaveformError, read_wrdata
@@ -161,23 +161,36 @@ def test_rate_check_tolerance_is_absolute():
         rate_check(0.0200, 0.0206, 4.0e-3)
 
 
-def test_reset_sequence_follows_the_logic():
-    changes = discbench.reset_sequence()
-    edge, period = stimulus.rising_edge, stimulus.PERIOD
-    arming = discbench.SETTLE_CYCLES + discbench.SETTLE_HOLD
-    periodic = arming + discbench.PERIODIC_HOLD
-    # The wide step closes in the high half of each cycle of the count's end and of each reset
-    rises = [moment for moment, level in changes["rst"] if level == 1]
-    falls = [moment for moment, level in changes["rst"] if level == 0]
-    assert rises == pytest.approx([edge(cycle) for cycle in range(1, discbench.SETTLE_CYCLES)]
-                                  + [edge(arming), edge(periodic)])
-    assert falls == pytest.approx([moment + period / 2 for moment in [edge(0)] + rises])
-    # The soft step and the bypass end with the count; each reset's soft step lasts one cycle
-    assert changes["settle"] == [(edge(discbench.SETTLE_CYCLES), 0)]
-    soft = [(edge(discbench.SETTLE_CYCLES), 0), (edge(arming), 1), (edge(arming + 1), 0),
-            (edge(periodic), 1), (edge(periodic + 1), 0)]
-    assert [level for _, level in changes["soft"]] == [level for _, level in soft]
-    assert [moment for moment, _ in changes["soft"]] == pytest.approx([moment for moment, _ in soft])
-    # Arm rises as the arming reset's blanked cycle ends, and the baseline comes after the periodic reset
-    assert changes["arm"] == [(edge(arming + 2), 1)]
-    assert changes["baseline"] == pytest.approx(edge(periodic) + discbench.BASELINE_CYCLES * period)
+def test_simplify_keeps_edges_and_drops_flat_runs():
+    time = np.linspace(0, 1e-6, 1001)
+    level = np.where(time < 0.5e-6, 0.0, 1.8) + np.where(np.abs(time - 0.2e-6) < 1e-9, 5e-3, 0.0)
+    points = coredeck.simplify(time, level, tolerance=20e-3)
+    # The 5 mV blip goes, the step stays, and the ends are kept
+    assert points[0] == (0.0, 0.0) and points[-1] == pytest.approx((1e-6, 1.8))
+    assert len(points) == 4
+    rebuilt = np.interp(time, [t for t, _ in points], [v for _, v in points])
+    assert np.max(np.abs(rebuilt - level)) <= 20e-3 + 1e-12
+
+
+def test_reset_starts_skip_the_settle_count():
+    period = stimulus.PERIOD
+    time = np.arange(0, 120 * period, period / 20)
+    # Wide pulses every third cycle for 27 cycles, then resets after holds of 4 and 64 cycles
+    cycles = list(range(0, 27, 3)) + [31, 95]
+    wide = np.zeros_like(time)
+    for cycle in cycles:
+        wide[(time >= cycle * period) & (time < cycle * period + period / 2)] = VDDD
+    starts = coredeck.reset_starts(time, wide, VDDD)
+    assert starts == pytest.approx([31 * period, 95 * period], abs=period / 20)
+
+
+def test_quiet_start_up_passes_and_a_hit_after_arm_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    arm = np.where(time > 4e-6, VDDD, 0.0)
+    hit = np.where((time > 1e-6) & (time < 2e-6), VDDD, 0.0)
+    trim_search.quiet({"time": time, "v(arm)": arm, "v(hit)": hit}, VDDD)
+    late = np.where(time > 6e-6, VDDD, 0.0)
+    with pytest.raises(SearchError, match="fired"):
+        trim_search.quiet({"time": time, "v(arm)": arm, "v(hit)": late}, VDDD)
+    with pytest.raises(SearchError, match="arm"):
+        trim_search.quiet({"time": time, "v(arm)": 0 * arm, "v(hit)": hit}, VDDD)

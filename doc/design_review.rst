@@ -197,3 +197,8 @@ With every row of the specification met, the built channel was run in cases that
      - major
      - Ramp every code in hold after the channel's reset sequence.
      - ``trim`` bench, row ``hold_baseline_spread``.
+   * - DR38
+     - The trim search's seeds drew other devices than the channel's, at gain code 3, so it missed the channel's far baselines.
+     - major
+     - Trim the channel core, first in the top, on its logic's recorded start-up.
+     - ``trim`` bench, row ``trim_residual``.

@@ -1,9 +1,10 @@
 """Hold baseline of the whole channel after its arming reset and its first periodic reset.
 
-The channel runs with its logic from a supply ramp, with vthr far above the baseline so that
-no hit comes. The baseline is read a fixed number of cycles after each reset opens, where
-the trim search takes it, so that a run over mismatch samples checks that bench's
-hold-baseline spread against the channel's own sequence.
+The channel runs with its logic from a supply ramp, at the gain code that calibration keeps
+at the corner, with vthr far above the baseline so that no hit comes. The baseline is read
+a fixed number of cycles after each reset opens, where the trim search takes it, so that a
+run over mismatch samples sets the trim search's baselines beside the whole channel's, sample
+by sample. --probe adds the CSA's bias and weak-path nodes at each baseline.
 """
 
 import argparse
@@ -24,7 +25,8 @@ VTHR = 0.60
 STOP = ENABLE + (33 + 64 + BASELINE_CYCLES + 2) * stimulus.PERIOD
 SAVED = ["v(pad)"]
 PROBES = ["ibf", "vbnf", "vbn", "vgw", "vcp", "vcn", "fold", "sink", "vrep", "st"]
-# The baseline that a reset from hold leaves needs a tighter reltol than the channel benches'
+# At 1e-4 the baseline after the periodic reset of samples 1 and 4 at ss_cold lay within
+# 0.3 mV of a run at 1e-5 with a 2 ns step
 OPTIONS = ("reltol=1e-4",)
 
 
@@ -39,10 +41,10 @@ def main():
     gain = CALIBRATED_GAIN[os.environ.get("SIGNOFF_CORNER", "")] if args.gain is None else args.gain
     vddd = stimulus.supply("vddd")
     refs = dict(coredeck.references(), vthr=args.vthr)
+    probes = [f"v(xch.xcore.xcsa.{name})" for name in PROBES] if args.probe else []
     text = channeldeck.deck(folder, "hold baseline after the arming and periodic resets", refs, STOP,
                             rst_n=[(RESET_RELEASE, 1)], enable=[(ENABLE, 1)], ramp=RAMP,
-                            initial_gain=gain,
-                            saved=SAVED + ([f"v(xch.xcore.xcsa.{name})" for name in PROBES] if args.probe else []), options=OPTIONS)
+                            initial_gain=gain, saved=SAVED + probes, options=OPTIONS)
     waves = channeldeck.simulate(folder, "run", text)
     require_stop(waves, STOP)
     time, out = waves["time"], waves["v(xch.out)"]
@@ -56,11 +58,8 @@ def main():
             raise WaveformError(f"the {name} reset's baseline lies after the run's end")
         print(f"{name}_reset_us = {start * 1e6:.4f}")
         print(f"{name}_baseline_mv = {np.interp(moment, time, out) * 1e3:.4f}")
-        if args.probe:
-            for probe in PROBES:
-                vector = waves.get(f"v(xch.xcore.xcsa.{probe})")
-                if vector is not None:
-                    print(f"{name}_{probe}_mv = {np.interp(moment, time, vector) * 1e3:.4f}")
+        for probe, vector in zip(PROBES, probes):
+            print(f"{name}_{probe}_mv = {np.interp(moment, time, waves[vector]) * 1e3:.4f}")
     print(f"hits = {hits}")
 
 

@@ -34,6 +34,11 @@ CORE_OUTPUTS = ["hit", "decision", "out", "rst", "soft", "settle", "arm", "smpt"
 # The clock gates' outputs glitch by about 1 mV at each clock edge in hold; kept, each glitch
 # is a breakpoint that the core deck steps through.
 PWL_TOLERANCE = 10e-3
+# The whole-channel benches' tolerance and step. On the nominal core at ss_cold the hold
+# baseline lay 0.12 mV from a run at reltol 1e-5 with a 10 ns step, and 0.1 to 0.9 mV on
+# samples 1, 2 and 4; at 1e-4 with a 10 ns step the nominal lay 3.4 mV off.
+RELTOL = 1e-4
+MAX_STEP = 5e-9
 # Wide steps further apart than this are resets from hold; those of the settle count come
 # every third cycle
 SETTLE_GAP = 5 * stimulus.PERIOD
@@ -50,9 +55,10 @@ def logic_deck(folder, stop, ramp=RAMP, release=RESET_RELEASE, enable=ENABLE):
     header, netlist = stimulus.signoff_paths()
     vddd = stimulus.supply("vddd")
     nets = " ".join(CONTROLS)
+    # The logic's kit cells without mismatch, so that every sample of a corner is driven alike
     lines = ["olepad channel logic, outputs into the core through start-up",
              f".include {header}", f".include {netlist}",
-             f".include {channeldeck.channel_top(folder)}", ""]
+             f".include {channeldeck.channel_top(folder)}", ".param mc_mm_switch=0", ""]
     lines += channeldeck.supplies({"vddd": vddd}, ramp)
     lines += channeldeck.pad_inputs(vddd, rst_n=[(release, 1)], enable=[(enable, 1)])
     lines += ["* no hit and no decision: the recording holds while the disc stays low",
@@ -139,8 +145,5 @@ def core_deck(folder, title, recording, gain, stop_recording, ramp=RAMP):
     lines.append("* the logic's input bridges load hit and decision with nothing")
     lines += ["xch vdda 0 vddd 0 pad iref vthr vped vrefh vcm trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0",
               "+ " + " ".join(CONTROLS), "+ " + " ".join(CORE_OUTPUTS) + " channel_core", ""]
-    # The baseline that a reset from hold leaves moves by tens of millivolts with the largest
-    # step at the default reltol, and by up to 5 mV at 1e-4; at 1e-5 it lies within 0.7 mV
-    # of a run with a 1 ns step
-    lines += [".option reltol=1e-5", ".end", ""]
+    lines += [f".option reltol={RELTOL:g}", ".end", ""]
     return "\n".join(lines)

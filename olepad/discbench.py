@@ -199,9 +199,10 @@ class HoldSession(Session):
     against the baseline that the reset from hold left.
     """
 
-    def __init__(self, folder, text, reference, saved=SAVED, spiceinit="set num_threads=1\n"):
+    def __init__(self, folder, text, reference, saved=SAVED, spiceinit="set num_threads=1\n", step=MAX_STEP):
         super().__init__(folder, text, saved=saved, spiceinit=spiceinit)
         self.reference = reference
+        self.step = step
         self.waves = None
         self.now = None
         self.level = None
@@ -216,13 +217,13 @@ class HoldSession(Session):
         The ramps that follow start RAMP_HEADROOM over vbase or over the baseline, whichever
         is higher, so that the disc is low where each ramp starts.
         """
-        values = dict(code_params(16), head=RAMP_HEADROOM, **(params or {}))
+        values = {**code_params(16), "head": RAMP_HEADROOM, **params}
         reference = self.reference
         end = reference + MAX_RAMPS * (ramp_stop() - RAMP_START + CODE_SETTLE + RECOVER)
         commands = ["delete all", "destroy all"]
         commands += [f"alterparam {name.lower()}={value:.9g}" for name, value in values.items()]
         commands += ["reset", f"stop when time > {reference:.9g}",
-                     f"tran 1n {end:.9g} 0 {MAX_STEP:g}"]
+                     f"tran 1n {end:.9g} 0 {self.step:g}"]
         started = time.monotonic()
         self.command(*commands)
         waves = self.write(file)

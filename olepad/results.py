@@ -167,9 +167,11 @@ def trim_margin(folder):
     errors = [value for values in found["untrimmed_error"].values() for value in values]
     largest = max(errors, key=abs)
     parts = [f"{reach / sigmas[corner][0]:.2f} sigma at {corner}" for corner in CORNERS if corner in sigmas]
-    return (f"Trim margin: the least reach of the trim DAC step bench, {reach:.4g} mV (rows trim_range_below "
+    beyond = ", beyond that reach" if abs(largest) > reach else ""
+    return (f"Trim margin, on the trim search's channel core: the least reach of the trim DAC step bench, {reach:.4g} mV (rows trim_range_below "
             f"and trim_range_above, every corner), is {' and '.join(parts)} of the untrimmed spread, and the "
-            f"largest untrimmed error of the {len(errors)} samples is {largest:+.4g} mV (row untrimmed_error).")
+            f"largest untrimmed error of the {len(errors)} samples is {largest:+.4g} mV (row untrimmed_error)"
+            f"{beyond}.")
 
 
 def write_block(path, table, label):

@@ -26,7 +26,7 @@ BASELINE_CYCLES = 9
 # The logic's recording runs past the first periodic reset: the settle count after enable,
 # the arming reset and 64 cycles of hold
 RECORD_STOP = coredeck.ENABLE + 112 * stimulus.PERIOD
-# vthr while the nominal core starts, far above its baseline
+# vthr while the core starts, far above its baseline, as in the whole-channel baseline bench
 NOMINAL_VTHR = 0.6
 LSB_GUESS = 2.9e-3
 COARSE_RATE = 50e3
@@ -153,7 +153,7 @@ def main():
 
     text = coredeck.core_deck(folder, "threshold trim search", recording, gain, reference)
     session = discbench.HoldSession(folder, text, reference, saved=discbench.SAVED + ["v(arm)"],
-                                    spiceinit=channeldeck.SPICEINIT)
+                                    spiceinit=channeldeck.SPICEINIT, step=coredeck.MAX_STEP)
     bits = discbench.code_params(MID_CODE, gain)
     try:
         # Find the nominal hold baseline with mismatch off
@@ -162,9 +162,11 @@ def main():
         quiet(session.waves, vddd)
         note(f"nominal hold baseline {vnominal:.4f} V, mismatch switch {switch}")
 
-        # Take the sample to hold after its periodic reset, with vthr at its head over the
-        # nominal baseline, and trim it there
-        baseline = session.hold("hold.txt", dict(bits, mc_mm_switch=switch, vbase=vnominal))
+        # Take the sample to hold after its periodic reset with vthr where the nominal core
+        # started, as the whole-channel baseline bench has it, and trim it there, each ramp
+        # starting at its head over the nominal baseline
+        baseline = session.hold("hold.txt", dict(bits, mc_mm_switch=switch, vbase=vnominal,
+                                                 head=NOMINAL_VTHR - vnominal))
         quiet(session.waves, vddd)
         note(f"hold baseline {baseline:.4f} V")
         search = Search(session, vddd, vnominal, gain=gain)

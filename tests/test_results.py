@@ -86,7 +86,15 @@ def test_trim_margin_takes_the_least_reach_and_largest_error(tmp_path):
         ("untrimmed_error", "ff_hot vdd=1.62 sample 1", 20.0)])
     text = results.trim_margin(run)
     assert "41 mV" in text and "4.00 sigma at ss_cold and 5.00 sigma at ff_hot" in text
-    assert "largest untrimmed error of the 3 samples is -30.5 mV" in text
+    assert "largest untrimmed error of the 3 samples is -30.5 mV (row untrimmed_error)." in text
+
+
+def test_trim_margin_names_an_error_beyond_the_reach(tmp_path):
+    run = trim_values(tmp_path, [
+        ("trim_range_below", "ss_cold", 41.0), ("trim_range_above", "ss_cold", 43.0),
+        ("untrimmed_spread", '"ss_cold vdd=1.62, sigma of 2 samples"', 14.0),
+        ("untrimmed_error", "ss_cold vdd=1.62 sample 1", -48.6), ("untrimmed_error", "ss_cold vdd=1.62 sample 2", 3.0)])
+    assert results.trim_margin(run).endswith("is -48.6 mV (row untrimmed_error), beyond that reach.")
 
 
 def test_trim_margin_without_its_rows_fails(tmp_path):

@@ -199,7 +199,7 @@ The channel follows the self-triggered architecture of LArPix (D. A. Dwyer et al
 
 | Item | Here | Reason |
 |---|---|---|
-| Threshold trim range | 5 bits of about 2.8 mV, at least 39 mV each side of the target | LArPix's 5-bit, 1 mV trim could not cover a 50 mV pedestal spread. The range here is sized from a 50-sample Monte Carlo at 1.62 V, slow 0 C and fast 85 C. |
+| Threshold trim range | 5 bits of about 2.8 mV, at least 39 mV each side of the target | LArPix's 5-bit, 1 mV trim could not cover a 50 mV pedestal spread. The range here is sized from a 50-sample Monte Carlo at 1.62 V, slow 0 C and fast 85 C, on a trim bench that did not draw the channel's mismatch samples, and does not cover every sample of the whole channel (row trim_residual, in signoff/pending). |
 | Power-up | the disc is disabled until `enable` rises, and armed only after a CSA reset | no channel self-triggers at power-on |
 | Conditions | 0 to 85 C, 1.62 to 1.98 V | the kit's models do not reach liquid argon temperature |
 | Gain calibration | 34 fF feedback plus a 3-bit bank, calibrated per chip with a 20,000 e- charge | the MIM capacitance moves by -15 to +16 % over corners, which alone would put 15,000 e- outside 30 LSB plus or minus 12 % |

@@ -96,24 +96,32 @@ def simplify(time, value, tolerance=PWL_TOLERANCE):
     return [(float(time[index]), float(value[index])) for index in kept]
 
 
-def reset_starts(time, wide, vddd):
-    """Rising edges of the wide step that follow a hold, not the settle count's pulses."""
+def wide_edges(time, wide, vddd):
+    """Rising edges of the wide step."""
     edges = []
     after = None
     while True:
         edge = crossing(time, wide, vddd / 2, rising=True, after=after)
         if edge is None:
-            break
+            return edges
         edges.append(edge)
         after = edge + stimulus.PERIOD / 4
+
+
+def reset_starts(time, wide, vddd):
+    """Rising edges of the wide step that follow a hold, not the settle count's pulses."""
+    edges = wide_edges(time, wide, vddd)
     return [later for earlier, later in zip(edges, edges[1:]) if later - earlier > SETTLE_GAP]
 
 
-def core_deck(folder, title, recording, gain, stop_recording, ramp=RAMP):
+def core_deck(folder, title, recording, gain, stop_recording, start=0.0):
     """channel_core through the recorded start-up, for a HoldSession.
 
     vthr stands at vbase + head, the trim code is b0 to b4 and the gain code g0 to g2, as
-    parameters. The controls follow the recording up to stop_recording and stand there.
+    parameters. The controls follow the recording from start to stop_recording, shifted so
+    that start is the deck's time zero, and stand there. With start at zero the supplies
+    ramp as in the recording; later, they stand at the corner's and the deck starts from its
+    operating point.
     """
     header, netlist = stimulus.signoff_paths()
     vdd = stimulus.supply("vdd")
@@ -125,7 +133,7 @@ def core_deck(folder, title, recording, gain, stop_recording, ramp=RAMP):
               + " ".join(f"g{bit}={level}" for bit, level in enumerate(stimulus.bits(gain, 3))), ""]
 
     # Supplies, bias reference and bench references as in the channel decks
-    lines += channeldeck.supplies({"vdda": vdd, "vddd": vddd}, ramp)
+    lines += channeldeck.supplies({"vdda": vdd, "vddd": vddd}, RAMP if start <= 0 else 0.0)
     lines += ["iiref vdda iref 1u"]
     lines += ["vthr vthr_source 0 pwl(0 {vbase+head} 1 {vbase+head})", "rthr vthr_source vthr 1k"]
     for name, level in references().items():
@@ -137,9 +145,12 @@ def core_deck(folder, title, recording, gain, stop_recording, ramp=RAMP):
 
     # The logic's outputs as it drove them through start-up
     time = recording["time"]
-    inside = time <= stop_recording
+    inside = (time >= start) & (time <= stop_recording)
     for net in CONTROLS:
-        points = simplify(time[inside], recording[net][inside])
+        shifted = np.concatenate(([0.0], time[inside] - start))
+        levels = np.concatenate(([np.interp(start, time, recording[net])], recording[net][inside]))
+        keep = np.concatenate(([True], np.diff(shifted) > 0))
+        points = simplify(shifted[keep], levels[keep])
         body = " ".join(f"{moment:.9g} {level:.6g}" for moment, level in points)
         lines.append(f"vlogic_{net} {net} 0 pwl({body})")
     lines.append("* the logic's input bridges load hit and decision with nothing")

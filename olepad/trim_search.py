@@ -1,9 +1,11 @@
 """Threshold trim search for one mismatch sample.
 
-The sample's channel core goes through the channel's own start-up, driven by what its logic
-drives it with, to hold after the first periodic reset, and the disc and trim DAC are
-ramped there code by code, so that the untrimmed spread, the trim and the hold baseline's
-spread are those of the baseline that the channel's periodic reset leaves.
+The channel's logic is recorded through start-up from the supply ramp. The sample's channel
+core, which draws the channel's own devices, is driven with that recording from the settle
+count's last wide step through the arming reset to hold after the first periodic reset, at
+the gain code that calibration keeps at the corner, and the disc and trim DAC are ramped
+there code by code, so that the untrimmed spread, the trim and the hold baseline's spread
+are those of the baseline that the channel's periodic reset leaves.
 """
 
 import os
@@ -26,6 +28,12 @@ BASELINE_CYCLES = 9
 # The logic's recording runs past the first periodic reset: the settle count after enable,
 # the arming reset and 64 cycles of hold
 RECORD_STOP = coredeck.ENABLE + 112 * stimulus.PERIOD
+# The core starts from its operating point inside the settle count's last wide step, with the
+# soft step and the filter bypass on, and follows the recording from there. Against the whole
+# start-up from the supply ramp, at reltol 1e-4 and 5 ns, the nominal core and samples 1 and 4
+# at ss_cold moved by under 0.15 mV and the far samples 10 and 19 by 4.1 and 3.4 mV, about
+# as far as the whole start-up lies from the whole channel; a hold took about 60 s against 135 s.
+START_AFTER_EDGE = 20e-9
 # vthr while the core starts, far above its baseline, as in the whole-channel baseline bench
 NOMINAL_VTHR = 0.6
 LSB_GUESS = 2.9e-3
@@ -149,10 +157,16 @@ def main():
     reference = starts[1] + BASELINE_CYCLES * stimulus.PERIOD
     if reference > recording["time"][-1]:
         raise SearchError("the hold baseline lies after the recording's end")
-    note(f"periodic reset at {starts[1] * 1e6:.4f} us, baseline at {reference * 1e6:.4f} us, gain code {gain}")
+    pulses = [edge for edge in coredeck.wide_edges(recording["time"], recording["rst_gated"], vddd)
+              if edge < starts[0]]
+    if not pulses:
+        raise SearchError("no wide step of the settle count before the arming reset")
+    start = pulses[-1] + START_AFTER_EDGE
+    note(f"core from {start * 1e6:.4f} us, periodic reset at {starts[1] * 1e6:.4f} us, "
+         f"baseline at {reference * 1e6:.4f} us, gain code {gain}")
 
-    text = coredeck.core_deck(folder, "threshold trim search", recording, gain, reference)
-    session = discbench.HoldSession(folder, text, reference, saved=discbench.SAVED + ["v(arm)"],
+    text = coredeck.core_deck(folder, "threshold trim search", recording, gain, reference, start=start)
+    session = discbench.HoldSession(folder, text, reference - start, saved=discbench.SAVED + ["v(arm)"],
                                     spiceinit=channeldeck.SPICEINIT, step=coredeck.MAX_STEP)
     bits = discbench.code_params(MID_CODE, gain)
     try:

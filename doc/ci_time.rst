@@ -81,6 +81,16 @@ The runs below are clean clones run by ``.ci/run`` on this machine, timed by ``/
      - 54 min (3,208 s; spec check 50 min, planted faults 3 min)
      - not recorded
      - SIGNOFF OPEN for the channel, whose only misses are the rows of signoff/pending, now with hold_baseline_spread. PASS for csa, disc and trim_dac. The trim bench's samples took about 55 s of CPU each, against about 44 s before.
+   * - Commit 1abf145, the trim search on the channel core from the supply ramp, on the same machine
+     - CSA, disc and trim DAC extracted
+     - stopped after 21 minutes, with 4 of the 100 trim samples done
+     - not recorded
+     - not judged. Its trim samples took about 446 s of CPU each. Fixed in d22ed3b.
+   * - Commit d22ed3b, the trim search on the channel core from the settle count's last wide step, on the same machine
+     - CSA, disc and trim DAC extracted
+     - 105 min (6,325 s; spec check 98 min)
+     - 777 min
+     - SIGNOFF OPEN for the channel, whose only misses are the rows of signoff/pending, now with trim_residual. PASS for csa, disc and trim_dac. The trim bench's samples took about 129 s of CPU each at ss_cold and 115 s at ff_hot, against about 55 s before.
 
 In the run of aeb2020 the channel configuration's rows took 55 minutes and its planted fault 3.4 minutes. The benches took the wall times below, from the first to the last file of each run folder. The start-up bench and the channel bench run two ngspice processes at a time, so their CPU time is about twice their wall time.
 

@@ -250,4 +250,4 @@ Trim search on a baseline that the channel never has
    The trim search took each sample's hold baseline and trip points after the deck's one release from its operating point. No reset in the channel starts there: the arming reset and every periodic reset follow hold, and the soft step is shorter than the weak path's time constant, so what a reset leaves depends on the sample. The hold-baseline sigma read 1.23 mV at ss_cold in the run of 167d6b2 and the untrimmed spread 7.27 mV, against 11.8 mV of hold baseline over 24 whole-channel samples with the logic (``channel_baseline`` bench, reltol 1e-4). Two more faults stood behind the first. At the default reltol the baseline that a reset from hold left in the block deck followed the time step (458, 526, 493 and 499 mV at steps of 10, 5, 2 and 1 ns, nominal ss_cold), and at 1e-4 it was still up to 5 mV off at 10 ns; at 1e-5 it lies within 0.7 mV of a 1 ns run. And the one capacitor that stood for the SAR DAC's tracking load doubled the spread after a reset from hold: 17.1 mV sigma over 50 samples at ss_cold, against 8.1 mV with the DAC in full (same seeds), and one sample sat 64 mV over the nominal, beyond the trim's reach. The trim search now takes each sample through the end of the start-up count, the arming reset and a periodic reset, with the SAR DAC in full and reltol 1e-5, and ramps every code in hold after that reset, in one transient.
 
 Trim search on other mismatch samples than the channel's
-   The trim search's deck instantiated the bias cell, the kit drivers, the CSA, the SAR DAC, the disc and the trim DAC, in that order, where the channel top instantiates the bias cell, the CSA, the disc, the trim DAC, the SAR DAC and the comparator. ngspice draws each device's mismatch in netlist order (seen on a small deck of nested subcircuits, which drew the same values wrapped and flat), so each seed gave the trim search other devices than the channel's: seed 10 holds the whole channel's baseline about 42 mV over the nominal's at ss_cold, and left the old trim deck's baseline 0.5 mV under that deck's nominal. The search also ran at gain code 3, where calibration keeps code 0 at ss_cold and 6 at ff_hot. The channel top now holds ``channel_core``, first, and ``channel_logic``; a logic deck records what ``channel_logic`` drives the core with, from the supply ramp, and the trim search drives ``channel_core`` with that recording at the calibrated code, at reltol 1e-4 with a 5 ns step as the channel benches run, from its operating point inside the settle count's last wide step; against the whole start-up from the supply ramp, that start moved the nominal core and samples 1 and 4 by under 0.15 mV and the far samples 10 and 19 by 4.1 and 3.4 mV, and it takes a hold in about half the CPU time. On eleven samples at ss_cold, 1.62 V, gain code 0, the whole channel (``channel_baseline``, reltol 1e-4) and the trim search's core (reltol 1e-5, 10 ns) read, in mV: sample 1 500.0 and 503.7, 2 501.1 and 498.4, 3 492.7 and 493.1, 4 506.2 and 510.8, 5 491.2 and 491.1, 6 501.7 and 502.9, 7 488.6 and 488.6, 10 538.9 and 536.1, 13 520.7 and 517.7, 15 522.1 and 515.1, 19 539.3 and 542.1. The far samples are the same ones in both. What is left between them comes from the solver, not the circuit: on sample 4 the core read 510.3 to 510.8 mV at steps from 10 to 0.5 ns and the channel 506.0 to 506.2 mV at reltol 1e-5 and 1e-4, each settled; the core with ``channel_logic`` running beside it, its outputs into nets that nothing reads, read 506.3 mV; and the gear method moved the core's baseline by 4.6 mV and the channel's by 1.2 mV. The baseline after a reset from hold thus carries about 5 mV of the solver's own uncertainty a sample at ss_cold, gain code 0.
+   The trim search's deck instantiated the bias cell, the kit drivers, the CSA, the SAR DAC, the disc and the trim DAC, in that order, where the channel top instantiates the bias cell, the CSA, the disc, the trim DAC, the SAR DAC and the comparator. ngspice draws each device's mismatch in netlist order (seen on a small deck of nested subcircuits, which drew the same values wrapped and flat), so each seed gave the trim search other devices than the channel's: seed 10 holds the whole channel's baseline about 42 mV over the nominal's at ss_cold, and left the old trim deck's baseline 0.5 mV under that deck's nominal. The search also ran at gain code 3, where calibration keeps code 0 at ss_cold and 6 at ff_hot. The channel top now holds ``channel_core``, first, and ``channel_logic``; a logic deck records what ``channel_logic`` drives the core with, from the supply ramp, and the trim search drives ``channel_core`` with that recording at the calibrated code, at reltol 1e-4 with a 5 ns step as the channel benches run, from its operating point inside the settle count's last wide step; against the whole start-up from the supply ramp, that start moved the nominal core and samples 1 and 4 by under 0.15 mV and the far samples 10 and 19 by 4.1 and 3.4 mV, and it takes a hold in about half the CPU time. On eleven samples at ss_cold, 1.62 V, gain code 0, the whole channel (``channel_baseline``, reltol 1e-4) and the trim search's core (reltol 1e-5, 10 ns) read, in mV: sample 1 500.0 and 503.7, 2 501.1 and 498.4, 3 492.7 and 493.1, 4 506.2 and 510.8, 5 491.2 and 491.1, 6 501.7 and 502.9, 7 488.6 and 488.6, 10 538.9 and 536.1, 13 520.7 and 517.7, 15 522.1 and 515.1, 19 539.3 and 542.1. The far samples are the same ones in both. Over samples 1 to 32, the whole channel and the trim search as CI runs it (reltol 1e-4, 5 ns, from the last wide step) differ by 2.6 mV rms and at most 6.4 mV, with a correlation of 0.98, and spread 13.55 and 14.04 mV sigma. What is left between them comes from the solver, not the circuit: on sample 4 the core read 510.3 to 510.8 mV at steps from 10 to 0.5 ns and the channel 506.0 to 506.2 mV at reltol 1e-5 and 1e-4, each settled; the core with ``channel_logic`` running beside it, its outputs into nets that nothing reads, read 506.3 mV; and the gear method moved the core's baseline by 4.6 mV and the channel's by 1.2 mV. The baseline after a reset from hold thus carries about 5 mV of the solver's own uncertainty a sample at ss_cold, gain code 0.

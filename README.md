@@ -16,7 +16,7 @@ The worst figure of every row at each corner (tt: typical, 1.8 V, 27 C; ss_cold:
 
 <!-- results by corner: written by `make results` (olepad/results.py); do not edit by hand -->
 
-Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minutes. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes, brownout_recovery_lsb and hold_baseline_spread).
+Run: the clean-clone .ci/run of commit d22ed3b (empty HOME, 8 cores), in 105 minutes. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (trim_residual, overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes, brownout_recovery_lsb and hold_baseline_spread).
 
 | Row | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -25,8 +25,8 @@ Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minu
 | Self-triggered conversions for one 15,000 e- pulse | hits | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Clock cycles from trigger to the end of CSA reset | cycles | 11 | 11 | 11 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Triggers during supply ramp with enable low, and after enable with no charge | hits | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Threshold error after trim, 50 mismatch samples | LSB |  | 0.0021 to 0.5455 | 0.0047 to 0.548 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Untrimmed threshold spread, sigma | mV |  | 10.79 | 6.964 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Threshold error after trim, 50 mismatch samples | LSB |  | 0.0128 to 2.448 | 0.0106 to 0.544 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Untrimmed threshold spread, sigma | mV |  | 14.96 | 6.878 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Trim DAC LSB, mean step | mV | 2.802 | 2.76 | 2.989 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | ENC estimate from .noise in hold plus reset kT/C, 85 C | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | ENC estimate, stretch | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
@@ -34,7 +34,7 @@ Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minu
 | CSA phase margin in reset | deg | 60.28 | 61.08 | 59.2 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA phase margin in hold | deg | 90.37 | 95.8 | 90.75 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Idle analog power | uW | 66.34 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Model code against transistor code, 15,000 e- | LSB | 1 | 0 | 1 | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Model code against transistor code, 15,000 e- | LSB | 1 | 1 | 1 | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | ADC INL from the model, DAC weights from mismatch samples | LSB | 0.0622 to 0.125 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Self-checking logic bench failures | failures | 0 |  |  | control logic and model |
 | Outputs unknown after reset | outputs | 0 |  |  | control logic |
@@ -67,16 +67,16 @@ Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minu
 | Input device current (top less folded branch) after the soft step, disc enabled before release | nA |  | 3.493 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA output in hold after a reset release | V | 0.4466 | 0.4923 | 0.3771 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Weak reset path resistance in the soft step, every fixed-seed mismatch sample | MOhm | 3.968 to 5.375 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Hold baseline after a periodic reset from hold, sigma over the trim search's mismatch samples | mV |  | 8.147 | 3.105 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Hold baseline after a periodic reset from hold, sigma over the trim search's mismatch samples | mV |  | 12.39 | 2.663 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Current noise of one kit poly resistor with its noise twin, against 4kT/R of the kit value at the corner | 4kT/R | 1.001 | 1.001 | 1.001 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trim reach under the 20 mV target, from the code 0 threshold | mV | 45.57 | 42.08 | 51.64 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trim reach over the 20 mV target, from the code 31 threshold | mV | 41.31 | 43.49 | 41.03 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Untrimmed threshold error of each mismatch sample | mV |  | -28.51 to 20.01 | -14.15 to 17.05 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Untrimmed threshold error of each mismatch sample | mV |  | -50.48 to 21.41 | -18.36 to 13.6 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Largest excursion of the disc's first-stage nodes during the latency charge | mV | 16.3 | 16.24 | 16.53 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Codes that the model never gives on a ramp of 16 steps a code, DAC weights from sar_dac | codes | 0 | 0 | 0 | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Missing codes as above, DAC weights from each mismatch sample of sar_dac | codes | 0 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
 
-Trim margin: the least reach of the trim DAC step bench, 41.03 mV (rows trim_range_below and trim_range_above, every corner), is 3.80 sigma at ss_cold and 5.89 sigma at ff_hot of the untrimmed spread, and the largest untrimmed error of the 100 samples is -28.51 mV (row untrimmed_error).
+Trim margin, on the trim search's channel core: the least reach of the trim DAC step bench, 41.03 mV (rows trim_range_below and trim_range_above, every corner), is 2.74 sigma at ss_cold and 5.97 sigma at ff_hot of the untrimmed spread, and the largest untrimmed error of the 100 samples is -50.48 mV (row untrimmed_error), beyond that reach.
 
 <!-- end of results by corner -->
 
@@ -103,7 +103,7 @@ The corners of the specification are crossed in [doc/crossings.rst](doc/crossing
 
 ### Threshold trim
 
-The trim DAC reaches at least 39 mV below and above the 20 mV target (rows trim_range_below and trim_range_above), sized from the 50-sample run at 1.62 V, ss_cold and ff_hot. The trim search takes each mismatch sample's CSA through the end of the start-up count, the arming reset and a periodic reset, as the logic drives them, and ramps every trim code in hold 9 cycles after that reset, so its figures are those of the baseline that a reset from hold leaves. In the run named in doc/results.md, with the CSA, disc and trim DAC extracted and the bias cell and SAR DAC as schematics, at 1.62 V: the hold baseline spreads 8.15 mV sigma at ss_cold and 3.11 mV at ff_hot (row hold_baseline_spread, which misses its 8 mV at ss_cold and stands in signoff/pending); the untrimmed threshold spreads 10.79 mV sigma at ss_cold and 6.96 mV at ff_hot; the largest untrimmed error of the 100 samples is -28.5 mV (row untrimmed_error); and the worst residual after trim is 0.55 LSB (limit 1 LSB), with no sample at code 0 or 31. The trim reaches at least 41.0 mV on each side of the target, 3.8 sigma of the untrimmed spread at ss_cold and 5.9 at ff_hot, so the largest error of these samples uses about 70 % of the reach. The whole channel with its logic spreads wider than the trim bench: its hold baseline 9 cycles after the first periodic reset spreads 11.8 mV sigma over 24 samples at ss_cold (`signoff sim sim/olepad.toml channel_baseline --corner ss_cold --samples 24`, reltol 1e-4; six samples rerun at 1e-5 moved by under 1 mV). The cause of that gap is not found. Taking the channel's baseline spread with the disc and trim DAC's share of the trim bench (about 7.1 mV at ss_cold, the quadrature difference of its two spreads), the untrimmed spread would be about 13.8 mV and the reach about 3.0 sigma, so a tile at ss_cold could hold about three channels in a thousand that the trim cannot reach, if the spread were Gaussian (an estimate, not a run).
+The trim DAC reaches at least 39 mV below and above the 20 mV target (rows trim_range_below and trim_range_above). That range was sized from a 50-sample run at 1.62 V, ss_cold and ff_hot, on a trim bench that did not draw the channel's mismatch samples. The trim search now records the channel's logic through start-up from the supply ramp and drives each mismatch sample's `channel_core` with that recording, from the settle count's last wide step through the arming reset to hold 9 cycles after the first periodic reset. `channel_core` comes first in the channel top, so a seed draws the same devices there as in the whole channel. The search runs at the gain code that calibration keeps at the corner (0 at ss_cold, 6 at ff_hot), with vthr at the nominal hold baseline + 20 mV, and ramps every trim code in that hold. In the run named in doc/results.md, at 1.62 V: the hold baseline spreads 12.39 mV sigma at ss_cold and 2.66 mV at ff_hot (row hold_baseline_spread, limit 8 mV, in signoff/pending); the untrimmed threshold spreads 14.96 mV sigma at ss_cold and 6.88 mV at ff_hot; the largest untrimmed error of the 100 samples is -50.5 mV (row untrimmed_error); and the worst residual after trim is 2.45 LSB at ss_cold and 0.54 LSB at ff_hot (row trim_residual, limit 1 LSB, in signoff/pending), with one sample beyond one trim LSB: sample 10 at ss_cold holds its baseline 40.8 mV over the nominal's, its untrimmed error is -50.5 mV, and code 31 leaves it 2.45 LSB under the target. At ss_cold the codes kept run from 9 to 31. In the whole channel with its logic at ss_cold and 1.62 V, the spread is not Gaussian, some samples hold their baseline far above the nominal's, and one such sample is not brought within one trim LSB by any code, so the trim row fails in the channel. Over samples 1 to 32 at ss_cold, the far ones among them, the trim search's core in that run reads each hold baseline within 6.4 mV of the whole channel's (`signoff sim sim/olepad.toml channel_baseline --corner ss_cold --samples 32`, reltol 1e-4), with an rms difference of 2.6 mV and a correlation of 0.98; what is left between the two comes from the solver, not the circuit (doc/failures.rst).
 
 ## Layout
 

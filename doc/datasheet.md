@@ -89,7 +89,7 @@ The table below gives the worst figure of each row of the specification at each 
 
 <!-- results by corner: written by `make results` (olepad/results.py); do not edit by hand -->
 
-Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minutes. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes, brownout_recovery_lsb and hold_baseline_spread).
+Run: the clean-clone .ci/run of commit d22ed3b (empty HOME, 8 cores), in 105 minutes. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (trim_residual, overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes, brownout_recovery_lsb and hold_baseline_spread).
 
 | Row | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -98,8 +98,8 @@ Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minu
 | Self-triggered conversions for one 15,000 e- pulse | hits | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Clock cycles from trigger to the end of CSA reset | cycles | 11 | 11 | 11 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Triggers during supply ramp with enable low, and after enable with no charge | hits | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Threshold error after trim, 50 mismatch samples | LSB |  | 0.0021 to 0.5455 | 0.0047 to 0.548 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Untrimmed threshold spread, sigma | mV |  | 10.79 | 6.964 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Threshold error after trim, 50 mismatch samples | LSB |  | 0.0128 to 2.448 | 0.0106 to 0.544 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Untrimmed threshold spread, sigma | mV |  | 14.96 | 6.878 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Trim DAC LSB, mean step | mV | 2.802 | 2.76 | 2.989 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | ENC estimate from .noise in hold plus reset kT/C, 85 C | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | ENC estimate, stretch | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
@@ -107,7 +107,7 @@ Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minu
 | CSA phase margin in reset | deg | 60.28 | 61.08 | 59.2 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA phase margin in hold | deg | 90.37 | 95.8 | 90.75 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Idle analog power | uW | 66.34 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Model code against transistor code, 15,000 e- | LSB | 1 | 0 | 1 | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Model code against transistor code, 15,000 e- | LSB | 1 | 1 | 1 | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | ADC INL from the model, DAC weights from mismatch samples | LSB | 0.0622 to 0.125 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Self-checking logic bench failures | failures | 0 |  |  | control logic and model |
 | Outputs unknown after reset | outputs | 0 |  |  | control logic |
@@ -140,16 +140,16 @@ Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minu
 | Input device current (top less folded branch) after the soft step, disc enabled before release | nA |  | 3.493 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA output in hold after a reset release | V | 0.4466 | 0.4923 | 0.3771 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Weak reset path resistance in the soft step, every fixed-seed mismatch sample | MOhm | 3.968 to 5.375 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Hold baseline after a periodic reset from hold, sigma over the trim search's mismatch samples | mV |  | 8.147 | 3.105 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Hold baseline after a periodic reset from hold, sigma over the trim search's mismatch samples | mV |  | 12.39 | 2.663 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Current noise of one kit poly resistor with its noise twin, against 4kT/R of the kit value at the corner | 4kT/R | 1.001 | 1.001 | 1.001 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trim reach under the 20 mV target, from the code 0 threshold | mV | 45.57 | 42.08 | 51.64 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trim reach over the 20 mV target, from the code 31 threshold | mV | 41.31 | 43.49 | 41.03 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Untrimmed threshold error of each mismatch sample | mV |  | -28.51 to 20.01 | -14.15 to 17.05 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Untrimmed threshold error of each mismatch sample | mV |  | -50.48 to 21.41 | -18.36 to 13.6 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Largest excursion of the disc's first-stage nodes during the latency charge | mV | 16.3 | 16.24 | 16.53 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Codes that the model never gives on a ramp of 16 steps a code, DAC weights from sar_dac | codes | 0 | 0 | 0 | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Missing codes as above, DAC weights from each mismatch sample of sar_dac | codes | 0 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
 
-Trim margin: the least reach of the trim DAC step bench, 41.03 mV (rows trim_range_below and trim_range_above, every corner), is 3.80 sigma at ss_cold and 5.89 sigma at ff_hot of the untrimmed spread, and the largest untrimmed error of the 100 samples is -28.51 mV (row untrimmed_error).
+Trim margin, on the trim search's channel core: the least reach of the trim DAC step bench, 41.03 mV (rows trim_range_below and trim_range_above, every corner), is 2.74 sigma at ss_cold and 5.97 sigma at ff_hot of the untrimmed spread, and the largest untrimmed error of the 100 samples is -50.48 mV (row untrimmed_error), beyond that reach.
 
 <!-- end of results by corner -->
 

@@ -6,7 +6,7 @@ bench simulated, from the run's own netlist folder: the extracted layout of the 
 blocks and the schematic of the others. signoff's Status column says "on the schematic"
 whenever any cell of a bench is a schematic.
 
-Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minutes. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes, brownout_recovery_lsb and hold_baseline_spread).
+Run: the clean-clone .ci/run of commit d22ed3b (empty HOME, 8 cores), in 105 minutes. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (trim_residual, overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes, brownout_recovery_lsb and hold_baseline_spread).
 
 ## Channel (every locked row)
 
@@ -19,8 +19,8 @@ Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minu
 | Self-triggered conversions for one 15,000 e- pulse | at least 1, at most 1 | 1 | hits | tt | 1 | 1 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Clock cycles from trigger to the end of CSA reset | at least 11, at most 11 | 11 | cycles | tt | 11 | 11 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Triggers during supply ramp with enable low, and after enable with no charge | at most 0 | 0 | hits | tt | 0 | 0 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Threshold error after trim, 50 mismatch samples | at most 1 | 0.548 | LSB | ff_hot vdd=1.62 vddd=1.62 sample 29 | 0.0021 | 0.548 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Untrimmed threshold spread, sigma | no limit | 10.792 | mV | ss_cold vdd=1.62 vddd=1.62, sigma of 50 samples | 6.9643 | 10.792 | measured on the schematic (stretch) | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Threshold error after trim, 50 mismatch samples | at most 1 | 2.4476 | LSB | ss_cold vdd=1.62 vddd=1.62 sample 10 | 0.0106 | 2.4476 | missed on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Untrimmed threshold spread, sigma | no limit | 14.962 | mV | ss_cold vdd=1.62 vddd=1.62, sigma of 50 samples | 6.8782 | 14.962 | measured on the schematic (stretch) | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Trim DAC LSB, mean step | at most 4 | 2.9894 | mV | ff_hot | 2.7602 | 2.9894 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | ENC estimate from .noise in hold plus reset kT/C, 85 C | at most 800 | 577.94 | e- | ss_cold temp=85 | 504.44 | 577.94 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | ENC estimate, stretch | at most 500 | 577.94 | e- | ss_cold temp=85 | 504.44 | 577.94 | missed on the schematic (stretch) | extracted csa, disc, trim_dac; schematic bias, sar_dac |
@@ -28,7 +28,7 @@ Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minu
 | CSA phase margin in reset | at least 50 | 59.201 | deg | ff_hot | 59.201 | 61.079 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA phase margin in hold | at least 50 | 90.372 | deg | tt | 90.372 | 95.803 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Idle analog power | at most 70 | 66.34 | uW | tt | 66.34 | 66.34 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Model code against transistor code, 15,000 e- | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Model code against transistor code, 15,000 e- | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | ADC INL from the model, DAC weights from mismatch samples | at most 0.5 | 0.125 | LSB | tt sample 17 | 0.0622 | 0.125 | met on the schematic (stretch) | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Self-checking logic bench failures | at most 0 | 0 | failures | tt | 0 | 0 | met | control logic and model |
 | Outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | control logic |
@@ -61,11 +61,11 @@ Run: the clean-clone .ci/run of commit 9cb0175 (empty HOME, 8 cores), in 54 minu
 | Input device current (top less folded branch) after the soft step, disc enabled before release | at most 10 | 3.4928 | nA | ss_cold temp=85 | 3.4928 | 3.4928 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA output in hold after a reset release | at least 0.3, at most 0.66 | 0.37714 | V | ff_hot | 0.37714 | 0.49227 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Weak reset path resistance in the soft step, every fixed-seed mismatch sample | at least 3, at most 10 | 3.9681 | MOhm | tt sample 10 | 3.9681 | 5.3754 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Hold baseline after a periodic reset from hold, sigma over the trim search's mismatch samples | at most 8 | 8.147 | mV | ss_cold vdd=1.62 vddd=1.62, sigma of 50 samples | 3.1052 | 8.147 | missed on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Hold baseline after a periodic reset from hold, sigma over the trim search's mismatch samples | at most 8 | 12.393 | mV | ss_cold vdd=1.62 vddd=1.62, sigma of 50 samples | 2.6632 | 12.393 | missed on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Current noise of one kit poly resistor with its noise twin, against 4kT/R of the kit value at the corner | at least 0.9, at most 1.1 | 1.0007 | 4kT/R | ff_hot temp=85 | 1.0006 | 1.0007 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trim reach under the 20 mV target, from the code 0 threshold | at least 39 | 42.082 | mV | ss_cold | 42.082 | 51.642 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trim reach over the 20 mV target, from the code 31 threshold | at least 39 | 41.03 | mV | ff_hot | 41.03 | 43.486 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Untrimmed threshold error of each mismatch sample | no limit | 17.81 | mV | ss_cold vdd=1.62 vddd=1.62 sample 1 | -28.509 | 20.008 | measured on the schematic (stretch) | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Untrimmed threshold error of each mismatch sample | no limit | -14.954 | mV | ss_cold vdd=1.62 vddd=1.62 sample 1 | -50.476 | 21.407 | measured on the schematic (stretch) | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Largest excursion of the disc's first-stage nodes during the latency charge | at most 100 | 16.53 | mV | ff_hot | 16.24 | 16.53 | met on the schematic | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Codes that the model never gives on a ramp of 16 steps a code, DAC weights from sar_dac | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Missing codes as above, DAC weights from each mismatch sample of sar_dac | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic | model, with DAC weights from schematic sar_dac, sar_comparator |
@@ -98,4 +98,4 @@ The drawn area (trim_dac.area_um2) is 11311.9 um2.
 | Largest DNL of I(tp) - I(tn) over codes 0 to 31, in mean steps | at most 0.5 | 0.0071353 | LSB | ss_cold | 0.0019587 | 0.0071353 | met | extracted trim_dac |
 | The same DNL in each of 20 fixed-seed mismatch samples | at most 0.5 | 0.84114 | LSB | tt sample 19 | 0.075786 | 0.84114 | missed (stretch) | extracted trim_dac |
 
-Trim margin: the least reach of the trim DAC step bench, 41.03 mV (rows trim_range_below and trim_range_above, every corner), is 3.80 sigma at ss_cold and 5.89 sigma at ff_hot of the untrimmed spread, and the largest untrimmed error of the 100 samples is -28.51 mV (row untrimmed_error).
+Trim margin, on the trim search's channel core: the least reach of the trim DAC step bench, 41.03 mV (rows trim_range_below and trim_range_above, every corner), is 2.74 sigma at ss_cold and 5.97 sigma at ff_hot of the untrimmed spread, and the largest untrimmed error of the 100 samples is -50.48 mV (row untrimmed_error), beyond that reach.

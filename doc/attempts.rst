@@ -89,3 +89,11 @@ brownout_recovery_lsb, attempt 1 and 2
 overload_recovery_lsb, attempt 3
    At ss_cold the clamp of attempt 2 held ``out`` at 1.54 V and the folded node 55 mV under vdda, ``ibf`` was 8 mV low at the release and the later hit never fired the disc. MOC from ``out`` to ``in`` with its gate on ``vcp`` (0.42 x 0.5 um) gave overload_recovery_lsb 0, 0 and 1 LSB at ss_cold, tt and ff_hot in single-corner channel benches without MSBD, but the overload's own conversion read 63 to 132 instead of 255. In the whole CI run of 4e9e77b, with MSBD, it read 1, 2 and 1 LSB at tt, ss_cold and ff_hot. At L = 1 um the overload read 255 at every corner and the row read 1, 2 and 1 LSB. The row stays pending after three attempts.
 
+
+trim_residual and hold_baseline_spread
+--------------------------------------
+
+With the trim search on the channel core driven by its logic's recorded start-up, the clean-clone CI run of d22ed3b read trim_residual 2.45 LSB at ss_cold, 1.62 V (sample 10, whose untrimmed threshold lay 50.5 mV under the target), and a hold-baseline sigma of 12.39 mV there (limit 8 mV). Both rows were met at ff_hot.
+
+Attempt 1
+   Change: XRDL from 160 to 100 um (0.9 to 0.57 MOhm), drawn in six segments instead of eight, so that the boost ends 43 to 48 ns into the wide step at ss_cold instead of 70 to 76 ns (doc/failures.rst, "Boost window past the middle of the wide step at slow corners"). Figure: at ss_cold, 1.62 V, the worst residual is 0.49 LSB, the hold-baseline sigma 2.21 mV and the untrimmed errors -14.6 to +20.9 mV over the 50 samples (trim bench through ``signoff sim`` at ss_cold, extracted CSA, disc and trim DAC, schematic bias cell, SAR DAC and comparator). Adopted.

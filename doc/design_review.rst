@@ -198,7 +198,7 @@ With every row of the specification met, the built channel was run in cases that
      - Ramp every code in hold after the channel's reset sequence.
      - ``trim`` bench, row ``hold_baseline_spread``.
    * - DR38
-     - The trim search's seeds drew other devices than the channel's, at gain code 3, so it missed the channel's far baselines.
+     - The trim search drew other devices than the channel's and missed far baselines that a late boost left at ss_cold.
      - major
-     - Trim the channel core, first in the top, on its logic's recorded start-up.
+     - Trim the channel core on its logic's recorded start-up, and end the boost by 48 ns.
      - ``trim`` bench, row ``trim_residual``.

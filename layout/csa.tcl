@@ -217,7 +217,7 @@ lappend rows {
 
 # Boost delay resistor, with its capacitor beside it
 lappend rows {
-    {RDL r 0.35 19.7 8 - rdl rdx}
+    {RDL r 0.35 16.3 6 - rdl rdx}
 }
 
 set TRACK 0.75

@@ -11,13 +11,11 @@ the logic does. A core deck's controls stand where the recording ends, as if the
 stopped there.
 """
 
-from pathlib import Path
-
 import numpy as np
 
 from olepad import channeldeck, stimulus
 from olepad.channel import PEDESTAL_BELOW_MV, SPAN, VCM
-from olepad.waveform import WaveformError, crossing, read_wrdata, require_stop
+from olepad.waveform import crossing, require_stop
 
 # The channel's start-up as a chip sees it: supplies from zero, then reset release, then enable
 RAMP = 2e-6
@@ -50,7 +48,7 @@ def references(nominal=NOMINAL_BASELINE):
     return {"vped": vped, "vrefh": vped + SPAN, "vcm": VCM}
 
 
-def logic_deck(folder, stop, ramp=RAMP, release=RESET_RELEASE, enable=ENABLE):
+def logic_deck(folder, stop):
     """channel_logic alone from the supply ramp to stop, recording its outputs into the core."""
     header, netlist = stimulus.signoff_paths()
     vddd = stimulus.supply("vddd")
@@ -59,8 +57,8 @@ def logic_deck(folder, stop, ramp=RAMP, release=RESET_RELEASE, enable=ENABLE):
     lines = ["olepad channel logic, outputs into the core through start-up",
              f".include {header}", f".include {netlist}",
              f".include {channeldeck.channel_top(folder)}", ".param mc_mm_switch=0", ""]
-    lines += channeldeck.supplies({"vddd": vddd}, ramp)
-    lines += channeldeck.pad_inputs(vddd, rst_n=[(release, 1)], enable=[(enable, 1)])
+    lines += channeldeck.supplies({"vddd": vddd}, RAMP)
+    lines += channeldeck.pad_inputs(vddd, rst_n=[(RESET_RELEASE, 1)], enable=[(ENABLE, 1)])
     lines += ["* no hit and no decision: the recording holds while the disc stays low",
               "vhit hit 0 0", "vdecision decision 0 0",
               f"xlogic vddd 0 clk rst_n enable ext_trigger hit decision {nets}",
@@ -72,9 +70,9 @@ def logic_deck(folder, stop, ramp=RAMP, release=RESET_RELEASE, enable=ENABLE):
     return "\n".join(lines)
 
 
-def record(folder, stop, **timing):
+def record(folder, stop):
     """Run the logic deck and return its waveforms, keyed by net."""
-    waves = channeldeck.simulate(folder, "logic", logic_deck(folder, stop, **timing))
+    waves = channeldeck.simulate(folder, "logic", logic_deck(folder, stop))
     require_stop(waves, stop)
     return {"time": waves["time"], **{net: waves[f"v({net})"] for net in CONTROLS}}
 

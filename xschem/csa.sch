@@ -479,13 +479,13 @@ C {lab_pin.sym} 420 4370 0 1 {name=l309 lab=rdx}
 C {lab_pin.sym} 380 4400 0 1 {name=l310 lab=rst}
 C {lab_pin.sym} 420 4430 0 1 {name=l311 lab=vssa}
 C {lab_pin.sym} 420 4400 0 1 {name=l312 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 4400 0 0 {name=RDL L=160 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {0.9 MOhm, with CDL ends the boost 30 to 75 ns into the wide step} 820 4330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 4400 0 0 {name=RDL L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {0.57 MOhm, with CDL ends the boost 24 to 48 ns into the wide step, so that the wide switch alone settles v(in) for half the step at ss} 820 4330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 4370 0 1 {name=l313 lab=rdl}
 C {lab_pin.sym} 800 4430 0 1 {name=l314 lab=rdx}
 C {lab_pin.sym} 780 4400 0 1 {name=l315 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 4400 0 0 {name=CDL model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
-T {32 fF delay load; the drawn rdl wiring adds about 18 fF, so the boost window keeps the timing of the former 5 x 5 um unit} 1220 4330 0 0 0.2 0.2 {}
+T {32 fF delay load, and about 19 fF of drawn rdl wiring} 1220 4330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 4370 0 1 {name=l316 lab=rdl}
 C {lab_pin.sym} 1200 4430 0 1 {name=l317 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 4400 0 0 {name=MDBP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -47,7 +47,7 @@ The trigger latency is timed from the CSA output crossing vthr to `hit` at vddd/
 
 The disc output is synchronised by two flops. Counting the clock edge at which the second flop takes the hit as the first, the cycles are trigger (1), sample (2), eight decisions (3 to 10) and CSA reset (11). The SAR DAC's bottom plates track the CSA output between hits, and the top plate opens at the end of the sample cycle, 600 to 800 ns after the disc fires. Each decision sets a DAC bit on a rising edge, clocks the StrongARM on the falling edge and takes its result on the next rising edge. `code` and `valid` are updated at the last decision. `busy` is a flop that rises at the falling edge of the trigger cycle, where the logic commits that cycle to a conversion rather than a reset, and falls 11 cycles later, in the blanked cycle after the reset.
 
-Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. In the soft step the weak path (4.0 to 5.4 MOhm over the weak bench's mismatch samples at tt) alone leaves the input node. Its time constant, 173 ns at tt and 249 ns at ss_cold (85 C), is longer than the 100 ns step, so the rms charge frozen on the input node falls only from about 665 e- to about 435 e- at tt and 486 e- at ss_cold, 85 C (noise bench estimates on the extracted CSA, in the run named under Results). The cycle after each reset is blanked. If the first synchroniser flop takes the disc output high at the end of the soft step or at the end of the blanked cycle, the logic runs another reset instead of a conversion, because a hit that lands in the soft step has lost part of its charge to the weak path. The disc level taken at the edge that closes the wide switch is the conversion's own and does not count, so a hit costs one reset. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
+Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. The boost ends 24 ns (ff_hot) to 43 ns (ss_cold) into the wide step, so that the wide switch alone settles the input node for the rest of it (baseline bench through `signoff sim` at each corner, extracted CSA, disc and trim DAC, schematic bias cell and SAR DAC). In the soft step the weak path (4.0 to 5.4 MOhm over the weak bench's mismatch samples at tt) alone leaves the input node. Its time constant, 173 ns at tt and 249 ns at ss_cold (85 C), is longer than the 100 ns step, so the rms charge frozen on the input node falls only from about 665 e- to about 435 e- at tt and 486 e- at ss_cold, 85 C (noise bench estimates on the extracted CSA, in the run named under Results). The cycle after each reset is blanked. If the first synchroniser flop takes the disc output high at the end of the soft step or at the end of the blanked cycle, the logic runs another reset instead of a conversion, because a hit that lands in the soft step has lost part of its charge to the weak path. The disc level taken at the edge that closes the wide switch is the conversion's own and does not count, so a hit costs one reset. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
 
 Charge below the threshold is not converted and stays on Cf until the next reset, so it adds to the next hit in the same reset period. A hit that lands in a soft step (the half cycle after each wide step) fires the disc, is taken by the logic and is cleared by the repeated reset, so it is lost but leaves nothing behind (row soft_step_residue_lsb).
 

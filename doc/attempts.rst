@@ -96,4 +96,4 @@ trim_residual and hold_baseline_spread
 With the trim search on the channel core driven by its logic's recorded start-up, the clean-clone CI run of d22ed3b read trim_residual 2.45 LSB at ss_cold, 1.62 V (sample 10, whose untrimmed threshold lay 50.5 mV under the target), and a hold-baseline sigma of 12.39 mV there (limit 8 mV). Both rows were met at ff_hot.
 
 Attempt 1
-   Change: XRDL from 160 to 100 um (0.9 to 0.57 MOhm), drawn in six segments instead of eight, so that the boost ends 43 to 48 ns into the wide step at ss_cold instead of 70 to 76 ns (doc/failures.rst, "Boost window past the middle of the wide step at slow corners"). Figure: at ss_cold, 1.62 V, the worst residual is 0.49 LSB, the hold-baseline sigma 2.21 mV and the untrimmed errors -14.6 to +20.9 mV over the 50 samples (trim bench through ``signoff sim`` at ss_cold, extracted CSA, disc and trim DAC, schematic bias cell, SAR DAC and comparator). Adopted.
+   Change: XRDL from 160 to 100 um, drawn in six segments instead of eight, so that the boost ends 43 to 48 ns into the wide step at ss_cold instead of 70 to 76 ns (doc/failures.rst, "Boost window past the middle of the wide step at slow corners"). Figure: at 1.62 V the worst residual is 0.49 LSB at ss_cold and 0.56 LSB at ff_hot, the hold-baseline sigma 2.21 and 1.61 mV, and the untrimmed errors -14.6 to +20.9 mV and -16.4 to +16.1 mV over the 50 samples of each corner (clean-clone CI run of 4d1d82e, extracted CSA, disc and trim DAC, schematic bias cell, SAR DAC and comparator). Adopted. Both rows are met.

@@ -253,4 +253,4 @@ Trim search on other mismatch samples than the channel's
    The trim search's deck instantiated the bias cell, the kit drivers, the CSA, the SAR DAC, the disc and the trim DAC, in that order, where the channel top instantiates the bias cell, the CSA, the disc, the trim DAC, the SAR DAC and the comparator. ngspice draws each device's mismatch in netlist order (seen on a small deck of nested subcircuits, which drew the same values wrapped and flat), so each seed gave the trim search other devices than the channel's: seed 10 holds the whole channel's baseline about 42 mV over the nominal's at ss_cold, and left the old trim deck's baseline 0.5 mV under that deck's nominal. The search also ran at gain code 3, where calibration keeps code 0 at ss_cold and 6 at ff_hot. The channel top now holds ``channel_core``, first, and ``channel_logic``; a logic deck records what ``channel_logic`` drives the core with, from the supply ramp, and the trim search drives ``channel_core`` with that recording at the calibrated code, at reltol 1e-4 with a 5 ns step as the channel benches run, from its operating point inside the settle count's last wide step; against the whole start-up from the supply ramp, that start moved the nominal core and samples 1 and 4 by under 0.15 mV and the far samples 10 and 19 by 4.1 and 3.4 mV, and it takes a hold in about half the CPU time. On eleven samples at ss_cold, 1.62 V, gain code 0, the whole channel (``channel_baseline``, reltol 1e-4) and the trim search's core (reltol 1e-5, 10 ns) read, in mV: sample 1 500.0 and 503.7, 2 501.1 and 498.4, 3 492.7 and 493.1, 4 506.2 and 510.8, 5 491.2 and 491.1, 6 501.7 and 502.9, 7 488.6 and 488.6, 10 538.9 and 536.1, 13 520.7 and 517.7, 15 522.1 and 515.1, 19 539.3 and 542.1. The far samples are the same ones in both. Over samples 1 to 32, the whole channel and the trim search as CI runs it (reltol 1e-4, 5 ns, from the last wide step) differ by 2.6 mV rms and at most 6.4 mV, with a correlation of 0.98, and spread 13.55 and 14.04 mV sigma. What is left between them comes from the solver, not the circuit: on sample 4 the core read 510.3 to 510.8 mV at steps from 10 to 0.5 ns and the channel 506.0 to 506.2 mV at reltol 1e-5 and 1e-4, each settled; the core with ``channel_logic`` running beside it, its outputs into nets that nothing reads, read 506.3 mV; and the gear method moved the core's baseline by 4.6 mV and the channel's by 1.2 mV. The baseline after a reset from hold thus carries about 5 mV of the solver's own uncertainty a sample at ss_cold, gain code 0.
 
 Boost window past the middle of the wide step at slow corners
-   The trim search on the channel core missed trim_residual at ss_cold with 2.45 LSB, because sample 10 held its baseline 40.8 mV over the nominal's. Probes of the core at ss_cold, 1.62 V, gain code 0, showed the cause. XRDL (0.9 MOhm, high resistor corner) and XCDL (high capacitor corner) ended the boost 70 ns into the 100 ns wide step on the nominal core and 75 to 76 ns on samples 4, 10 and 19, and the boost's switches kicked the folded and sink nodes as it ended. The wide switch then had under 30 ns to settle v(in), which was still 0.2 mV (nominal), 1.0 mV (sample 4) and 1.9 to 2.0 mV (samples 10 and 19) under its hold value as the switch opened. In hold the input node carries about 37 times the feedback capacitance, so out moves about 37 mV for each millivolt that v(in) still has to settle, and the baselines read 497.2, 511.9, 538.0 and 545.6 mV. The same netlist with XRDL at 100 um ended the boost at 45 to 48 ns and read 497.7, 495.1, 492.7 and 493.3 mV. XRDL is now 100 um (99.65 um extracted, 0.57 MOhm), drawn in six segments. The whole channel with its logic then held samples 10 and 19 at 495.81 and 495.68 mV, against 495.9 and 495.5 mV on the trim search's core. With the shorter window the channel bench through ``signoff sim`` read recovery_lsb 1 LSB at every corner (0 before), overload_recovery_lsb 1 LSB at tt and 7 LSB at ff_hot (3 and 4 before), and the brown-out bench read 1 LSB at ss_cold (2 before).
+   The trim search on the channel core missed trim_residual at ss_cold with 2.45 LSB, because sample 10 held its baseline 40.8 mV over the nominal's. Probes of the core at ss_cold, 1.62 V, gain code 0, showed the cause. XRDL (160 um, at the high resistor corner) and XCDL (at the high capacitor corner) ended the boost 70 ns into the 100 ns wide step on the nominal core and 75 to 76 ns on samples 4, 10 and 19, and the boost's switches kicked the folded and sink nodes as it ended. The wide switch then had under 30 ns to settle v(in), which was still 0.2 mV (nominal), 1.0 mV (sample 4) and 1.9 to 2.0 mV (samples 10 and 19) under its hold value as the switch opened. In hold the input node carries about 37 times the feedback capacitance, so out moves about 37 mV for each millivolt that v(in) still has to settle, and the baselines read 497.2, 511.9, 538.0 and 545.6 mV. The same netlist with XRDL at 100 um ended the boost at 45 to 48 ns and read 497.7, 495.1, 492.7 and 493.3 mV. XRDL is now 100 um (99.65 um extracted, 0.73 MOhm at tt in ngspice), drawn in six segments. The whole channel with its logic then held samples 10 and 19 at 495.81 and 495.68 mV, against 495.9 and 495.5 mV on the trim search's core. With the shorter window the channel bench through ``signoff sim`` read recovery_lsb 1 LSB at every corner (0 before), overload_recovery_lsb 1 LSB at tt and 7 LSB at ff_hot (3 and 4 before), and the brown-out bench read 1 LSB at ss_cold (2 before).

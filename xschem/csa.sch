@@ -480,7 +480,7 @@ C {lab_pin.sym} 380 4400 0 1 {name=l310 lab=rst}
 C {lab_pin.sym} 420 4430 0 1 {name=l311 lab=vssa}
 C {lab_pin.sym} 420 4400 0 1 {name=l312 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 4400 0 0 {name=RDL L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {0.57 MOhm, with CDL ends the boost 24 to 48 ns into the wide step, so that the wide switch alone settles v(in) for half the step at ss} 820 4330 0 0 0.2 0.2 {}
+T {0.73 MOhm at tt, with CDL ends the boost 24 to 48 ns into the wide step, so that the wide switch alone settles v(in) for half the step at ss} 820 4330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 4370 0 1 {name=l313 lab=rdl}
 C {lab_pin.sym} 800 4430 0 1 {name=l314 lab=rdx}
 C {lab_pin.sym} 780 4400 0 1 {name=l315 lab=vssa}

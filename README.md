@@ -16,24 +16,24 @@ The worst figure of every row at each corner (tt: typical, 1.8 V, 27 C; ss_cold:
 
 <!-- results by corner: written by `make results` (olepad/results.py); do not edit by hand -->
 
-Run: the clean-clone .ci/run of commit d22ed3b (empty HOME, 8 cores), in 105 minutes. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (trim_residual, overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes, brownout_recovery_lsb and hold_baseline_spread).
+Run: the clean-clone .ci/run of commit 4d1d82e (empty HOME, 8 cores), in 74 minutes. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes and brownout_recovery_lsb).
 
 | Row | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Pedestal-subtracted code for 15,000 e-, typical | LSB | 30 to 31 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Pedestal-subtracted code for 15,000 e- | LSB | 30 to 31 | 28 | 30 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal-subtracted code for 15,000 e-, typical | LSB | 31 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal-subtracted code for 15,000 e- | LSB | 31 | 28 | 30 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Self-triggered conversions for one 15,000 e- pulse | hits | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Clock cycles from trigger to the end of CSA reset | cycles | 11 | 11 | 11 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Triggers during supply ramp with enable low, and after enable with no charge | hits | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Threshold error after trim, 50 mismatch samples | LSB |  | 0.0128 to 2.448 | 0.0106 to 0.544 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Untrimmed threshold spread, sigma | mV |  | 14.96 | 6.878 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Threshold error after trim, 50 mismatch samples | LSB |  | 0.0161 to 0.4878 | 0.0088 to 0.56 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Untrimmed threshold spread, sigma | mV |  | 6.807 | 6.618 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Trim DAC LSB, mean step | mV | 2.802 | 2.76 | 2.989 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| ENC estimate from .noise in hold plus reset kT/C, 85 C | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| ENC estimate, stretch | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Trigger latency at 20 mV overdrive | ns | 51.98 | 53.66 | 54.33 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| ENC estimate from .noise in hold plus reset kT/C, 85 C | e- | 533.9 | 578 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| ENC estimate, stretch | e- | 533.9 | 578 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trigger latency at 20 mV overdrive | ns | 51.64 | 53.7 | 54.41 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA phase margin in reset | deg | 60.28 | 61.08 | 59.2 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| CSA phase margin in hold | deg | 90.37 | 95.8 | 90.75 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Idle analog power | uW | 66.34 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| CSA phase margin in hold | deg | 90.37 | 95.81 | 90.75 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Idle analog power | uW | 66.29 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Model code against transistor code, 15,000 e- | LSB | 1 | 1 | 1 | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | ADC INL from the model, DAC weights from mismatch samples | LSB | 0.0622 to 0.125 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Self-checking logic bench failures | failures | 0 |  |  | control logic and model |
@@ -45,17 +45,17 @@ Run: the clean-clone .ci/run of commit d22ed3b (empty HOME, 8 cores), in 105 min
 | Routing, DRC and antenna violations after the flow | violations | 0 |  |  | routed control logic |
 | On-chip variation derate used in the flow's timing | % | 5 |  |  | routed control logic |
 | Pedestal codes 2, 8 and 40 cycles after a reset release, largest minus smallest | LSB | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | LSB | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | LSB | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | 15,000 e- code 30 cycles after a 1,000,000 e- hit against the same hit as far from a quiet reset | LSB | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Valid strobes from the end of the overload's conversion to that of the 15,000 e- hit after it | strobes | 1 | 0 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Conversions of a hit whose disc fires 50 ns before the edge that decides a periodic reset | hits | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Code of that conversion against one of the same charge whose disc fires three cycles earlier | LSB | 0 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Valid strobes from 15,000 e- hits 5 ns and 50 ns into a soft reset step | strobes | 0 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | 15,000 e- code after 11,000 e- lands 5 ns into a soft reset step, against the quiet code | LSB | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Pedestal and 15,000 e- codes from 20 us after both supplies dip to 0 and return over 10 us, against quiet, each 50 cycles after a reset release | LSB | 2 | 2 | 2 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal and 15,000 e- codes from 20 us after both supplies dip to 0 and return over 10 us, against quiet, each 50 cycles after a reset release | LSB | 2 | 1 | 2 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Measured conversions of the brown-out run sampled too soon after a reset release or the supplies' return, missing or joined by another strobe | faults | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Pedestal-subtracted 15,000 e- code with vdda and vddd at 1.62 and 1.98 V either way round, worse change from the nominal supplies | LSB | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Analog power with enable lowered after start-up, mean over two periodic-reset periods | uW | 50.57 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Analog power with enable lowered after start-up, mean over two periodic-reset periods | uW | 50.53 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | vdda less v(iref) in idle, left for the on-chip mirror that feeds iref | V |  | 0.9443 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Wrong comparator decisions for inputs 0.25 LSB from a DAC level | decisions | 0 | 0 | 0 | schematic sar_dac, sar_comparator |
 | Comparator clock to latch decision, worst over every decision of the SAR bench | ns | 1.384 | 1.923 | 1.17 | schematic sar_dac, sar_comparator |
@@ -64,19 +64,19 @@ Run: the clean-clone .ci/run of commit d22ed3b (empty HOME, 8 cores), in 105 min
 | v(in) with the reset boost on against the soft step | mV | 0.04359 | 0.04888 | 0.02447 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Least vds - vdsat of the CSA and bias current sources | V |  | 0.1356 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Least vds - vdsat of the CSA and bias current sources, fast devices at low supply | V |  |  | 0.1141 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Input device current (top less folded branch) after the soft step, disc enabled before release | nA |  | 3.493 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Input device current (top less folded branch) after the soft step, disc enabled before release | nA |  | 3.494 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA output in hold after a reset release | V | 0.4466 | 0.4923 | 0.3771 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Weak reset path resistance in the soft step, every fixed-seed mismatch sample | MOhm | 3.968 to 5.375 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Hold baseline after a periodic reset from hold, sigma over the trim search's mismatch samples | mV |  | 12.39 | 2.663 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Weak reset path resistance in the soft step, every fixed-seed mismatch sample | MOhm | 3.58 to 5.422 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Hold baseline after a periodic reset from hold, sigma over the trim search's mismatch samples | mV |  | 2.205 | 1.606 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Current noise of one kit poly resistor with its noise twin, against 4kT/R of the kit value at the corner | 4kT/R | 1.001 | 1.001 | 1.001 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trim reach under the 20 mV target, from the code 0 threshold | mV | 45.57 | 42.08 | 51.64 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Trim reach over the 20 mV target, from the code 31 threshold | mV | 41.31 | 43.49 | 41.03 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Untrimmed threshold error of each mismatch sample | mV |  | -50.48 to 21.41 | -18.36 to 13.6 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Trim reach over the 20 mV target, from the code 31 threshold | mV | 41.31 | 43.48 | 41.02 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Untrimmed threshold error of each mismatch sample | mV |  | -14.58 to 20.94 | -16.42 to 16.12 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Largest excursion of the disc's first-stage nodes during the latency charge | mV | 16.3 | 16.24 | 16.53 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Codes that the model never gives on a ramp of 16 steps a code, DAC weights from sar_dac | codes | 0 | 0 | 0 | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Missing codes as above, DAC weights from each mismatch sample of sar_dac | codes | 0 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
 
-Trim margin, on the trim search's channel core: the least reach of the trim DAC step bench, 41.03 mV (rows trim_range_below and trim_range_above, every corner), is 2.74 sigma at ss_cold and 5.97 sigma at ff_hot of the untrimmed spread, and the largest untrimmed error of the 100 samples is -50.48 mV (row untrimmed_error), beyond that reach.
+Trim margin, on the trim search's channel core: the least reach of the trim DAC step bench, 41.02 mV (rows trim_range_below and trim_range_above, every corner), is 6.03 sigma at ss_cold and 6.20 sigma at ff_hot of the untrimmed spread, and the largest untrimmed error of the 100 samples is +20.94 mV (row untrimmed_error).
 
 <!-- end of results by corner -->
 
@@ -103,7 +103,7 @@ The corners of the specification are crossed in [doc/crossings.rst](doc/crossing
 
 ### Threshold trim
 
-The trim DAC reaches at least 39 mV below and above the 20 mV target (rows trim_range_below and trim_range_above). That range was sized from a 50-sample run at 1.62 V, ss_cold and ff_hot, on a trim bench that did not draw the channel's mismatch samples. The trim search now records the channel's logic through start-up from the supply ramp and drives each mismatch sample's `channel_core` with that recording, from the settle count's last wide step through the arming reset to hold 9 cycles after the first periodic reset. `channel_core` comes first in the channel top, so a seed draws the same devices there as in the whole channel. The search runs at the gain code that calibration keeps at the corner (0 at ss_cold, 6 at ff_hot), with vthr at the nominal hold baseline + 20 mV, and ramps every trim code in that hold. In the run named in doc/results.md, at 1.62 V: the hold baseline spreads 12.39 mV sigma at ss_cold and 2.66 mV at ff_hot (row hold_baseline_spread, limit 8 mV, in signoff/pending); the untrimmed threshold spreads 14.96 mV sigma at ss_cold and 6.88 mV at ff_hot; the largest untrimmed error of the 100 samples is -50.5 mV (row untrimmed_error); and the worst residual after trim is 2.45 LSB at ss_cold and 0.54 LSB at ff_hot (row trim_residual, limit 1 LSB, in signoff/pending), with one sample beyond one trim LSB: sample 10 at ss_cold holds its baseline 40.8 mV over the nominal's, its untrimmed error is -50.5 mV, and code 31 leaves it 2.45 LSB under the target. At ss_cold the codes kept run from 9 to 31. In the whole channel with its logic at ss_cold and 1.62 V, the spread is not Gaussian, some samples hold their baseline far above the nominal's, and one such sample is not brought within one trim LSB by any code, so the trim row fails in the channel. Over samples 1 to 32 at ss_cold, the far ones among them, the trim search's core in that run reads each hold baseline within 6.4 mV of the whole channel's (`signoff sim sim/olepad.toml channel_baseline --corner ss_cold --samples 32`, reltol 1e-4), with an rms difference of 2.6 mV and a correlation of 0.98; what is left between the two comes from the solver, not the circuit (doc/failures.rst).
+The trim DAC reaches at least 39 mV below and above the 20 mV target (rows trim_range_below and trim_range_above). That range was sized from a 50-sample run at 1.62 V, ss_cold and ff_hot, on a trim bench that did not draw the channel's mismatch samples. The trim search records the channel's logic through start-up from the supply ramp and drives each mismatch sample's `channel_core` with that recording, from the settle count's last wide step through the arming reset to hold 9 cycles after the first periodic reset. `channel_core` comes first in the channel top, so a seed draws the same devices there as in the whole channel. The search runs at the gain code that calibration keeps at the corner (0 at ss_cold, 6 at ff_hot), with vthr at the nominal hold baseline + 20 mV, and ramps every trim code in that hold. In the run named in doc/results.md, at 1.62 V, the hold baseline spreads 2.21 mV sigma at ss_cold and 1.61 mV at ff_hot (row hold_baseline_spread, limit 8 mV), and the untrimmed threshold 6.81 and 6.62 mV. The untrimmed errors lie from -14.6 to +20.9 mV at ss_cold and from -16.4 to +16.1 mV at ff_hot (row untrimmed_error), inside the trim's reach. After trim every sample lies within one trim LSB of the target, the worst at 0.49 LSB at ss_cold and 0.56 LSB at ff_hot (row trim_residual, limit 1 LSB), with codes 9 to 21 kept at ss_cold and 11 to 21 at ff_hot. The whole channel with its logic at ss_cold, 1.62 V, gain code 0 (`python3 -m olepad.channel_baseline`, the bench of sim/olepad.toml, run on the netlists and sample headers that signoff writes for that commit) holds the nominal and samples 1 to 8, 10 and 19 within 0.36 mV of the trim search's core in that run, with an rms difference of 0.21 mV.
 
 ## Layout
 

@@ -43,11 +43,11 @@ The hold baseline is the CSA output after a reset with no charge. A chip's test 
 
 ## Operation
 
-The trigger latency is timed from the CSA output crossing vthr to `hit` at vddd/2, for a charge whose output settles 20 mV over vthr. The CSA's own rise to vthr comes before it. The output rises with the CSA time constant, which the latency bench gives as 137 ns at tt, 147 ns at ss_cold and 125 ns at ff_hot (run named under Results, extracted CSA, disc and trim DAC), and vthr lies half way up its step, so the output crosses it about 0.69 time constants after the charge: about 95, 102 and 87 ns. A hit therefore comes about 150 ns after the charge at tt.
+The trigger latency is timed from the CSA output crossing vthr to `hit` at vddd/2, for a charge whose output settles 20 mV over vthr. The CSA's own rise to vthr comes before it. The output rises with the CSA time constant, which the latency bench gives as 136 ns at tt, 147 ns at ss_cold and 125 ns at ff_hot (run named under Results, extracted CSA, disc and trim DAC), and vthr lies half way up its step, so the output crosses it about 0.69 time constants after the charge: about 95, 102 and 86 ns. A hit therefore comes about 150 ns after the charge at tt.
 
 The disc output is synchronised by two flops. Counting the clock edge at which the second flop takes the hit as the first, the cycles are trigger (1), sample (2), eight decisions (3 to 10) and CSA reset (11). The SAR DAC's bottom plates track the CSA output between hits, and the top plate opens at the end of the sample cycle, 600 to 800 ns after the disc fires. Each decision sets a DAC bit on a rising edge, clocks the StrongARM on the falling edge and takes its result on the next rising edge. `code` and `valid` are updated at the last decision. `busy` is a flop that rises at the falling edge of the trigger cycle, where the logic commits that cycle to a conversion rather than a reset, and falls 11 cycles later, in the blanked cycle after the reset.
 
-Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. The boost ends 24 ns (ff_hot) to 43 ns (ss_cold) into the wide step, so that the wide switch alone settles the input node for the rest of it (baseline bench through `signoff sim` at each corner, extracted CSA, disc and trim DAC, schematic bias cell and SAR DAC). In the soft step the weak path (4.0 to 5.4 MOhm over the weak bench's mismatch samples at tt) alone leaves the input node. Its time constant, 173 ns at tt and 249 ns at ss_cold (85 C), is longer than the 100 ns step, so the rms charge frozen on the input node falls only from about 665 e- to about 435 e- at tt and 486 e- at ss_cold, 85 C (noise bench estimates on the extracted CSA, in the run named under Results). The cycle after each reset is blanked. If the first synchroniser flop takes the disc output high at the end of the soft step or at the end of the blanked cycle, the logic runs another reset instead of a conversion, because a hit that lands in the soft step has lost part of its charge to the weak path. The disc level taken at the edge that closes the wide switch is the conversion's own and does not count, so a hit costs one reset. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
+Every reset has two steps of half a cycle each. In the wide step the reset switch and the weak path (3 to 10 MOhm, biased from iref) are closed, and the CSA's folded branch is boosted so that the charge of a full-scale hit is removed in time. The boost ends 24 ns (ff_hot) to 43 ns (ss_cold) into the wide step, so that the wide switch alone settles the input node for the rest of it (baseline bench through `signoff sim` at each corner on commit b98165c, extracted CSA, disc and trim DAC, schematic bias cell and SAR DAC). In the soft step the weak path (3.6 to 5.4 MOhm over the weak bench's mismatch samples at tt) alone leaves the input node. Its time constant, 173 ns at tt and 249 ns at ss_cold (85 C), is longer than the 100 ns step, so the rms charge frozen on the input node falls only from about 665 e- to about 435 e- at tt and 486 e- at ss_cold, 85 C (noise bench estimates on the extracted CSA, in the run named under Results). The cycle after each reset is blanked. If the first synchroniser flop takes the disc output high at the end of the soft step or at the end of the blanked cycle, the logic runs another reset instead of a conversion, because a hit that lands in the soft step has lost part of its charge to the weak path. The disc level taken at the edge that closes the wide switch is the conversion's own and does not count, so a hit costs one reset. After a conversion whose code is 128 or more, the logic repeats the reset and its blanked cycle, because one wide step after a full-scale swing leaves the CSA output a few millivolts high at slow corners.
 
 Charge below the threshold is not converted and stays on Cf until the next reset, so it adds to the next hit in the same reset period. A hit that lands in a soft step (the half cycle after each wide step) fires the disc, is taken by the logic and is cleared by the repeated reset, so it is lost but leaves nothing behind (row soft_step_residue_lsb).
 
@@ -69,13 +69,13 @@ Each reading is whole LSB, so a single step reads 0 to 4 LSB. Over codes 0 to 3 
 
 ### Disabled channel
 
-With `enable` low the disc is off and disarmed, `hit` stays low, and the CSA is biased as in hold, with `csa_settle` low. The channel then draws 50.6 uW from vdda at tt (row disabled_power_uw, power bench on the extracted CSA, disc and trim DAC), against 66.3 uW enabled. The logic keeps the periodic reset every 64 cycles and starts no conversion. A request made while the channel is disabled, or while it settles after `enable` rises, is held. It does not delay the periodic resets or the reset after enable, and it is served once, in the first idle cycle after arm. Several requests made in that time give one conversion.
+With `enable` low the disc is off and disarmed, `hit` stays low, and the CSA is biased as in hold, with `csa_settle` low. The channel then draws 50.5 uW from vdda at tt (row disabled_power_uw, power bench on the extracted CSA, disc and trim DAC), against 66.3 uW enabled. The logic keeps the periodic reset every 64 cycles and starts no conversion. A request made while the channel is disabled, or while it settles after `enable` rises, is held. It does not delay the periodic resets or the reset after enable, and it is served once, in the first idle cycle after arm. Several requests made in that time give one conversion.
 
 A disc that stays high through a reset, for example with `vthr` set below the hold baseline, makes the logic reset the CSA every three cycles, and no request is served meanwhile. `hit` stays high and shows the state. Disabling the channel stops these resets, and the periodic ones remain.
 
 ### Overload
 
-A hit far beyond the ADC range drives `out` into its upper clamp (1.56 V at tt), which keeps the top sources saturated, and the pad holds the charge that Cf cannot take. The conversion reads 255 and its reset clears the pad. The CSA's top-gate bias is still about 3 mV low after that reset, so the hold baseline drifts by about 15 mV over the following 15 cycles, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit reads 4 to 5 LSB low (channel bench at tt and ff_hot on the extracted CSA). No other strobe comes between the overload's conversion and that hit. A hit of the wrong polarity drives `out` to 0 V and stays on the pad until the next periodic reset, up to 64 cycles, and any hit before that reset is absorbed. A large one is not cleared by that reset: after -100,000 e- at tt and ff_hot the baseline rises through the threshold after the reset, the disc fires with no charge and one false conversion follows.
+A hit far beyond the ADC range drives `out` into its upper clamp (1.56 V at tt), which keeps the top sources saturated, and the pad holds the charge that Cf cannot take. The conversion reads 255 and its reset clears the pad. The CSA's top-gate bias is still about 3 mV low after that reset, so the hold baseline drifts by about 15 mV over the following 15 cycles, and a 15,000 e- hit 30 cycles after a 1,000,000 e- hit reads 1 LSB off its quiet code at tt and 7 LSB off at ff_hot, and gives no strobe at ss_cold (channel bench in the run named under Results, extracted CSA, disc and trim DAC). At tt and ff_hot no other strobe comes between the overload's conversion and that hit. A hit of the wrong polarity drives `out` to 0 V and stays on the pad until the next periodic reset, up to 64 cycles, and any hit before that reset is absorbed. A large one is not cleared by that reset: after -100,000 e- at tt and ff_hot the baseline rises through the threshold after the reset, the disc fires with no charge and one false conversion follows.
 
 ### Dead time
 
@@ -89,24 +89,24 @@ The table below gives the worst figure of each row of the specification at each 
 
 <!-- results by corner: written by `make results` (olepad/results.py); do not edit by hand -->
 
-Run: the clean-clone .ci/run of commit d22ed3b (empty HOME, 8 cores), in 105 minutes. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (trim_residual, overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes, brownout_recovery_lsb and hold_baseline_spread).
+Run: the clean-clone .ci/run of commit 4d1d82e (empty HOME, 8 cores), in 74 minutes. It ended SIGNOFF PASS for csa, disc and trim_dac and SIGNOFF OPEN for olepad, whose only misses are the rows of signoff/pending (overload_recovery_lsb, which printed no value at ss_cold, overload_next_strobes and brownout_recovery_lsb).
 
 | Row | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Pedestal-subtracted code for 15,000 e-, typical | LSB | 30 to 31 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Pedestal-subtracted code for 15,000 e- | LSB | 30 to 31 | 28 | 30 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal-subtracted code for 15,000 e-, typical | LSB | 31 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal-subtracted code for 15,000 e- | LSB | 31 | 28 | 30 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Self-triggered conversions for one 15,000 e- pulse | hits | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Clock cycles from trigger to the end of CSA reset | cycles | 11 | 11 | 11 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Triggers during supply ramp with enable low, and after enable with no charge | hits | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Threshold error after trim, 50 mismatch samples | LSB |  | 0.0128 to 2.448 | 0.0106 to 0.544 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Untrimmed threshold spread, sigma | mV |  | 14.96 | 6.878 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Threshold error after trim, 50 mismatch samples | LSB |  | 0.0161 to 0.4878 | 0.0088 to 0.56 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Untrimmed threshold spread, sigma | mV |  | 6.807 | 6.618 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Trim DAC LSB, mean step | mV | 2.802 | 2.76 | 2.989 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| ENC estimate from .noise in hold plus reset kT/C, 85 C | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| ENC estimate, stretch | e- | 533.8 | 577.9 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Trigger latency at 20 mV overdrive | ns | 51.98 | 53.66 | 54.33 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| ENC estimate from .noise in hold plus reset kT/C, 85 C | e- | 533.9 | 578 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| ENC estimate, stretch | e- | 533.9 | 578 | 504.4 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Trigger latency at 20 mV overdrive | ns | 51.64 | 53.7 | 54.41 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA phase margin in reset | deg | 60.28 | 61.08 | 59.2 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| CSA phase margin in hold | deg | 90.37 | 95.8 | 90.75 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Idle analog power | uW | 66.34 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| CSA phase margin in hold | deg | 90.37 | 95.81 | 90.75 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Idle analog power | uW | 66.29 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Model code against transistor code, 15,000 e- | LSB | 1 | 1 | 1 | model against extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | ADC INL from the model, DAC weights from mismatch samples | LSB | 0.0622 to 0.125 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Self-checking logic bench failures | failures | 0 |  |  | control logic and model |
@@ -118,17 +118,17 @@ Run: the clean-clone .ci/run of commit d22ed3b (empty HOME, 8 cores), in 105 min
 | Routing, DRC and antenna violations after the flow | violations | 0 |  |  | routed control logic |
 | On-chip variation derate used in the flow's timing | % | 5 |  |  | routed control logic |
 | Pedestal codes 2, 8 and 40 cycles after a reset release, largest minus smallest | LSB | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | LSB | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal and 15,000 e- codes after a 118,000 e- hit against their quiet values, worse of the two | LSB | 1 | 1 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | 15,000 e- code 30 cycles after a 1,000,000 e- hit against the same hit as far from a quiet reset | LSB | not measured |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Valid strobes from the end of the overload's conversion to that of the 15,000 e- hit after it | strobes | 1 | 0 | 1 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Conversions of a hit whose disc fires 50 ns before the edge that decides a periodic reset | hits | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Code of that conversion against one of the same charge whose disc fires three cycles earlier | LSB | 0 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Valid strobes from 15,000 e- hits 5 ns and 50 ns into a soft reset step | strobes | 0 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | 15,000 e- code after 11,000 e- lands 5 ns into a soft reset step, against the quiet code | LSB | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Pedestal and 15,000 e- codes from 20 us after both supplies dip to 0 and return over 10 us, against quiet, each 50 cycles after a reset release | LSB | 2 | 2 | 2 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Pedestal and 15,000 e- codes from 20 us after both supplies dip to 0 and return over 10 us, against quiet, each 50 cycles after a reset release | LSB | 2 | 1 | 2 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Measured conversions of the brown-out run sampled too soon after a reset release or the supplies' return, missing or joined by another strobe | faults | 0 | 0 | 0 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Pedestal-subtracted 15,000 e- code with vdda and vddd at 1.62 and 1.98 V either way round, worse change from the nominal supplies | LSB | 1 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
-| Analog power with enable lowered after start-up, mean over two periodic-reset periods | uW | 50.57 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Analog power with enable lowered after start-up, mean over two periodic-reset periods | uW | 50.53 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | vdda less v(iref) in idle, left for the on-chip mirror that feeds iref | V |  | 0.9443 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Wrong comparator decisions for inputs 0.25 LSB from a DAC level | decisions | 0 | 0 | 0 | schematic sar_dac, sar_comparator |
 | Comparator clock to latch decision, worst over every decision of the SAR bench | ns | 1.384 | 1.923 | 1.17 | schematic sar_dac, sar_comparator |
@@ -137,19 +137,19 @@ Run: the clean-clone .ci/run of commit d22ed3b (empty HOME, 8 cores), in 105 min
 | v(in) with the reset boost on against the soft step | mV | 0.04359 | 0.04888 | 0.02447 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Least vds - vdsat of the CSA and bias current sources | V |  | 0.1356 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Least vds - vdsat of the CSA and bias current sources, fast devices at low supply | V |  |  | 0.1141 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Input device current (top less folded branch) after the soft step, disc enabled before release | nA |  | 3.493 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Input device current (top less folded branch) after the soft step, disc enabled before release | nA |  | 3.494 |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | CSA output in hold after a reset release | V | 0.4466 | 0.4923 | 0.3771 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Weak reset path resistance in the soft step, every fixed-seed mismatch sample | MOhm | 3.968 to 5.375 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Hold baseline after a periodic reset from hold, sigma over the trim search's mismatch samples | mV |  | 12.39 | 2.663 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Weak reset path resistance in the soft step, every fixed-seed mismatch sample | MOhm | 3.58 to 5.422 |  |  | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Hold baseline after a periodic reset from hold, sigma over the trim search's mismatch samples | mV |  | 2.205 | 1.606 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Current noise of one kit poly resistor with its noise twin, against 4kT/R of the kit value at the corner | 4kT/R | 1.001 | 1.001 | 1.001 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Trim reach under the 20 mV target, from the code 0 threshold | mV | 45.57 | 42.08 | 51.64 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Trim reach over the 20 mV target, from the code 31 threshold | mV | 41.31 | 43.49 | 41.03 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
-| Untrimmed threshold error of each mismatch sample | mV |  | -50.48 to 21.41 | -18.36 to 13.6 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
+| Trim reach over the 20 mV target, from the code 31 threshold | mV | 41.31 | 43.48 | 41.02 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
+| Untrimmed threshold error of each mismatch sample | mV |  | -14.58 to 20.94 | -16.42 to 16.12 | extracted csa, disc, trim_dac; schematic bias, sar_dac, sar_comparator |
 | Largest excursion of the disc's first-stage nodes during the latency charge | mV | 16.3 | 16.24 | 16.53 | extracted csa, disc, trim_dac; schematic bias, sar_dac |
 | Codes that the model never gives on a ramp of 16 steps a code, DAC weights from sar_dac | codes | 0 | 0 | 0 | model, with DAC weights from schematic sar_dac, sar_comparator |
 | Missing codes as above, DAC weights from each mismatch sample of sar_dac | codes | 0 |  |  | model, with DAC weights from schematic sar_dac, sar_comparator |
 
-Trim margin, on the trim search's channel core: the least reach of the trim DAC step bench, 41.03 mV (rows trim_range_below and trim_range_above, every corner), is 2.74 sigma at ss_cold and 5.97 sigma at ff_hot of the untrimmed spread, and the largest untrimmed error of the 100 samples is -50.48 mV (row untrimmed_error), beyond that reach.
+Trim margin, on the trim search's channel core: the least reach of the trim DAC step bench, 41.02 mV (rows trim_range_below and trim_range_above, every corner), is 6.03 sigma at ss_cold and 6.20 sigma at ff_hot of the untrimmed spread, and the largest untrimmed error of the 100 samples is +20.94 mV (row untrimmed_error).
 
 <!-- end of results by corner -->
 
@@ -181,7 +181,7 @@ Threshold against trim code from the model at tt. The mean step is 2.805 mV, and
 
 | Block | Area | Matching | Picture |
 |---|---|---|---|
-| csa | 60,903 um2 | the 18 top sources in one row, nine each side of the reference diode and MPA, the four sink units two each side of the input device, dummies at the row ends, feedback and gain bank as 1 x 1 um MIM units in a ring of dummies | [csa](csa_layout.png) |
+| csa | 60,472 um2 | the 18 top sources in one row, nine each side of the reference diode and MPA, the four sink units two each side of the input device, dummies at the row ends, feedback and gain bank as 1 x 1 um MIM units in a ring of dummies | [csa](csa_layout.png) |
 | disc | 5,101 um2 | input pair as a cross-coupled quad with dummy rows | [disc](disc_layout.png) |
 | trim_dac | 11,312 um2 | 31 units and a dummy in a common-centroid array with a ring of dummies | [trim_dac](trim_dac_layout.png) |
 
@@ -199,7 +199,7 @@ The channel follows the self-triggered architecture of LArPix (D. A. Dwyer et al
 
 | Item | Here | Reason |
 |---|---|---|
-| Threshold trim range | 5 bits of about 2.8 mV, at least 39 mV each side of the target | LArPix's 5-bit, 1 mV trim could not cover a 50 mV pedestal spread. The range here is sized from a 50-sample Monte Carlo at 1.62 V, slow 0 C and fast 85 C, on a trim bench that did not draw the channel's mismatch samples, and does not cover every sample of the whole channel (row trim_residual, in signoff/pending). |
+| Threshold trim range | 5 bits of about 2.8 mV, at least 39 mV each side of the target | LArPix's 5-bit, 1 mV trim could not cover a 50 mV pedestal spread. The range here was sized from a 50-sample Monte Carlo at 1.62 V, slow 0 C and fast 85 C, on a trim bench that did not draw the channel's mismatch samples. On the channel's own samples the untrimmed errors lie from -16.4 to +20.9 mV, inside that range (rows untrimmed_error and trim_residual). |
 | Power-up | the disc is disabled until `enable` rises, and armed only after a CSA reset | no channel self-triggers at power-on |
 | Conditions | 0 to 85 C, 1.62 to 1.98 V | the kit's models do not reach liquid argon temperature |
 | Gain calibration | 34 fF feedback plus a 3-bit bank, calibrated per chip with a 20,000 e- charge | the MIM capacitance moves by -15 to +16 % over corners, which alone would put 15,000 e- outside 30 LSB plus or minus 12 % |

@@ -91,11 +91,16 @@ The runs below are clean clones run by ``.ci/run`` on this machine, timed by ``/
      - 105 min (6,325 s; spec check 98 min)
      - 777 min
      - SIGNOFF OPEN for the channel, whose only misses are the rows of signoff/pending, now with trim_residual. PASS for csa, disc and trim_dac. The trim bench's samples took about 129 s of CPU each at ss_cold and 115 s at ff_hot, against about 55 s before.
-   * - Commit 4d1d82e, the CSA's boost ending by mid wide step at slow corners, on the same machine
+   * - Commit 4d1d82e, the CSA's boost ending by mid wide step at slow corners, on the same machine, with nine whole-channel baseline runs at nice 19 beside it for the whole run
      - CSA, disc and trim DAC extracted
      - 74 min (4,450 s; spec check 71 min, planted faults 3 min)
      - 546 min
      - SIGNOFF OPEN for the channel, whose only misses are the rows of signoff/pending, now without trim_residual and hold_baseline_spread. PASS for csa, disc and trim_dac. The trim bench's samples took about 99 s of CPU each at ss_cold and 94 s at ff_hot.
+   * - Commit 294fb19, the documents of that run, on the same machine with nothing beside it
+     - CSA, disc and trim DAC extracted
+     - 55 min (3,315 s; spec check 52 min, planted faults 3 min)
+     - 418 min
+     - SIGNOFF OPEN for the channel with the same values.csv as the run of 4d1d82e. PASS for csa, disc and trim_dac.
 
 In the run of aeb2020 the channel configuration's rows took 55 minutes and its planted fault 3.4 minutes. The benches took the wall times below, from the first to the last file of each run folder. The start-up bench and the channel bench run two ngspice processes at a time, so their CPU time is about twice their wall time.
 
